@@ -1,0 +1,116 @@
+* comp: ptd_comp's input offset with its threshold error, the inverter's crowbar, delay,
+* decisions at the window's input extremes, and the off state
+.include build/xschem/ptd_comp.spice
+
+* ---- BENCH FIXTURE (stands in for ptd_bias until it netlists) ----------------------------
+* I_B = Vt_PTAT / RB with RB = 5 rhigh units (w=1u l=10u), as the beta-multiplier's
+* n*Ut*ln(K)/RB would give: 1.0 uA at 27 C (tt), proportional to absolute temperature over
+* the rhigh spread; copied into a diode-connected NMOS unit (vbn).
+bptat np 0 v = 0.0747*(temper+273.15)/300.15
+vfix np r0 0
+xfrb1 r0 r1 0 rhigh w=1e-6 l=10e-6 m=1 b=0
+xfrb2 r1 r2 0 rhigh w=1e-6 l=10e-6 m=1 b=0
+xfrb3 r2 r3 0 rhigh w=1e-6 l=10e-6 m=1 b=0
+xfrb4 r3 r4 0 rhigh w=1e-6 l=10e-6 m=1 b=0
+xfrb5 r4 0 0 rhigh w=1e-6 l=10e-6 m=1 b=0
+ffn vdda vbn vfix 1
+xfmn vbn vbn 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
+* ---- end of bench fixture ---------------------------------------------------------------
+
+vdda vdda 0 {vdd}
+vinn inn 0 {vdd/2}
+vinp inp 0 dc {vdd/2} pulse({vdd/2-0.05} {vdd/2+0.05} 20u 10n 10n 20u 40u)
+vaon aon 0 {vdd}
+xdut vdda 0 inp inn vbn aon o_n ptd_comp
+* o_n drives a down shifter's hv gate pair in use: about 5 fF
+co o_n 0 5f
+
+.control
+op
+let vddv = v(vdda)
+let half = vddv/2
+let lo = half - 0.03
+let hi = half + 0.03
+let hip1 = half + 1
+let lom1 = half - 1
+let lo01 = half - 0.1
+set half = $&half
+set lo = $&lo
+set hi = $&hi
+set hip1 = $&hip1
+set lom1 = $&lom1
+set lo01 = $&lo01
+set vddv = $&vddv
+* 1) offset and threshold error: inp swept through inn at VREF = vdd/2
+dc vinp $lo $hi 0.05m
+let vd = v(inp) - v(inn)
+meas dc vos_v find vd when v(o_n)=$half cross=1
+let vos_mv = vos_v*1000
+echo "vos_mv = $&vos_mv"
+* crowbar: a fine sweep through the crossing (the gain puts the whole swing of y within
+* tens of uV); the inverter's current is the peak of the supply current above its end values
+let xa = vos_v + $half - 100u
+let xb = vos_v + $half + 100u
+set xa = $&xa
+set xb = $&xb
+dc vinp $xa $xb 0.2u
+let itot = -i(vdda) - i(vfix)
+let iend = itot[0]
+if itot[length(itot)-1] > iend
+  let iend = itot[length(itot)-1]
+end
+let crowbar_ua = (vecmax(itot) - iend)*1e6
+echo "crowbar_ua = $&crowbar_ua"
+let ion_ua = iend*1e6
+echo "ion_ua = $&ion_ua"
+* 2) decisions with one input 1 V from VREF (out's swing) and the other at VREF
+set e1 = 0
+set e2 = 0
+set e3 = 0
+set e4 = 0
+alter vinn dc = $hip1
+alter vinp dc = $half
+op
+if v(o_n) < $half
+  set e1 = 1
+end
+alter vinn dc = $half
+alter vinp dc = $hip1
+op
+if v(o_n) > $half
+  set e2 = 1
+end
+alter vinn dc = $lom1
+alter vinp dc = $half
+op
+if v(o_n) > $half
+  set e3 = 1
+end
+alter vinn dc = $half
+alter vinp dc = $lom1
+op
+if v(o_n) < $half
+  set e4 = 1
+end
+let nerr = $e1 + $e2 + $e3 + $e4
+echo "cm_errors = $&nerr"
+* 3) aon = 0: o_n held low, currents off, with inp > inn and with inp < inn
+alter vaon dc = 0
+alter vinp dc = $lo01
+op
+let off_on_v = v(o_n)
+let ioff_na = (-i(vdda) - i(vfix))*1e9
+echo "off_o_n_v = $&off_on_v"
+echo "ioff_na = $&ioff_na"
+alter vaon dc = $vddv
+* 4) delay: inp steps 50 mV either side of inn (pulse in its source)
+alter vinn dc = $half
+tran 20n 60u
+meas tran tpd_fall find time when v(o_n)=$half fall=1
+meas tran tpd_rise find time when v(o_n)=$half rise=1
+let tfall_us = (tpd_fall - 20u)*1e6
+let trise_us = (tpd_rise - 40u)*1e6
+echo "tpd_fall_us = $&tfall_us"
+echo "tpd_rise_us = $&trise_us"
+.endc
+.end

@@ -1,0 +1,40 @@
+# Synthesis of ptd_keep and ptd_search to sg13g2 cells: yosys -c syn/synth.tcl
+yosys -import
+
+if {![info exists ::env(PDK_ROOT)]} {
+  error "PDK_ROOT is not set"
+}
+set liberty [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+if {![file readable $liberty]} {
+  error "cannot read $liberty"
+}
+
+# abc writes its scratch files under TMPDIR
+set ::env(TMPDIR) /tmp
+file mkdir build/syn
+
+foreach top {ptd_keep ptd_search} {
+  design -reset
+  read_liberty -lib $liberty
+  read_slang rtl/$top.sv
+  hierarchy -check -top $top
+  synth -top $top -flatten
+
+  # flops and latches first, then the logic around them
+  dfflibmap -liberty $liberty
+  abc -liberty $liberty
+  opt_clean -purge
+
+  # constants from tie cells, plain wires through buffers, so the netlist is cells only
+  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+  splitnets
+  insbuf -buf sg13g2_buf_1 A X
+  opt_clean -purge
+
+  # anything left that is not a kit cell stops the build
+  select -assert-none t:\$*
+  check -assert -noinit
+  tee -o build/syn/$top.stat stat -liberty $liberty
+
+  write_verilog -noattr -noexpr -nohex -nodec build/syn/$top.v
+}

@@ -1,0 +1,27 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -60 80 60 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=VDDA dir=inout}
+L 4 80 -40 100 -40 {}
+T {VDDA} 75 -46 0 1 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=VDDD dir=inout}
+L 4 80 -20 100 -20 {}
+T {VDDD} 75 -26 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=VSS dir=inout}
+L 4 80 0 100 0 {}
+T {VSS} 75 -6 0 1 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=on dir=in}
+L 4 -100 20 -80 20 {}
+T {on} -75 14 0 0 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=vddsw dir=out}
+L 4 80 40 100 40 {}
+T {vddsw} 75 34 0 1 0.2 0.2 {}
+T {@symname} 0 -80 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 65 0 0 0.2 0.2 {hcenter=true}

@@ -1,0 +1,105 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ptd_window: vhi = VREF + d, vlo = VREF - d, d = I*Rw.} -400 -300 0 0 0.3 0.3 {}
+T {I is one bias unit (I_B, about 1 uA at tt) from a vbp source into vhi and a matched vbn sink out of vlo;} -400 -280 0 0 0.3 0.3 {}
+T {Rw is 6 segments of the rhigh unit (w=1u l=10u) shared with RB and RL, so d = I_B*Rw tracks n*Ut*ln(K)*Rw/RB} -400 -260 0 0 0.3 0.3 {}
+T {(proportional to absolute temperature, free of the rhigh spread): 88.9 mV at tt with I_B = 1.0 uA.} -400 -240 0 0 0.3 0.3 {}
+T {Current taken: I_B from VDDA (about 1 uA at tt). aon = 0 opens both switches: no current, vhi = vlo = VREF.} -400 -220 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -700 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -400 -680 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -400 -660 0 0 {name=p3 lab=VREF}
+C {ipin.sym} -400 -640 0 0 {name=p4 lab=vbn}
+C {ipin.sym} -400 -620 0 0 {name=p5 lab=vbp}
+C {opin.sym} -400 -600 0 0 {name=p6 lab=vhi}
+C {opin.sym} -400 -580 0 0 {name=p7 lab=vlo}
+C {ipin.sym} -400 -560 0 0 {name=p8 lab=aon}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPsw l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=aonb}
+C {lab_pin.sym} 20 30 0 1 {name=l11 sig_type=std_logic lab=nsp}
+C {lab_pin.sym} 20 0 0 1 {name=l12 sig_type=std_logic lab=VDDA}
+T {switch: on when aon = 1;} -60 50 0 0 0.2 0.2 {}
+T {Ron ~ 1 kOhm, negligible in series with a source} -60 65 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MPs l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l13 sig_type=std_logic lab=nsp}
+C {lab_pin.sym} 280 0 0 0 {name=l14 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 320 30 0 1 {name=l15 sig_type=std_logic lab=vhi}
+C {lab_pin.sym} 320 0 0 1 {name=l16 sig_type=std_logic lab=VDDA}
+T {bias unit on vbp: I_B into vhi;} 240 50 0 0 0.2 0.2 {}
+T {same w, l as the bias's PMOS unit} 240 65 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MNs l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l17 sig_type=std_logic lab=vlo}
+C {lab_pin.sym} 580 0 0 0 {name=l18 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 620 30 0 1 {name=l19 sig_type=std_logic lab=nsn}
+C {lab_pin.sym} 620 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {bias unit on vbn: I_B out of vlo;} 540 50 0 0 0.2 0.2 {}
+T {matched to MPs so VREF takes only the mismatch} 540 65 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MNsw l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l21 sig_type=std_logic lab=nsn}
+C {lab_pin.sym} 880 0 0 0 {name=l22 sig_type=std_logic lab=aon}
+C {lab_pin.sym} 920 30 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {switch: on when aon = 1} 840 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MPi l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l25 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1180 0 0 0 {name=l26 sig_type=std_logic lab=aon}
+C {lab_pin.sym} 1220 30 0 1 {name=l27 sig_type=std_logic lab=aonb}
+C {lab_pin.sym} 1220 0 0 1 {name=l28 sig_type=std_logic lab=VDDA}
+T {aon inverter: drives MPsw only} 1140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MNi l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l29 sig_type=std_logic lab=aonb}
+C {lab_pin.sym} 1480 0 0 0 {name=l30 sig_type=std_logic lab=aon}
+C {lab_pin.sym} 1520 30 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rhigh.sym} 0 250 0 0 {name=Rt1 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 220 0 1 {name=l33 sig_type=std_logic lab=vhi}
+C {lab_pin.sym} 0 280 0 1 {name=l34 sig_type=std_logic lab=t1}
+T {Rw top: rhigh unit} -60 300 0 0 0.2 0.2 {}
+T {w=1u l=10u} -60 315 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 250 0 0 {name=Rt2 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 220 0 1 {name=l35 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 300 280 0 1 {name=l36 sig_type=std_logic lab=t2}
+C {sg13g2_pr/rhigh.sym} 600 250 0 0 {name=Rt3 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 220 0 1 {name=l37 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 600 280 0 1 {name=l38 sig_type=std_logic lab=t3}
+C {sg13g2_pr/rhigh.sym} 900 250 0 0 {name=Rt4 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 220 0 1 {name=l39 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 900 280 0 1 {name=l40 sig_type=std_logic lab=t4}
+C {sg13g2_pr/rhigh.sym} 1200 250 0 0 {name=Rt5 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 220 0 1 {name=l41 sig_type=std_logic lab=t4}
+C {lab_pin.sym} 1200 280 0 1 {name=l42 sig_type=std_logic lab=t5}
+C {sg13g2_pr/rhigh.sym} 1500 250 0 0 {name=Rt6 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 220 0 1 {name=l43 sig_type=std_logic lab=t5}
+C {lab_pin.sym} 1500 280 0 1 {name=l44 sig_type=std_logic lab=VREF}
+C {sg13g2_pr/rhigh.sym} 0 500 0 0 {name=Rb1 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 470 0 1 {name=l45 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 0 530 0 1 {name=l46 sig_type=std_logic lab=b1}
+T {Rw bottom: same unit} -60 550 0 0 0.2 0.2 {}
+T {and count as the top} -60 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 500 0 0 {name=Rb2 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 470 0 1 {name=l47 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 300 530 0 1 {name=l48 sig_type=std_logic lab=b2}
+C {sg13g2_pr/rhigh.sym} 600 500 0 0 {name=Rb3 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 470 0 1 {name=l49 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 600 530 0 1 {name=l50 sig_type=std_logic lab=b3}
+C {sg13g2_pr/rhigh.sym} 900 500 0 0 {name=Rb4 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 470 0 1 {name=l51 sig_type=std_logic lab=b3}
+C {lab_pin.sym} 900 530 0 1 {name=l52 sig_type=std_logic lab=b4}
+C {sg13g2_pr/rhigh.sym} 1200 500 0 0 {name=Rb5 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 470 0 1 {name=l53 sig_type=std_logic lab=b4}
+C {lab_pin.sym} 1200 530 0 1 {name=l54 sig_type=std_logic lab=b5}
+C {sg13g2_pr/rhigh.sym} 1500 500 0 0 {name=Rb6 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 470 0 1 {name=l55 sig_type=std_logic lab=b5}
+C {lab_pin.sym} 1500 530 0 1 {name=l56 sig_type=std_logic lab=vlo}
+C {sg13g2_pr/cap_cpara.sym} 0 750 0 0 {name=Chi model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 720 0 1 {name=l57 sig_type=std_logic lab=vhi}
+C {lab_pin.sym} 0 780 0 1 {name=l58 sig_type=std_logic lab=VSS}
+T {wire to comparator hi, estimate} -60 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 750 0 0 {name=Clo model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 300 720 0 1 {name=l59 sig_type=std_logic lab=vlo}
+C {lab_pin.sym} 300 780 0 1 {name=l60 sig_type=std_logic lab=VSS}
+T {wire to comparator lo, estimate} 240 800 0 0 0.2 0.2 {}
