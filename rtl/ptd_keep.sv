@@ -2,7 +2,7 @@
 // It synchronises EN, holds N0 and V0, powers ptd_search up and down through the
 // header and isolates every output of ptd_search while that block is off, held
 // in reset or going down. Its own clock is gated while nothing can change, so in
-// power-down only the two synchroniser flops and the gate's latch see CLK.
+// power-down only the two synchroniser flops and two clock gates see CLK.
 //
 // After EN falls, CLK must run for 5 more cycles before it may stop. The first
 // rising edge that sees EN low (one cycle of margin covers the synchroniser)
@@ -56,8 +56,18 @@ module ptd_keep (
   logic       gate_en;
   logic       gclk;
 
+  logic sync_clk;
+
   // EN synchroniser, on the free-running clock
-  always_ff @(posedge clk or negedge rst_n)
+  // The synchroniser's clock passes through a clock gate that is always on, so it
+  // has the same insertion delay as gclk and en_sync cannot race the state flops.
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 u_sync_gate (.GCLK(sync_clk), .CLK(clk), .GATE(1'b1));
+`else
+  assign sync_clk = clk;
+`endif
+
+  always_ff @(posedge sync_clk or negedge rst_n)
     if (!rst_n) begin
       en_meta <= 1'b0;
       en_sync <= 1'b0;
@@ -77,10 +87,19 @@ module ptd_keep (
   assign on_st   = lg_on & srst_n & ~iso & ~busy_q;
 
   // clock gate: stop while off with EN low, or on with EN high
+  // Synthesis takes the kit's gate cell. A plain latch and AND cut gclk short on
+  // transistors, because the enable fell before the latch had closed.
+  logic gate_on;
+  assign gate_on = ~((off_st & ~en_sync) | (on_st & en_sync));
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 u_clock_gate (.GCLK(gclk), .CLK(clk), .GATE(gate_on));
+`else
   always_latch
-    if (!clk) gate_en = ~((off_st & ~en_sync) | (on_st & en_sync));
+    if (!clk) gate_en = gate_on;
 
   assign gclk = clk & gate_en;
+`endif
 
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin

@@ -40,11 +40,19 @@ module ptd_search (
 
   // clock gate
   // The enable takes ~srst_n as well, so the reset also sees clock edges while
-  // the flops are still unknown after wake.
+  // the flops are still unknown after wake. Synthesis takes the kit's gate cell,
+  // whose latch closes before the enable can change.
+  logic gate_on;
+  assign gate_on = start | aon | done | ~srst_n;
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 u_clock_gate (.GCLK(gclk), .CLK(clk), .GATE(gate_on));
+`else
   always_latch
-    if (!clk) gate_en = start | aon | done | ~srst_n;
+    if (!clk) gate_en = gate_on;
 
   assign gclk = clk & gate_en;
+`endif
 
   // DAC drive for a code c = N + 128
   function automatic logic [13:0] dac_drive(input logic [7:0] value);

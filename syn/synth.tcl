@@ -16,7 +16,7 @@ file mkdir build/syn
 foreach top {ptd_keep ptd_search} {
   design -reset
   read_liberty -lib $liberty
-  read_slang rtl/$top.sv
+  read_slang -D SYNTHESIS rtl/$top.sv
   hierarchy -check -top $top
   synth -top $top -flatten
 

@@ -6,8 +6,8 @@ S {}
 E {}
 T {ptd_window: vhi = VREF + d, vlo = VREF - d, d = I*Rw.} -400 -300 0 0 0.3 0.3 {}
 T {I is one bias unit (I_B, about 1 uA at tt) from a vbp source into vhi and a matched vbn sink out of vlo;} -400 -280 0 0 0.3 0.3 {}
-T {Rw is 6 segments of the rhigh unit (w=1u l=10u) shared with RB and RL, so d = I_B*Rw tracks n*Ut*ln(K)*Rw/RB} -400 -260 0 0 0.3 0.3 {}
-T {(proportional to absolute temperature, free of the rhigh spread): 88.9 mV at tt with I_B = 1.0 uA.} -400 -240 0 0 0.3 0.3 {}
+T {Rw is 2 segments of the rhigh unit (w=0.5u l=10.5u) shared with RB and RL, so d = I_B*Rw tracks n*Ut*ln(K)*Rw/RB} -400 -260 0 0 0.3 0.3 {}
+T {(proportional to absolute temperature, free of the rhigh spread): Rw = RB, about 70 mV at tt.} -400 -240 0 0 0.3 0.3 {}
 T {Current taken: I_B from VDDA (about 1 uA at tt). aon = 0 opens both switches: no current, vhi = vlo = VREF.} -400 -220 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -700 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -680 0 0 {name=p2 lab=VSS}
@@ -55,46 +55,22 @@ C {lab_pin.sym} 1520 -30 0 1 {name=l29 sig_type=std_logic lab=aonb}
 C {lab_pin.sym} 1480 0 0 0 {name=l30 sig_type=std_logic lab=aon}
 C {lab_pin.sym} 1520 30 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rhigh.sym} 0 250 0 0 {name=Rt1 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 250 0 0 {name=Rt1 w=0.5e-6 l=10.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 220 0 1 {name=l33 sig_type=std_logic lab=vhi}
 C {lab_pin.sym} 0 280 0 1 {name=l34 sig_type=std_logic lab=t1}
 T {Rw top: rhigh unit} -60 300 0 0 0.2 0.2 {}
-T {w=1u l=10u} -60 315 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 300 250 0 0 {name=Rt2 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {w=0.5u l=10.5u} -60 315 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 250 0 0 {name=Rt2 w=0.5e-6 l=10.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 220 0 1 {name=l35 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 300 280 0 1 {name=l36 sig_type=std_logic lab=t2}
-C {sg13g2_pr/rhigh.sym} 600 250 0 0 {name=Rt3 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 220 0 1 {name=l37 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 600 280 0 1 {name=l38 sig_type=std_logic lab=t3}
-C {sg13g2_pr/rhigh.sym} 900 250 0 0 {name=Rt4 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 220 0 1 {name=l39 sig_type=std_logic lab=t3}
-C {lab_pin.sym} 900 280 0 1 {name=l40 sig_type=std_logic lab=t4}
-C {sg13g2_pr/rhigh.sym} 1200 250 0 0 {name=Rt5 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 220 0 1 {name=l41 sig_type=std_logic lab=t4}
-C {lab_pin.sym} 1200 280 0 1 {name=l42 sig_type=std_logic lab=t5}
-C {sg13g2_pr/rhigh.sym} 1500 250 0 0 {name=Rt6 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 220 0 1 {name=l43 sig_type=std_logic lab=t5}
-C {lab_pin.sym} 1500 280 0 1 {name=l44 sig_type=std_logic lab=VREF}
-C {sg13g2_pr/rhigh.sym} 0 500 0 0 {name=Rb1 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 280 0 1 {name=l36 sig_type=std_logic lab=VREF}
+C {sg13g2_pr/rhigh.sym} 0 500 0 0 {name=Rb1 w=0.5e-6 l=10.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 470 0 1 {name=l45 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 0 530 0 1 {name=l46 sig_type=std_logic lab=b1}
 T {Rw bottom: same unit} -60 550 0 0 0.2 0.2 {}
 T {and count as the top} -60 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 300 500 0 0 {name=Rb2 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 300 500 0 0 {name=Rb2 w=0.5e-6 l=10.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 470 0 1 {name=l47 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 300 530 0 1 {name=l48 sig_type=std_logic lab=b2}
-C {sg13g2_pr/rhigh.sym} 600 500 0 0 {name=Rb3 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 470 0 1 {name=l49 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 600 530 0 1 {name=l50 sig_type=std_logic lab=b3}
-C {sg13g2_pr/rhigh.sym} 900 500 0 0 {name=Rb4 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 470 0 1 {name=l51 sig_type=std_logic lab=b3}
-C {lab_pin.sym} 900 530 0 1 {name=l52 sig_type=std_logic lab=b4}
-C {sg13g2_pr/rhigh.sym} 1200 500 0 0 {name=Rb5 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 470 0 1 {name=l53 sig_type=std_logic lab=b4}
-C {lab_pin.sym} 1200 530 0 1 {name=l54 sig_type=std_logic lab=b5}
-C {sg13g2_pr/rhigh.sym} 1500 500 0 0 {name=Rb6 w=1e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 470 0 1 {name=l55 sig_type=std_logic lab=b5}
-C {lab_pin.sym} 1500 530 0 1 {name=l56 sig_type=std_logic lab=vlo}
+C {lab_pin.sym} 300 530 0 1 {name=l48 sig_type=std_logic lab=vlo}
 C {sg13g2_pr/cap_cpara.sym} 0 750 0 0 {name=Chi model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 0 720 0 1 {name=l57 sig_type=std_logic lab=vhi}
 C {lab_pin.sym} 0 780 0 1 {name=l58 sig_type=std_logic lab=VSS}

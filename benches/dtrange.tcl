@@ -1,0 +1,171 @@
+#!/usr/bin/env tclsh
+# dtrange: the window's DC trim search on ptd_analog at dT = -15..+15 C, offsets +3 C and -3 C
+source [file join [file dirname [info script]] dtrange_calc.tcl]
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists env($name)]} { puts stderr "dtrange: $name is not set"; exit 1 }
+}
+set root [pwd]
+set offsets {3 -3}
+set dts {-15 -10 -5 0 5 10 15}
+
+# one deck an offset: a search at each dT, then out at N0 - 1, N0, N0 + 1
+proc deck {offset} {
+    global env root dts
+    set bits ""
+    foreach side {pos neg} {
+        foreach k {6 5 4 3 2 1 0} {
+            append bits "v$side$k ${side}${k}s 0 0\nr$side$k ${side}${k}s $side$k 2k\n"
+        }
+    }
+    return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
+        @ROOT@ $root @BITS@ $bits @OFFSET@ $offset @DTS@ $dts] {* dtrange: trim search of ptd_analog with Mhot at offset + dT
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/ptd_core.spice
+.include @ROOT@/spice/ptd_analog.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vref_src vrs 0 {vdd/2}
+rref vrs vref 1k
+vaon aons 0 {vddd}
+raon aons aon 2k
+vheat heats 0 0
+rheat heats heat 2k
+vlg lgs 0 {vddd}
+rlg lgs lg_on 2k
+@BITS@
+chi hi_n 0 5f
+clo lo_n 0 5f
+xana vdda vddd 0 vref aon pos6 pos5 pos4 pos3 pos2 pos1 pos0
++ neg6 neg5 neg4 neg3 neg2 neg1 neg0 heat lg_on hi_n lo_n vddsw ptd_analog
+
+.control
+set mhot = @n.xana.xcore.xpair.xmhot.nsg13_hv_nmos[dta]
+op
+let vdl = v(vddd)
+set vdl = $&vdl
+let thd = v(vddd)/2
+set thd = $&thd
+destroy all
+set c0 = 128
+
+foreach dt @DTS@
+  let t = @OFFSET@ + $dt
+  alter $mhot = $&t
+  set c = 0
+  foreach kb 128 64 32 16 8 4 2 1
+    let ctry = $c + $kb
+    set ctry = $&ctry
+    let n = ctry - 128
+    let mp = 0
+    let mn = 0
+    if n > 0
+      let mp = n
+    else
+      let mn = -n
+      if mn > 127
+        let mn = 127
+      end
+    end
+    let w = 64
+    foreach k 6 5 4 3 2 1 0
+      let bp = floor(mp/w)
+      let mp = mp - bp*w
+      let bn = floor(mn/w)
+      let mn = mn - bn*w
+      let w = w/2
+      let vp = bp*$vdl
+      let vn = bn*$vdl
+      alter vpos$k dc = $&vp
+      alter vneg$k dc = $&vn
+    end
+    op
+    if v(lo_n) > $thd
+      set c = $ctry
+    end
+    destroy all
+  end
+  echo "code @OFFSET@ $dt $c"
+  if $dt = 0
+    set c0 = $c
+  end
+end
+
+* out either side of N0, Mhot at the offset
+alter $mhot = @OFFSET@
+foreach kk -1 0 1
+  let ctry = $c0 + $kk
+  let n = ctry - 128
+  let mp = 0
+  let mn = 0
+  if n > 0
+    let mp = n
+  else
+    let mn = -n
+    if mn > 127
+      let mn = 127
+    end
+  end
+  let w = 64
+  foreach k 6 5 4 3 2 1 0
+    let bp = floor(mp/w)
+    let mp = mp - bp*w
+    let bn = floor(mn/w)
+    let mn = mn - bn*w
+    let w = w/2
+    let vp = bp*$vdl
+    let vn = bn*$vdl
+    alter vpos$k dc = $&vp
+    alter vneg$k dc = $&vn
+  end
+  op
+  let o = v(xana.out)
+  echo "lsbout @OFFSET@ $kk $&o"
+  destroy all
+end
+.endc
+.end
+}]
+}
+
+# both offsets run side by side, each in its own folder
+set spiceinit {set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+}
+foreach lib {mosvar psp103 psp103_nqs r3_cmc} {
+    append spiceinit "osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$lib.osdi\n"
+}
+set pipes {}
+foreach offset $offsets {
+    set folder [file join $env(SIGNOFF_DIR) [expr {$offset > 0 ? "offset_p$offset" : "offset_m[expr {-$offset}]"}]]
+    file mkdir $folder
+    set f [open [file join $folder .spiceinit] w]; puts -nonewline $f $spiceinit; close $f
+    set f [open [file join $folder dtrange.sp] w]; puts -nonewline $f [deck $offset]; close $f
+    lappend pipes $folder [open "|sh -c {cd '$folder' && exec ngspice -b dtrange.sp > dtrange.log 2>&1}" r]
+}
+
+# a failed run, an analysis error or a missing line is a failed bench
+set failed 0
+set text ""
+foreach {folder pipe} $pipes {
+    if {[catch {close $pipe} message]} {
+        puts stderr "dtrange: ngspice failed in $folder: $message"
+        set failed 1
+    }
+    set f [open [file join $folder dtrange.log]]; set log [read $f]; close $f
+    if {[regexp -line {^(Error|ERROR).*|.*(singular matrix|Timestep too small|no convergence|simulation\(s\) aborted).*} $log bad]} {
+        puts stderr "dtrange: $folder: $bad"
+        set failed 1
+    }
+    append text $log \n
+}
+if {$failed} { exit 1 }
+if {[catch {dtrange::report $text} figures]} {
+    puts stderr "dtrange: $figures"
+    exit 1
+}
+puts $figures

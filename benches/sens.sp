@@ -1,0 +1,225 @@
+* sens: analog differential sensitivity of ptd_analog at its trim code, DC sweep of Mhot's temperature
+.include build/xschem/ptd_bias.spice
+.include build/xschem/ptd_pair.spice
+.include build/xschem/ptd_mirror.spice
+.include build/xschem/ptd_dac.spice
+.include build/xschem/ptd_window.spice
+.include build/xschem/ptd_comp.spice
+.include build/xschem/ptd_lsup.spice
+.include build/xschem/ptd_lsdn.spice
+.include build/xschem/ptd_heater.spice
+.include build/xschem/ptd_lgate.spice
+.include spice/ptd_core.spice
+.include spice/ptd_analog.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vref_src vrs 0 {vdd/2}
+rref vrs vref 1k
+
+* logic pins at VDDD level, each through a gate's output resistance
+vaon aons 0 {vddd}
+raon aons aon 2k
+vheat heats 0 0
+rheat heats heat 2k
+vlg lgs 0 {vddd}
+rlg lgs lg_on 2k
+vpos6 pos6s 0 0
+rpos6 pos6s pos6 2k
+vpos5 pos5s 0 0
+rpos5 pos5s pos5 2k
+vpos4 pos4s 0 0
+rpos4 pos4s pos4 2k
+vpos3 pos3s 0 0
+rpos3 pos3s pos3 2k
+vpos2 pos2s 0 0
+rpos2 pos2s pos2 2k
+vpos1 pos1s 0 0
+rpos1 pos1s pos1 2k
+vpos0 pos0s 0 0
+rpos0 pos0s pos0 2k
+vneg6 neg6s 0 0
+rneg6 neg6s neg6 2k
+vneg5 neg5s 0 0
+rneg5 neg5s neg5 2k
+vneg4 neg4s 0 0
+rneg4 neg4s neg4 2k
+vneg3 neg3s 0 0
+rneg3 neg3s neg3 2k
+vneg2 neg2s 0 0
+rneg2 neg2s neg2 2k
+vneg1 neg1s 0 0
+rneg1 neg1s neg1 2k
+vneg0 neg0s 0 0
+rneg0 neg0s neg0 2k
+
+* the search logic's inputs
+chi hi_n 0 5f
+clo lo_n 0 5f
+
+xana vdda vddd 0 vref aon pos6 pos5 pos4 pos3 pos2 pos1 pos0
++ neg6 neg5 neg4 neg3 neg2 neg1 neg0 heat lg_on hi_n lo_n vddsw ptd_analog
+
+.control
+set mhot = @n.xana.xcore.xpair.xmhot.nsg13_hv_nmos[dta]
+op
+let vdl = v(vddd)
+set vdl = $&vdl
+let thd = v(vddd)/2
+set thd = $&thd
+destroy all
+
+* trim code: successive approximation on c = N + 128, a bit kept while lo_n = 1 (out >= vlo)
+set c = 0
+foreach kb 128 64 32 16 8 4 2 1
+  let ctry = $c + $kb
+  set ctry = $&ctry
+  let n = ctry - 128
+  let mp = 0
+  let mn = 0
+  if n > 0
+    let mp = n
+  else
+    let mn = -n
+    if mn > 127
+      let mn = 127
+    end
+  end
+  let w = 64
+  foreach k 6 5 4 3 2 1 0
+    let bp = floor(mp/w)
+    let mp = mp - bp*w
+    let bn = floor(mn/w)
+    let mn = mn - bn*w
+    let w = w/2
+    let vp = bp*$vdl
+    let vn = bn*$vdl
+    alter vpos$k dc = $&vp
+    alter vneg$k dc = $&vn
+  end
+  op
+  if v(lo_n) > $thd
+    set c = $ctry
+  end
+  destroy all
+end
+
+* apply the code found
+let n = $c - 128
+let n_trim = n
+set ntrim = $&n_trim
+let mp = 0
+let mn = 0
+if n > 0
+  let mp = n
+else
+  let mn = -n
+  if mn > 127
+    let mn = 127
+  end
+end
+let w = 64
+foreach k 6 5 4 3 2 1 0
+  let bp = floor(mp/w)
+  let mp = mp - bp*w
+  let bn = floor(mn/w)
+  let mn = mn - bn*w
+  let w = w/2
+  let vp = bp*$vdl
+  let vn = bn*$vdl
+  alter vpos$k dc = $&vp
+  alter vneg$k dc = $&vn
+end
+
+* null at that code: bisection of Mhot's offset for out = VREF
+set tlo = -4
+set thi = 4
+repeat 14
+  let tm = ($tlo + $thi)/2
+  set tm = $&tm
+  alter $mhot = $tm
+  op
+  if v(xana.out) > v(vref)
+    set thi = $tm
+  else
+    set tlo = $tm
+  end
+  destroy all
+end
+let tnull = ($tlo + $thi)/2
+set tnull = $&tnull
+
+* operating point at the null
+alter $mhot = $tnull
+op
+let vg_v = v(xana.vg)
+let itail_ua = @n.xana.xcore.xpair.xmtc.nsg13_hv_nmos[ids]*1e6
+let ihot_ua = @n.xana.xcore.xpair.xmhot.nsg13_hv_nmos[ids]*1e6
+let iref_ua = @n.xana.xcore.xpair.xmref.nsg13_hv_nmos[ids]*1e6
+let vref_v = v(vref)
+set vrefv = $&vref_v
+echo "code_trim = $ntrim"
+echo "null_dta_c = $tnull"
+echo "vg_v = $&vg_v"
+echo "itail_ua = $&itail_ua"
+echo "ihot_ua = $&ihot_ua"
+echo "iref_ua = $&iref_ua"
+destroy all
+
+* sweep of Mhot's offset, 4 C about the null in 0.25 C steps
+set olist = ( )
+set sxy4 = 0
+set sxy2 = 0
+foreach x -2 -1.75 -1.5 -1.25 -1 -0.75 -0.5 -0.25 0 0.25 0.5 0.75 1 1.25 1.5 1.75 2
+  let t = $tnull + $x
+  set t = $&t
+  alter $mhot = $t
+  op
+  let o = v(xana.out)
+  set olist = ( $olist $&o )
+  let sxy4 = $sxy4 + $x*(o - $vrefv)
+  set sxy4 = $&sxy4
+  if abs($x) < 1.01
+    let sxy2 = $sxy2 + $x*(o - $vrefv)
+    set sxy2 = $&sxy2
+  end
+  destroy all
+end
+
+* least-squares slopes about the null (sum of x^2: 25.5 over 4 C, 3.75 over 2 C)
+let s_v_per_c = $sxy4/25.5
+let s2_v_per_c = $sxy2/3.75
+set s4 = $&s_v_per_c
+let dev = 0
+set first = 1
+foreach o $olist
+  if $first = 0
+    let loc = ($o - $oprev)/0.25
+    let d = abs(loc - $s4)/abs($s4)*100
+    if d > dev
+      let dev = d
+    end
+  end
+  set first = 0
+  set oprev = $o
+end
+let lin_pct = dev
+echo "s_v_per_c = $&s_v_per_c"
+echo "lin_pct = $&lin_pct"
+echo "s2_v_per_c = $&s2_v_per_c"
+destroy all
+
+* output swing limits, Mhot 8 C either side of the null
+let t = $tnull - 8
+alter $mhot = $&t
+op
+let out_min_v = v(xana.out)
+echo "out_min_v = $&out_min_v"
+destroy all
+let t = $tnull + 8
+alter $mhot = $&t
+op
+let out_max_v = v(xana.out)
+echo "out_max_v = $&out_max_v"
+.endc
+.end

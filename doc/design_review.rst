@@ -1,0 +1,44 @@
+Design review: second round
+===========================
+
+A second reading of the plan and the specification, with nothing simulated, found the three cases below.
+Each held for the plan as it then stood. The table gives the failing case, its severity, the fix (or the reason
+for none) and the test or run that covers it. The first round's thirteen findings, with their tests and
+results, are in review.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The binding rows hold on the extracted core, but every bench runs the schematic core. If the layout
+       brings C_out from 0.5 pF to 2 pF, tau grows to 8-17 us and a 32 us hold lasts only 2-3 tau, so the
+       search can take wrong bits. Magic's netlist also renumbers devices, maybe one per finger, and drops
+       trise, so a bench could no longer heat Mhot.
+     - high
+     - Not built yet: the core is not drawn. When it is, every transistor bench includes the extracted
+       ptd_core, and the extraction script writes the hot and reference temperature parameters on every
+       finger of Mhot and Mref and fails if one is missing.
+     - Listed in signoff/pending under layout_core until the drawn core and its extraction exist.
+   * - 2
+     - CLK may stop in power-down. If it stops together with EN, ptd_keep never sees EN low, so the analog
+       side stays on, or ptd_search stays powered and leaks about 1 uA at ff_hot.
+     - high
+     - The pin table states that CLK must run 5 cycles after EN falls (EN synchroniser, isolation, header
+       off). With RST_N low the same happens without a clock.
+     - The power bench measures the power-down current twice: with CLK running, and after CLK stops
+       30 cycles after EN falls. Both values are judged against the 1 uA limit.
+   * - 3
+     - After a recalibration with SEL = 0, V0 still shows the old N0 as valid until the new search ends, and
+       stays valid if EN drops mid-search. BUSY was low during the wake, so a user waiting for BUSY = 0 or
+       V0 = 1 reads the stale code.
+     - medium
+     - ptd_keep clears V0 at the start of every SEL = 0 wake, and drives BUSY from EN's synchronised rise
+       until the search ends. The datasheet tells the user to wait for BUSY to rise and then fall before
+       reading V0 and N0.
+     - tests/logic_smoke (recalibration and EN dropped mid-search).

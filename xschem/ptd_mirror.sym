@@ -1,0 +1,48 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -10 60 -10 {}
+L 4 -60 230 60 230 {}
+L 4 -60 -10 -60 230 {}
+L 4 60 -10 60 230 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=VDDA dir=inout}
+L 7 -80 10 -60 10 {}
+T {VDDA} -55 4 0 0 0.2 0.2 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=VSS dir=inout}
+L 7 -80 30 -60 30 {}
+T {VSS} -55 24 0 0 0.2 0.2 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=dhot dir=inout}
+L 7 -80 50 -60 50 {}
+T {dhot} -55 44 0 0 0.2 0.2 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=dref dir=inout}
+L 7 -80 70 -60 70 {}
+T {dref} -55 64 0 0 0.2 0.2 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=out dir=out}
+L 7 -80 90 -60 90 {}
+T {out} -55 84 0 0 0.2 0.2 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=VREF dir=inout}
+L 7 -80 110 -60 110 {}
+T {VREF} -55 104 0 0 0.2 0.2 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=sref dir=inout}
+L 7 -80 130 -60 130 {}
+T {sref} -55 124 0 0 0.2 0.2 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=vbp dir=in}
+L 7 -80 150 -60 150 {}
+T {vbp} -55 144 0 0 0.2 0.2 {}
+B 5 -82.5 167.5 -77.5 172.5 {name=vcn dir=in}
+L 7 -80 170 -60 170 {}
+T {vcn} -55 164 0 0 0.2 0.2 {}
+B 5 -82.5 187.5 -77.5 192.5 {name=vcp dir=in}
+L 7 -80 190 -60 190 {}
+T {vcp} -55 184 0 0 0.2 0.2 {}
+B 5 -82.5 207.5 -77.5 212.5 {name=aon dir=in}
+L 7 -80 210 -60 210 {}
+T {aon} -55 204 0 0 0.2 0.2 {}
+T {@symname} -50 240 0 0 0.25 0.25 {}
+T {@name} -50 -30 0 0 0.25 0.25 {}
