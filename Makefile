@@ -7,7 +7,7 @@ CELLS := ptd_bias ptd_pair ptd_mirror ptd_dac ptd_window ptd_comp \
          ptd_lsup ptd_lsdn ptd_heater ptd_lgate
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl synth test main clean
+.PHONY: all netlists rtl synth test test-units main clean
 all: netlists rtl synth
 
 netlists: $(NETLISTS)
@@ -29,6 +29,10 @@ test: all test-units test-logic
 main: all
 	signoff sim signoff/prithermdiff.toml main --corner tt
 
+# tests of the project's own measurement code
+test-units:
+	tclsh tests/test_dtrange.tcl
+
 rtl: build/rtl/ptd_digital
 
 build/rtl/ptd_digital: rtl/ptd_digital.sv rtl/ptd_keep.sv rtl/ptd_search.sv
@@ -49,12 +53,12 @@ rtl-check:
 
 synth: $(LOGIC:%=build/syn/%.spice)
 
-build/syn/ptd_keep.v build/syn/ptd_search.v &: syn/synth.tcl $(LOGIC_RTL)
+build/syn/ptd_keep.v build/syn/ptd_search.v build/syn/ptd_keep.ports build/syn/ptd_search.ports &: syn/synth.tcl $(LOGIC_RTL)
 	@mkdir -p build/syn
-	TMPDIR=/tmp yosys -q -l build/syn/yosys.log -c syn/synth.tcl
+	TMPDIR=/tmp yosys -q -c syn/synth.tcl
 
-build/syn/%.spice: build/syn/%.v syn/spice_netlist.tcl
-	tclsh syn/spice_netlist.tcl $< $@
+build/syn/%.spice: build/syn/%.v build/syn/%.ports syn/spice_netlist.tcl
+	tclsh syn/spice_netlist.tcl $< build/syn/$*.ports $@
 
 test-logic:
 	tclsh tests/logic_smoke.tcl

@@ -7,8 +7,10 @@
 .model ptd_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ptd_digital"]
 
 * supplies, VREF through its source impedance
-vdda VDDA 0 {vdd}
-vddd VDDD 0 {vddd}
+* supplies ramp up from zero: the circuit powers up as on the chip, and no DC operating point
+* with the analog side off is needed (that one does not converge, see doc/failures.md)
+vdda VDDA 0 pwl(0 0 1u {vdd})
+vddd VDDD 0 pwl(0 0 1u {vddd})
 vref vrefs 0 {vdd/2}
 rref vrefs VREF 1k
 
@@ -36,18 +38,17 @@ save v(VDDD) v(V0) v(V1) v(BUSY) v(EN) v(N0_7) v(N0_6) v(N0_5) v(N0_4) v(N0_3) v
 + v(N1_7) v(N1_6) v(N1_5) v(N1_4) v(N1_3) v(N1_2) v(N1_1) v(N1_0) v(xtop.xana.out)
 alter @n.xtop.xana.xcore.xpair.xmhot.nsg13_hv_nmos[dta] = 3
 
-* XSPICE would force trtol to 1; with trtol 7 and these tolerances a run is three times faster, and the
-* first 40 us gave the same output node within 2 uV as reltol 1e-4 with trtol 1
+* XSPICE would force trtol to 1. With 7 the run is 1.4 times faster, and the first 40 us gave the
+* same output node within 1 uV; looser tolerances than reltol 1e-4 stopped on 'timestep too small'.
 set xtrtol = 7
-option reltol = 1e-3 abstol = 1e-10 vntol = 1e-5
 stop when time = 400u
-tran 50n 800u
+tran 50n 800u uic
 alter @n.xtop.xana.xcore.xpair.xmhot.nsg13_hv_nmos[dta] = 8
 altermod rnudge tc1=0
 print @n.xtop.xana.xcore.xpair.xmhot.nsg13_hv_nmos[dta]
 resume
 
-meas tran vdd_d find v(VDDD) at = 1u
+meas tran vdd_d find v(VDDD) at = 3u
 let half = vdd_d / 2
 meas tran t_v0 when v(V0) = $&half rise = 1
 meas tran t_en when v(EN) = $&half rise = 1

@@ -7,9 +7,11 @@
 .include build/xschem/ptd_bias.spice
 
 * supplies of the IP, measured; the bench's own drivers sit on a rail of their own
-vdda VDDA 0 {vdd}
-vddd VDDD 0 {vddd}
-vbench VB 0 {vddd}
+* supplies ramp up from zero: the circuit powers up as on the chip, and no DC operating point
+* with the analog side off is needed (that one does not converge, see doc/failures.md)
+vdda VDDA 0 pwl(0 0 1u {vdd})
+vddd VDDD 0 pwl(0 0 1u {vddd})
+vbench VB 0 pwl(0 0 1u {vddd})
 vref vrefs 0 {vdd/2}
 rref vrefs VREF 1k
 
@@ -41,9 +43,9 @@ xov V0r V0 VB 0 sg13g2_buf_1
 save i(vdda) i(vddd) v(V0r) v(EN) v(BUSY) v(VDDD)
 + v(N0r_0) v(N0r_1) v(N0r_2) v(N0r_3) v(N0r_4) v(N0r_5) v(N0r_6) v(N0r_7)
 alter @n.xdut.xana.xcore.xpair.xmhot.nsg13_hv_nmos[dta] = 3
-tran 50n 416u
+tran 50n 416u uic
 let isup = -(i(vdda) + i(vddd))
-meas tran vdd_d find v(VDDD) at = 1u
+meas tran vdd_d find v(VDDD) at = 3u
 let half = vdd_d / 2
 meas tran t_en when v(EN) = $&half rise = 1
 meas tran t_v0 when v(V0r) = $&half rise = 1

@@ -4,10 +4,11 @@
 // in reset or going down. Its own clock is gated while nothing can change, so in
 // power-down only the two synchroniser flops and two clock gates see CLK.
 //
-// After EN falls, CLK must run for 5 more cycles before it may stop. The first
-// rising edge that sees EN low (one cycle of margin covers the synchroniser)
-// clears en_meta, the next en_sync, the third sets iso and the fourth drops
-// lg_on. With RST_N low the same happens at once, asynchronously.
+// After EN falls, CLK must run for 5 more cycles before it may stop. Four rising
+// edges do the work (en_meta, en_sync, iso, then lg_on low), and one more covers
+// an EN edge that lands too close to a clock edge for the synchroniser to see it.
+// With RST_N low the same happens at once, asynchronously. EN held high through
+// reset counts as a rising edge.
 //
 // The state lives in the output flops themselves, so no decoded glitch can reach
 // the header, the reset or the isolation gates:

@@ -1,4 +1,6 @@
 # Synthesis of ptd_keep and ptd_search to sg13g2 cells: yosys -c syn/synth.tcl
+# Each module gets a yosys of its own: a second read_slang in one session
+# reordered the ports of the second module.
 yosys -import
 
 if {![info exists ::env(PDK_ROOT)]} {
@@ -13,11 +15,20 @@ if {![file readable $liberty]} {
 set ::env(TMPDIR) /tmp
 file mkdir build/syn
 
-foreach top {ptd_keep ptd_search} {
-  design -reset
+if {![info exists ::env(PTD_SYN_TOP)]} {
+  foreach top {ptd_keep ptd_search} {
+    set ::env(PTD_SYN_TOP) $top
+    exec yosys -q -l build/syn/$top.log -c [info script] >@ stdout 2>@ stderr
+  }
+} else {
+  set top $::env(PTD_SYN_TOP)
   read_liberty -lib $liberty
   read_slang -D SYNTHESIS rtl/$top.sv
   hierarchy -check -top $top
+
+  # port order of the RTL header, for the SPICE netlist
+  tee -q -o build/syn/$top.ports portlist $top
+
   synth -top $top -flatten
 
   # flops and latches first, then the logic around them

@@ -92,3 +92,14 @@ C {lab_pin.sym} 1520 220 0 1 {name=l50 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1480 250 0 0 {name=l51 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 1520 280 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 250 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=Cwb model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1800 -30 0 1 {name=lw1 sig_type=std_logic lab=yb}
+C {lab_pin.sym} 1800 30 0 1 {name=lw2 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=Cwi model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2000 -30 0 1 {name=lw3 sig_type=std_logic lab=yi}
+C {lab_pin.sym} 2000 30 0 1 {name=lw4 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2200 0 0 0 {name=Cwy model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2200 -30 0 1 {name=lw5 sig_type=std_logic lab=y}
+C {lab_pin.sym} 2200 30 0 1 {name=lw6 sig_type=std_logic lab=VSS}
+T {estimated wire loads: latch nodes 5 fF each, y 10 fF to the block it drives.} 1780 80 0 0 0.2 0.2 {}
+T {Without them the latch's flip had no capacitance to integrate and a whole-circuit run stopped on 'timestep too small'.} 1780 100 0 0 0.2 0.2 {}

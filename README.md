@@ -1,0 +1,65 @@
+# prithermdiff
+
+prithermdiff is a differential temperature sensor IP for IHP SG13G2. It sits beside a power amplifier's last stage and reports that stage's self-heating as a digital code, so that a production tester, or the chip itself, can check the amplifier's bias and output power without touching an RF node. Two sg13_hv transistors in weak inversion, Mhot beside the amplifier and Mref 60 um or more away, form a differential pair. Their current imbalance, carried by cascoded mirrors to a resistor to VREF, moves an output node by about 0.29 V/°C. Two 7-bit current DACs cancel the input temperature offset, driven by a successive-approximation search that reads a two-comparator window around VREF. The code N0 is stored with the amplifier idle and N1 with it active, and N1 − N0 is the temperature rise at about 0.3 °C per LSB. This is the technique of *Differential temperature sensor with digital offset compensation* (section 3: binary-weighted current sources beside the mirrors).
+
+```
+ VDDA 3.0-3.6 V, sg13_hv devices                         VDDD 1.08-1.32 V, sg13g2 cells
++-----------------------------------------------+       +----------------------------------+
+| ptd_bias   beta multiplier, start-up          |       | ptd_keep (always on)             |
+| ptd_core   ptd_pair   Mhot, Mref, 2 I_B tail  |       |   EN sync, SEL, N0, V0, wake,    |
+|            ptd_mirror cascodes, RL to VREF    |       |   isolation, BUSY                |
+|                       -> out                  |       |                                  |
+|            ptd_dac pos: Mref side, out falls <+-lsup-+-- pos[6:0]  ptd_search (gated)   |
+|            ptd_dac neg: into out, out rises  <+-lsup-+-- neg[6:0]  SAR, 32 clocks a bit |
+| ptd_window vhi = VREF + d, vlo = VREF - d     |       |                                  |
+| ptd_comp x2 -> hi_n, lo_n (active low)       -+-lsdn-+-> hi_n, lo_n                      |
+| ptd_heater rppd + hv switch                  <+-lsup-+-- HEAT                            |
+| ptd_lgate  header of ptd_search's rail       <+-lsup-+-- lg_on                           |
+| every block                                  <+-lsup-+-- aon                             |
++-----------------------------------------------+       +----------------------------------+
+```
+
+## Results
+
+Every figure below is from the schematic (no layout is drawn yet), simulated with the kit's models through `signoff sim signoff/prithermdiff.toml BENCH --corner C`, and the whole set is run again by CI's `signoff run`. The limits are the specification's.
+
+RESULTS_TABLE
+
+## Use
+
+The main job, a calibration and a ΔT reading at typical (N0 with Mhot 3 °C above Mref, 100 us of power-down with N0 kept, then N1 after a 5 °C step on Mhot), prints code_n0, code_n1 and dt_codes = N1 − N0:
+
+    make main
+
+The tests, as CI runs them (`.ci/run` installs what is missing and calls this):
+
+    make test
+
+`make test` builds everything from source (xschem netlists, the RTL for the mixed-signal runs, synthesis of the logic to sg13g2 cells), runs the unit tests of the project's own measurement code and the logic's smoke test, then `signoff run signoff/prithermdiff.toml`, and prints signoff/pending. The project needs the `signoff` command (installed on this machine, read `signoff help`), ngspice 45 with XSPICE and Icarus (d_cosim), xschem, Icarus Verilog, Yosys and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the items on signoff/pending are not met or not built yet.
+
+## Pins
+
+| pin | dir | level | function |
+|---|---|---|---|
+| VDDA, VDDD, VSS | supply | 3.3 V, 1.2 V, 0 | one ground |
+| VREF | in | VDDA/2 | from the bench through 1 kOhm; returns RL and centres the window |
+| CLK | in | 1.2 V, 1 MHz | may run in power-down; must run 5 more cycles after EN falls |
+| RST_N | in | 1.2 V | asynchronous reset, active low: clears N0, V0, N1, V1 and powers the search down |
+| EN | in | 1.2 V | rising edge: wake and run one search; low: power-down, N0 and V0 kept, N1 and V1 cleared |
+| SEL | in | 1.2 V | taken at EN's rise: 0 stores the result in N0, 1 in N1; steady before EN rises |
+| HEAT | in | 1.2 V | test pin: on-chip heater on |
+| N0[7:0], N1[7:0] | out | 1.2 V | two's complement, −127..+127; N > 0 means Mhot reads hotter than Mref |
+| V0, V1 | out | 1.2 V | N0 valid, N1 valid |
+| BUSY | out | 1.2 V | high from EN's synchronised rise until the search ends |
+
+## Test procedure
+
+1. Hold RST_N low, then release it with CLK running.
+2. With the amplifier idle, set SEL = 0 and raise EN. Wait for BUSY to rise and then fall (about 330 clocks), then read V0 and N0. A recalibration clears V0 at its start, so a stale N0 is never shown as valid.
+3. Drop EN. CLK must run 5 more cycles (synchroniser, isolation, header off) before it may stop. N0 and V0 are kept.
+4. Turn the amplifier on (or, on the tester, raise HEAT to check the sensor with the on-chip heater), set SEL = 1 and raise EN. After BUSY rises and falls, read V1 and N1. N1 − N0 is the temperature rise of Mhot over Mref, at about 0.3 °C per LSB.
+5. A code is valid only if its V bit is set. The search flags an end code (N = ±127 or beyond) or a dead analog side (both comparators low) as invalid.
+
+## Layout of the repository
+
+`xschem/` leaf cells (schematics and symbols; `xschem/gen/cells.py` writes the four core cells), `spice/` the levels above (ptd_core, ptd_analog, prithermdiff), `rtl/` the logic, `syn/` its synthesis and SPICE netlist writer, `benches/` the ngspice decks and the dtrange search, `signoff/` the sign-off configuration, the locked limits' copy and the pending list, `tests/` unit and smoke tests with their cases, `doc/` the review tables and the failures met.

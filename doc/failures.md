@@ -1,0 +1,33 @@
+# Design failures
+
+Each entry gives what failed, why, and what fixed it. Figures name the bench and corner that showed them.
+
+## Blocks
+
+**Comparator misread with the OTA driving the inverter directly.** The five-transistor OTA's low level cannot go below the higher input minus a gate-source voltage, so with out at VREF + 1 V the inverter saw a level above its threshold and the "lo" comparator read out < vlo. Found by hand analysis before the first run. A PMOS common-source stage between the OTA and the inverter gives a rail-to-rail level; the comparator bench's cm_errors case covers it.
+
+**Level shifter with two stable states while VDDD is absent.** With a and its complement both low, a plain cross-coupled shifter can come up with y high, so aon, heat or a code bit could turn on with VDDA alone (design review, finding 7). MN3 makes the latch's two sides complementary, two MOS capacitors steer it during the VDDA ramp, and MPL's leakage holds it at DC. The shifters bench's VDDA-first case measures it.
+
+**DAC unit as a stack of four l = 4u devices.** One DC operating point of the core took about 50 s. The unit is now one 0.5u/20u device with the same W/L, about 35 times faster, at the cost of a different channel length from the bias unit (dtrange passes at every corner with it).
+
+**Start-up injector stuck on at ss_cold.** A single 0.3u/50u pull-up drew 0.6 uA and the sense device could not pull its node low, so the injector stayed at 13% of I_B. Four pull-ups in series (0.15 uA) and a 4u/4u sense device fixed it; in every startup case the injector now ends below 2e-6 of the bias.
+
+**Slow bias settling with the DACs on the loop's diode.** Both DACs' gates (about 9 pF) on the beta multiplier's own PMOS diode made the ff_hot VDDA-ramp start take 19.1 us against 20. A separate vbp diode fed by a copy current brought it to 10.0 us.
+
+**Floating DAC nodes when off.** With vbp at VDDA the cascode sources floated and the aon = 0 operating point failed outright. Pull-ups to VDDA on aon = 0 fixed the block's own runs.
+
+**Window half-width against the output step.** The plan's d of 70 to 120 mV assumed an output step of about 85 mV at every corner. With the real step (73 mV at ss_cold, 116 mV at ff_hot in dtrange) and six 1u/10u rhigh segments per side, d was 143 mV at ff_hot, and the trimmed output could then sit up to d from VREF, too close to the 150 mV limit. Rw is now two segments of the shared rhigh unit (0.5u/10.5u, the same as RB and RL), so d = n*Ut*ln(K)*Rw/RB tracks the step: 69.5, 52.9 and 95.4 mV at tt, ss_cold and ff_hot (window bench). The window then always holds one step with margin (2d - step = 52, 32 and 74 mV), and the trimmed output stays within d of VREF.
+
+## Benches
+
+**Double clock edges through d_cosim.** An adc_bridge with in_low below in_high passes the unknown state, so 0 to x to 1 reached the RTL as two rising edges and every counter ran twice as fast. The bridges now use one threshold at VDDD/2.
+
+**Heating Mhot inside a transient did nothing.** After `stop`, `alter` of the PSP instance's dta showed the new value but the drain current did not move: ngspice recomputes instance temperatures only when a model changes. The calib and main benches now alter a dummy resistor model (`altermod rnudge`) after the dta, which re-runs the temperature update; a one-device check moved VGS by -5.9 mV for +5 K.
+
+**Comparisons in ngspice's control language.** `let n = (b > thr)` is taken as an output redirect. The benches use `gt`.
+
+**Operating point of the whole circuit with the analog side off.** The DC operating point failed gmin and source stepping and then the transient operating point, with every node left at NaN, both with the RTL (calib at tt) and with the synthesised cells (power). Several nodes are then held only by leakage. The whole-circuit benches now ramp both supplies from zero in 1 us and start the transient with uic, which is also how the chip powers up.
+
+**Looser simulator tolerances.** reltol 1e-3 (with abstol 1e-10 and vntol 1e-5) ran the mixed-signal deck three times faster but stopped on 'timestep too small' at 101 us; reltol 3e-4 failed its operating point. The benches keep reltol 1e-4 and only raise XSPICE's trtol from 1 back to 7.
+
+**Whole circuit with the logic as kit cells is too slow for CI.** With ptd_keep and ptd_search as 365 sg13g2 cells (about 5,000 transistors) the power bench ran 10 us in 6.3 minutes at tt (about 37 s of CPU per simulated us; the KLU solver had not finished the same 10 us after 7 minutes), so one search and the power-down would take over four hours. The active and power-down rows stay on signoff/pending until the logic is smaller or the bench is split; see the README.
