@@ -9,9 +9,34 @@ set root [pwd]
 set offsets {3 -3}
 set dts {-15 -10 -5 0 5 10 15}
 
+# control lines that drive both DACs' bit sources from the code in vector ctry (c = N + 128)
+set setcode {let n = ctry - 128
+let mp = 0
+let mn = 0
+if n > 0
+  let mp = n
+else
+  let mn = -n
+  if mn > 127
+    let mn = 127
+  end
+end
+let w = 64
+foreach k 6 5 4 3 2 1 0
+  let bp = floor(mp/w)
+  let mp = mp - bp*w
+  let bn = floor(mn/w)
+  let mn = mn - bn*w
+  let w = w/2
+  let vp = bp*$vdl
+  let vn = bn*$vdl
+  alter vpos$k dc = $&vp
+  alter vneg$k dc = $&vn
+end}
+
 # one deck an offset: a search at each dT, then out at N0 - 1, N0, N0 + 1
 proc deck {offset} {
-    global env root dts
+    global env root dts setcode
     set bits ""
     foreach side {pos neg} {
         foreach k {6 5 4 3 2 1 0} {
@@ -19,7 +44,7 @@ proc deck {offset} {
         }
     }
     return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @ROOT@ $root @BITS@ $bits @OFFSET@ $offset @DTS@ $dts] {* dtrange: trim search of ptd_analog with Mhot at offset + dT
+        @ROOT@ $root @BITS@ $bits @OFFSET@ $offset @DTS@ $dts @SETCODE@ $setcode] {* dtrange: trim search of ptd_analog with Mhot at offset + dT
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/ptd_core.spice
@@ -58,29 +83,7 @@ foreach dt @DTS@
   foreach kb 128 64 32 16 8 4 2 1
     let ctry = $c + $kb
     set ctry = $&ctry
-    let n = ctry - 128
-    let mp = 0
-    let mn = 0
-    if n > 0
-      let mp = n
-    else
-      let mn = -n
-      if mn > 127
-        let mn = 127
-      end
-    end
-    let w = 64
-    foreach k 6 5 4 3 2 1 0
-      let bp = floor(mp/w)
-      let mp = mp - bp*w
-      let bn = floor(mn/w)
-      let mn = mn - bn*w
-      let w = w/2
-      let vp = bp*$vdl
-      let vn = bn*$vdl
-      alter vpos$k dc = $&vp
-      alter vneg$k dc = $&vn
-    end
+@SETCODE@
     op
     if v(lo_n) > $thd
       set c = $ctry
@@ -97,29 +100,7 @@ end
 alter $mhot = @OFFSET@
 foreach kk -1 0 1
   let ctry = $c0 + $kk
-  let n = ctry - 128
-  let mp = 0
-  let mn = 0
-  if n > 0
-    let mp = n
-  else
-    let mn = -n
-    if mn > 127
-      let mn = 127
-    end
-  end
-  let w = 64
-  foreach k 6 5 4 3 2 1 0
-    let bp = floor(mp/w)
-    let mp = mp - bp*w
-    let bn = floor(mn/w)
-    let mn = mn - bn*w
-    let w = w/2
-    let vp = bp*$vdl
-    let vn = bn*$vdl
-    alter vpos$k dc = $&vp
-    alter vneg$k dc = $&vn
-  end
+@SETCODE@
   op
   let o = v(xana.out)
   echo "lsbout @OFFSET@ $kk $&o"

@@ -12,6 +12,7 @@ vclk clks 0 pulse(0 {vddd} 0.5u 20n 20n 0.48u 1u)
 vrst rsts 0 pwl(0 0 1.2u 0 1.22u {vddd})
 ven ens 0 pwl(0 0 2.2u 0 2.22u {vddd})
 rclk clks clkr 1k
+cclk clkr 0 10f
 rrst rsts rstr 1k
 ren ens enr 1k
 xbclk CLK clkr VDRV 0 sg13g2_buf_1
@@ -41,8 +42,9 @@ xsearch VDDD 0 CLK srst_n start sel_q HI_N LO_N
 + s_code_7 s_code_6 s_code_5 s_code_4 s_code_3 s_code_2 s_code_1 s_code_0
 + s_store0 s_n1_7 s_n1_6 s_n1_5 s_n1_4 s_n1_3 s_n1_2 s_n1_1 s_n1_0 s_v1 ptd_search
 
-* see keep_leak.sp: trtol=1 keeps the flops' state across the clock edges; at tt
-* a 50 ns step still stopped at a clock edge with 'timestep too small', 10 ns runs
+* see keep_leak.sp: trtol=1 keeps the flops' state across the clock edges. Without
+* cclk the clock's falling edge at clkr stopped the run with 'timestep too small',
+* and with it a 50 ns step still stopped at 5.5 us; 10 ns passed the first 6 us.
 .option trtol=1
 
 .control
