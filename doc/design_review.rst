@@ -32,7 +32,8 @@ results, are in review.md.
      - The pin table states that CLK must run 5 cycles after EN falls (EN synchroniser, isolation, header
        off). With RST_N low the same happens without a clock.
      - The power bench measures the power-down current twice: with CLK running, and after CLK stops
-       30 cycles after EN falls. Both values are judged against the 1 uA limit.
+       30 cycles after EN falls, both judged against the 1 uA limit. That run does not finish within
+       CI's limit yet, so the case stays open on signoff/pending (powerdown_current).
    * - 3
      - After a recalibration with SEL = 0, V0 still shows the old N0 as valid until the new search ends, and
        stays valid if EN drops mid-search. BUSY was low during the wake, so a user waiting for BUSY = 0 or
@@ -41,4 +42,4 @@ results, are in review.md.
      - ptd_keep clears V0 at the start of every SEL = 0 wake, and drives BUSY from EN's synchronised rise
        until the search ends. The datasheet tells the user to wait for BUSY to rise and then fall before
        reading V0 and N0.
-     - tests/logic_smoke (recalibration and EN dropped mid-search).
+     - tests/logic_smoke (recalibration and EN dropped mid-search), 55 checks passed in CI.

@@ -21,9 +21,28 @@ prithermdiff is a differential temperature sensor IP for IHP SG13G2. It sits bes
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated with the kit's models through `signoff sim signoff/prithermdiff.toml BENCH --corner C`, and the whole set is run again by CI's `signoff run`. The limits are the specification's.
+The figures were made by one run of the CI script (`signoff run signoff/prithermdiff.toml`, 58.5 minutes on 8 cores) on a clean clone of commit ec8f9c9, on the schematic with estimated wire loads; nothing is extracted from a layout yet. Each corner's figure is the worst over its values (segments, start-up cases or mismatch samples).
 
-RESULTS_TABLE
+| row (specification's limit) | figure | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| sensitivity (≥ 0.25 V/°C) | sens.s_v_per_c | 0.292 | 0.263 | 0.325 | met |
+| linearity (≤ 5%) | sens.lin_pct | 1.38 | 0.91 | 2.09 | met |
+| sensitivity over 2 °C (stretch, ≥ 0.5 V/°C) | sens.s2_v_per_c | 0.292 | 0.263 | 0.326 | missed, gates nothing |
+| dT range (≥ 10 °C) | dtrange.range_c | 15 | 15 | 15 | met |
+| dT step (0.2 to 0.5 °C/LSB) | dtrange.step_c | 0.294 to 0.333 | 0.278 to 0.313 | 0.357 to 0.385 | met |
+| output step of one LSB (≤ 250 mV) | dtrange.lsb_mv | 90.1 | 73.9 | 117.3 | met |
+| trimmed offset, 20 samples (≤ 150 mV) | trim.resid_mv | 67.0 | 42.6 | 89.9 | met |
+| untrimmed offset, 20 samples (reported, mean ± 3 sigma) | trim.ito_c | −2.93 | | | reported; −3.34 to +2.52 °C over the three corners |
+| calibration time (≤ 400 us) | calib.t_cal_us | 321.5 | 321.5 | 321.5 | met |
+| function at every corner (10 to 25 LSB) | calib.dt_codes | 16 (N0 10, N1 26) | 17 (N0 11, N1 28) | 14 (N0 8, N1 22) | met |
+| function at typical (10 to 25 LSB) | main.dt_codes | 16 (N0 10, N1 26) | | | met |
+| active current at tt (≤ 50 uA) | power.iact_ua | not measured | | | pending: the cell-level run does not finish in CI |
+| power-down current at ff_hot (≤ 1 uA) | power.ipd_ua | | | not measured | pending: same run; ptd_keep alone leaks 2.89 uA at ff_hot |
+| bias start-up (≤ 20 us) | startup.t_start_us | 12.6 | 16.8 | 10.0 | met |
+| model against transistors (≤ 1 LSB) | model.err_lsb | | | | pending: model not built |
+| logic bench, reset test, flow, slack | logic.*, flow.* | | | | pending: not built |
+
+The operating point at the null at tt (sens bench): vg 1.42 V, tail 1.91 uA, Mhot 0.956 uA, Mref 0.953 uA; out swings from 0.22 to 3.06 V at tt and from 0.15 to 2.84 V at ss_cold (VDDA 3.0 V). The window's half-width d is 69.5, 52.9 and 95.4 mV at tt, ss_cold and ff_hot (window bench, `signoff sim ... window`). The comparator's offset with its threshold error is within ±6.6 mV over 20 samples at tt (comp bench, 3 sigma 9 mV against 20).
 
 ## Use
 

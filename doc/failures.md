@@ -24,6 +24,8 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 
 **Port order after a second read_slang.** Reading the second module in the same Yosys session reordered its ports. syn/synth.tcl starts one Yosys per module and records the RTL's port order, and the SPICE writer checks it against the netlist.
 
+**Off-state operating point.** With aon = 0 the DC operating point of the analog side fails gmin and source stepping and converges only through ngspice's transient fallback (signoff notes it on the startup bench). Some nodes of the bias and DACs are then held only by leakage. Not fixed yet: each such node needs a defined off level.
+
 ## Benches
 
 **Flip-flops flipping within one step.** In the cell-level decks at ff_hot with a 50 ns step, Newton flipped several flip-flops before the clock edge reached them (trtol 7). The keep_leak and cells_time decks set trtol = 1.

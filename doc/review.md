@@ -1,10 +1,10 @@
 # Review table
 
-The plan's design review (thirteen findings) and the test or run that shows each failing case cannot happen, with its result so far. Results are from the schematic; the bench and corner that made each are named. The second review's three cases are in design_review.rst.
+The plan's design review (thirteen findings) and the test or run that shows each failing case cannot happen, with its result so far. Results are from the schematic, from the CI run of commit ec8f9c9 unless another run is named. The second review's three cases are in design_review.rst.
 
 | # | failing case | test or run | result so far |
 |---|---|---|---|
-| 1 | Sign chain: a +5 °C step read N1 − N0 ≈ −16 | calib and main: dt_codes positive at +5 °C | CALIB_RESULT |
+| 1 | Sign chain: a +5 °C step read N1 − N0 ≈ −16 | calib and main: dt_codes positive at +5 °C | calib dt_codes +16 (tt), +17 (ss_cold), +14 (ff_hot) for a +5 °C step on Mhot, met; main at tt (100 us of power-down between N0 and N1) +16, met. The log shows dta = 8 after the step, and N1 moved by the expected 16 codes |
 | 2 | RL rhigh against RB rppd: S 0.20 V/°C at ff_hot | RB, RL and Rw from one rhigh unit (0.5u/10.5u); sens at three corners | sens s_v_per_c 0.292 (tt), 0.263 (ss_cold), 0.325 (ff_hot), met |
 | 3 | S × ±2 °C beyond the swing at ss_cold | sens at ss_cold: linearity over 4 °C | lin_pct 0.91% at ss_cold, out swings 0.15 to 2.84 V there, met |
 | 4 | LSB near 0.5 °C at ff_hot with the pair compressed | dtrange at ff_hot, every 5 °C segment to ±15 °C | step_c 0.357 to 0.385 °C/LSB at ff_hot, 0.278 to 0.313 at ss_cold, met. The model's tanh is not built yet |
