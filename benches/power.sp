@@ -6,8 +6,11 @@
 .include build/syn/ptd_search.spice
 .include build/xschem/ptd_bias.spice
 
-* supplies of the IP, measured; the bench's own drivers sit on a rail of their own
-* supplies ramp up from zero: the circuit powers up as on the chip, and no DC operating point
+* the kit cells' flip-flops flipped ahead of their clock edge with trtol 7 (keep_leak, cells_time)
+.option trtol=1
+
+* supplies of the IP, measured; the bench's own drivers sit on a rail of their own. Both
+* ramp up from zero: the circuit powers up as on the chip, and no DC operating point
 * with the analog side off is needed (that one does not converge, see doc/failures.md)
 vdda VDDA 0 pwl(0 0 1u {vdd})
 vddd VDDD 0 pwl(0 0 1u {vddd})
