@@ -32,6 +32,7 @@ main: all
 # tests of the project's own measurement code
 test-units:
 	tclsh tests/test_dtrange.tcl
+	tclsh tests/test_dc_search.tcl
 
 rtl: build/rtl/ptd_digital
 

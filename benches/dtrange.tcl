@@ -9,34 +9,9 @@ set root [pwd]
 set offsets {3 -3}
 set dts {-15 -10 -5 0 5 10 15}
 
-# control lines that drive both DACs' bit sources from the code in vector ctry (c = N + 128)
-set setcode {let n = ctry - 128
-let mp = 0
-let mn = 0
-if n > 0
-  let mp = n
-else
-  let mn = -n
-  if mn > 127
-    let mn = 127
-  end
-end
-let w = 64
-foreach k 6 5 4 3 2 1 0
-  let bp = floor(mp/w)
-  let mp = mp - bp*w
-  let bn = floor(mn/w)
-  let mn = mn - bn*w
-  let w = w/2
-  let vp = bp*$vdl
-  let vn = bn*$vdl
-  alter vpos$k dc = $&vp
-  alter vneg$k dc = $&vn
-end}
-
 # one deck an offset: a search at each dT, then out at N0 - 1, N0, N0 + 1
 proc deck {offset} {
-    global env root dts setcode
+    global env root dts
     set bits ""
     foreach side {pos neg} {
         foreach k {6 5 4 3 2 1 0} {
@@ -44,7 +19,7 @@ proc deck {offset} {
         }
     }
     return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @ROOT@ $root @BITS@ $bits @OFFSET@ $offset @DTS@ $dts @SETCODE@ $setcode] {* dtrange: trim search of ptd_analog with Mhot at offset + dT
+        @ROOT@ $root @BITS@ $bits @OFFSET@ $offset @DTS@ $dts] {* dtrange: trim search of ptd_analog with Mhot at offset + dT
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/ptd_core.spice
@@ -68,28 +43,16 @@ xana vdda vddd 0 vref aon pos6 pos5 pos4 pos3 pos2 pos1 pos0
 
 .control
 set mhot = @n.xana.xcore.xpair.xmhot.nsg13_hv_nmos[dta]
-op
-let vdl = v(vddd)
+let vdl = @vddd[dc]
 set vdl = $&vdl
-let thd = v(vddd)/2
+let thd = vdl/2
 set thd = $&thd
-destroy all
 set c0 = 128
 
 foreach dt @DTS@
   let t = @OFFSET@ + $dt
   alter $mhot = $&t
-  set c = 0
-  foreach kb 128 64 32 16 8 4 2 1
-    let ctry = $c + $kb
-    set ctry = $&ctry
-@SETCODE@
-    op
-    if v(lo_n) > $thd
-      set c = $ctry
-    end
-    destroy all
-  end
+.include @ROOT@/benches/search.inc
   echo "code @OFFSET@ $dt $c"
   if $dt = 0
     set c0 = $c
@@ -100,7 +63,7 @@ end
 alter $mhot = @OFFSET@
 foreach kk -1 0 1
   let ctry = $c0 + $kk
-@SETCODE@
+.include @ROOT@/benches/set_code.inc
   op
   let o = v(xana.out)
   echo "lsbout @OFFSET@ $kk $&o"

@@ -62,92 +62,24 @@ xana vdda vddd 0 vref aon pos6 pos5 pos4 pos3 pos2 pos1 pos0
 
 .control
 set mhot = @n.xana.xcore.xpair.xmhot.nsg13_hv_nmos[dta]
-op
-let vdl = v(vddd)
+let vdl = @vddd[dc]
 set vdl = $&vdl
-let thd = v(vddd)/2
+let thd = vdl/2
 set thd = $&thd
-destroy all
 
-* trim code: successive approximation on c = N + 128, a bit kept while lo_n = 1 (out >= vlo)
-set c = 0
-foreach kb 128 64 32 16 8 4 2 1
-  let ctry = $c + $kb
-  set ctry = $&ctry
-  let n = ctry - 128
-  let mp = 0
-  let mn = 0
-  if n > 0
-    let mp = n
-  else
-    let mn = -n
-    if mn > 127
-      let mn = 127
-    end
-  end
-  let w = 64
-  foreach k 6 5 4 3 2 1 0
-    let bp = floor(mp/w)
-    let mp = mp - bp*w
-    let bn = floor(mn/w)
-    let mn = mn - bn*w
-    let w = w/2
-    let vp = bp*$vdl
-    let vn = bn*$vdl
-    alter vpos$k dc = $&vp
-    alter vneg$k dc = $&vn
-  end
-  op
-  if v(lo_n) > $thd
-    set c = $ctry
-  end
-  destroy all
-end
-
-* apply the code found
-let n = $c - 128
-let n_trim = n
+* trim code: the search's decision at DC, then the null of out at that code by Mhot's offset
+.include benches/search.inc
+let n_trim = $c - 128
 set ntrim = $&n_trim
-let mp = 0
-let mn = 0
-if n > 0
-  let mp = n
-else
-  let mn = -n
-  if mn > 127
-    let mn = 127
-  end
+let ctry = $c
+.include benches/set_code.inc
+set fstart = $fc
+set tspan = 4
+.include benches/null_dta.inc
+if $nullok = 0
+  echo "sens: no null of out within +-4 C of Mhot's offset at the trim code"
+  quit 1
 end
-let w = 64
-foreach k 6 5 4 3 2 1 0
-  let bp = floor(mp/w)
-  let mp = mp - bp*w
-  let bn = floor(mn/w)
-  let mn = mn - bn*w
-  let w = w/2
-  let vp = bp*$vdl
-  let vn = bn*$vdl
-  alter vpos$k dc = $&vp
-  alter vneg$k dc = $&vn
-end
-
-* null at that code: bisection of Mhot's offset for out = VREF
-set tlo = -4
-set thi = 4
-repeat 14
-  let tm = ($tlo + $thi)/2
-  set tm = $&tm
-  alter $mhot = $tm
-  op
-  if v(xana.out) > v(vref)
-    set thi = $tm
-  else
-    set tlo = $tm
-  end
-  destroy all
-end
-let tnull = ($tlo + $thi)/2
-set tnull = $&tnull
 
 * operating point at the null
 alter $mhot = $tnull

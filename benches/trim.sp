@@ -2,9 +2,11 @@
 * 1) The search's decision at DC: a successive approximation on c = N + 128, through the
 *    comparators as the logic does it (a bit is kept while lo_n = 1, i.e. out >= vlo); it prints
 *    resid_mv = |out - VREF| at the code found (trimmed_offset) and that code, n_trim.
-* 2) At code 0, a bisection of Mhot's temperature offset (PSP dta) for the null out = VREF; it
+* 2) At code 0, a search of Mhot's temperature offset (PSP dta) for the null out = VREF; it
 *    prints ito_c, the input temperature offset: the temperature difference that the untrimmed
 *    sensor reads with both transducers at the same temperature (= -dta at the null).
+* Code 0 is both the search's first trial and the untrimmed point, so one operating point
+* serves both, and the code found was simulated as the search's last kept trial.
 .include build/xschem/ptd_bias.spice
 .include build/xschem/ptd_pair.spice
 .include build/xschem/ptd_mirror.spice
@@ -67,108 +69,35 @@ xana vdda vddd 0 vref aon pos6 pos5 pos4 pos3 pos2 pos1 pos0
 .control
 * Mhot: the transducer XMhot of ptd_pair inside ptd_core (instance xpair) of ptd_analog (xcore)
 set mhot = @n.xana.xcore.xpair.xmhot.nsg13_hv_nmos[dta]
-op
-let vdl = v(vddd)
+
+let vdl = @vddd[dc]
 set vdl = $&vdl
-let thd = v(vddd)/2
+let thd = vdl/2
 set thd = $&thd
 
-* ---- 1) successive approximation on c = N + 128, MSB first, as the search logic
-set c = 0
-foreach kb 128 64 32 16 8 4 2 1
-  let ctry = $c + $kb
-  set ctry = $&ctry
-  * code N = c - 128: N > 0 drives DAC pos (out falls), N < 0 drives DAC neg (out rises)
-  let n = ctry - 128
-  let mp = 0
-  let mn = 0
-  if n > 0
-    let mp = n
-  else
-    let mn = -n
-    if mn > 127
-      let mn = 127
-    end
-  end
-  let w = 64
-  foreach k 6 5 4 3 2 1 0
-    let bp = floor(mp/w)
-    let mp = mp - bp*w
-    let bn = floor(mn/w)
-    let mn = mn - bn*w
-    let w = w/2
-    let vp = bp*$vdl
-    let vn = bn*$vdl
-    alter vpos$k dc = $&vp
-    alter vneg$k dc = $&vn
-  end
-  op
-  if v(lo_n) > $thd
-    set c = $ctry
-  end
-  destroy all
-end
-
-* ---- the code found: set it, and read out there
-let n = $c - 128
-let n_trim = n
-set ntrim = $&n_trim
-let mp = 0
-let mn = 0
-if n > 0
-  let mp = n
-else
-  let mn = -n
-  if mn > 127
-    let mn = 127
-  end
-end
-let w = 64
-foreach k 6 5 4 3 2 1 0
-  let bp = floor(mp/w)
-  let mp = mp - bp*w
-  let bn = floor(mn/w)
-  let mn = mn - bn*w
-  let w = w/2
-  let vp = bp*$vdl
-  let vn = bn*$vdl
-  alter vpos$k dc = $&vp
-  alter vneg$k dc = $&vn
-end
-op
-let resid_mv = abs(v(xana.out) - v(vref))*1000
-let n_trim = $ntrim
+* ---- 1) the search's decision at DC
+.include benches/search.inc
+let n_trim = $c - 128
+let resid_mv = $residc
+let hi_n_trim = $hic
 echo "n_trim = $&n_trim"
 echo "resid_mv = $&resid_mv"
-let hi_n_trim = v(hi_n)/$vdl
 echo "hi_n_at_trim = $&hi_n_trim"
 
-* ---- 2) code 0: bisection of Mhot's dta for out = VREF (out rises with Mhot's temperature)
+* ---- 2) code 0: null of out by Mhot's dta (out rises with Mhot's temperature)
 foreach k 6 5 4 3 2 1 0
   alter vpos$k dc = 0
   alter vneg$k dc = 0
 end
-set tlo = -30
-set thi = 30
-repeat 24
-  let tm = ($tlo + $thi)/2
-  set tm = $&tm
-  alter $mhot = $tm
-  op
-  if v(xana.out) > v(vref)
-    set thi = $tm
-  else
-    set tlo = $tm
-  end
-  destroy all
-end
-let tnull = ($tlo + $thi)/2
-let ito_c = -tnull
-* the bisection must have closed inside its interval: a null at either end is no figure
-if abs(tnull) > 29.9
-  echo "trim: no null of out within +-30 C of Mhot's offset; no ito_c"
-else
+set fstart = $f128
+set tspan = 30
+.include benches/null_dta.inc
+let ito_c = -($tnull)
+* the search must have closed inside its span: no null is no figure
+if $nullok = 1
   echo "ito_c = $&ito_c"
+else
+  echo "trim: no null of out within +-30 C of Mhot's offset; no ito_c"
 end
 .endc
 .end

@@ -44,3 +44,20 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 **Looser simulator tolerances.** reltol 1e-3 (with abstol 1e-10 and vntol 1e-5) ran the mixed-signal deck three times faster but stopped on 'timestep too small' at 101 us; reltol 3e-4 failed its operating point. The benches keep reltol 1e-4 and only raise XSPICE's trtol from 1 back to 7.
 
 **Whole circuit with the logic as kit cells is too slow for CI.** With ptd_keep and ptd_search as 365 sg13g2 cells (about 5,000 transistors) the power bench ran 10 us in 6.3 minutes at tt (about 37 s of CPU per simulated us; the KLU solver had not finished the same 10 us after 7 minutes), so one search and the power-down would take over four hours. The active and power-down rows stay on signoff/pending until the logic is smaller or the bench is split; see the README.
+
+## CI time
+
+The CI run of f4c1f21 took 102 minutes on 8 cores (about 640 CPU-minutes), against 120 for CI and 30 aimed at. Each lever below was timed on one bench at one corner and kept only where the figures stayed the same.
+
+| lever | run that timed it | time before | time after | figures |
+|---|---|---|---|---|
+| dynamic gmin stepping in every DC operating point (about 1,200 Newton iterations each, 80% of it in the PSP device loads) | one operating point of ptd_analog at tt | 4.5 s | | the cause, not a lever |
+| KLU, `noopiter`, `gminsteps`, `rshunt` | one operating point at tt, four runs side by side | 4.5 s | 3.9 to 4.1 s, or failed | not kept: 10-15% at best, and spice3 gmin stepping failed its operating point |
+| `.nodeset` of every node from a solved point | one operating point, then the same with one code bit changed | 1,200 iterations | 16 for the same point, 1,350 after one bit moved | not usable: a one-LSB change still falls back to gmin stepping, so nodesets help only the point they came from |
+| DC transfer sweep of all 256 codes from behavioural bit sources | `dc` over the code at tt | | stopped after 10 minutes | not kept: every point fell back to gmin stepping |
+| trim: the search's first trial (code 0) is also the untrimmed point, the code found is the last kept trial, and the untrimmed offset's bisection (24 operating points) is a secant with doubling steps (3 to 5) | trim at tt, nominal | 160 s | 42 s | n_trim 0, resid_mv 30.101, ito_c −0.10299 in both |
+| the same | trim at ff_hot, samples 1 to 3, old and new side by side | | | codes and residuals the same (86.954, 14.841, 68.734 mV); ito_c within 3e-5 °C (the secant stops at 20 uV) |
+| sens: the null's 14-step bisection is the same secant; the search's lines are shared | sens at tt | about 10 min (CI of f4c1f21, on a loaded machine) | 2.3 min | s_v_per_c 0.29206, lin_pct 1.3751, s2_v_per_c 0.29241 as before |
+| dtrange: the search's lines are shared, the first operating point for the logic level goes (`@vddd[dc]`) | dtrange at tt | | 4.7 min wall, 8.7 CPU-minutes | range_c 15, step_c 0.2941 to 0.3333, lsb_mv 89.03 to 90.06 as before |
+| d_cosim: the clock into the RTL as an XSPICE digital oscillator, with no analog CLK node, and 5 ns edges on the bridges into the kit buffers | calib's first 60 us at tt, both at once | 129 s (6,401 timepoints) | 26 s (2,033 timepoints) | out at 59 us 2.497304 V in both |
+| the same with 1 ns or 200 ps bridge edges | calib's first 20 us at tt | | | 'timestep too small' at 14.0 us, where aon rises, as with the d_osc clock alone |
