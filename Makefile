@@ -33,6 +33,7 @@ main: all
 test-units:
 	tclsh tests/test_dtrange.tcl
 	tclsh tests/test_dc_search.tcl
+	tclsh tests/test_bias_loop.tcl
 
 rtl: build/rtl/ptd_digital
 

@@ -84,6 +84,23 @@ echo "n_trim = $&n_trim"
 echo "resid_mv = $&resid_mv"
 echo "hi_n_at_trim = $&hi_n_trim"
 
+* ---- the window against one step: (vhi - vlo) less out's move to the next code up
+* An end code has no step of its own (N = -128 and -127 drive the same DAC), so it gives no figure.
+if $c gt 0
+  if $c lt 255
+    let ctry = $c + 1
+.include benches/set_code.inc
+    op
+    let step_mv = abs(v(xana.out) - v(vref) - $fc)*1000
+    let win_mv = (v(xana.vhi) - v(xana.vlo))*1000
+    let win_margin_mv = win_mv - step_mv
+    echo "step_mv = $&step_mv"
+    echo "win_mv = $&win_mv"
+    echo "win_margin_mv = $&win_margin_mv"
+    destroy all
+  end
+end
+
 * ---- 2) code 0: null of out by Mhot's dta (out rises with Mhot's temperature)
 foreach k 6 5 4 3 2 1 0
   alter vpos$k dc = 0
