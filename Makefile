@@ -62,3 +62,27 @@ build/syn/%.spice: build/syn/%.v build/syn/%.ports syn/spice_netlist.tcl
 
 test-logic:
 	tclsh tests/logic_smoke.tcl
+
+# ptd_core drawn: Magic places the kit's devices and wires them; the GDS gets the layers
+# Magic leaves out of rhigh. The schematic for LVS is the core's SPICE with its three leaves.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+.PHONY: layout layout-png extract test-temps
+layout: build/layout/ptd_core.gds build/layout/ptd_core_sch.spice
+
+build/layout/ptd_core.gds: layout/ptd_core.tcl layout/fixgds.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ptd_core.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q '^ptd_core: ' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "ptd_core.tcl did not finish"; exit 1; }
+	$(PYTHON_EXE) layout/fixgds.py build/layout/ptd_core_magic.gds $@
+
+build/layout/ptd_core_sch.spice: Makefile spice/ptd_core.spice build/xschem/ptd_pair.spice build/xschem/ptd_mirror.spice build/xschem/ptd_dac.spice
+	@mkdir -p build/layout
+	{ echo "* ptd_core and its leaves, for LVS (written by make from the xschem netlists)"; \
+	  echo "* the estimated wire loads (cparasitic) are left out: the extraction has the drawn ones"; \
+	  cat build/xschem/ptd_pair.spice build/xschem/ptd_mirror.spice build/xschem/ptd_dac.spice spice/ptd_core.spice \
+	    | grep -v ' cparasitic '; } > $@
+
+layout-png: build/layout/ptd_core.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/ptd_core_layout.png

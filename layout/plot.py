@@ -1,0 +1,36 @@
+"""Draws a PNG of the ptd_core layout for the README (KLayout's Python module).
+
+Usage: $PYTHON_EXE layout/plot.py build/layout/ptd_core.gds doc/ptd_core_layout.png [x0 y0 x1 y1]
+"""
+import sys
+import klayout.db as db
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(gds, True)
+view.max_hier()
+# only the layers that show the structure: active, poly, metals 1 to 4, nwell, poly resistor
+keep = {(1, 0): "#2e7d32", (5, 0): "#c62828", (8, 0): "#1565c0", (10, 0): "#8e24aa",
+        (30, 0): "#ef6c00", (50, 0): "#00838f", (31, 0): "#9e9e9e", (128, 0): "#5d4037"}
+it = view.begin_layers()
+while not it.at_end():
+    lp = it.current()
+    key = (lp.source_layer, lp.source_datatype)
+    if key in keep:
+        lp.visible = True
+        lp.fill_color = lp.frame_color = int(keep[key][1:], 16)
+        lp.dither_pattern = 1 if key == (31, 0) else 5
+    else:
+        lp.visible = False
+    view.set_layer_properties(it, lp)
+    it.next()
+if len(sys.argv) > 6:
+    x0, y0, x1, y1 = map(float, sys.argv[3:7])
+    view.zoom_box(db.DBox(x0, y0, x1, y1))
+else:
+    view.zoom_fit()
+view.save_image(png, 1400, 700)
