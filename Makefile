@@ -32,6 +32,7 @@ main: all
 # tests of the project's own measurement code
 test-units:
 	tclsh tests/test_dtrange.tcl
+	tclsh tests/test_temps.tcl
 
 rtl: build/rtl/ptd_digital
 
@@ -86,3 +87,10 @@ build/layout/ptd_core_sch.spice: Makefile spice/ptd_core.spice build/xschem/ptd_
 
 layout-png: build/layout/ptd_core.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/ptd_core_layout.png
+
+# the extracted core, and each transducer's temperature offset on every finger of Mhot and Mref
+extract: build/extracted/ptd_core_temps.spice
+
+build/extracted/ptd_core_temps.spice: build/layout/ptd_core.gds build/layout/ptd_core_sch.spice layout/temps.tcl signoff/ptd_core.toml
+	signoff extract signoff/ptd_core.toml ptd_core
+	tclsh layout/temps.tcl build/xschem/ptd_pair.spice build/extracted/ptd_core.spice $@
