@@ -92,5 +92,5 @@ layout-png: build/layout/ptd_core.gds
 extract: build/extracted/ptd_core_temps.spice
 
 build/extracted/ptd_core_temps.spice: build/layout/ptd_core.gds build/layout/ptd_core_sch.spice layout/temps.tcl signoff/ptd_core.toml
-	signoff extract signoff/ptd_core.toml ptd_core
+	signoff extract -D temps= signoff/ptd_core.toml ptd_core
 	tclsh layout/temps.tcl build/xschem/ptd_pair.spice build/extracted/ptd_core.spice $@

@@ -23,7 +23,7 @@ while not it.at_end():
     if key in keep:
         lp.visible = True
         lp.fill_color = lp.frame_color = int(keep[key][1:], 16)
-        lp.dither_pattern = 1 if key == (31, 0) else 5
+        lp.dither_pattern = 1 if key == (31, 0) else 0
     else:
         lp.visible = False
     view.set_layer_properties(it, lp)
@@ -33,4 +33,4 @@ if len(sys.argv) > 6:
     view.zoom_box(db.DBox(x0, y0, x1, y1))
 else:
     view.zoom_fit()
-view.save_image(png, 1400, 700)
+view.save_image(png, 1000, 440)

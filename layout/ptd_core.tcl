@@ -7,11 +7,11 @@
 # Every device comes from the kit's Magic generators (magic::gencell sg13g2::...), with the
 # schematic's sizes. Devices sit in rows; between two rows is a channel of horizontal Metal3
 # tracks: gates go up to it on Metal2 stubs, sources and drains go down to it. Each channel
-# also holds a substrate or well tap band on Metal1 (VSS under the NMOS rows, VDDA under the
-# PMOS rows), which supply pins reach by Via1. Nets that leave their channel climb on Metal4
+# also holds a substrate or well tap band on Metal1 (VSS among the NMOS rows, VDDA among the
+# PMOS rows; none where the two meet), which supply pins reach by Via1. Nets that leave their channel climb on Metal4
 # risers in one spine in the middle of the block, where the ports are labelled.
 #
-# Placement: Mhot at the block's left end, Mref at its right end (about 470 um apart), each
+# Placement: Mhot at the block's left end, Mref at its right end (470 um between centres), each
 # beside a dummy device of its own finger size and with the same margins; mirrors as single
 # fingers in a common-centroid order with dummies at both ends; the 48 rhigh segments of RL in
 # the row between the NMOS and PMOS mirrors; each DAC's 127 units in a 16 x 8 array with a ring
@@ -161,25 +161,12 @@ set mref [fn $NH 10 1 20 tail dref vg]
 set mtc  [fn $NH 1 1 2 tb tail vcn]
 set mt   [fn $NH 1 4 2 VSS tb vbn]
 
-# NMOS mirror 6 + 6 fingers of 1u/4u in ABBA order, its cascodes likewise, dummies at the ends
-proc abba {gen w l a b g} {
-    set d [f1 $gen $w $l VSS VSS VSS]
-    set out [list $d]
-    foreach k {a b b a a b b a a b b a} {lappend out [set $k]}
-    lappend out $d
-    return $out
-}
+# NMOS mirror 6 + 6 fingers of 1u/4u in ABBA order, its cascodes (1u/1u) likewise, dummies at
+# the ends. Each finger is a device of its own, so Mn1's ng=6 extracts as six parallel devices.
 set mnA  [f1 $NH 1 4 an VSS sref]
 set mnB  [f1 $NH 1 4 bn VSS sref]
 set mncA [f1 $NH 1 1 sref an vcn]
 set mncB [f1 $NH 1 1 out bn vcn]
-proc seqof {gen w l order map} {
-    set d [f1 $gen $w $l VSS VSS VSS]
-    set out {}
-    foreach k $order {lappend out [dict get $map $k]}
-    return $out
-}
-set nmir {}
 set dmn4 [f1 $NH 1 4 VSS VSS VSS]
 set dmn1 [f1 $NH 1 1 VSS VSS VSS]
 set order {A B B A A B B A A B B A}
@@ -202,7 +189,8 @@ proc invn {pre bits} {
 set pbits {p6 p5 p4 p3 p2 p1 p0}
 set mbits {m6 m5 m4 m3 m2 m1 m0}
 
-# PMOS mirrors: hot and ref interleaved, 2u/4u fingers; cascodes 2u/1u in the same order
+# PMOS mirrors: hot and ref interleaved, 2u/4u fingers (Mh1 one, Mh2 six: Km = 6); cascodes
+# 2u/1u in the same order
 set pmorder {H2 R2 H2 R2 H2 R2 H1 R1 R2 H2 R2 H2 R2 H2}
 set pmmap [dict create \
     H1 [f1 $PH 2 4 ah VDDA dhot] H2 [f1 $PH 2 4 bh VDDA dhot] \
@@ -285,7 +273,6 @@ proc unit {pre r c} {
 # edge at x, r its right edge.
 set SPW 60.0
 set XA [expr {-$SGAP - 10 * [runwidth 0 [list [f1 $PH 0.5 20 a b c]]]}]
-set XB [expr {$SPW + $SGAP - $XA}]
 set XB [expr {$SPW + $SGAP + 10 * [runwidth 0 [list [f1 $PH 0.5 20 a b c]]]}]
 set L [expr {-$SGAP}]
 set R [expr {$SPW + $SGAP}]
@@ -621,6 +608,7 @@ select top cell
 puts "ptd_core: [llength $risers] risers, block [box values]"
 file mkdir build/layout
 gds write build/layout/ptd_core_magic.gds
+# PTD_DRC=1 also runs Magic's own rule check (a quicker look than the kit's KLayout deck)
 if {[info exists env(PTD_DRC)]} {
     drc on
     drc check

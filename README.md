@@ -44,6 +44,18 @@ The figures were made by one run of the CI script (`signoff run signoff/pritherm
 
 The operating point at the null at tt (sens bench): vg 1.42 V, tail 1.91 uA, Mhot 0.956 uA, Mref 0.953 uA; out swings from 0.22 to 3.06 V at tt and from 0.15 to 2.84 V at ss_cold (VDDA 3.0 V). The window's half-width d is 69.5, 52.9 and 95.4 mV at tt, ss_cold and ff_hot (window bench, `signoff sim ... window`). The comparator's offset with its threshold error is within ±6.6 mV over 20 samples at tt (comp bench, 3 sigma 9 mV against 20).
 
+## Layout of the core
+
+![ptd_core layout](doc/ptd_core_layout.png)
+
+ptd_core (the transducer pair, the mirrors, RL and both DACs) is drawn by layout/ptd_core.tcl, a Magic script that places the kit's own device generators with the schematic's sizes and wires them straight: devices in rows, Metal2 stubs from each pin to Metal3 tracks in the channel between two rows, a tap band in every channel but the one where the NMOS rows meet the PMOS rows (VSS among the NMOS rows, VDDA among the PMOS rows), and Metal4 risers in one spine in the middle where the ports are labelled. Mhot sits at the block's left end and Mref at its right end, 441 um apart edge to edge (470 um between centres), each with a 10u/1u dummy finger on both sides and the same margins; the mirrors are single fingers in a common-centroid order with dummies at both ends; RL's 48 rhigh segments lie in the row between the NMOS and PMOS mirrors; each DAC's 127 units fill a 16 x 8 array inside a ring of dummy units, each bit's units in pairs mirrored about the array's centre (bit 0 beside the centre).
+
+    make layout     # build/layout/ptd_core.gds and the LVS schematic
+    make extract    # build/extracted/ptd_core.spice, then ptd_core_temps.spice with trise on Mhot and Mref
+    signoff run signoff/ptd_core.toml
+
+One run of `signoff run signoff/ptd_core.toml` on commit f4c1f21's circuit with this layout: drc, lvs and pex pass (no error in the kit's KLayout deck; 142 devices and 77 nets match after merging), area 107,870 um² (506 x 213 um), and the extracted core's sensitivity at its null with the real bias (core_null bench) is 0.292, 0.263 and 0.325 V/°C at tt, ss_cold and ff_hot against 0.25, with out − VREF at code 0 of −30.1, −17.6 and −40.7 mV. The run ends SIGNOFF FAIL on its lock check only: the project's copy of signoff/prithermdiff.limits.toml differs from the locked one. The whole-circuit benches above still run the schematic core.
+
 ## Use
 
 The main job, a calibration and a ΔT reading at typical (N0 with Mhot 3 °C above Mref, 100 us of power-down with N0 kept, then N1 after a 5 °C step on Mhot), prints code_n0, code_n1 and dt_codes = N1 − N0:
@@ -81,4 +93,4 @@ The tests, as CI runs them (`.ci/run` installs what is missing and calls this):
 
 ## Layout of the repository
 
-`xschem/` leaf cells (schematics and symbols; `xschem/gen/cells.py` writes the four core cells), `spice/` the levels above (ptd_core, ptd_analog, prithermdiff), `rtl/` the logic, `syn/` its synthesis and SPICE netlist writer, `benches/` the ngspice decks and the dtrange search, `signoff/` the sign-off configuration, the locked limits' copy and the pending list, `tests/` unit and smoke tests with their cases, `doc/` the review tables and the failures met.
+`xschem/` leaf cells (schematics and symbols; `xschem/gen/cells.py` writes the four core cells), `spice/` the levels above (ptd_core, ptd_analog, prithermdiff), `rtl/` the logic, `syn/` its synthesis and SPICE netlist writer, `layout/` the core's Magic script, its GDS fix, the extraction step that writes the transducers' offsets and the layout plot, `benches/` the ngspice decks and the dtrange search, `signoff/` the sign-off configuration, the locked limits' copy and the pending list, `tests/` unit and smoke tests with their cases, `doc/` the review tables and the failures met.

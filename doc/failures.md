@@ -44,3 +44,19 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 **Looser simulator tolerances.** reltol 1e-3 (with abstol 1e-10 and vntol 1e-5) ran the mixed-signal deck three times faster but stopped on 'timestep too small' at 101 us; reltol 3e-4 failed its operating point. The benches keep reltol 1e-4 and only raise XSPICE's trtol from 1 back to 7.
 
 **Whole circuit with the logic as kit cells is too slow for CI.** With ptd_keep and ptd_search as 365 sg13g2 cells (about 5,000 transistors) the power bench ran 10 us in 6.3 minutes at tt (about 37 s of CPU per simulated us; the KLU solver had not finished the same 10 us after 7 minutes), so one search and the power-down would take over four hours. The active and power-down rows stay on signoff/pending until the logic is smaller or the bench is split; see the README.
+
+## Layout (ptd_core)
+
+**Querying the kit's generated cells in batch.** `findlabel` on a gencell's port returned the parent's box ('the box is not in the same coordinate system as the window') while the parent was the edit cell under `magic -dnull`. layout/ptd_core.tcl now loads the generated cell, runs `select top cell` and then `findlabel`, and loads the top cell back; the labels give the pin offsets (columns of a multi-finger device follow at l + 0.38 um).
+
+**Isolated Metal2 on rhigh heads.** With the generator's default `vias 1`, each of RL's 48 heads carried a 0.36 x 0.37 um Metal2 pad, under the 0.144 um2 minimum area (M2.d, Magic's DRC) wherever no wire met it. The segments are drawn with `vias 0` and joined on Metal1; only the two free ends get a Via1 of their own.
+
+**Via1 on a resistor head off its Metal1.** The first Via1 at RL's ends sat on the label, which is 0.04 um above the centre of the head's Metal1, and the kit's KLayout deck reported V1.c, V1.c1, M2.c1 and M1.d there. The via now sits on the Metal1's centre with a Metal1 pad of the head's size under it, and the Metal2 stub reaches 0.05 um past it.
+
+**rhigh without nSD and EXTBlock.** Magic writes the kit's rhigh with pSD, SalBlock and PolyRes only. layout/fixgds.py copies each rhigh cell's pSD to nSD (7/0) and EXTBlock (111/0), as the kit's PCell draws them, and fails if it finds no rhigh cell.
+
+**Ideal element in the LVS schematic.** signoff's LVS refused the first schematic: ptd_mirror's estimated output wire load (cparasitic, 100 fF) can't be drawn. The LVS schematic (build/layout/ptd_core_sch.spice, written by make) leaves the cparasitic lines out; the extracted netlist carries the drawn capacitance instead.
+
+**A vector across two operating points.** In core_null.sp, `let vp = v(out)` before the next `op` was gone after it ('RHS invalid'): a vector lives in its plot. The deck keeps the value in a control variable (`set vp = $&vo`).
+
+CPU time of each step, measured here on the drawn core (one run each): `make layout` (Magic and the GDS fix) 2.5 s; `signoff run signoff/ptd_core.toml --only drc` 24 s of CPU (13 s wall, KLayout's deck); lvs 7 s; `signoff extract` 6 s; the core_null bench at three corners 65 s of CPU; the whole `signoff run signoff/ptd_core.toml` 99 s of CPU (36 s wall).
