@@ -68,7 +68,7 @@ test-logic:
 # Magic leaves out of rhigh. The schematic for LVS is the core's SPICE with its three leaves.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-.PHONY: layout layout-png extract test-temps
+.PHONY: layout layout-png extract test-core
 layout: build/layout/ptd_core.gds build/layout/ptd_core_sch.spice
 
 build/layout/ptd_core.gds: layout/ptd_core.tcl layout/fixgds.py
@@ -94,3 +94,7 @@ extract: build/extracted/ptd_core_temps.spice
 build/extracted/ptd_core_temps.spice: build/layout/ptd_core.gds build/layout/ptd_core_sch.spice layout/temps.tcl signoff/ptd_core.toml
 	signoff extract -D temps= signoff/ptd_core.toml ptd_core
 	tclsh layout/temps.tcl build/xschem/ptd_pair.spice build/extracted/ptd_core.spice $@
+
+# the drawn core's own sign-off: DRC, LVS, extraction and its row (about 100 s of CPU)
+test-core: layout extract
+	signoff run signoff/ptd_core.toml
