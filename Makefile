@@ -95,6 +95,6 @@ build/extracted/ptd_core_temps.spice: build/layout/ptd_core.gds build/layout/ptd
 	signoff extract -D temps= signoff/ptd_core.toml ptd_core
 	tclsh layout/temps.tcl build/xschem/ptd_pair.spice build/extracted/ptd_core.spice $@
 
-# the drawn core's own sign-off: DRC, LVS, extraction and its row (about 100 s of CPU)
+# the drawn core's own sign-off: DRC, LVS, extraction and its row (about 140 s of CPU)
 test-core: layout extract
 	signoff run signoff/ptd_core.toml

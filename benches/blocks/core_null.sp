@@ -1,5 +1,6 @@
 * core_null: the drawn core's transfer at its null, codes at 0: out - VREF with both
-* transducers at the chip's temperature, and the slope of out against Mhot's offset over +-1 C
+* transducers at the chip's temperature, and the slopes of out against Mhot's and against
+* Mref's offset over +-1 C (equal and opposite when every finger of each carries its offset)
 .include build/xschem/ptd_bias.spice
 .param dta_hot = 0 dta_ref = 0
 
@@ -30,5 +31,18 @@ let vo = v(out)
 set vm = $&vo
 let s_v_per_c = ($vp - $vm)/2
 echo "s_v_per_c = $&s_v_per_c"
+alterparam dta_hot = 0
+alterparam dta_ref = 1
+reset
+op
+let vo = v(out)
+set vp = $&vo
+alterparam dta_ref = -1
+reset
+op
+let vo = v(out)
+set vm = $&vo
+let sref_v_per_c = ($vp - $vm)/2
+echo "sref_v_per_c = $&sref_v_per_c"
 .endc
 .end
