@@ -54,7 +54,7 @@ ptd_core (the transducer pair, the mirrors, RL and both DACs) is drawn by layout
     make extract    # build/extracted/ptd_core.spice, then ptd_core_temps.spice with trise on Mhot and Mref
     signoff run signoff/ptd_core.toml
 
-One run of `make layout extract` and `signoff run signoff/ptd_core.toml` on the commit that added the Mref slope (50 s on 8 cores, 135 s of CPU): drc, lvs and pex pass (no error in the kit's KLayout deck; 142 devices and 77 nets match after merging), area 107,870 um² (506 x 213 um), and the extracted core's sensitivity at its null with the real bias (core_null bench) is 0.292, 0.263 and 0.325 V/°C at tt, ss_cold and ff_hot against 0.25 (against Mref's temperature −0.292, −0.263 and −0.325), with out − VREF at code 0 of −30.1, −17.6 and −40.7 mV. The run ends SIGNOFF FAIL on its lock check only: the project's copy of signoff/prithermdiff.limits.toml differs from the locked one. The whole-circuit benches above still run the schematic core.
+One run of `make layout extract` and `signoff run signoff/ptd_core.toml` on commit 41bd5ab (50 s on 8 cores, 135 s of CPU): drc, lvs and pex pass (no error in the kit's KLayout deck; 142 devices and 77 nets match after merging), area 107,870 um² (506 x 213 um), and the extracted core's sensitivity at its null with the real bias (core_null bench) is 0.292, 0.263 and 0.325 V/°C at tt, ss_cold and ff_hot against 0.25 (against Mref's temperature −0.292, −0.263 and −0.325), with out − VREF at code 0 of −30.1, −17.6 and −40.7 mV. The run ends SIGNOFF FAIL on its lock check only: the project's copy of signoff/prithermdiff.limits.toml differs from the locked one. The whole-circuit benches above still run the schematic core.
 
 ## Use
 
