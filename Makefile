@@ -96,5 +96,5 @@ build/extracted/ptd_core_temps.spice: build/layout/ptd_core.gds build/layout/ptd
 	tclsh layout/temps.tcl build/xschem/ptd_pair.spice build/extracted/ptd_core.spice $@
 
 # the drawn core's own sign-off: DRC, LVS, extraction and its row (about 140 s of CPU)
-test-core: layout extract
+test-core: netlists layout extract
 	signoff run signoff/ptd_core.toml
