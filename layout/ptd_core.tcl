@@ -36,7 +36,7 @@ set TAPG  0.80   ;# tap band centre to the nearest track
 
 # --- devices -----------------------------------------------------------------
 # A device: gen w l nf cols gates. w is the finger width; cols are the nf+1 source/drain
-# columns' nets from left to right, gates the nf gate nets. rhigh: gen w l {top bottom}.
+# columns' nets from left to right, gates the nf gate nets.
 array set devcell {}
 
 proc paintbox {layer x0 y0 x1 y1} {
@@ -79,43 +79,54 @@ proc devtype {gen w l nf} {
     return $devcell($key)
 }
 
-# pins: list of {x y net side}; side g goes up to the channel above, s down to the one below
+# pins of a device whose cell's lower-left corner is at (x, y): a list of {x y net side}; side
+# g goes up to the channel above (gates), s down to the one below (sources and drains)
+proc devpins {x y gen w l nf cols gates} {
+    lassign [devtype $gen $w $l $nf] c bb info
+    lassign $bb bx0 by0 bx1 by1
+    lassign $info dx dy gx gy
+    set ox [expr {$x - $bx0}]
+    set oy [expr {$y - $by0}]
+    set pitch [expr {$l + 0.38}]
+    set out {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend out [list [expr {$ox+$dx+$i*$pitch}] [expr {$oy+$dy}] [lindex $cols $i] s]
+    }
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend out [list [expr {$ox+$gx+$i*$pitch}] [expr {$oy+$gy}] [lindex $gates $i] g]
+    }
+    return $out
+}
+# the two heads of an rhigh segment whose cell's lower-left corner is at (x, y): {tx ty bx by}
+proc rheads {x y} {
+    lassign [devtype rhigh 0.5 10.5 1] c bb info
+    lassign $bb bx0 by0
+    lassign $info tx ty bx by
+    return [list [expr {$x-$bx0+$tx}] [expr {$y-$by0+$ty}] [expr {$x-$bx0+$bx}] [expr {$y-$by0+$by}]]
+}
+# places a device (REAL) and returns its width
 set pins {}
 set ndev 0
 proc place {x y gen w l nf cols gates} {
-    global pins ndev
-    lassign [devtype $gen $w $l $nf] c bb info
+    global pins ndev REAL
+    lassign [devtype $gen $w $l $nf] c bb
     lassign $bb bx0 by0 bx1 by1
-    box $x $y $x $y
-    getcell $c
-    identify d[incr ndev]
-    set ox [expr {$x - $bx0}]
-    set oy [expr {$y - $by0}]
-    if {$gen eq "rhigh"} {
-        lassign $info tx ty bx by
-        return [list [expr {$ox+$tx}] [expr {$oy+$ty}] [expr {$ox+$bx}] [expr {$oy+$by}] \
-                    [expr {$bx1-$bx0}] [expr {$by1-$by0}]]
+    if {$REAL} {
+        box $x $y $x $y
+        getcell $c
+        identify d[incr ndev]
     }
-    lassign $info dx dy gx gy
-    set pitch [expr {$l + 0.38}]
-    for {set i 0} {$i <= $nf} {incr i} {
-        lappend pins [list [expr {$ox+$dx+$i*$pitch}] [expr {$oy+$dy}] [lindex $cols $i] s]
-    }
-    for {set i 0} {$i < $nf} {incr i} {
-        lappend pins [list [expr {$ox+$gx+$i*$pitch}] [expr {$oy+$gy}] [lindex $gates $i] g]
-    }
-    return [list [expr {$bx1-$bx0}] [expr {$by1-$by0}]]
+    if {$gen ne "rhigh"} {set pins [concat $pins [devpins $x $y $gen $w $l $nf $cols $gates]]}
+    return [expr {$bx1 - $bx0}]
 }
 
-# a run of devices from x0 rightwards, gap apart; returns the x after the last
+# a run of devices from x0 rightwards, gap apart
 proc run {x0 y gap devs} {
     set x $x0
     foreach d $devs {
         lassign $d gen w l nf cols gates
-        lassign [place $x $y $gen $w $l $nf $cols $gates] dw dh
-        set x [expr {$x + $dw + $gap}]
+        set x [expr {$x + [place $x $y $gen $w $l $nf $cols $gates] + $gap}]
     }
-    return $x
 }
 proc runwidth {gap devs} {
     set x 0
@@ -323,14 +334,8 @@ proc rowpins {spec y} {
             set heads {}
             for {set i 0} {$i < $items} {incr i} {
                 set xi [expr {$x + $i * $gap}]
-                if {$REAL} {
-                    lappend heads [place $xi $y rhigh 0.5 10.5 1 {} {}]
-                } else {
-                    lassign [devtype rhigh 0.5 10.5 1] c bb info
-                    lappend heads [list [expr {$xi - $bx0 + [lindex $info 0]}] \
-                        [expr {$y - $by0 + [lindex $info 1]}] \
-                        [expr {$xi - $bx0 + [lindex $info 2]}] [expr {$y - $by0 + [lindex $info 3]}]]
-                }
+                place $xi $y rhigh 0.5 10.5 1 {} {}
+                lappend heads [rheads $xi $y]
             }
             # RL: segment i joins i+1 at the bottom for even i, at the top for odd i
             for {set i 0} {$i < $items - 1} {incr i} {
@@ -357,25 +362,7 @@ proc rowpins {spec y} {
         if {$align eq "r"} {set x [expr {$x - $wd}]}
         set hh [rowheight $items]
         if {$hh > $h} {set h $hh}
-        if {$REAL} {
-            run $x $y $gap $items
-        } else {
-            foreach d $items {
-                lassign $d gen w l nf cols gates
-                lassign [devtype $gen $w $l $nf] c bb info
-                lassign $bb bx0 by0 bx1 by1
-                lassign $info dx dy gx gy
-                set ox [expr {$x - $bx0}]
-                set pitch [expr {$l + 0.38}]
-                for {set i 0} {$i <= $nf} {incr i} {
-                    lappend pins [list [expr {$ox+$dx+$i*$pitch}] [expr {$y-$by0+$dy}] [lindex $cols $i] s]
-                }
-                for {set i 0} {$i < $nf} {incr i} {
-                    lappend pins [list [expr {$ox+$gx+$i*$pitch}] [expr {$y-$by0+$gy}] [lindex $gates $i] g]
-                }
-                set x [expr {$x + $bx1 - $bx0 + $gap}]
-            }
-        }
+        run $x $y $gap $items
     }
     return [list $h $pins]
 }
