@@ -59,4 +59,4 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 
 **A vector across two operating points.** In core_null.sp, `let vp = v(out)` before the next `op` was gone after it ('RHS invalid'): a vector lives in its plot. The deck keeps the value in a control variable (`set vp = $&vo`).
 
-CPU time of each step, measured here on the drawn core (one run each): `make layout` (Magic and the GDS fix) 2.5 s; `signoff run signoff/ptd_core.toml --only drc` 24 s of CPU (13 s wall, KLayout's deck); lvs 7 s; `signoff extract` 6 s; the core_null bench at three corners 113 s of CPU (six operating points a corner); the whole `signoff run signoff/ptd_core.toml` 135 s of CPU (50 s wall).
+CPU time of each step, measured here on the drawn core (one run each): `make layout` (Magic and the GDS fix) 2.5 s; `signoff run signoff/ptd_core.toml --only drc` 24 s of CPU (13 s wall, KLayout's deck); lvs 7 s; `signoff extract` 6 s; the core_null bench at three corners 113 s of CPU (six operating points a corner); the whole `signoff run signoff/ptd_core.toml` 135 s of CPU (50 s wall); `make test-core` from an empty build folder (netlists, layout, extraction, sign-off) 147 s of CPU (61 s wall).
