@@ -61,3 +61,19 @@ The CI run of f4c1f21 took 102 minutes on 8 cores (about 640 CPU-minutes), again
 | dtrange: the search's lines are shared, the first operating point for the logic level goes (`@vddd[dc]`) | dtrange at tt | | 4.7 min wall, 8.7 CPU-minutes | range_c 15, step_c 0.2941 to 0.3333, lsb_mv 89.03 to 90.06 as before |
 | d_cosim: the clock into the RTL as an XSPICE digital oscillator, with no analog CLK node, and 5 ns edges on the bridges into the kit buffers | calib's first 60 us at tt, both at once | 129 s (6,401 timepoints) | 26 s (2,033 timepoints) | out at 59 us 2.497304 V in both |
 | the same with 1 ns or 200 ps bridge edges | calib's first 20 us at tt | | | 'timestep too small' at 14.0 us, where aon rises, as with the d_osc clock alone |
+
+## Layout (ptd_core)
+
+**Querying the kit's generated cells in batch.** `findlabel` on a gencell's port returned the parent's box ('the box is not in the same coordinate system as the window') while the parent was the edit cell under `magic -dnull`. layout/ptd_core.tcl now loads the generated cell, runs `select top cell` and then `findlabel`, and loads the top cell back; the labels give the pin offsets (columns of a multi-finger device follow at l + 0.38 um).
+
+**Isolated Metal2 on rhigh heads.** With the generator's default `vias 1`, each of RL's 48 heads carried a 0.36 x 0.37 um Metal2 pad, under the 0.144 um2 minimum area (M2.d, Magic's DRC) wherever no wire met it. The segments are drawn with `vias 0` and joined on Metal1; only the two free ends get a Via1 of their own.
+
+**Via1 on a resistor head off its Metal1.** The first Via1 at RL's ends sat on the label, which is 0.04 um above the centre of the head's Metal1, and the kit's KLayout deck reported V1.c, V1.c1, M2.c1 and M1.d there. The via now sits on the Metal1's centre with a Metal1 pad of the head's size under it, and the Metal2 stub reaches 0.05 um past it.
+
+**rhigh without nSD and EXTBlock.** Magic writes the kit's rhigh with pSD, SalBlock and PolyRes only. layout/fixgds.py copies each rhigh cell's pSD to nSD (7/0) and EXTBlock (111/0), as the kit's PCell draws them, and fails if it finds no rhigh cell.
+
+**Ideal element in the LVS schematic.** signoff's LVS refused the first schematic: ptd_mirror's estimated output wire load (cparasitic, 100 fF) can't be drawn. The LVS schematic (build/layout/ptd_core_sch.spice, written by make) leaves the cparasitic lines out; the extracted netlist carries the drawn capacitance instead.
+
+**A vector across two operating points.** In core_null.sp, `let vp = v(out)` before the next `op` was gone after it ('RHS invalid'): a vector lives in its plot. The deck keeps the value in a control variable (`set vp = $&vo`).
+
+CPU time of each step, measured here on the drawn core (one run each): `make layout` (Magic and the GDS fix) 2.5 s; `signoff run signoff/ptd_core.toml --only drc` 24 s of CPU (13 s wall, KLayout's deck); lvs 7 s; `signoff extract` 6 s; the core_null bench at three corners 113 s of CPU (six operating points a corner); the whole `signoff run signoff/ptd_core.toml` 135 s of CPU (50 s wall); `make test-core` from an empty build folder (netlists, layout, extraction, sign-off) 147 s of CPU (61 s wall).
