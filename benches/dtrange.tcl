@@ -22,8 +22,8 @@ proc deck {offset} {
         @ROOT@ $root @BITS@ $bits @OFFSET@ $offset @DTS@ $dts] {* dtrange: trim search of ptd_analog with Mhot at offset + dT
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/ptd_core.spice
 .include @ROOT@/spice/ptd_analog.spice
+.param dta_hot = 0 dta_ref = 0
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -42,7 +42,8 @@ xana vdda vddd 0 vref aon pos6 pos5 pos4 pos3 pos2 pos1 pos0
 + neg6 neg5 neg4 neg3 neg2 neg1 neg0 heat lg_on hi_n lo_n vddsw ptd_analog
 
 .control
-set mhot = @n.xana.xcore.xpair.xmhot.nsg13_hv_nmos[dta]
+set core = xana.xcore.
+.include @ROOT@/benches/fingers.inc
 let vdl = @vddd[dc]
 set vdl = $&vdl
 let thd = vdl/2
@@ -51,7 +52,8 @@ set c0 = 128
 
 foreach dt @DTS@
   let t = @OFFSET@ + $dt
-  alter $mhot = $&t
+  set thot = $&t
+.include @ROOT@/benches/set_mhot.inc
 .include @ROOT@/benches/search.inc
   echo "code @OFFSET@ $dt $c"
   if $dt = 0
@@ -60,7 +62,8 @@ foreach dt @DTS@
 end
 
 * out either side of N0, Mhot at the offset
-alter $mhot = @OFFSET@
+set thot = @OFFSET@
+.include @ROOT@/benches/set_mhot.inc
 foreach kk -1 0 1
   let ctry = $c0 + $kk
 .include @ROOT@/benches/set_code.inc

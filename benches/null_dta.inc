@@ -1,5 +1,5 @@
 * null of out = VREF by Mhot's temperature offset at the present code, out rising with it
-* In: $mhot, $fstart (out - VREF at dta = 0, already simulated), $tspan (search within +-tspan).
+* In: $mhot (the list of Mhot's dta), $fstart (out - VREF at dta = 0, already simulated), $tspan (search within +-tspan).
 * Out: $tnull, $nullok (1 if |out - VREF| < 20 uV was reached inside the span).
 * Far from the null out clips at a rail, so the steps double from 1.5 C until out is linear
 * (|out - VREF| < 0.6 V); there a secant on the last two points closes in a few operating points.
@@ -51,7 +51,8 @@ repeat 16
       let tn = ($tlo + $thi)/2
     end
     set tn = $&tn
-    alter $mhot = $tn
+    set thot = $tn
+.include set_mhot.inc
     op
     let f = v(xana.out) - v(vref)
     set tb = $ta

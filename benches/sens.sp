@@ -1,16 +1,15 @@
 * sens: analog differential sensitivity of ptd_analog at its trim code, DC sweep of Mhot's temperature
 .include build/xschem/ptd_bias.spice
-.include build/xschem/ptd_pair.spice
-.include build/xschem/ptd_mirror.spice
-.include build/xschem/ptd_dac.spice
 .include build/xschem/ptd_window.spice
 .include build/xschem/ptd_comp.spice
 .include build/xschem/ptd_lsup.spice
 .include build/xschem/ptd_lsdn.spice
 .include build/xschem/ptd_heater.spice
 .include build/xschem/ptd_lgate.spice
-.include spice/ptd_core.spice
 .include spice/ptd_analog.spice
+
+* the extracted core takes each transducer's offset from these; the benches alter each finger
+.param dta_hot = 0 dta_ref = 0
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -61,7 +60,8 @@ xana vdda vddd 0 vref aon pos6 pos5 pos4 pos3 pos2 pos1 pos0
 + neg6 neg5 neg4 neg3 neg2 neg1 neg0 heat lg_on hi_n lo_n vddsw ptd_analog
 
 .control
-set mhot = @n.xana.xcore.xpair.xmhot.nsg13_hv_nmos[dta]
+set core = xana.xcore.
+.include benches/fingers.inc
 let vdl = @vddd[dc]
 set vdl = $&vdl
 let thd = vdl/2
@@ -82,12 +82,21 @@ if $nullok = 0
 end
 
 * operating point at the null
-alter $mhot = $tnull
+set thot = $tnull
+.include benches/set_mhot.inc
 op
 let vg_v = v(xana.vg)
-let itail_ua = @n.xana.xcore.xpair.xmtc.nsg13_hv_nmos[ids]*1e6
-let ihot_ua = @n.xana.xcore.xpair.xmhot.nsg13_hv_nmos[ids]*1e6
-let iref_ua = @n.xana.xcore.xpair.xmref.nsg13_hv_nmos[ids]*1e6
+* the transducers' currents, summed over their fingers
+set ids = .nsg13_hv_nmos[ids]
+let ihot_ua = 0
+foreach finger $mhot_fingers
+  let ihot_ua = ihot_ua + $pre$finger$ids*1e6
+end
+let iref_ua = 0
+foreach finger $mref_fingers
+  let iref_ua = iref_ua + $pre$finger$ids*1e6
+end
+let itail_ua = ihot_ua + iref_ua
 let vref_v = v(vref)
 set vrefv = $&vref_v
 echo "code_trim = $ntrim"
@@ -105,7 +114,8 @@ set sxy2 = 0
 foreach x -2 -1.75 -1.5 -1.25 -1 -0.75 -0.5 -0.25 0 0.25 0.5 0.75 1 1.25 1.5 1.75 2
   let t = $tnull + $x
   set t = $&t
-  alter $mhot = $t
+  set thot = $t
+.include benches/set_mhot.inc
   op
   let o = v(xana.out)
   set olist = ( $olist $&o )
@@ -143,13 +153,15 @@ destroy all
 
 * output swing limits, Mhot 8 C either side of the null
 let t = $tnull - 8
-alter $mhot = $&t
+set thot = $&t
+.include benches/set_mhot.inc
 op
 let out_min_v = v(xana.out)
 echo "out_min_v = $&out_min_v"
 destroy all
 let t = $tnull + 8
-alter $mhot = $&t
+set thot = $&t
+.include benches/set_mhot.inc
 op
 let out_max_v = v(xana.out)
 echo "out_max_v = $&out_max_v"

@@ -1,9 +1,6 @@
 * startup: ptd_bias with both DACs (in ptd_core) on its lines, aon release and a 10 us VDDA ramp
 .include build/xschem/ptd_bias.spice
-.include build/xschem/ptd_pair.spice
-.include build/xschem/ptd_mirror.spice
-.include build/xschem/ptd_dac.spice
-.include spice/ptd_core.spice
+.param dta_hot = 0 dta_ref = 0
 
 * VDDA at vdd; aon released at 5 us (100 ns edge); supply off at 40 us, then ramped 0 to vdd over 10 us
 * from 60 us with aon high (aon follows VDDA)

@@ -8,17 +8,16 @@
 * Code 0 is both the search's first trial and the untrimmed point, so one operating point
 * serves both, and the code found was simulated as the search's last kept trial.
 .include build/xschem/ptd_bias.spice
-.include build/xschem/ptd_pair.spice
-.include build/xschem/ptd_mirror.spice
-.include build/xschem/ptd_dac.spice
 .include build/xschem/ptd_window.spice
 .include build/xschem/ptd_comp.spice
 .include build/xschem/ptd_lsup.spice
 .include build/xschem/ptd_lsdn.spice
 .include build/xschem/ptd_heater.spice
 .include build/xschem/ptd_lgate.spice
-.include spice/ptd_core.spice
 .include spice/ptd_analog.spice
+
+* the extracted core takes each transducer's offset from these; the benches alter each finger
+.param dta_hot = 0 dta_ref = 0
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -67,8 +66,9 @@ xana vdda vddd 0 vref aon pos6 pos5 pos4 pos3 pos2 pos1 pos0
 + neg6 neg5 neg4 neg3 neg2 neg1 neg0 heat lg_on hi_n lo_n vddsw ptd_analog
 
 .control
-* Mhot: the transducer XMhot of ptd_pair inside ptd_core (instance xpair) of ptd_analog (xcore)
-set mhot = @n.xana.xcore.xpair.xmhot.nsg13_hv_nmos[dta]
+* Mhot's fingers in the extracted core
+set core = xana.xcore.
+.include benches/fingers.inc
 
 let vdl = @vddd[dc]
 set vdl = $&vdl

@@ -10,6 +10,8 @@
 # trise={dta_hot} or trise={dta_ref} (trise is the kit's instance parameter that goes to PSP's
 # dta), so a bench sets .param dta_hot and dta_ref.
 #
+# Beside OUT it writes OUT_fingers.inc, a control-language list of the fingers' instance names.
+#
 # It fails, writing nothing, if either device has a finger missing (count or total width
 # short of the schematic's), a finger of another length, a device on vg that is neither, a
 # device between dhot or dref and the tail that is not gated by vg, a finger that already
@@ -79,6 +81,7 @@ if {[lsearch -regexp $ls {^\.subckt ptd_core\s}] < 0} {fail "$extf holds no .sub
 if {[lsearch -regexp $ls {^\.ends}] < 0} {fail "$extf has no .ends"}
 
 array set n {hot 0 ref 0}
+array set fingers {hot {} ref {}}
 array set wsum {hot 0.0 ref 0.0}
 set out {}
 foreach l $ls {
@@ -122,6 +125,7 @@ foreach l $ls {
     if {[dict exists $p trise] || [dict exists $p dta]} {fail "a finger already has a temperature offset: '$l'"}
     if {abs($sz(l) - $want(xm$side,l)) > 0.01 * $want(xm$side,l)} {fail "a finger of M$side is not $want(xm$side,l) m long: '$l'"}
     incr n($side)
+    lappend fingers($side) [string tolower [lindex $w 0]]
     if {[dict exists $p m] && [dict get $p m] ne "1"} {fail "a finger with m: '$l'"}
     set wsum($side) [expr {$wsum($side) + $sz(w)}]
     lappend out "$l trise=\{dta_$side\}"
@@ -139,4 +143,14 @@ puts $fh "* written by layout/temps.tcl from $extf: trise on Mhot ($n(hot) finge
 puts -nonewline $fh [join $out \n]
 close $fh
 file rename -force $tmp $outf
+
+# the fingers' instance names, for benches that step a transducer's offset inside a run
+# (alter of each finger's dta: a .param can only change with reset, which ends a transient)
+set finf "[file rootname $outf]_fingers.inc"
+set fh [open $finf.tmp w]
+puts $fh "* written by layout/temps.tcl from $extf: the instances of Mhot's and Mref's fingers in ptd_core"
+puts $fh "set mhot_fingers = ( $fingers(hot) )"
+puts $fh "set mref_fingers = ( $fingers(ref) )"
+close $fh
+file rename -force $finf.tmp $finf
 puts "temps: trise={dta_hot} on $n(hot) fingers of Mhot, trise={dta_ref} on $n(ref) fingers of Mref"

@@ -20,7 +20,7 @@ proc check {name ok} {
 proc run {case} {
     global script pair here tmp
     set out [file join $tmp $case.out]
-    file delete -force $out
+    file delete -force $out [file rootname $out]_fingers.inc
     set rc [catch {exec tclsh $script $pair [file join $here cases temps_$case.spice] $out 2>@1} msg]
     set lines {}
     if {[file exists $out]} {
@@ -54,13 +54,18 @@ check "ok: the Mhot fingers are X0, X2 ... X38" [expr {[lsort -integer $hot] eq 
 check "ok: the Mref fingers are X1, X3 ... X39" [expr {[lsort -integer $ref] eq $odds}]
 check "ok: nothing else carries trise" [expr {[grepl $lines {trise=}] == 40}]
 check "ok: the continuation line is joined and marked" [expr {[grepl $lines {^X14 xpair_tail vg dhot .* as=1.9p .*trise=\{dta_hot\}$}] == 1}]
+set f [open [file join $tmp ok_fingers.inc]]; set finc [read $f]; close $f
+check "ok: the fingers' list names X0, X2 ... X38 for Mhot" \
+    [expr {[regexp -line {^set mhot_fingers = \( (.*) \)$} $finc -> names] && [lsort -dictionary $names] eq [lsort -dictionary [lmap i $evens {string cat x $i}]]}]
+check "ok: the fingers' list names X1, X3 ... X39 for Mref" \
+    [expr {[regexp -line {^set mref_fingers = \( (.*) \)$} $finc -> names] && [lsort -dictionary $names] eq [lsort -dictionary [lmap i $odds {string cat x $i}]]}]
 check "ok: other lines kept" [expr {[grepl $lines {^X42 VDDA aon dref }] == 1 && [grepl $lines {^C1 dref VSS 12.4f$}] == 1}]
 
 # one finger of Mhot missing: fails with a plain message, writes nothing
 lassign [run missing] rc msg lines
 check "missing: exit 1" [expr {$rc == 1}]
 check "missing: says a finger is missing" [string match "*Mhot*190u, not 200u*missing*" $msg]
-check "missing: writes nothing" [expr {[llength $lines] == 0}]
+check "missing: writes nothing" [expr {[llength $lines] == 0 && ![file exists [file join $tmp missing_fingers.inc]]}]
 
 # a garbled netlist fails and writes nothing
 lassign [run garbled] rc msg lines

@@ -8,7 +8,7 @@ bout out 0 v = min(max(1.65 + slope*(v(t) - t0), 0.2), 3.06)
 rout out 0 1meg
 .ends
 .control
-set mhot = @vt[dc]
+set mhot = ( @vt[dc] )
 op
 let f = v(xana.out) - v(vref)
 set fstart = $&f
