@@ -35,15 +35,16 @@ test-units:
 
 rtl: build/rtl/ptd_digital
 
-build/rtl/ptd_digital: rtl/ptd_digital.sv rtl/ptd_keep.sv rtl/ptd_search.sv
+build/rtl/ptd_digital: rtl/ptd_digital.sv rtl/ptd_seq.sv rtl/ptd_search.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
 clean:
 	rm -rf build
 
-# logic: RTL compile check, synthesis to kit cells, smoke testbench
-LOGIC := ptd_keep ptd_search
+# logic (ptd_seq and ptd_search, all on the switched rail): RTL compile check,
+# synthesis to kit cells, smoke testbench
+LOGIC := ptd_seq ptd_search
 LOGIC_RTL := $(LOGIC:%=rtl/%.sv)
 
 .PHONY: rtl-check test-logic
@@ -53,12 +54,13 @@ rtl-check:
 
 synth: $(LOGIC:%=build/syn/%.spice)
 
-build/syn/ptd_keep.v build/syn/ptd_search.v build/syn/ptd_keep.ports build/syn/ptd_search.ports &: syn/synth.tcl $(LOGIC_RTL)
+build/syn/ptd_seq.v build/syn/ptd_search.v build/syn/ptd_seq.ports build/syn/ptd_search.ports &: syn/synth.tcl $(LOGIC_RTL)
 	@mkdir -p build/syn
 	TMPDIR=/tmp yosys -q -c syn/synth.tcl
 
 build/syn/%.spice: build/syn/%.v build/syn/%.ports syn/spice_netlist.tcl
 	tclsh syn/spice_netlist.tcl $< build/syn/$*.ports $@
 
-test-logic:
+# the smoke test runs on the RTL and on the synthesised netlists
+test-logic: synth
 	tclsh tests/logic_smoke.tcl

@@ -29,8 +29,10 @@ results, are in review.md.
      - CLK may stop in power-down. If it stops together with EN, ptd_keep never sees EN low, so the analog
        side stays on, or ptd_search stays powered and leaks about 1 uA at ff_hot.
      - high
-     - The pin table states that CLK must run 5 cycles after EN falls (EN synchroniser, isolation, header
-       off). With RST_N low the same happens without a clock.
+     - First fix: the pin table stated that CLK must run 5 cycles after EN falls (EN synchroniser,
+       isolation, header off). Since revision 2 no flip-flop stays on: ptd_seq and ptd_search sit on
+       vddsw, which the header switches from EN without a clock, so CLK may stop with EN. The smoke test
+       stops CLK with EN in most of its power-downs.
      - The power bench measures the power-down current twice: with CLK running, and after CLK stops
        30 cycles after EN falls, both judged against the 1 uA limit. That run does not finish within
        CI's limit yet, so the case stays open on signoff/pending (powerdown_current).
@@ -39,7 +41,11 @@ results, are in review.md.
        stays valid if EN drops mid-search. BUSY was low during the wake, so a user waiting for BUSY = 0 or
        V0 = 1 reads the stale code.
      - medium
-     - ptd_keep clears V0 at the start of every SEL = 0 wake, and drives BUSY from EN's synchronised rise
-       until the search ends. The datasheet tells the user to wait for BUSY to rise and then fall before
+     - ptd_seq clears V0 at the start of every SEL = 0 wake and checks the clear before the search, raises
+       BUSY at its first clock, drops it only once V0 reads back after the write, and holds every result
+       pin low until then. The datasheet tells the user to wait for BUSY to rise and then fall before
        reading V0 and N0.
-     - tests/logic_smoke (recalibration and EN dropped mid-search), 55 checks passed in CI.
+     - tests/logic_smoke (recalibration, EN dropped mid-search and during the N0 write, result pins
+       watched every 10 ns): 79 checks on the RTL and 79 on the synthesised netlists passed in
+       ``make test-logic`` when ptd_seq was written; not yet run in CI. The earlier ptd_keep version
+       passed 55 checks in CI.

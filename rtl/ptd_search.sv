@@ -1,26 +1,26 @@
 // ptd_search: successive-approximation search for the offset code.
-// On start we turn the analog side on, wait for its bias, then try each bit of
-// c = N + 128 from the top, hold it for 32 clocks and clear it if the output sits
-// below the window (lo_n = 0). A ninth hold reads hi_n alone. The module sits
-// behind the power header and wakes with every flop unknown, so keep holds it in
-// reset first. Its clock is gated whenever no search runs.
+// On start it turns the analog side on, waits 24 clocks for its bias, then tries
+// each bit of c = N + 128 from the top, holds it for 32 clocks and clears it if
+// the output sits below the window (lo_n = 0); a ninth hold reads hi_n alone.
+// At the end it turns the analog side off and raises done, which stays high with
+// code and valid until the next start; its clock is gated whenever no search runs.
+//
+// start and done are levels, not pulses: ptd_seq holds start until aon answers,
+// and reads code and valid a clock after it sees done. The two blocks' gated
+// clocks may then arrive with some skew and no edge is missed.
 `timescale 1ns/1ps
 module ptd_search (
   input  logic       clk,
-  input  logic       srst_n,
+  input  logic       rst_n,
   input  logic       start,
-  input  logic       sel_q,
   input  logic       hi_n,
   input  logic       lo_n,
   output logic [6:0] pos,
   output logic [6:0] neg,
   output logic       aon,
-  output logic       busy,
   output logic       done,
-  output logic [7:0] code,
-  output logic       store0,
-  output logic [7:0] n1,
-  output logic       v1
+  output logic       valid,
+  output logic [7:0] code
 );
   localparam logic [4:0] SETTLE_LAST = 5'd23;
   localparam logic [4:0] HOLD_LAST = 5'd31;
@@ -34,20 +34,19 @@ module ptd_search (
   logic [2:0] bit_index;
   logic [4:0] timer;
   logic [7:0] c;
-  logic       fault;
-  logic       gate_en;
+  logic       ok;
   logic       gclk;
 
-  // clock gate
-  // The enable takes ~srst_n as well, so the reset also sees clock edges while
-  // the flops are still unknown after wake. Synthesis takes the kit's gate cell,
-  // whose latch closes before the enable can change.
+  // clock gate: on from start to the edge that raises done
+  // Synthesis takes the kit's gate cell, whose latch closes before the enable can
+  // change; a plain latch and AND cut the clock short on transistors.
   logic gate_on;
-  assign gate_on = start | aon | done | ~srst_n;
+  assign gate_on = start | aon;
 
 `ifdef SYNTHESIS
   sg13g2_lgcp_1 u_clock_gate (.GCLK(gclk), .CLK(clk), .GATE(gate_on));
 `else
+  logic gate_en;
   always_latch
     if (!clk) gate_en = gate_on;
 
@@ -66,32 +65,26 @@ module ptd_search (
 
   logic [7:0] decided;
   logic [7:0] next_trial;
-  logic       valid;
 
   assign decided = lo_n ? c : (c & ~(8'd1 << bit_index));
   assign next_trial = decided | (8'd1 << (bit_index - 3'd1));
-  assign valid = hi_n & ~fault & (c >= 8'd2) & (c <= 8'd254);
 
+  // N in two's complement; end codes (c of 0, 1 and 255) are never valid
   assign code = {~c[7], c[6:0]};
-  assign busy = aon;
+  assign valid = done & ok & (c >= 8'd2) & (c <= 8'd254);
 
-  always_ff @(posedge gclk or negedge srst_n)
-    if (!srst_n) begin
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n) begin
       phase <= IDLE;
       bit_index <= 3'd0;
       timer <= 5'd0;
       c <= 8'd0;
-      fault <= 1'b0;
+      ok <= 1'b0;
       aon <= 1'b0;
       pos <= 7'd0;
       neg <= 7'd0;
       done <= 1'b0;
-      store0 <= 1'b0;
-      n1 <= 8'd0;
-      v1 <= 1'b0;
     end else begin
-      done <= 1'b0;
-      store0 <= 1'b0;
       timer <= timer + 5'd1;
 
       case (phase)
@@ -100,7 +93,8 @@ module ptd_search (
           if (start) begin
             phase <= SETTLE;
             aon <= 1'b1;
-            fault <= 1'b0;
+            done <= 1'b0;
+            ok <= 1'b1;
             c <= 8'd0;
           end
         end
@@ -117,7 +111,7 @@ module ptd_search (
         TRIAL:
           if (timer == HOLD_LAST) begin
             // both comparators low is a dead analog side, never a real reading
-            if (!hi_n && !lo_n) fault <= 1'b1;
+            if (!hi_n && !lo_n) ok <= 1'b0;
 
             if (bit_index == 3'd0) begin
               phase <= CHECK;
@@ -132,17 +126,13 @@ module ptd_search (
 
         CHECK:
           if (timer == HOLD_LAST) begin
+            // the final code must not sit above the window
+            if (!hi_n) ok <= 1'b0;
             phase <= IDLE;
             aon <= 1'b0;
             pos <= 7'd0;
             neg <= 7'd0;
             done <= 1'b1;
-            if (sel_q) begin
-              n1 <= code;
-              v1 <= valid;
-            end else begin
-              store0 <= valid;
-            end
           end
       endcase
     end

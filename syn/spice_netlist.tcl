@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Writes a SPICE subcircuit of sg13g2 cells from a netlist that syn/synth.tcl made.
-#   tclsh syn/spice_netlist.tcl build/syn/ptd_keep.v build/syn/ptd_keep.ports build/syn/ptd_keep.spice
+#   tclsh syn/spice_netlist.tcl build/syn/ptd_seq.v build/syn/ptd_seq.ports build/syn/ptd_seq.spice
 #
 # The subcircuit's ports are VDD VSS, then the RTL module's ports in the order of
 # its header (yosys' portlist, taken before mapping reorders them), each bus bit by

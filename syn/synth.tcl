@@ -1,4 +1,4 @@
-# Synthesis of ptd_keep and ptd_search to sg13g2 cells: yosys -c syn/synth.tcl
+# Synthesis of the gated logic, ptd_seq and ptd_search, to sg13g2 cells: yosys -c syn/synth.tcl
 # Each module gets a yosys of its own: a second read_slang in one session
 # reordered the ports of the second module.
 yosys -import
@@ -16,7 +16,7 @@ set ::env(TMPDIR) /tmp
 file mkdir build/syn
 
 if {![info exists ::env(PTD_SYN_TOP)]} {
-  foreach top {ptd_keep ptd_search} {
+  foreach top {ptd_seq ptd_search} {
     set ::env(PTD_SYN_TOP) $top
     exec yosys -q -l build/syn/$top.log -c [info script] >@ stdout 2>@ stderr
   }
@@ -29,7 +29,9 @@ if {![info exists ::env(PTD_SYN_TOP)]} {
   # port order of the RTL header, for the SPICE netlist
   tee -q -o build/syn/$top.ports portlist $top
 
-  synth -top $top -flatten
+  # -nofsm keeps the state registers as written: Yosys' one-hot recoding made
+  # ptd_seq's three state flops eight
+  synth -top $top -flatten -nofsm
 
   # flops and latches first, then the logic around them
   dfflibmap -liberty $liberty

@@ -18,19 +18,27 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 
 **Window half-width against the output step.** The plan's d of 70 to 120 mV assumed an output step of about 85 mV at every corner. With the real step (73 mV at ss_cold, 116 mV at ff_hot in dtrange) and six 1u/10u rhigh segments per side, d was 143 mV at ff_hot, and the trimmed output could then sit up to d from VREF, too close to the 150 mV limit. Rw is now two segments of the shared rhigh unit (0.5u/10.5u, the same as RB and RL), so d = n*Ut*ln(K)*Rw/RB tracks the step: 69.5, 52.9 and 95.4 mV at tt, ss_cold and ff_hot (window bench). The window then always holds one step with margin (2d - step = 52, 32 and 74 mV), and the trimmed output stays within d of VREF.
 
-**Clock gate cut short on transistors.** The latch-and-AND clock gate, mapped to dlhq and and2 cells, let the enable fall before the latch closed, so only some flip-flops took the last edge: BUSY fell but N0 and V0 were not stored. Under SYNTHESIS both modules now use the kit's sg13g2_lgcp_1, and the EN synchroniser is clocked through an always-on lgcp too, so that its clock has the same insertion delay.
+**Clock gate cut short on transistors.** The latch-and-AND clock gate, mapped to dlhq and and2 cells, let the enable fall before the latch closed, so only some flip-flops took the last edge: BUSY fell but N0 and V0 were not stored. Under SYNTHESIS both modules now use the kit's sg13g2_lgcp_1, and the EN synchroniser is clocked through an always-on lgcp too, so that its clock has the same insertion delay. (ptd_keep and its EN synchroniser are gone since; ptd_seq and ptd_search keep one lgcp_1 each.)
 
-**ptd_keep leaks too much at ff_hot.** The kept logic in sg13g2 cells draws 2.89 uA from VDDD at ff_hot with the clock stopped (keep_leak bench), against its 0.45 uA budget. Single-cell operating points at fast, 1.32 V, 125 °C give about 100 nA for dfrbpq_1, 58 nA for lgcp_1 and 27 nA for mux2_1, so the nine N0 and V0 flip-flops alone take about 0.9 uA. Not fixed yet: N0 and V0 move into hv latches on VDDA (ptd_n0hv), the plan's fallback.
+**ptd_keep leaks too much at ff_hot.** The kept logic in sg13g2 cells draws 2.89 uA from VDDD at ff_hot with the clock stopped (keep_leak bench), against its 0.45 uA budget. Single-cell operating points at fast, 1.32 V, 125 °C give about 100 nA for dfrbpq_1, 58 nA for lgcp_1 and 27 nA for mux2_1, so the nine N0 and V0 flip-flops alone take about 0.9 uA. The plan moved every flip-flop behind the header: ptd_keep is removed, ptd_seq and ptd_search both sit on vddsw, and N0 and V0 go into hv latches on VDDA (ptd_ret). The keep_leak and cells_time decks, which instantiated ptd_keep, went with it. Whether the power-down row is met is for the power bench to show.
 
 **Port order after a second read_slang.** Reading the second module in the same Yosys session reordered its ports. syn/synth.tcl starts one Yosys per module and records the RTL's port order, and the SPICE writer checks it against the netlist.
 
 **Off-state operating point.** With aon = 0 the DC operating point of the analog side fails gmin and source stepping and converges only through ngspice's transient fallback (signoff notes it on the startup bench). Some nodes of the bias and DACs are then held only by leakage. Not fixed yet: each such node needs a defined off level.
 
+**A one-clock start pulse between two gated clocks.** Found by reading, not by a run: ptd_keep's start was a pulse of one clock into ptd_search, whose gated clock comes from a different lgcp_1. The cell netlists have no clock tree, and an lgcp_1 driving the search's 35 flip-flops likely has a slower edge than one driving a dozen (not measured), so the search's flops could take the clock after start had already fallen again, miss it, and stop their own clock: a hang with BUSY high. In ptd_seq, start is held until the search answers with aon, done stays high until the next start, and the sequencer reads code and valid a clock after it sees done, so a skew between the two clocks costs a clock and loses nothing. The reset, released on a falling edge, reaches both blocks half a period before either is clocked.
+
+**Reset released on an arbitrary edge.** por_n and RST_N are asynchronous; released close to a clock edge, some of ptd_seq's flops would leave reset a clock before the others, and BUSY could rise with the state machine still in its first state. Also found by reading. Two flops on the falling edge of the free-running clock now release the reset for both blocks.
+
+**One-hot recoding by Yosys.** synth turned ptd_seq's three state flops into eight (18 flip-flops in all). syn/synth.tcl now passes -nofsm: ptd_seq has 13 flip-flops, ptd_search 35 (95 and 221 cells, 906 and 2,260 transistors).
+
 ## Benches
 
-**Flip-flops flipping within one step.** In the cell-level decks at ff_hot with a 50 ns step, Newton flipped several flip-flops before the clock edge reached them (trtol 7). The keep_leak and cells_time decks set trtol = 1.
+**Flip-flops flipping within one step.** In the cell-level decks at ff_hot with a 50 ns step, Newton flipped several flip-flops before the clock edge reached them (trtol 7). The keep_leak and cells_time decks set trtol = 1 (both were removed with ptd_keep; power keeps it).
 
 **$isunknown in this Icarus build.** It reported a concatenation of known values as unknown. The smoke test uses a reduction XOR compared with 1'bx.
+
+**The kit's Verilog cell models in Icarus.** sg13g2_stdcell.v does not compile in Icarus 13 ("ifnone with an edge-sensitive path is not supported"). The smoke test's gate-level pass turns the synthesised netlists into functional Verilog with Yosys from the kit's typical Liberty, and models the one cell Yosys cannot read from it, sg13g2_lgcp_1 (a statetable), in tests/models/sg13g2_lgcp_1.v.
 
 
 **Double clock edges through d_cosim.** An adc_bridge with in_low below in_high passes the unknown state, so 0 to x to 1 reached the RTL as two rising edges and every counter ran twice as fast. The bridges now use one threshold at VDDD/2.
