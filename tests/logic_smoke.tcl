@@ -61,7 +61,7 @@ foreach {top instance} {ptd_seq u_seq ptd_search u_search} {
   set text [read $channel]
   close $channel
   # every flop's state is a reg; the only cell left must be the clock gate, modelled
-  # in tests/models
+  # in tests/lgcp_model.v
   set regs 0
   foreach line [split $text "\n"] {
     if {[regexp {^\s*reg\s+(\\\S+|\w+)\s*;} $line -> name]} {
@@ -89,7 +89,7 @@ puts $channel [join $scramble "\n"]
 close $channel
 
 set gate_image [file join $work gates.vvp]
-set sources [list $wrapper {*}$gate_sources [file join $root tests models sg13g2_lgcp_1.v] $bench]
+set sources [list $wrapper {*}$gate_sources [file join $root tests lgcp_model.v] $bench]
 if {[catch {exec iverilog -g2012 -DGATES -I$work -s logic_smoke -o $gate_image {*}$sources 2>@1} message]} {
   give_up "gate-level pass: $message"
 }

@@ -38,7 +38,7 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 
 **$isunknown in this Icarus build.** It reported a concatenation of known values as unknown. The smoke test uses a reduction XOR compared with 1'bx.
 
-**The kit's Verilog cell models in Icarus.** sg13g2_stdcell.v does not compile in Icarus 13 ("ifnone with an edge-sensitive path is not supported"). The smoke test's gate-level pass turns the synthesised netlists into functional Verilog with Yosys from the kit's typical Liberty, and models the one cell Yosys cannot read from it, sg13g2_lgcp_1 (a statetable), in tests/models/sg13g2_lgcp_1.v.
+**The kit's Verilog cell models in Icarus.** sg13g2_stdcell.v does not compile in Icarus 13 ("ifnone with an edge-sensitive path is not supported"). The smoke test's gate-level pass turns the synthesised netlists into functional Verilog with Yosys from the kit's typical Liberty, and models the one cell Yosys cannot read from it, sg13g2_lgcp_1 (a statetable), in tests/lgcp_model.v.
 
 
 **Double clock edges through d_cosim.** An adc_bridge with in_low below in_high passes the unknown state, so 0 to x to 1 reached the RTL as two rising edges and every counter ran twice as fast. The bridges now use one threshold at VDDD/2.
