@@ -35,6 +35,7 @@ test-units:
 	tclsh tests/test_dc_search.tcl
 	tclsh tests/test_bias_loop.tcl
 	tclsh tests/test_temps.tcl
+	$(MAKE) --no-print-directory test-layout-rules
 
 rtl: build/rtl/ptd_digital
 
@@ -70,7 +71,7 @@ test-logic:
 # Magic leaves out of rhigh. The schematic for LVS is the core's SPICE with its three leaves.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-.PHONY: layout layout-png extract test-core
+.PHONY: layout layout-png layout-rules test-layout-rules extract test-core
 layout: build/layout/ptd_core.gds build/layout/ptd_core_sch.spice
 
 build/layout/ptd_core.gds: layout/ptd_core.tcl layout/fixgds.py
@@ -86,6 +87,14 @@ build/layout/ptd_core_sch.spice: Makefile spice/ptd_core.spice build/xschem/ptd_
 	  echo "* the estimated wire loads (cparasitic) are left out: the extraction has the drawn ones"; \
 	  cat build/xschem/ptd_pair.spice build/xschem/ptd_mirror.spice build/xschem/ptd_dac.spice spice/ptd_core.spice \
 	    | grep -v ' cparasitic '; } > $@
+
+# the specification's own measure of two kit rules (LU.b, space beside wide metal) on the core
+layout-rules: build/layout/ptd_core.gds
+	$(PYTHON_EXE) layout/rule_lub.py build/layout/ptd_core.gds
+	$(PYTHON_EXE) layout/rule_widemetal.py build/layout/ptd_core.gds
+
+test-layout-rules:
+	$(PYTHON_EXE) tests/test_layout_rules.py
 
 layout-png: build/layout/ptd_core.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/ptd_core_layout.png
