@@ -50,10 +50,10 @@ def draw(name, shapes, side="left"):
     return path
 
 
-def run(script, *args):
+def run(script, *args, env=None):
     """(exit code, figures, output)"""
     proc = subprocess.run([sys.executable, script, *args], capture_output=True, text=True,
-                          timeout=120)
+                          timeout=120, env=env)
     figures = {}
     for line in proc.stdout.splitlines():
         m = re.match(r"^(\w+) = (\S+)$", line)
@@ -221,6 +221,9 @@ for name, script in (("rule_lub", LUB), ("rule_widemetal", WIDE)):
                        ("no GDS named", [])):
         rc, fig, out = run(script, *args)
         check(f"{name}: {what} fails", rc == 2 and "error" in out and not fig, out)
+    no_kit = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    rc, fig, out = run(script, good, env=no_kit)
+    check(f"{name}: no PDK_ROOT (no layer table) fails", rc == 2 and "PDK_ROOT" in out and not fig, out)
 
 print(f"layout rules: {passed} checks passed, {failed} failed")
 sys.exit(1 if failed else 0)

@@ -80,4 +80,4 @@ The CI run of f4c1f21 took 102 minutes on 8 cores (about 640 CPU-minutes), again
 
 **The kit's Mn.e between two wide lines.** The kit's KLayout deck (KLayout 0.30.8, run_drc.py with the metaln table, deep and flat) reports no M2.e for two 1 um wide Metal2 lines 0.23 um apart over 3 um, though 0.24 um is the limit; a wide line beside a narrow one is reported. layout/rule_widemetal.py counts that space as one violation (case M2_two_wide of tests/test_layout_rules.py). The core has no such pair (widemetal_violations = 0).
 
-CPU time of each step, measured here on the drawn core (one run each): `make layout` (Magic and the GDS fix) 2.5 s; `signoff run signoff/ptd_core.toml --only drc` 24 s of CPU (13 s wall, KLayout's deck); lvs 7 s; `signoff extract` 6 s; the core_null bench at three corners 113 s of CPU (six operating points a corner); the whole `signoff run signoff/ptd_core.toml` 135 s of CPU (50 s wall); `make test-core` from an empty build folder (netlists, layout, extraction, sign-off) 147 s of CPU (61 s wall). The project's own rule checks, measured on commit 2f6afcb: `make layout-rules` (both scripts on the core's GDS) 0.6 s of CPU; `make test-layout-rules` (171 checks on about 190 drawn layouts, one script run each) 22 s of CPU (28 s wall); the planted layout fault inside `signoff run signoff/ptd_core.toml` 9 s (the whole run 145 s of CPU, 62 s wall).
+CPU time of each step, measured here on the drawn core (one run each): `make layout` (Magic and the GDS fix) 2.5 s; `signoff run signoff/ptd_core.toml --only drc` 24 s of CPU (13 s wall, KLayout's deck); lvs 7 s; `signoff extract` 6 s; the core_null bench at three corners 113 s of CPU (six operating points a corner); the whole `signoff run signoff/ptd_core.toml` 135 s of CPU (50 s wall); `make test-core` from an empty build folder (netlists, layout, extraction, sign-off) 147 s of CPU (61 s wall). The project's own rule checks, measured on commit 2f6afcb: `make layout-rules` (both scripts on the core's GDS) 0.6 s of CPU; `make test-layout-rules` (171 checks, now 173, on about 190 drawn layouts, one script run each) 22 s of CPU (28 s wall); the planted layout fault inside `signoff run signoff/ptd_core.toml` 9 s (the whole run 145 s of CPU, 62 s wall).
