@@ -56,7 +56,7 @@ ptd_core (the transducer pair, the mirrors, RL and both DACs) is drawn by layout
 
 One run of `make layout extract` and `signoff run signoff/ptd_core.toml` on commit 41bd5ab (50 s on 8 cores, 135 s of CPU): drc, lvs and pex pass (no error in the kit's KLayout deck; 142 devices and 77 nets match after merging), area 107,870 um² (506 x 213 um), and the extracted core's sensitivity at its null with the real bias (core_null bench) is 0.292, 0.263 and 0.325 V/°C at tt, ss_cold and ff_hot against 0.25 (against Mref's temperature −0.292, −0.263 and −0.325), with out − VREF at code 0 of −30.1, −17.6 and −40.7 mV. The run ends SIGNOFF FAIL on its lock check only: the project's copy of signoff/prithermdiff.limits.toml differs from the locked one. The whole-circuit benches above still run the schematic core.
 
-Two of the kit's rules are measured again by the project's own scripts, on top of the kit's deck that sign-off runs (`make layout-rules`, KLayout's Python module). layout/rule_lub.py takes the distance from every point of N+ active outside NWell to the nearest substrate tie (LU.b, 20 um); the kit's deck only asks that each N+ shape touch a tie grown by 20 um. layout/rule_widemetal.py measures the space in front of every edge of a wide line: M1.e and M1.f, Mn.e and Mn.f on Metal2 to Metal5, and TM2.bR, which the kit's deck runs only as a recommended rule. Each script's comment says where its definition of width and parallel run differs from the kit's. On commit 2f6afcb the core gives lub_violations = 0, with its farthest N+ point 7.865 um from a tie (50 N+ areas, 3 tie bands), and widemetal_violations = 0 (100 wide edges each on Metal1, Metal2 and Metal3, none on Metal4, Metal5 or TopMetal2). Their tests, 173 checks on small layouts that the test draws, pass (`make test-layout-rules`, part of `make test-units`).
+Two of the kit's rules are measured again by the project's own scripts, on top of the kit's deck that sign-off runs (`make layout-rules`, KLayout's Python module). layout/rule_lub.py takes the distance from every point of N+ active outside NWell to the nearest substrate tie (LU.b, 20 um); the kit's deck only asks that each N+ shape touch a tie grown by 20 um. layout/rule_widemetal.py measures the space in front of every edge of a wide line: M1.e and M1.f, Mn.e and Mn.f on Metal2 to Metal5, and TM2.bR, which the kit's deck runs only as a recommended rule. Each script's comment says where its definition of width and parallel run differs from the kit's. On commit 2f6afcb the core gives lub_violations = 0, with its farthest N+ point 7.865 um from a tie (50 N+ areas, 3 tie bands), and widemetal_violations = 0 (100 wide edges each on Metal1, Metal2 and Metal3, none on Metal4, Metal5 or TopMetal2). Their tests on small layouts that the test draws pass (`make test-layout-rules`, part of `make test-units`): 171 checks on commit 2f6afcb, and 173 on commit 2809208, which adds a run with no PDK_ROOT for each script.
 
 signoff/ptd_core.toml plants one layout fault, tests/faults/layout_slip.patch: each DAC's unit map gives both centre slots to bit 0, so bit 0 is drawn with two units. The same run of `signoff run signoff/ptd_core.toml` on commit 2f6afcb (145 s of CPU, 62 s wall) caught it by lvs in 9 s and ended SIGNOFF PASS; drc, lvs and pex passed, and core_sensitivity was 0.263 V/°C at ss_cold.
 
