@@ -4,7 +4,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := ptd_bias ptd_pair ptd_mirror ptd_dac ptd_window ptd_comp \
-         ptd_lsup ptd_lsdn ptd_heater ptd_lgate
+         ptd_lsup ptd_lsdn ptd_heater ptd_lgate ptd_clamp ptd_ret
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists rtl synth test test-units main clean

@@ -4,41 +4,338 @@ K {}
 V {}
 S {}
 E {}
-T {ptd_lgate: hv PMOS header VDDD -> vddsw for the gated search logic.} -400 -300 0 0 0.3 0.3 {}
-T {on = 1 (VDDA): gate g = 0, header on; on = 0: g = VDDA, header off with its gate 2.1 V above its source,} -400 -280 0 0 0.3 0.3 {}
-T {and MC clamps vddsw to VSS. Header sized for 20 uA through it with < 5 mV (Ron < 250 Ohm at ss_cold, Vsg 1.08 V).} -400 -260 0 0 0.3 0.3 {}
-T {Decoupling estimate: the search draws about 0.2 pC at a clock edge (30 flip-flop clock pins and the hold} -400 -240 0 0 0.3 0.3 {}
-T {counter), so CD = 12 pF keeps that droop under 20 mV; Ron*CD = 3 ns refills it well within 1 us.} -400 -220 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -700 0 0 {name=p1 lab=VDDA}
-C {iopin.sym} -400 -680 0 0 {name=p2 lab=VDDD}
-C {iopin.sym} -400 -660 0 0 {name=p3 lab=VSS}
-C {ipin.sym} -400 -640 0 0 {name=p4 lab=on}
-C {opin.sym} -400 -620 0 0 {name=p5 lab=vddsw}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MGp l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=on}
-C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=g}
-C {lab_pin.sym} 20 0 0 1 {name=l9 sig_type=std_logic lab=VDDA}
-T {gate driver: g = not on, at VDDA level} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MGn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l10 sig_type=std_logic lab=g}
-C {lab_pin.sym} 280 0 0 0 {name=l11 sig_type=std_logic lab=on}
-C {lab_pin.sym} 320 30 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 0 0 1 {name=l13 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MH l=0.45u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l14 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 580 0 0 0 {name=l15 sig_type=std_logic lab=g}
-C {lab_pin.sym} 620 30 0 1 {name=l16 sig_type=std_logic lab=vddsw}
-C {lab_pin.sym} 620 0 0 1 {name=l17 sig_type=std_logic lab=VDDD}
-T {header: 100 um, Ron < 250 Ohm} 540 50 0 0 0.2 0.2 {}
-T {at ss_cold (Vsg = 1.08 V)} 540 65 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MC l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l18 sig_type=std_logic lab=vddsw}
-C {lab_pin.sym} 880 0 0 0 {name=l19 sig_type=std_logic lab=g}
-C {lab_pin.sym} 920 30 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 0 0 1 {name=l21 sig_type=std_logic lab=VSS}
-T {off clamp: vddsw to VSS when on = 0} 840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CD model=cap_cmim w=90e-6 l=90e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 1 {name=l22 sig_type=std_logic lab=vddsw}
-C {lab_pin.sym} 1200 30 0 1 {name=l23 sig_type=std_logic lab=VSS}
-T {decoupling, about 12 pF (estimate above)} 1140 50 0 0 0.2 0.2 {}
+N -200 -600 20 -600 {}
+N -200 0 -20 0 {}
+N -200 300 20 300 {}
+N -20 -100 -20 0 {}
+N -20 0 -20 100 {}
+N 20 -600 20 -130 {}
+N 20 -600 2120 -600 {}
+N 20 -130 40 -130 {}
+N 20 -100 40 -100 {}
+N 20 -70 20 0 {}
+N 20 0 20 70 {}
+N 20 0 120 0 {}
+N 20 100 40 100 {}
+N 20 130 20 300 {}
+N 20 130 40 130 {}
+N 20 300 420 300 {}
+N 40 -130 40 -100 {}
+N 40 100 40 130 {}
+N 120 0 300 0 {}
+N 200 -450 420 -450 {}
+N 300 -380 300 0 {}
+N 300 -380 380 -380 {}
+N 300 0 300 150 {}
+N 300 150 380 150 {}
+N 420 -450 420 -410 {}
+N 420 -450 720 -450 {}
+N 420 -410 440 -410 {}
+N 420 -380 440 -380 {}
+N 420 -350 420 -300 {}
+N 420 -300 420 120 {}
+N 420 -300 480 -300 {}
+N 420 150 440 150 {}
+N 420 180 420 300 {}
+N 420 180 440 180 {}
+N 420 300 560 300 {}
+N 440 -410 440 -380 {}
+N 440 150 440 180 {}
+N 480 -300 480 -240 {}
+N 480 -300 560 -300 {}
+N 560 -300 560 70 {}
+N 560 -300 1020 -300 {}
+N 560 130 560 300 {}
+N 560 300 720 300 {}
+N 680 -400 680 -350 {}
+N 680 -350 720 -350 {}
+N 720 -450 720 -430 {}
+N 720 -450 880 -450 {}
+N 720 -430 740 -430 {}
+N 720 -400 740 -400 {}
+N 720 -370 720 -350 {}
+N 720 -350 720 -240 {}
+N 720 -240 720 -200 {}
+N 720 -240 980 -240 {}
+N 720 -200 720 -100 {}
+N 720 -70 740 -70 {}
+N 720 -40 720 300 {}
+N 720 -40 740 -40 {}
+N 720 300 880 300 {}
+N 740 -430 740 -400 {}
+N 740 -70 740 -40 {}
+N 840 -100 840 0 {}
+N 840 0 840 100 {}
+N 880 -450 880 -130 {}
+N 880 -130 900 -130 {}
+N 880 -100 900 -100 {}
+N 880 -70 880 0 {}
+N 880 0 880 70 {}
+N 880 100 900 100 {}
+N 880 130 880 300 {}
+N 880 130 900 130 {}
+N 880 300 1020 300 {}
+N 900 -130 900 -100 {}
+N 900 100 900 130 {}
+N 1020 -300 1020 -270 {}
+N 1020 -300 1220 -300 {}
+N 1020 -270 1040 -270 {}
+N 1020 -240 1040 -240 {}
+N 1020 -210 1020 -160 {}
+N 1020 -160 1020 -100 {}
+N 1020 -160 1100 -160 {}
+N 1020 -70 1040 -70 {}
+N 1020 -40 1020 300 {}
+N 1020 -40 1040 -40 {}
+N 1020 300 1220 300 {}
+N 1040 -270 1040 -240 {}
+N 1040 -70 1040 -40 {}
+N 1100 -160 1220 -160 {}
+N 1220 -300 1220 -270 {}
+N 1220 -300 1470 -300 {}
+N 1220 -270 1240 -270 {}
+N 1220 -240 1240 -240 {}
+N 1220 -210 1220 -160 {}
+N 1220 -160 1220 70 {}
+N 1220 -160 1330 -160 {}
+N 1220 100 1240 100 {}
+N 1220 130 1220 300 {}
+N 1220 130 1240 130 {}
+N 1220 300 1470 300 {}
+N 1240 -270 1240 -240 {}
+N 1240 100 1240 130 {}
+N 1330 -160 1330 0 {}
+N 1330 0 1430 0 {}
+N 1430 -100 1430 0 {}
+N 1430 0 1430 100 {}
+N 1470 -300 1470 -130 {}
+N 1470 -300 1670 -300 {}
+N 1470 -130 1490 -130 {}
+N 1470 -100 1490 -100 {}
+N 1470 -70 1470 0 {}
+N 1470 0 1470 70 {}
+N 1470 0 1530 0 {}
+N 1470 100 1490 100 {}
+N 1470 130 1470 300 {}
+N 1470 130 1490 130 {}
+N 1470 300 1670 300 {}
+N 1490 -130 1490 -100 {}
+N 1490 100 1490 130 {}
+N 1530 0 1630 0 {}
+N 1630 -100 1630 0 {}
+N 1630 0 1630 100 {}
+N 1670 -300 1670 -130 {}
+N 1670 -300 1700 -300 {}
+N 1670 -130 1690 -130 {}
+N 1670 -100 1690 -100 {}
+N 1670 -70 1670 0 {}
+N 1670 0 1670 70 {}
+N 1670 0 1800 0 {}
+N 1670 100 1690 100 {}
+N 1670 130 1670 300 {}
+N 1670 130 1690 130 {}
+N 1670 300 2120 300 {}
+N 1690 -130 1690 -100 {}
+N 1690 100 1690 130 {}
+N 2120 -600 2120 -480 {}
+N 2120 -600 2300 -600 {}
+N 2120 -480 2140 -480 {}
+N 2120 -450 2140 -450 {}
+N 2120 -420 2120 -370 {}
+N 2120 -370 2120 -260 {}
+N 2120 -370 2300 -370 {}
+N 2120 -260 2120 -200 {}
+N 2120 -260 2500 -260 {}
+N 2120 -200 2120 30 {}
+N 2120 30 2120 70 {}
+N 2120 30 2300 30 {}
+N 2120 100 2140 100 {}
+N 2120 130 2120 145 {}
+N 2120 145 2120 160 {}
+N 2120 190 2140 190 {}
+N 2120 220 2120 300 {}
+N 2120 220 2140 220 {}
+N 2120 300 2300 300 {}
+N 2140 -480 2140 -450 {}
+N 2140 190 2140 220 {}
+N 2300 -600 2300 -480 {}
+N 2300 -600 2620 -600 {}
+N 2300 -480 2320 -480 {}
+N 2300 -450 2320 -450 {}
+N 2300 -420 2300 -370 {}
+N 2300 30 2300 70 {}
+N 2300 100 2320 100 {}
+N 2300 130 2300 300 {}
+N 2300 130 2320 130 {}
+N 2300 300 2620 300 {}
+N 2320 -480 2320 -450 {}
+N 2320 100 2320 130 {}
+N 2500 -460 2500 -260 {}
+N 2500 -460 2580 -460 {}
+N 2500 -260 2500 100 {}
+N 2500 100 2580 100 {}
+N 2620 -600 2620 -490 {}
+N 2620 -600 3020 -600 {}
+N 2620 -490 2640 -490 {}
+N 2620 -460 2640 -460 {}
+N 2620 -430 2620 -410 {}
+N 2620 -410 2620 -390 {}
+N 2620 -360 2640 -360 {}
+N 2620 -330 2620 -20 {}
+N 2620 -20 2620 30 {}
+N 2620 -20 2700 -20 {}
+N 2620 30 2620 70 {}
+N 2620 30 2780 30 {}
+N 2620 100 2640 100 {}
+N 2620 130 2620 300 {}
+N 2620 130 2640 130 {}
+N 2620 300 2780 300 {}
+N 2640 -490 2640 -460 {}
+N 2640 100 2640 130 {}
+N 2700 -20 2900 -20 {}
+N 2780 30 2780 70 {}
+N 2780 100 2800 100 {}
+N 2780 130 2780 300 {}
+N 2780 130 2800 130 {}
+N 2780 300 3020 300 {}
+N 2800 100 2800 130 {}
+N 2900 -20 2900 0 {}
+N 2900 0 2980 0 {}
+N 2980 -100 2980 0 {}
+N 2980 0 2980 100 {}
+N 3020 -600 3020 -130 {}
+N 3020 -600 3100 -600 {}
+N 3020 -130 3040 -130 {}
+N 3020 -100 3040 -100 {}
+N 3020 -70 3020 0 {}
+N 3020 0 3020 70 {}
+N 3020 0 3150 0 {}
+N 3020 100 3040 100 {}
+N 3020 130 3020 300 {}
+N 3020 130 3040 130 {}
+N 3020 300 3300 300 {}
+N 3040 -130 3040 -100 {}
+N 3040 100 3040 130 {}
+N 3300 120 3300 170 {}
+N 3300 230 3300 300 {}
+N 3300 300 3420 300 {}
+N 3420 120 3420 170 {}
+N 3420 230 3420 300 {}
+N 3420 300 3540 300 {}
+N 3540 120 3540 170 {}
+N 3540 230 3540 300 {}
+N 3540 300 3660 300 {}
+N 3660 120 3660 170 {}
+N 3660 230 3660 300 {}
+C {iopin.sym} -200 -600 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} 200 -450 0 0 {name=p2 lab=VDDD}
+C {iopin.sym} -200 300 0 0 {name=p3 lab=VSS}
+C {ipin.sym} -200 0 0 0 {name=p4 lab=en_h}
+C {iopin.sym} 480 -240 0 0 {name=p5 lab=vddsw}
+C {opin.sym} 1800 0 0 0 {name=p6 lab=por_n}
+C {opin.sym} 2900 -20 0 0 {name=p7 lab=alive_h}
+C {opin.sym} 3150 0 0 0 {name=p8 lab=hold_h}
+T {Generated by xschem/gen/domains.py: edit the drawing there, then run it again.} -380 -420 0 0 0.2 0.2 {}
+T {ptd_lgate: hv PMOS header VDDD -> vddsw for the gated logic, driven by en_h (EN up-shifted, no clock).} -380 -900 0 0 0.3 0.3 {}
+T {en_h low: g = VDDA, header off with its gate 2.1 V above its source, MC clamps vddsw to VSS, alive_h low.} -380 -878 0 0 0.3 0.3 {}
+T {en_h high: the header charges vddsw; the detector compares vddsw with VDDD (Ms against Mr, loaded 1:4} -380 -856 0 0 0.3 0.3 {}
+T {by Mk and Mi) and, once vddsw is within about 0.1 V of VDDD, latches det (Mfb) and releases por_n on vddsw.} -380 -834 0 0 0.3 0.3 {}
+T {por_n then sets the VDDA latch q_b, and alive_h = en_h AND q_b low rises after por_n; en_h low drops alive_h} -380 -812 0 0 0.3 0.3 {}
+T {through the NOR at once. hold_h = not alive_h drives the output-pin clamps. Power-down: leakage only.} -380 -790 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MGp l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gate driver: g = not en_h,} 45 -112 0 0 0.18 0.18 {}
+T {at VDDA level; 1u charges} 45 -98 0 0 0.18 0.18 {}
+T {the header's gate in 20 ns} 45 -84 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MGn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 0 0 1 {name=l1 sig_type=std_logic lab=g}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -380 0 0 {name=MH l=0.45u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {header 100u: Ron < 250 Ohm at ss_cold} 445 -392 0 0 0.18 0.18 {}
+T {(Vsg 1.08 V), drop < 5 mV at 20 uA} 445 -378 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 150 0 0 {name=MC l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {off clamp: vddsw to VSS} 445 138 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 560 100 0 0 {name=CD model=cap_cmim w=90e-6 l=90e-6 m=1 spiceprefix=X}
+T {12 pF: the search's 0.2 pC a clock} 585 88 0 0 0.18 0.18 {}
+T {edge droops vddsw < 20 mV} 585 102 0 0 0.18 0.18 {}
+C {lab_pin.sym} 480 -300 0 1 {name=l2 sig_type=std_logic lab=vddsw}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -400 0 0 {name=MR l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reference diode on VDDD} 640 -520 0 1 0.18 0.18 {}
+C {lab_pin.sym} 720 -200 0 0 {name=l3 sig_type=std_logic lab=vr}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -70 0 0 {name=MI l=40u w=1.2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {4 units at a gate of VDDD:} 640 -40 0 1 0.18 0.18 {}
+T {I_ref 0.17-0.73 uA (ss_cold-ff_hot)} 640 -26 0 1 0.18 0.18 {}
+C {lab_pin.sym} 680 -70 0 0 {name=l4 sig_type=std_logic lab=en_d}
+C {sg13g2_pr/sg13_hv_pmos.sym} 860 -100 0 0 {name=MEp l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 860 100 0 0 {name=MEn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 0 0 0 {name=l5 sig_type=std_logic lab=g}
+C {lab_pin.sym} 880 0 0 1 {name=l6 sig_type=std_logic lab=en_d}
+T {en_d: hv inverter} 890 150 0 0 0.18 0.18 {}
+T {on VDDD from g} 890 164 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -240 0 0 {name=MS l=8u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sense, 1.4 MR: det rises once vddsw} 1045 -252 0 0 0.18 0.18 {}
+T {is above 88% of VDDD (ss_cold, DC)} 1045 -238 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -70 0 0 {name=MK l=40u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1 unit: I_ref/4; holds det} 1045 -82 0 0 0.18 0.18 {}
+T {low while vddsw ramps} 1045 -68 0 0 0.18 0.18 {}
+C {lab_pin.sym} 980 -70 0 0 {name=l7 sig_type=std_logic lab=en_d}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=MNdet l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {det reset} 1245 88 0 0 0.18 0.18 {}
+T {while en_h is low} 1245 102 0 0 0.18 0.18 {}
+C {lab_pin.sym} 1180 100 0 0 {name=l8 sig_type=std_logic lab=g}
+C {lab_pin.sym} 1100 -160 0 1 {name=l9 sig_type=std_logic lab=det}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -240 0 0 {name=MFB l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latches det high} 1245 -252 0 0 0.18 0.18 {}
+T {once por_n is out} 1245 -238 0 0 0.18 0.18 {}
+C {lab_pin.sym} 1180 -240 0 0 {name=l10 sig_type=std_logic lab=n1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -100 0 0 {name=MI1p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {det -> n1} 1495 -112 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 100 0 0 {name=MI1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1530 0 0 1 {name=l11 sig_type=std_logic lab=n1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 -100 0 0 {name=MI2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {por_n driver on vddsw:} 1695 -112 0 0 0.18 0.18 {}
+T {the logic's reset pins} 1695 -98 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 100 0 0 {name=MI2n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -450 0 0 {name=MPr l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {reset: q_b high while en_h is low} 2040 -530 0 1 0.18 0.18 {}
+C {lab_pin.sym} 2080 -450 0 0 {name=l12 sig_type=std_logic lab=en_h}
+C {lab_pin.sym} 2120 -200 0 0 {name=l13 sig_type=std_logic lab=q_b}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2280 -450 0 0 {name=MPk l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak keeper} 2325 -462 0 0 0.18 0.18 {}
+T {(l = 4u)} 2325 -448 0 0 0.18 0.18 {}
+C {lab_pin.sym} 2260 -450 0 0 {name=l14 sig_type=std_logic lab=alive_h}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 100 0 0 {name=MNs l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {set: por_n at vddsw level,} 2040 70 0 1 0.18 0.18 {}
+T {sized as the shifter's MN1} 2040 84 0 1 0.18 0.18 {}
+C {lab_pin.sym} 2080 100 0 0 {name=l15 sig_type=std_logic lab=por_n}
+C {lab_pin.sym} 2140 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 190 0 0 {name=MNe l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {only while en_h is high} 2040 220 0 1 0.18 0.18 {}
+C {lab_pin.sym} 2080 190 0 0 {name=l17 sig_type=std_logic lab=en_h}
+C {lab_pin.sym} 2120 145 0 1 {name=l18 sig_type=std_logic lab=sx}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 100 0 0 {name=MNk l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {keeper} 2325 88 0 0 0.18 0.18 {}
+C {lab_pin.sym} 2260 100 0 0 {name=l19 sig_type=std_logic lab=alive_h}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -460 0 0 {name=MPn1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {alive_h = NOR(q_b, g):} 2645 -472 0 0 0.18 0.18 {}
+T {g drops it at once with en_h} 2645 -458 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -360 0 0 {name=MPn2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 -360 0 0 {name=l20 sig_type=std_logic lab=g}
+C {lab_pin.sym} 2640 -360 0 1 {name=l21 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2620 -410 0 1 {name=l22 sig_type=std_logic lab=pn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 100 0 0 {name=MNn1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2760 100 0 0 {name=MNn2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2740 100 0 0 {name=l23 sig_type=std_logic lab=g}
+C {lab_pin.sym} 2700 -20 0 1 {name=l24 sig_type=std_logic lab=alive_h}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -100 0 0 {name=MHp l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {hold_h = not alive_h:} 3045 -112 0 0 0.18 0.18 {}
+T {19 clamp gates} 3045 -98 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 100 0 0 {name=MHn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3300 200 0 0 {name=Cwa model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 3300 120 0 1 {name=l25 sig_type=std_logic lab=alive_h}
+C {sg13g2_pr/cap_cpara.sym} 3420 200 0 0 {name=Cwh model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 3420 120 0 1 {name=l26 sig_type=std_logic lab=hold_h}
+C {sg13g2_pr/cap_cpara.sym} 3540 200 0 0 {name=Cwp model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 3540 120 0 1 {name=l27 sig_type=std_logic lab=por_n}
+C {sg13g2_pr/cap_cpara.sym} 3660 200 0 0 {name=Cwd model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3660 120 0 1 {name=l28 sig_type=std_logic lab=det}
+T {estimated wire loads: alive_h and hold_h run to every logic-fed shifter} 3260 340 0 0 0.18 0.18 {}
+T {and pin clamp (100 fF each), por_n to the logic's reset pins (50 fF)} 3260 354 0 0 0.18 0.18 {}

@@ -7,21 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -60 80 60 {}
-B 5 97.5 -42.5 102.5 -37.5 {name=VDDA dir=inout}
-L 4 80 -40 100 -40 {}
-T {VDDA} 75 -46 0 1 0.2 0.2 {}
-B 5 97.5 -22.5 102.5 -17.5 {name=VDDD dir=inout}
-L 4 80 -20 100 -20 {}
-T {VDDD} 75 -26 0 1 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=VSS dir=inout}
-L 4 80 0 100 0 {}
-T {VSS} 75 -6 0 1 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=on dir=in}
-L 4 -100 20 -80 20 {}
-T {on} -75 14 0 0 0.2 0.2 {}
-B 5 97.5 37.5 102.5 42.5 {name=vddsw dir=out}
-L 4 80 40 100 40 {}
-T {vddsw} 75 34 0 1 0.2 0.2 {}
-T {@symname} 0 -80 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 65 0 0 0.2 0.2 {hcenter=true}
+B 4 -80 -20 80 160 {}
+B 5 97.5 7.5 102.5 12.5 {name=VDDA dir=inout}
+L 4 80 10 100 10 {}
+T {VDDA} 75 4 0 1 0.2 0.2 {}
+B 5 97.5 27.5 102.5 32.5 {name=VDDD dir=inout}
+L 4 80 30 100 30 {}
+T {VDDD} 75 24 0 1 0.2 0.2 {}
+B 5 97.5 47.5 102.5 52.5 {name=VSS dir=inout}
+L 4 80 50 100 50 {}
+T {VSS} 75 44 0 1 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=en_h dir=in}
+L 4 -100 10 -80 10 {}
+T {en_h} -75 4 0 0 0.2 0.2 {}
+B 5 97.5 67.5 102.5 72.5 {name=vddsw dir=inout}
+L 4 80 70 100 70 {}
+T {vddsw} 75 64 0 1 0.2 0.2 {}
+B 5 97.5 87.5 102.5 92.5 {name=por_n dir=out}
+L 4 80 90 100 90 {}
+T {por_n} 75 84 0 1 0.2 0.2 {}
+B 5 97.5 107.5 102.5 112.5 {name=alive_h dir=out}
+L 4 80 110 100 110 {}
+T {alive_h} 75 104 0 1 0.2 0.2 {}
+B 5 97.5 127.5 102.5 132.5 {name=hold_h dir=out}
+L 4 80 130 100 130 {}
+T {hold_h} 75 124 0 1 0.2 0.2 {}
+T {@symname} 0 -40 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 165 0 0 0.2 0.2 {hcenter=true}

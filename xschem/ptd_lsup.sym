@@ -7,21 +7,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -60 80 60 {}
-B 5 97.5 -42.5 102.5 -37.5 {name=VDDA dir=inout}
-L 4 80 -40 100 -40 {}
-T {VDDA} 75 -46 0 1 0.2 0.2 {}
-B 5 97.5 -22.5 102.5 -17.5 {name=VDDD dir=inout}
-L 4 80 -20 100 -20 {}
-T {VDDD} 75 -26 0 1 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=VSS dir=inout}
-L 4 80 0 100 0 {}
-T {VSS} 75 -6 0 1 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=a dir=in}
-L 4 -100 20 -80 20 {}
-T {a} -75 14 0 0 0.2 0.2 {}
-B 5 97.5 37.5 102.5 42.5 {name=y dir=out}
-L 4 80 40 100 40 {}
-T {y} 75 34 0 1 0.2 0.2 {}
-T {@symname} 0 -80 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 65 0 0 0.2 0.2 {hcenter=true}
+B 4 -80 -20 80 100 {}
+B 5 97.5 7.5 102.5 12.5 {name=VDDA dir=inout}
+L 4 80 10 100 10 {}
+T {VDDA} 75 4 0 1 0.2 0.2 {}
+B 5 97.5 27.5 102.5 32.5 {name=VDDD dir=inout}
+L 4 80 30 100 30 {}
+T {VDDD} 75 24 0 1 0.2 0.2 {}
+B 5 97.5 47.5 102.5 52.5 {name=VSS dir=inout}
+L 4 80 50 100 50 {}
+T {VSS} 75 44 0 1 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=a dir=in}
+L 4 -100 10 -80 10 {}
+T {a} -75 4 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=alive_h dir=in}
+L 4 -100 30 -80 30 {}
+T {alive_h} -75 24 0 0 0.2 0.2 {}
+B 5 97.5 67.5 102.5 72.5 {name=y dir=out}
+L 4 80 70 100 70 {}
+T {y} 75 64 0 1 0.2 0.2 {}
+T {@symname} 0 -40 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 105 0 0 0.2 0.2 {hcenter=true}
