@@ -34,6 +34,7 @@ test-units:
 	tclsh tests/test_dtrange.tcl
 	tclsh tests/test_dc_search.tcl
 	tclsh tests/test_bias_loop.tcl
+	tclsh tests/test_power_calc.tcl
 	tclsh tests/test_temps.tcl
 	$(MAKE) --no-print-directory test-layout-rules
 

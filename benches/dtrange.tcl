@@ -12,34 +12,13 @@ set dts {-15 -10 -5 0 5 10 15}
 # one deck an offset: a search at each dT, then out at N0 - 1, N0, N0 + 1
 proc deck {offset} {
     global env root dts
-    set bits ""
-    foreach side {pos neg} {
-        foreach k {6 5 4 3 2 1 0} {
-            append bits "v$side$k ${side}${k}s 0 0\nr$side$k ${side}${k}s $side$k 2k\n"
-        }
-    }
     return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @ROOT@ $root @BITS@ $bits @OFFSET@ $offset @DTS@ $dts] {* dtrange: trim search of ptd_analog with Mhot at offset + dT
+        @ROOT@ $root @OFFSET@ $offset @DTS@ $dts] {* dtrange: trim search of the sensing chain (ptd_sense) with Mhot at offset + dT
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/ptd_analog.spice
+.include @ROOT@/spice/ptd_sense.spice
 .param dta_hot = 0 dta_ref = 0
-
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vref_src vrs 0 {vdd/2}
-rref vrs vref 1k
-vaon aons 0 {vddd}
-raon aons aon 2k
-vheat heats 0 0
-rheat heats heat 2k
-vlg lgs 0 {vddd}
-rlg lgs lg_on 2k
-@BITS@
-chi hi_n 0 5f
-clo lo_n 0 5f
-xana vdda vddd 0 vref aon pos6 pos5 pos4 pos3 pos2 pos1 pos0
-+ neg6 neg5 neg4 neg3 neg2 neg1 neg0 heat lg_on hi_n lo_n vddsw ptd_analog
+.include @ROOT@/benches/dc_pins.inc
 
 .control
 set core = xana.xcore.

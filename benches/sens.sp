@@ -1,63 +1,9 @@
-* sens: analog differential sensitivity of ptd_analog at its trim code, DC sweep of Mhot's temperature
-.include build/xschem/ptd_bias.spice
-.include build/xschem/ptd_window.spice
-.include build/xschem/ptd_comp.spice
-.include build/xschem/ptd_lsup.spice
-.include build/xschem/ptd_lsdn.spice
-.include build/xschem/ptd_heater.spice
-.include build/xschem/ptd_lgate.spice
-.include spice/ptd_analog.spice
+* sens: analog differential sensitivity of the sensing chain (ptd_sense) at its trim code, DC sweep of Mhot's temperature
+.include spice/ptd_sense.spice
 
 * the extracted core takes each transducer's offset from these; the benches alter each finger
 .param dta_hot = 0 dta_ref = 0
-
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vref_src vrs 0 {vdd/2}
-rref vrs vref 1k
-
-* logic pins at VDDD level, each through a gate's output resistance
-vaon aons 0 {vddd}
-raon aons aon 2k
-vheat heats 0 0
-rheat heats heat 2k
-vlg lgs 0 {vddd}
-rlg lgs lg_on 2k
-vpos6 pos6s 0 0
-rpos6 pos6s pos6 2k
-vpos5 pos5s 0 0
-rpos5 pos5s pos5 2k
-vpos4 pos4s 0 0
-rpos4 pos4s pos4 2k
-vpos3 pos3s 0 0
-rpos3 pos3s pos3 2k
-vpos2 pos2s 0 0
-rpos2 pos2s pos2 2k
-vpos1 pos1s 0 0
-rpos1 pos1s pos1 2k
-vpos0 pos0s 0 0
-rpos0 pos0s pos0 2k
-vneg6 neg6s 0 0
-rneg6 neg6s neg6 2k
-vneg5 neg5s 0 0
-rneg5 neg5s neg5 2k
-vneg4 neg4s 0 0
-rneg4 neg4s neg4 2k
-vneg3 neg3s 0 0
-rneg3 neg3s neg3 2k
-vneg2 neg2s 0 0
-rneg2 neg2s neg2 2k
-vneg1 neg1s 0 0
-rneg1 neg1s neg1 2k
-vneg0 neg0s 0 0
-rneg0 neg0s neg0 2k
-
-* the search logic's inputs
-chi hi_n 0 5f
-clo lo_n 0 5f
-
-xana vdda vddd 0 vref aon pos6 pos5 pos4 pos3 pos2 pos1 pos0
-+ neg6 neg5 neg4 neg3 neg2 neg1 neg0 heat lg_on hi_n lo_n vddsw ptd_analog
+.include benches/dc_pins.inc
 
 .control
 set core = xana.xcore.

@@ -1,6 +1,6 @@
 * the tester's sequence for the whole-circuit runs (calib, main, power), the IP in xtop
-* The deck sets .param t_en2 (EN's second rise), t_sel (SEL to 1) and clk_free (1: CLK runs
-* through power-down; 0: it stops with EN).
+* The deck sets .param t_off (the tester drops EN there at the latest), t_en2 (EN's second rise),
+* t_sel (SEL to 1) and clk_free (1: CLK runs through power-down; 0: it stops with EN).
 
 * supplies from zero in 1 us, as the chip powers up; the tester's pin drivers on a rail of their own
 vdda VDDA 0 pwl(0 0 1u {vdd})
@@ -17,8 +17,8 @@ rsel sels SEL 100
 vheat heats 0 0
 rheat heats HEAT 100
 
-* EN: raised at 5 us, dropped as soon as the tester sees BUSY fall, raised again at t_en2
-vreq1 req1 0 pwl(0 0 5u 0 5.005u 1)
+* EN: raised at 5 us, dropped as soon as the tester sees BUSY fall (or at t_off), raised again at t_en2
+vreq1 req1 0 pwl(0 0 5u 0 5.005u 1 {t_off} 1 {t_off + 5n} 0)
 vreq2 req2 0 pwl(0 0 {t_en2} 0 {t_en2 + 5n} 1)
 varm arm 0 pwl(0 0 4u 0 4.005u 1)
 vfree free 0 {clk_free}

@@ -6,8 +6,8 @@ S {}
 E {}
 T {ptd_window: vhi = VREF + d, vlo = VREF - d, d = I*Rw.} -400 -300 0 0 0.3 0.3 {}
 T {I is one bias unit (I_B, about 1 uA at tt) from a vbp source into vhi and a matched vbn sink out of vlo;} -400 -280 0 0 0.3 0.3 {}
-T {Rw is 2 segments of the rhigh unit (w=0.5u l=10.5u) shared with RB and RL, so d = I_B*Rw tracks n*Ut*ln(K)*Rw/RB} -400 -260 0 0 0.3 0.3 {}
-T {(proportional to absolute temperature, free of the rhigh spread): Rw = RB, about 70 mV at tt.} -400 -240 0 0 0.3 0.3 {}
+T {Rw is 2.5 units of the rhigh unit (w=0.5u l=10.5u) shared with RB and RL, so d = I_B*Rw tracks n*Ut*ln(K)*Rw/RB} -400 -260 0 0 0.3 0.3 {}
+T {(proportional to absolute temperature, free of the rhigh spread): Rw = 1.25 RB, about 87 mV at tt.} -400 -240 0 0 0.3 0.3 {}
 T {Current taken: I_B from VDDA (about 1 uA at tt). aon = 0 opens both switches: no current, vhi = vlo = VREF.} -400 -220 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -700 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -680 0 0 {name=p2 lab=VSS}
@@ -62,9 +62,24 @@ T {Rw top: rhigh unit} -60 300 0 0 0.2 0.2 {}
 T {w=0.5u l=10.5u} -60 315 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 250 0 0 {name=Rt2 w=0.5e-6 l=10.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 220 0 1 {name=l35 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 300 280 0 1 {name=l36 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 300 280 0 1 {name=l36 sig_type=std_logic lab=t2}
+C {sg13g2_pr/rhigh.sym} 600 250 0 0 {name=Rt3 w=0.5e-6 l=10.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 220 0 1 {name=l81 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 600 280 0 1 {name=l82 sig_type=std_logic lab=VREF}
+C {sg13g2_pr/rhigh.sym} 900 250 0 0 {name=Rt4 w=0.5e-6 l=10.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 220 0 1 {name=l83 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 900 280 0 1 {name=l84 sig_type=std_logic lab=VREF}
+T {Rt3 and Rt4 in parallel: half a unit, so Rw = 2.5 units and 2d holds one LSB's step} 540 300 0 0 0.2 0.2 {}
+T {with the comparators' error at ss_cold, where the DAC unit's current is largest against I_B} 540 315 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 500 0 0 {name=Rb1 w=0.5e-6 l=10.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 470 0 1 {name=l45 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 0 470 0 1 {name=l45 sig_type=std_logic lab=b2}
+C {sg13g2_pr/rhigh.sym} 600 500 0 0 {name=Rb3 w=0.5e-6 l=10.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 470 0 1 {name=l85 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 600 530 0 1 {name=l86 sig_type=std_logic lab=b2}
+C {sg13g2_pr/rhigh.sym} 900 500 0 0 {name=Rb4 w=0.5e-6 l=10.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 470 0 1 {name=l87 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 900 530 0 1 {name=l88 sig_type=std_logic lab=b2}
+T {Rb3 and Rb4 in parallel, as Rt3 and Rt4} 540 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 530 0 1 {name=l46 sig_type=std_logic lab=b1}
 T {Rw bottom: same unit} -60 550 0 0 0.2 0.2 {}
 T {and count as the top} -60 565 0 0 0.2 0.2 {}

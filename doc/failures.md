@@ -32,6 +32,10 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 
 **One-hot recoding by Yosys.** synth turned ptd_seq's three state flops into eight (18 flip-flops in all). syn/synth.tcl now passes -nofsm: ptd_seq has 13 flip-flops, ptd_search 35 (95 and 221 cells, 906 and 2,260 transistors).
 
+**Start-up slower with the drawn core.** On the extracted core the bias took 20.0 and 20.5 us to start at ss_cold (startup bench, aon release and VDDA ramp) against the 20 us row, and the aon release first stopped with 'timestep too small' at node aon under gear. The core's wiring adds about 2 pF on vbp (7.4 pF of extracted capacitance in all), and the vbp diode, fed by one I_B copy (0.54 uA at ss_cold), slewed the DACs' gates and that wiring. The copy current and the diode are now two units each (the diode keeps the unit's VGS, so the LSB current is unchanged): 10.4 and 12.3 us at ss_cold, 7.2 and 9.6 us at tt, 5.2 and 8.6 us at ff_hot, and gear runs through at ss_cold again. It costs one I_B (about 1 uA at tt).
+
+**Window narrow against the step at ss_cold.** The trim bench now also prints the window's width less one LSB's output step at the trim code. Nominal: 48.7 mV at tt, 31.7 mV at ss_cold, 73.4 mV at ff_hot, against the two comparators' error budget of 40 mV (20 mV each, the comp_offset row). The window's d is I_B times two rhigh units, but the DAC's unit (0.5u/20u) has another channel length than the bias unit (2u/4u), so the LSB current over I_B, and with it 2d over the step, moves with the corner (1.54 at tt, 1.43 at ss_cold, 1.63 at ff_hot). Not fixed yet: the row window_margin is listed on signoff/pending. A wider window moves the trimmed output further from VREF at ff_hot, where the trimmed_offset row has about 60 mV of margin today.
+
 ## Benches
 
 **Flip-flops flipping within one step.** In the cell-level decks at ff_hot with a 50 ns step, Newton flipped several flip-flops before the clock edge reached them (trtol 7). The keep_leak and cells_time decks set trtol = 1 (both were removed with ptd_keep; power keeps it).
