@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := ptd_bias ptd_pair ptd_mirror ptd_dac ptd_window ptd_comp \
+CELLS := ptd_bias ptd_pair ptd_mirror ptd_dacunit ptd_dac ptd_window ptd_comp \
          ptd_lsup ptd_lsdn ptd_heater ptd_lgate
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
@@ -12,13 +12,17 @@ all: netlists rtl synth
 
 netlists: $(NETLISTS)
 
-# xschem wants its user folder; CI runs with an empty HOME
+# xschem wants its user folder; CI runs with an empty HOME. Our own symbols (ptd_dacunit in
+# ptd_dac) are found through xschem/ on the library path; a cell's netlist holds its subcells.
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; echo "netlist of $* lacks a symbol"; rm -f $@; exit 1; }
+
+build/xschem/ptd_dac.spice: xschem/ptd_dacunit.sch xschem/ptd_dacunit.sym
 
 # the README's test command: everything from source, then sign-off
 test: all test-units test-logic

@@ -97,4 +97,4 @@ The tests, as CI runs them (`.ci/run` installs what is missing and calls this):
 
 ## Layout of the repository
 
-`xschem/` leaf cells (schematics and symbols; `xschem/gen/cells.py` writes the four core cells), `spice/` the levels above (ptd_core, ptd_analog, prithermdiff), `rtl/` the logic, `syn/` its synthesis and SPICE netlist writer, `layout/` the core's Magic script, its GDS fix, the extraction step that writes the transducers' offsets and the layout plot, `benches/` the ngspice decks and the dtrange search, `signoff/` the sign-off configuration, the locked limits' copy and the pending list, `tests/` unit and smoke tests with their cases, `doc/` the review tables and the failures met.
+`xschem/` leaf cells, schematics and symbols (ptd_bias, ptd_pair, ptd_mirror and ptd_dac are wired diagrams with the reason for each size beside its devices; ptd_dacunit, ptd_dac's unit current source, is repeated there by instance arrays), `spice/` the levels above (ptd_core, ptd_analog, prithermdiff), `rtl/` the logic, `syn/` its synthesis and SPICE netlist writer, `layout/` the core's Magic script, its GDS fix, the extraction step that writes the transducers' offsets and the layout plot, `benches/` the ngspice decks and the dtrange search, `signoff/` the sign-off configuration, the locked limits' copy and the pending list, `tests/` unit and smoke tests with their cases, `doc/` the review tables and the failures met.

@@ -32,6 +32,8 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 
 **One-hot recoding by Yosys.** synth turned ptd_seq's three state flops into eight (18 flip-flops in all). syn/synth.tcl now passes -nofsm: ptd_seq has 13 flip-flops, ptd_search 35 (95 and 221 cells, 906 and 2,260 transistors).
 
+**ptd_dac's units missing from its netlist.** In the first netlist of ptd_dac drawn with instance arrays of ptd_dacunit, all 127 units were absent: the kit's xschemrc does not put xschem/ on the symbol path, so xschem wrote a comment 'ptd_dacunit IS MISSING' for each array and still closed `.subckt ptd_dac`, which passed the Makefile's check of the .subckt line. The netlist rule now adds xschem/ to XSCHEM_LIBRARY_PATH and fails on 'IS MISSING'.
+
 ## Benches
 
 **Flip-flops flipping within one step.** In the cell-level decks at ff_hot with a 50 ns step, Newton flipped several flip-flops before the clock edge reached them (trtol 7). The keep_leak and cells_time decks set trtol = 1 (both were removed with ptd_keep; power keeps it).
