@@ -36,6 +36,8 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 
 **Window narrow against the step at ss_cold.** The trim bench now also prints the window's width less one LSB's output step at the trim code. Nominal: 48.7 mV at tt, 31.7 mV at ss_cold, 73.4 mV at ff_hot, against the two comparators' error budget of 40 mV (20 mV each, the comp_offset row). The window's d is I_B times two rhigh units, but the DAC's unit (0.5u/20u) has another channel length than the bias unit (2u/4u), so the LSB current over I_B, and with it 2d over the step, moves with the corner (1.54 at tt, 1.43 at ss_cold, 1.63 at ff_hot). Not fixed yet: the row window_margin is listed on signoff/pending. A wider window moves the trimmed output further from VREF at ff_hot, where the trimmed_offset row has about 60 mV of margin today.
 
+**ptd_dac's units missing from its netlist.** In the first netlist of ptd_dac drawn with instance arrays of ptd_dacunit, all 127 units were absent: the kit's xschemrc does not put xschem/ on the symbol path, so xschem wrote a comment 'ptd_dacunit IS MISSING' for each array and still closed `.subckt ptd_dac`, which passed the Makefile's check of the .subckt line. The netlist rule now adds xschem/ to XSCHEM_LIBRARY_PATH and fails on 'IS MISSING'.
+
 ## Benches
 
 **Flip-flops flipping within one step.** In the cell-level decks at ff_hot with a 50 ns step, Newton flipped several flip-flops before the clock edge reached them (trtol 7). The keep_leak and cells_time decks set trtol = 1 (both were removed with ptd_keep; power keeps it).
