@@ -75,6 +75,10 @@ The CI run of f4c1f21 took 102 minutes on 8 cores (about 640 CPU-minutes), again
 | dtrange: the search's lines are shared, the first operating point for the logic level goes (`@vddd[dc]`) | dtrange at tt | | 4.7 min wall, 8.7 CPU-minutes | range_c 15, step_c 0.2941 to 0.3333, lsb_mv 89.03 to 90.06 as before |
 | d_cosim: the clock into the RTL as an XSPICE digital oscillator, with no analog CLK node, and 5 ns edges on the bridges into the kit buffers | calib's first 60 us at tt, both at once | 129 s (6,401 timepoints) | 26 s (2,033 timepoints) | out at 59 us 2.497304 V in both |
 | the same with 1 ns or 200 ps bridge edges | calib's first 20 us at tt | | | 'timestep too small' at 14.0 us, where aon rises, as with the d_osc clock alone |
+| the drawn core (Magic's C-only extraction, 2,700 capacitors) and the Revision-2 analog side (29 more shifters, ptd_ret, clamps) | calib's first 60 us at tt, on a loaded machine | 95 s with the schematic core | 142 s | DC figures the same; the extraction's capacitors cost a third of the time even in DC decks |
+| maximum step 250 ns and 500 ns in place of the 50 ns output step | calib's first 60 us at tt, side by side | 171 s (3,016 timepoints) | 145 s (2,161), 142 s (2,050) | out at 59 us the same (2.4973 V) |
+| KLU in the d_cosim runs | the same, with a 500 ns maximum step | 142 s | 104 s | out at 59 us within 5 uV |
+| KLU and `noopiter` in the DC decks | trim at tt, nominal, on the extracted core | 93 s | 78 s (KLU), 74 s (both) | every figure the same |
 
 ## Layout (ptd_core)
 
