@@ -1,6 +1,6 @@
 * lgate: ptd_lgate waking the logic rail from the EN pin and dropping it again, with the search's
 * estimated load, the output-pin clamps on hold_h, and vddsw's detection threshold
-* CPU time: about 25 s a corner (tt, ss_cold, ff_hot)
+* CPU time: 38 s at tt (signoff sim, one thread); ss_cold and ff_hot alike
 .include build/xschem/ptd_lgate.spice
 .include build/xschem/ptd_lsup.spice
 .include build/xschem/ptd_clamp.spice

@@ -1,7 +1,7 @@
 * ret: ptd_ret written and read through the shifters with the logic rail up (a); every write input
 * held high while ptd_lgate collapses vddsw and wakes it again (b, finding R3); RST_N low in
 * power-down (d); the cell's VDDA current in power-down in three stored states (e)
-* CPU time: see the header of the run's log
+* CPU time: 1.8 min at tt and ff_hot, 3.2 min at ss_cold (signoff sim, one thread)
 .include build/xschem/ptd_ret.spice
 .include build/xschem/ptd_lsup.spice
 .include build/xschem/ptd_lsdn.spice

@@ -1,7 +1,7 @@
 * shifters: ptd_lsup and ptd_lsdn in a loop (a -> lsup -> lsdn), at VDDA 3.6 V and at the corner's
 * VDDA; static currents in both states; VDDA ramped with VDDD at 0 (lsup driving the heater); a
 * logic-fed lsup whose input rail collapses after a high (R6); ptd_lsdn with its supply at 0
-* CPU time: about 20 s a corner
+* CPU time: 59 s at tt (signoff sim, one thread), most of it the 1.1 ms VDDA ramp
 .include build/xschem/ptd_lsup.spice
 .include build/xschem/ptd_lsdn.spice
 .include build/xschem/ptd_heater.spice

@@ -226,8 +226,9 @@ def lgate():
     s = new('ptd_lgate')
     s.title(-380, -900, "ptd_lgate: hv PMOS header VDDD -> vddsw for the gated logic, driven by en_h (EN up-shifted, no clock).\n"
             "en_h low: g = VDDA, header off with its gate 2.1 V above its source, MC clamps vddsw to VSS, alive_h low.\n"
-            "en_h high: the header charges vddsw; the detector compares vddsw with VDDD (Ms against Mr, loaded 1:4\n"
-            "by Mk and Mi) and, once vddsw is within about 0.1 V of VDDD, latches det (Mfb) and releases por_n on vddsw.\n"
+            "en_h high: the header charges vddsw; the detector compares vddsw with VDDD (MS against the diode MR, with\n"
+            "MK sinking a quarter of MI's current) and, once vddsw is above about 88% of VDDD, latches det (MFB) and\n"
+            "releases por_n on vddsw.\n"
             "por_n then sets the VDDA latch q_b, and alive_h = en_h AND q_b low rises after por_n; en_h low drops alive_h\n"
             "through the NOR at once. hold_h = not alive_h drives the output-pin clamps. Power-down: leakage only.")
     A, D, W, G = 'VDDA', 'VDDD', 'vddsw', 'VSS'
@@ -249,7 +250,7 @@ def lgate():
 
     # header, clamp, decoupling
     mh = s.pmos('MH', 400, -380, '100u', '0.45u', ng=10, nets=dict(D=W, G='g', S=D, B=D),
-                note="header 100u: Ron < 250 Ohm at ss_cold\n(Vsg 1.08 V), drop < 5 mV at 20 uA")
+                note="header 100u: 2.9-5.2 mV average drop\nwith the search's 20 uA (lgate bench)")
     s.wire(mh['S'], (420, yd))
     bulk_to_source(s, mh)
     s.wire(mh['D'], (420, yw), (420, 120))

@@ -81,4 +81,4 @@ The tests, as CI runs them (`.ci/run` installs what is missing and calls this):
 
 ## Layout of the repository
 
-`xschem/` leaf cells (schematics and symbols; `xschem/gen/cells.py` writes the four core cells), `spice/` the levels above (ptd_core, ptd_analog, prithermdiff), `rtl/` the logic, `syn/` its synthesis and SPICE netlist writer, `benches/` the ngspice decks and the dtrange search, `signoff/` the sign-off configuration, the locked limits' copy and the pending list, `tests/` unit and smoke tests with their cases, `doc/` the review tables and the failures met.
+`xschem/` leaf cells (schematics and symbols; `xschem/gen/cells.py` writes the four core cells and `xschem/gen/domains.py` draws the power-domain leaves ptd_lsup, ptd_lsdn, ptd_lgate, ptd_clamp and ptd_ret), `spice/` the levels above (ptd_core, ptd_analog, prithermdiff), `rtl/` the logic, `syn/` its synthesis and SPICE netlist writer, `benches/` the ngspice decks and the dtrange search, `signoff/` the sign-off configuration, the locked limits' copy and the pending list, `tests/` unit and smoke tests with their cases, `doc/` the review tables and the failures met.
