@@ -119,8 +119,8 @@ echo "ipd_vddd_na = $&ipd_vddd_na"
 echo "ipd_vdda_na = $&ipd_vdda_na"
 
 * detection threshold
-meas tran vth find v(vsw2) when v(por2)=$hd rise=1
-let det_pct = vth/v(vddd)[0]*100
+meas tran det_v find v(vsw2) when v(por2)=$hd rise=1
+let det_pct = det_v/v(vddd)[0]*100
 echo "det_pct = $&det_pct"
 .endc
 .end

@@ -37,7 +37,9 @@ ven6 en6s 0 pwl(0 0 2u 0 2.002u {vdd} 10u {vdd} 10.002u 0)
 ren6 en6s en6 2k
 xg6 vdda6 vddd 0 en6 vsw6 por6 alive6 hold6 ptd_lgate
 xb6 a6 vddd vsw6 0 sg13g2_buf_1
-xr6 vdda6 vsw6 0 a6 alive6 y6 ptd_lsup
+* xr6 on its own VDDA, for a logic-fed shifter's current in power-down
+vdda6r vdda6r 0 {vdd}
+xr6 vdda6r vsw6 0 a6 alive6 y6 ptd_lsup
 cy6 y6 0 20f
 xr6o vdda6 vsw6 0 a6 vdda6 y6o ptd_lsup
 cy6o y6o 0 20f
@@ -96,6 +98,9 @@ echo "r6_fall_ns = $&r6_fall_ns"
 meas tran r6_y_late_v max v(y6) from=11u to=45u
 meas tran r6_old_y_v find v(y6o) at=45u
 meas tran r6_y_awake_v find v(y6) at=9u
+meas tran r6_i avg i(vdda6r) from=30u to=45u
+let lsup_pd_vdda_na = -r6_i*1e9
+echo "lsup_pd_vdda_na = $&lsup_pd_vdda_na"
 meas tran dead_i avg i(vdead) from=30u to=45u
 let lsdn_dead_pa = abs(dead_i)*1e12
 echo "lsdn_dead_pa = $&lsdn_dead_pa"
