@@ -1,6 +1,6 @@
 * lgate: ptd_lgate waking the logic rail from the EN pin and dropping it again, with the search's
 * estimated load, the output-pin clamps on hold_h, and vddsw's detection threshold
-* CPU time: 38 s at tt (signoff sim, one thread); ss_cold and ff_hot alike
+* CPU time: 8 s at tt (signoff sim, one thread)
 .include build/xschem/ptd_lgate.spice
 .include build/xschem/ptd_lsup.spice
 .include build/xschem/ptd_clamp.spice
@@ -65,7 +65,7 @@ cpor2 por2 0 80f
 
 .control
 save vdda vddd vddsw por_n alive_h hold_h enp en_h xp0.p xp9.p xp18.p vsw2 por2 i(vddg) i(vddag)
-tran 2n 40u
+tran 20n 40u
 let hdv = v(vddd)[0]/2
 let hav = v(vdda)[0]/2
 set hd = $&hdv

@@ -1,7 +1,7 @@
 * ret: ptd_ret written and read through the shifters with the logic rail up (a); every write input
 * held high while ptd_lgate collapses vddsw and wakes it again (b, finding R3); RST_N low in
 * power-down (d); the cell's VDDA current in power-down in three stored states (e)
-* CPU time: 1.8 min at tt and ff_hot, 3.2 min at ss_cold (signoff sim, one thread)
+* CPU time: 57 s at tt, 100 s at ss_cold, 51 s at ff_hot (signoff sim, one thread)
 .include build/xschem/ptd_ret.spice
 .include build/xschem/ptd_lsup.spice
 .include build/xschem/ptd_lsdn.spice
@@ -105,7 +105,7 @@ crv rv 0 5f
 
 .control
 save vdda vddd vddsw alive_h en_h EN junk weh q7 q6 q5 q4 q3 q2 q1 q0 v0q r7 r6 r5 r4 r3 r2 r1 r0 rv i(vddar)
-tran 5n 72u
+tran 200n 72u
 let vh = v(vdda)[0]/2
 let vl = v(vddd)[0]/2
 let tenth = v(vdda)[0]/10

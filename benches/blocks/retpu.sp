@@ -1,7 +1,7 @@
 * retpu: ptd_ret's V0 latch when VDDA ramps from 0 (VDDD present, EN low, so every input of the
 * cell is low); no clear helps it here (clr_h at 0), so V0 = 0 rests on the latch's own skew.
 * Three ramps: 100 ns, 10 us and 50 us. Run over mismatch samples.
-* CPU time: 18 to 25 s a sample (20 samples at each of the three corners)
+* CPU time: about 4 s a sample, 84 s for the 20 samples at ss_cold (signoff sim)
 .include build/xschem/ptd_ret.spice
 
 vdda1 vdda1 0 pwl(0 0 1u 0 1.1u {vdd})
@@ -13,7 +13,7 @@ xr3 vdda3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 q37 q36 q35 q34 q33 q32 q31 q30 v03 ptd_re
 
 .control
 save v01 v02 v03 vdda1
-tran 20n 60u uic
+tran 200n 60u uic
 let vh = v(vdda1)[length(vdda1) - 1]/2
 meas tran e1 find v(v01) at=58u
 meas tran e2 find v(v02) at=58u

@@ -1,7 +1,7 @@
 * shifters: ptd_lsup and ptd_lsdn in a loop (a -> lsup -> lsdn), at VDDA 3.6 V and at the corner's
 * VDDA; static currents in both states; VDDA ramped with VDDD at 0 (lsup driving the heater); a
 * logic-fed lsup whose input rail collapses after a high (R6); ptd_lsdn with its supply at 0
-* CPU time: 59 s at tt (signoff sim, one thread), most of it the 1.1 ms VDDA ramp
+* CPU time: 44 s at tt (signoff sim, one thread), most of it the 1.1 ms VDDA ramp
 .include build/xschem/ptd_lsup.spice
 .include build/xschem/ptd_lsdn.spice
 .include build/xschem/ptd_heater.spice
@@ -63,7 +63,7 @@ let iq = (abs(i(vdda)) + abs(i(vddd)))*1e9
 echo "iq_a1_na = $&iq"
 alter va dc = 0
 * ---- function, VDDA 3.6 V; the finding-7 ramp of vdda2 runs in the same transient
-tran 5n 45u
+tran 50n 45u
 let th = $vdv/2
 set th = $&th
 meas tran up_rise trig v(a) val=$th rise=1 targ v(yh) val=1.8 rise=1
@@ -107,7 +107,7 @@ echo "lsdn_dead_pa = $&lsdn_dead_pa"
 meas tran lsdn_dead_y_v max v(ydead) from=30u to=45u
 * ---- function at the corner's VDDA
 alter vdda dc = $vcv
-tran 5n 30u
+tran 50n 30u
 meas tran upc_rise trig v(a) val=$th rise=1 targ v(yh) val=$vcv/2 rise=1
 meas tran upc_fall trig v(a) val=$th fall=1 targ v(yh) val=$vcv/2 fall=1
 let upc_ns = max(upc_rise, upc_fall)*1e9

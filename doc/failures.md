@@ -26,7 +26,7 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 
 **Off-state operating point.** With aon = 0 the DC operating point of the analog side fails gmin and source stepping and converges only through ngspice's transient fallback (signoff notes it on the startup bench). Some nodes of the bias and DACs are then held only by leakage. Not fixed yet: each such node needs a defined off level.
 
-**Rail detector that could not tell vddsw from VDDD.** ptd_lgate's first detector had its sense PMOS at a quarter of the reference diode and its sink at a quarter of the reference sink, so the two ratios cancelled and det tripped only with vddsw at 97-100% of VDDD (scratch DC sweep). The sense device is now 1.4 times the diode with the sink at a quarter, both long (8 um) so that the offset is about half the diode's overdrive: vddsw at 88% of VDDD at ss_cold in a DC sweep, 92.8% in the lgate bench's slow ramp.
+**Rail detector that could not tell vddsw from VDDD.** ptd_lgate's first detector had its sense PMOS at a quarter of the reference diode and its sink at a quarter of the reference sink, so the two ratios cancelled and det tripped only with vddsw at 97-100% of VDDD (scratch DC sweep). The sense device is now 1.4 times the diode with the sink at a quarter, both long (8 um) so that the offset is about half the diode's overdrive: vddsw at 88% of VDDD at ss_cold in a DC sweep, about 92% (1.00 V) in the lgate bench's slow ramp.
 
 **Rail detector latched at a low rail.** With the detector's sinks gated by n1 (on vddsw), det floated at the start of a wake and the latch PMOS (MFB) pulled it up with the rail, so por_n rose with vddsw at 40% of VDDD at ff_hot and 50% at tt. The sinks now take en_d, an hv inverter on VDDD driven from g, so they hold det low from the moment en_h rises.
 
@@ -55,4 +55,4 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 
 **Step in a bench stimulus.** A B-source that switched the ret bench's write inputs on a comparison of vddsw stopped the transient with 'timestep too small' at the switching node. The switch is now a tanh step 10 mV wide.
 
-**Shorter ret timeline.** Halving every time of the ret bench (36 us) stopped on 'timestep too small' at ss_cold inside the EN pin's kit buffer; the bench keeps its 72 us timeline (about 2 to 3 CPU-minutes a corner).
+**Shorter ret timeline.** Halving every time of the ret bench (36 us) stopped on 'timestep too small' at ss_cold inside the EN pin's kit buffer; the bench keeps its 72 us timeline. Its output step of 5 ns had also capped the internal step, so the run took 1.8 to 3.2 CPU-minutes a corner; with 200 ns it takes 51 to 100 s with the same figures.
