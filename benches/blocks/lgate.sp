@@ -24,8 +24,9 @@ iload vddsw 0 pwl(0 0 3u 0 3.1u 20u 13.9u 20u 14u 0)
 iedge vddsw 0 pulse(0 200u 4u 0.2n 0.2n 0.8n 0.5u 19)
 * por_n drives the reset pins of about 40 flip-flops (2 fF each) and their wire
 cpor por_n 0 80f
-* alive_h drives 24 logic-fed up-shifters and ptd_ret's write gate: one shifter on transistors,
-* the others as their gate capacitance (about 11 fF each, MNa 6u/0.45u and the alive_h inverter)
+* alive_h drives 24 logic-fed up-shifters and ptd_ret's write gates: one shifter on transistors,
+* the others as their gate capacitance (9 fF each from one shifter's input charge at tt, MNa
+* 6u/0.45u and the alive_h inverter), with margin
 xlsl vdda vddsw 0 0 alive_h yl ptd_lsup
 cal alive_h 0 260f
 

@@ -26,7 +26,7 @@ xkn clr_h rst_h 0 0 sg13_hv_nmos w=0.5u l=1u ng=1 m=1
 * ---- the logic rail
 xg vdda vddd 0 en_h vddsw por_n alive_h hold_h ptd_lgate
 cpor por_n 0 80f
-* the other logic-fed shifters on alive_h (about 11 fF each)
+* the other 13 logic-fed shifters on alive_h (9 fF each)
 cal alive_h 0 150f
 
 * ---- logic outputs: kit buffers on vddsw driven by the bench's pattern (VDDD level), then
