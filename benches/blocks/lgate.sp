@@ -1,6 +1,6 @@
 * lgate: ptd_lgate waking the logic rail from the EN pin and dropping it again, with the search's
 * estimated load, the output-pin clamps on hold_h, and vddsw's detection threshold
-* CPU time: about 25 s a corner (tt, ss_cold, ff_hot)
+* CPU time: 8 s at tt (signoff sim, one thread)
 .include build/xschem/ptd_lgate.spice
 .include build/xschem/ptd_lsup.spice
 .include build/xschem/ptd_clamp.spice
@@ -24,8 +24,9 @@ iload vddsw 0 pwl(0 0 3u 0 3.1u 20u 13.9u 20u 14u 0)
 iedge vddsw 0 pulse(0 200u 4u 0.2n 0.2n 0.8n 0.5u 19)
 * por_n drives the reset pins of about 40 flip-flops (2 fF each) and their wire
 cpor por_n 0 80f
-* alive_h drives 24 logic-fed up-shifters and ptd_ret's write gate: one shifter on transistors,
-* the others as their gate capacitance (about 11 fF each, MNa 6u/0.45u and the alive_h inverter)
+* alive_h drives 24 logic-fed up-shifters and ptd_ret's write gates: one shifter on transistors,
+* the others as their gate capacitance (9 fF each from one shifter's input charge at tt, MNa
+* 6u/0.45u and the alive_h inverter), with margin
 xlsl vdda vddsw 0 0 alive_h yl ptd_lsup
 cal alive_h 0 260f
 
@@ -65,7 +66,7 @@ cpor2 por2 0 80f
 
 .control
 save vdda vddd vddsw por_n alive_h hold_h enp en_h xp0.p xp9.p xp18.p vsw2 por2 i(vddg) i(vddag)
-tran 2n 40u
+tran 20n 40u
 let hdv = v(vddd)[0]/2
 let hav = v(vdda)[0]/2
 set hd = $&hdv
@@ -119,8 +120,8 @@ echo "ipd_vddd_na = $&ipd_vddd_na"
 echo "ipd_vdda_na = $&ipd_vdda_na"
 
 * detection threshold
-meas tran vth find v(vsw2) when v(por2)=$hd rise=1
-let det_pct = vth/v(vddd)[0]*100
+meas tran det_v find v(vsw2) when v(por2)=$hd rise=1
+let det_pct = det_v/v(vddd)[0]*100
 echo "det_pct = $&det_pct"
 .endc
 .end

@@ -1,7 +1,7 @@
 * ret: ptd_ret written and read through the shifters with the logic rail up (a); every write input
 * held high while ptd_lgate collapses vddsw and wakes it again (b, finding R3); RST_N low in
 * power-down (d); the cell's VDDA current in power-down in three stored states (e)
-* CPU time: see the header of the run's log
+* CPU time: 57 s at tt, 100 s at ss_cold, 51 s at ff_hot (signoff sim, one thread)
 .include build/xschem/ptd_ret.spice
 .include build/xschem/ptd_lsup.spice
 .include build/xschem/ptd_lsdn.spice
@@ -26,7 +26,7 @@ xkn clr_h rst_h 0 0 sg13_hv_nmos w=0.5u l=1u ng=1 m=1
 * ---- the logic rail
 xg vdda vddd 0 en_h vddsw por_n alive_h hold_h ptd_lgate
 cpor por_n 0 80f
-* the other logic-fed shifters on alive_h (about 11 fF each)
+* the other 13 logic-fed shifters on alive_h (9 fF each)
 cal alive_h 0 150f
 
 * ---- logic outputs: kit buffers on vddsw driven by the bench's pattern (VDDD level), then
@@ -105,7 +105,7 @@ crv rv 0 5f
 
 .control
 save vdda vddd vddsw alive_h en_h EN junk weh q7 q6 q5 q4 q3 q2 q1 q0 v0q r7 r6 r5 r4 r3 r2 r1 r0 rv i(vddar)
-tran 5n 72u
+tran 200n 72u
 let vh = v(vdda)[0]/2
 let vl = v(vddd)[0]/2
 let tenth = v(vdda)[0]/10

@@ -1,7 +1,7 @@
 * shifters: ptd_lsup and ptd_lsdn in a loop (a -> lsup -> lsdn), at VDDA 3.6 V and at the corner's
 * VDDA; static currents in both states; VDDA ramped with VDDD at 0 (lsup driving the heater); a
 * logic-fed lsup whose input rail collapses after a high (R6); ptd_lsdn with its supply at 0
-* CPU time: about 20 s a corner
+* CPU time: 44 s at tt (signoff sim, one thread), most of it the 1.1 ms VDDA ramp
 .include build/xschem/ptd_lsup.spice
 .include build/xschem/ptd_lsdn.spice
 .include build/xschem/ptd_heater.spice
@@ -37,7 +37,9 @@ ven6 en6s 0 pwl(0 0 2u 0 2.002u {vdd} 10u {vdd} 10.002u 0)
 ren6 en6s en6 2k
 xg6 vdda6 vddd 0 en6 vsw6 por6 alive6 hold6 ptd_lgate
 xb6 a6 vddd vsw6 0 sg13g2_buf_1
-xr6 vdda6 vsw6 0 a6 alive6 y6 ptd_lsup
+* xr6 on its own VDDA, for a logic-fed shifter's current in power-down
+vdda6r vdda6r 0 {vdd}
+xr6 vdda6r vsw6 0 a6 alive6 y6 ptd_lsup
 cy6 y6 0 20f
 xr6o vdda6 vsw6 0 a6 vdda6 y6o ptd_lsup
 cy6o y6o 0 20f
@@ -61,7 +63,7 @@ let iq = (abs(i(vdda)) + abs(i(vddd)))*1e9
 echo "iq_a1_na = $&iq"
 alter va dc = 0
 * ---- function, VDDA 3.6 V; the finding-7 ramp of vdda2 runs in the same transient
-tran 5n 45u
+tran 50n 45u
 let th = $vdv/2
 set th = $&th
 meas tran up_rise trig v(a) val=$th rise=1 targ v(yh) val=1.8 rise=1
@@ -96,13 +98,16 @@ echo "r6_fall_ns = $&r6_fall_ns"
 meas tran r6_y_late_v max v(y6) from=11u to=45u
 meas tran r6_old_y_v find v(y6o) at=45u
 meas tran r6_y_awake_v find v(y6) at=9u
+meas tran r6_i avg i(vdda6r) from=30u to=45u
+let lsup_pd_vdda_na = -r6_i*1e9
+echo "lsup_pd_vdda_na = $&lsup_pd_vdda_na"
 meas tran dead_i avg i(vdead) from=30u to=45u
 let lsdn_dead_pa = abs(dead_i)*1e12
 echo "lsdn_dead_pa = $&lsdn_dead_pa"
 meas tran lsdn_dead_y_v max v(ydead) from=30u to=45u
 * ---- function at the corner's VDDA
 alter vdda dc = $vcv
-tran 5n 30u
+tran 50n 30u
 meas tran upc_rise trig v(a) val=$th rise=1 targ v(yh) val=$vcv/2 rise=1
 meas tran upc_fall trig v(a) val=$th fall=1 targ v(yh) val=$vcv/2 fall=1
 let upc_ns = max(upc_rise, upc_fall)*1e9

@@ -22,6 +22,8 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 
 **ptd_keep leaks too much at ff_hot.** The kept logic in sg13g2 cells draws 2.89 uA from VDDD at ff_hot with the clock stopped (keep_leak bench), against its 0.45 uA budget. Single-cell operating points at fast, 1.32 V, 125 °C give about 100 nA for dfrbpq_1, 58 nA for lgcp_1 and 27 nA for mux2_1, so the nine N0 and V0 flip-flops alone take about 0.9 uA. The plan moved every flip-flop behind the header: ptd_keep is removed, ptd_seq and ptd_search both sit on vddsw, and N0 and V0 go into hv latches on VDDA (ptd_ret). The keep_leak and cells_time decks, which instantiated ptd_keep, went with it. Whether the power-down row is met is for the power bench to show.
 
+**ptd_keep leaks too much at ff_hot.** The kept logic in sg13g2 cells draws 2.89 uA from VDDD at ff_hot with the clock stopped (keep_leak bench), against its 0.45 uA budget. Single-cell operating points at fast, 1.32 V, 125 °C give about 100 nA for dfrbpq_1, 58 nA for lgcp_1 and 27 nA for mux2_1, so the nine N0 and V0 flip-flops alone take about 0.9 uA. N0 and V0 now sit in ptd_ret, nine hv latches on VDDA that leak 1.0 to 3.0 nA at ff_hot (ret bench); ptd_ret is not yet part of ptd_analog and the whole-circuit runs.
+
 **Port order after a second read_slang.** Reading the second module in the same Yosys session reordered its ports. syn/synth.tcl starts one Yosys per module and records the RTL's port order, and the SPICE writer checks it against the netlist.
 
 **Off-state operating point.** With aon = 0 the DC operating point of the analog side fails gmin and source stepping and converges only through ngspice's transient fallback (signoff notes it on the startup bench). Some nodes of the bias and DACs are then held only by leakage. Not fixed yet: each such node needs a defined off level.
@@ -37,6 +39,14 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 **Window narrow against the step at ss_cold.** The trim bench now also prints the window's width less one LSB's output step at the trim code. Nominal: 48.7 mV at tt, 31.7 mV at ss_cold, 73.4 mV at ff_hot, against the two comparators' error budget of 40 mV (20 mV each, the comp_offset row). The window's d is I_B times two rhigh units, but the DAC's unit (0.5u/20u) has another channel length than the bias unit (2u/4u), so the LSB current over I_B, and with it 2d over the step, moves with the corner (1.54 at tt, 1.43 at ss_cold, 1.63 at ff_hot). Not fixed yet: the row window_margin is listed on signoff/pending. A wider window moves the trimmed output further from VREF at ff_hot, where the trimmed_offset row has about 60 mV of margin today.
 
 **ptd_dac's units missing from its netlist.** In the first netlist of ptd_dac drawn with instance arrays of ptd_dacunit, all 127 units were absent: the kit's xschemrc does not put xschem/ on the symbol path, so xschem wrote a comment 'ptd_dacunit IS MISSING' for each array and still closed `.subckt ptd_dac`, which passed the Makefile's check of the .subckt line. The netlist rule now adds xschem/ to XSCHEM_LIBRARY_PATH and fails on 'IS MISSING'.
+
+**Rail detector that could not tell vddsw from VDDD.** ptd_lgate's first detector had its sense PMOS at a quarter of the reference diode and its sink at a quarter of the reference sink, so the two ratios cancelled and det tripped only with vddsw at 97-100% of VDDD (scratch DC sweep). The sense device is now 1.4 times the diode with the sink at a quarter, both long (8 um) so that the offset is about half the diode's overdrive: vddsw at 88% of VDDD at ss_cold in a DC sweep, about 92% (1.00 V) in the lgate bench's slow ramp.
+
+**Rail detector latched at a low rail.** With the detector's sinks gated by n1 (on vddsw), det floated at the start of a wake and the latch PMOS (MFB) pulled it up with the rail, so por_n rose with vddsw at 40% of VDDD at ff_hot and 50% at tt. The sinks now take en_d, an hv inverter on VDDD driven from g, so they hold det low from the moment en_h rises.
+
+**Pin clamps against a waking logic.** Clamps of 1u/0.45u on 19 pins that the logic drives high before alive_h rises pulled the header down to vddsw = 0.75 V at ss_cold (335 mV drop in the lgate bench), por_n stayed too low to set the alive latch and alive_h never rose. A pin only needs holding against leakage, so the clamp is now 0.3u/20u (4 uA at VDDA on its gate): 5.2 mV drop and a normal wake at ss_cold.
+
+**A write started at EN's falling edge can land.** With every write input raised at the logic side at the same instant as EN falls (before the rail has moved), the ret bench stored 0xFF over 0x5A: through a logic-fed shifter the write is as fast as EN's path through its shifter, g and the NOR to alive_h (about 30 ns). No flip-flop on vddsw can change at that instant unless a clock edge writes, so the bench now raises the inputs once vddsw has drooped by 2% and keeps them high until the rail is back above 60% at the next wake: no flips at any corner. The same run with alive_h tied high on ptd_ret and its shifters (outside CI, tt) gave 0xFF, so the check does catch a missing gate. A write strobe must not coincide with EN's fall.
 
 ## Benches
 
@@ -99,3 +109,7 @@ The CI run of f4c1f21 took 102 minutes on 8 cores (about 640 CPU-minutes), again
 **The kit's Mn.e between two wide lines.** The kit's KLayout deck (KLayout 0.30.8, run_drc.py with the metaln table, deep and flat) reports no M2.e for two 1 um wide Metal2 lines 0.23 um apart over 3 um, though 0.24 um is the limit; a wide line beside a narrow one is reported. layout/rule_widemetal.py counts that space as one violation (case M2_two_wide of tests/test_layout_rules.py). The core has no such pair (widemetal_violations = 0).
 
 CPU time of each step, measured here on the drawn core (one run each): `make layout` (Magic and the GDS fix) 2.5 s; `signoff run signoff/ptd_core.toml --only drc` 24 s of CPU (13 s wall, KLayout's deck); lvs 7 s; `signoff extract` 6 s; the core_null bench at three corners 113 s of CPU (six operating points a corner); the whole `signoff run signoff/ptd_core.toml` 135 s of CPU (50 s wall); `make test-core` from an empty build folder (netlists, layout, extraction, sign-off) 147 s of CPU (61 s wall). The project's own rule checks, measured on commit 2f6afcb: `make layout-rules` (both scripts on the core's GDS) 0.6 s of CPU; `make test-layout-rules` (171 checks, now 173, on about 190 drawn layouts, one script run each) 22 s of CPU (28 s wall); the planted layout fault inside `signoff run signoff/ptd_core.toml` 9 s (the whole run 145 s of CPU, 62 s wall).
+
+**Step in a bench stimulus.** A B-source that switched the ret bench's write inputs on a comparison of vddsw stopped the transient with 'timestep too small' at the switching node. The switch is now a tanh step 10 mV wide.
+
+**Shorter ret timeline.** Halving every time of the ret bench (36 us) stopped on 'timestep too small' at ss_cold inside the EN pin's kit buffer; the bench keeps its 72 us timeline. Its output step of 5 ns had also capped the internal step, so the run took 1.8 to 3.2 CPU-minutes a corner; with 200 ns it takes 51 to 100 s with the same figures.
