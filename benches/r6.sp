@@ -7,7 +7,7 @@
 .model ptd_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ptd_digital"]
 
 .control
-save v(EN) v(BUSY) i(vdda) i(vddd) v(xtop.xana.alive_h) v(xtop.xana.xsense.aonh)
+save v(VDDD) v(EN) v(BUSY) i(vdda) i(vddd) v(xtop.xana.alive_h) v(xtop.xana.xsense.aonh)
 .include benches/whole_start.inc
 tran 50n 320u 0 500n uic
 

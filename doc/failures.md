@@ -65,6 +65,8 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 
 **Operating point of the whole circuit with the analog side off.** The DC operating point failed gmin and source stepping and then the transient operating point, with every node left at NaN, both with the RTL (calib at tt) and with the synthesised cells (power). Several nodes are then held only by leakage. The whole-circuit benches now ramp both supplies from zero in 1 us and start the transient with uic, which is also how the chip powers up.
 
+**XSPICE's trtol of 7 stopped the second wake.** With the Revision-2 circuit and the drawn core, calib at tt stopped with 'timestep too small' (trouble with node vref) at 353.004 us, 3 us after EN rose for the N1 search, where the search's first clock turns the analog side on again. The same run without the temperature step stopped at the same time; with XSPICE's default trtol of 1 it ran through. The whole-circuit decks now keep the default, which costs the 1.4 times that 7 had saved.
+
 **Looser simulator tolerances.** reltol 1e-3 (with abstol 1e-10 and vntol 1e-5) ran the mixed-signal deck three times faster but stopped on 'timestep too small' at 101 us; reltol 3e-4 failed its operating point. The benches keep reltol 1e-4 and only raise XSPICE's trtol from 1 back to 7.
 
 **Whole circuit with the logic as kit cells is too slow for CI.** With ptd_keep and ptd_search as 365 sg13g2 cells (about 5,000 transistors) the power bench ran 10 us in 6.3 minutes at tt (about 37 s of CPU per simulated us; the KLU solver had not finished the same 10 us after 7 minutes), so one search and the power-down would take over four hours. The active and power-down rows stay on signoff/pending until the logic is smaller or the bench is split; see the README.
