@@ -8,7 +8,7 @@ CELLS := ptd_bias ptd_pair ptd_mirror ptd_dacunit ptd_dac ptd_window ptd_comp \
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists rtl synth test test-units main clean
-all: netlists rtl synth
+all: netlists rtl synth layout extract
 
 netlists: $(NETLISTS)
 
@@ -24,9 +24,12 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 build/xschem/ptd_dac.spice: xschem/ptd_dacunit.sch xschem/ptd_dacunit.sym
 
-# the README's test command: everything from source, then sign-off
-test: all test-units test-logic
-	@status=0; signoff run signoff/prithermdiff.toml || status=$$?; \
+# the README's test command: everything from source, the project's own tests and layout rules,
+# then the sign-off of each configuration (the drawn core first: it takes about a minute)
+test: all test-units test-logic layout-rules
+	@status=0; \
+	signoff run signoff/ptd_core.toml || status=$$?; \
+	signoff run signoff/prithermdiff.toml || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # the main job: N0 with the amplifier idle, N1 after a 5 C step, at typical

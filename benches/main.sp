@@ -10,7 +10,7 @@ save v(VDDD) v(V0) v(V1) v(BUSY) v(EN) v(N0_7) v(N0_6) v(N0_5) v(N0_4) v(N0_3) v
 + v(N1_7) v(N1_6) v(N1_5) v(N1_4) v(N1_3) v(N1_2) v(N1_1) v(N1_0) v(xtop.xana.xsense.out)
 .include benches/whole_start.inc
 stop when time = 400u
-tran 50n 800u 0 500n uic
+tran 50n 800u uic
 .include benches/whole_step.inc
 resume
 

@@ -13,7 +13,8 @@ set dir [file join $env(SIGNOFF_DIR) run1]
 file mkdir $dir
 
 set f [open [file join $root benches power_run1.sp]]; set deck [read $f]; close $f
-set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root] $deck]
+set stdcell [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root @STDCELL@ $stdcell] $deck]
 set f [open [file join $dir power_run1.sp] w]; puts -nonewline $f $deck; close $f
 set init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
 foreach lib {mosvar psp103 psp103_nqs r3_cmc} {

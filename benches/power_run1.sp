@@ -4,6 +4,7 @@
 * for its input and output cells sit on vddsw, the tester's drivers on a rail of their own.
 .include @HEADER@
 .include @NETLIST@
+.include @STDCELL@
 .param t_off = 1 t_en2 = 380u t_sel = 360u clk_free = 0
 .include benches/whole.inc
 .model ptd_logic d_cosim simulation="ivlng" sim_args=["@ROOT@/build/rtl/ptd_digital"]
@@ -14,7 +15,7 @@ save v(VDDD) v(EN) v(BUSY) v(V0) i(vdda) i(vddd) v(N0_7) v(N0_6) v(N0_5) v(N0_4)
 + v(xtop.xana.q7_h) v(xtop.xana.q6_h) v(xtop.xana.q5_h) v(xtop.xana.q4_h) v(xtop.xana.q3_h)
 + v(xtop.xana.q2_h) v(xtop.xana.q1_h) v(xtop.xana.q0_h) v(xtop.xana.v0q_h)
 .include benches/whole_start.inc
-tran 50n 720u 0 500n uic
+tran 50n 720u uic
 
 meas tran vdd_d find v(VDDD) at = 3u
 let half = vdd_d/2

@@ -9,7 +9,7 @@
 .control
 save v(VDDD) v(EN) v(BUSY) i(vdda) i(vddd) v(xtop.xana.alive_h) v(xtop.xana.xsense.aonh)
 .include benches/whole_start.inc
-tran 50n 320u 0 500n uic
+tran 50n 320u uic
 
 * both rails' current, and the analog side's aon at VDDA level
 let itot = -i(vdda) - i(vddd)

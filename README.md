@@ -3,19 +3,19 @@
 prithermdiff is a differential temperature sensor IP for IHP SG13G2. It sits beside a power amplifier's last stage and reports that stage's self-heating as a digital code, so that a production tester, or the chip itself, can check the amplifier's bias and output power without touching an RF node. Two sg13_hv transistors in weak inversion, Mhot beside the amplifier and Mref 60 um or more away, form a differential pair. Their current imbalance, carried by cascoded mirrors to a resistor to VREF, moves an output node by about 0.29 V/°C. Two 7-bit current DACs cancel the input temperature offset, driven by a successive-approximation search that reads a two-comparator window around VREF. The code N0 is stored with the amplifier idle and N1 with it active, and N1 − N0 is the temperature rise at about 0.3 °C per LSB. This is the technique of *Differential temperature sensor with digital offset compensation* (section 3: binary-weighted current sources beside the mirrors).
 
 ```
- VDDA 3.0-3.6 V, sg13_hv devices                         VDDD 1.08-1.32 V, sg13g2 cells
+ VDDA 3.0-3.6 V, sg13_hv devices                         vddsw: VDDD 1.08-1.32 V through ptd_lgate
 +-----------------------------------------------+       +----------------------------------+
-| ptd_bias   beta multiplier, start-up          |       | ptd_keep (always on)             |
-| ptd_core   ptd_pair   Mhot, Mref, 2 I_B tail  |       |   EN sync, SEL, N0, V0, wake,    |
-|            ptd_mirror cascodes, RL to VREF    |       |   isolation, BUSY                |
-|                       -> out                  |       |                                  |
-|            ptd_dac pos: Mref side, out falls <+-lsup-+-- pos[6:0]  ptd_search (gated)   |
-|            ptd_dac neg: into out, out rises  <+-lsup-+-- neg[6:0]  SAR, 32 clocks a bit |
-| ptd_window vhi = VREF + d, vlo = VREF - d     |       |                                  |
-| ptd_comp x2 -> hi_n, lo_n (active low)       -+-lsdn-+-> hi_n, lo_n                      |
-| ptd_heater rppd + hv switch                  <+-lsup-+-- HEAT                            |
-| ptd_lgate  header of ptd_search's rail       <+-lsup-+-- lg_on                           |
-| every block                                  <+-lsup-+-- aon                             |
+| ptd_sense  ptd_bias   beta multiplier, start-up|       | ptd_seq    reset, SEL, BUSY,     |
+|            ptd_core   Mhot, Mref, mirrors, RL |       |            N0/V0 write, pins     |
+|                       DAC pos, DAC neg  <-lsup-+-------+-- aon, pos[6:0], neg[6:0]         |
+|            ptd_window vhi, vlo about VREF     |       | ptd_search SAR, 32 clocks a bit  |
+|            ptd_comp x2 -> hi_n, lo_n   -lsdn->+-------+-> hi_n, lo_n                     |
+| ptd_ret    9 hv latches: N0, V0 kept   <-lsup-+-------+-- d[7:0], we, v0d, v0we          |
+|                                        -lsdn->+-------+-> q[7:0], v0q                    |
+| ptd_lgate  header VDDD -> vddsw, por_n,       |       |  every flip-flop on vddsw: the   |
+|            alive_h, hold_h     <-lsup- EN pin |       |  whole logic is off with EN low  |
+| ptd_clamp  x19: output pins low in power-down |       |                                  |
+| ptd_heater rppd + hv switch    <-lsup- HEAT   |       |                                  |
 +-----------------------------------------------+       +----------------------------------+
 ```
 
@@ -78,22 +78,24 @@ The tests, as CI runs them (`.ci/run` installs what is missing and calls this):
 |---|---|---|---|
 | VDDA, VDDD, VSS | supply | 3.3 V, 1.2 V, 0 | one ground |
 | VREF | in | VDDA/2 | from the bench through 1 kOhm; returns RL and centres the window |
-| CLK | in | 1.2 V, 1 MHz | may run in power-down; must run 5 more cycles after EN falls |
-| RST_N | in | 1.2 V | asynchronous reset, active low: clears N0, V0, N1, V1 and powers the search down |
-| EN | in | 1.2 V | rising edge: wake and run one search; low: power-down, N0 and V0 kept, N1 and V1 cleared |
-| SEL | in | 1.2 V | taken at EN's rise: 0 stores the result in N0, 1 in N1; steady before EN rises |
+| CLK | in | 1.2 V, 1 MHz | needed only while EN is high; may stop with EN |
+| RST_N | in | 1.2 V | asynchronous reset, active low: clears N0 and V0 (also in power-down), N1 and V1 |
+| EN | in | 1.2 V | high: the logic's rail on, one search, results shown; low: power-down at once, no clock needed, N0 and V0 kept, N1 and V1 cleared, every output pin held low |
+| SEL | in | 1.2 V | taken at the logic's first clock, the edge on which BUSY rises: 0 stores the result in N0 (amplifier idle), 1 in N1 (active); keep it steady from before EN rises until BUSY rises |
 | HEAT | in | 1.2 V | test pin: on-chip heater on |
 | N0[7:0], N1[7:0] | out | 1.2 V | two's complement, −127..+127; N > 0 means Mhot reads hotter than Mref |
 | V0, V1 | out | 1.2 V | N0 valid, N1 valid |
-| BUSY | out | 1.2 V | high from EN's synchronised rise until the search ends |
+| BUSY | out | 1.2 V | rises at the logic's first clock after EN (about 3 us), falls when the result can be read: for SEL = 0 only once V0 reads back from its latch |
+
+Every result pin (N0, N1, V0, V1) reads 0 while BUSY is high and until the first search of a wake has ended; with EN low every output pin is held low by the IP itself.
 
 ## Test procedure
 
-1. Hold RST_N low, then release it with CLK running.
-2. With the amplifier idle, set SEL = 0 and raise EN. Wait for BUSY to rise and then fall (about 330 clocks), then read V0 and N0. A recalibration clears V0 at its start, so a stale N0 is never shown as valid.
-3. Drop EN. CLK must run 5 more cycles (synchroniser, isolation, header off) before it may stop. N0 and V0 are kept.
-4. Turn the amplifier on (or, on the tester, raise HEAT to check the sensor with the on-chip heater), set SEL = 1 and raise EN. After BUSY rises and falls, read V1 and N1. N1 − N0 is the temperature rise of Mhot over Mref, at about 0.3 °C per LSB.
-5. A code is valid only if its V bit is set. The search flags an end code (N = ±127 or beyond) or a dead analog side (both comparators low) as invalid.
+1. Hold RST_N low, then release it.
+2. With the amplifier idle, set SEL = 0 and raise EN with CLK running. Wait for BUSY to rise and then fall (about 333 clocks after EN), then read V0 and N0. EN may drop as soon as BUSY falls: N0 and V0 are kept in their latches on VDDA.
+3. With EN low the IP is powered down and CLK may stop.
+4. Turn the amplifier on (or, on the tester, raise HEAT to check the sensor with the on-chip heater), set SEL = 1 and raise EN. After BUSY rises and falls, read V1, N1 and again V0, N0. N1 − N0 is the temperature rise of Mhot over Mref, at about 0.3 °C per LSB.
+5. A code is valid only if its V bit is set. The search flags an end code (N = ±127 or beyond) or a dead analog side (both comparators low) as invalid. A recalibration with SEL = 0 clears V0 first, so a stale N0 is never shown as valid.
 
 ## Layout of the repository
 

@@ -67,6 +67,8 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 
 **XSPICE's trtol of 7 stopped the second wake.** With the Revision-2 circuit and the drawn core, calib at tt stopped with 'timestep too small' (trouble with node vref) at 353.004 us, 3 us after EN rose for the N1 search, where the search's first clock turns the analog side on again. The same run without the temperature step stopped at the same time; with XSPICE's default trtol of 1 it ran through. The whole-circuit decks now keep the default, which costs the 1.4 times that 7 had saved.
 
+**Time reversal in d_cosim with long analog steps.** With XSPICE's trtol at 1, KLU and a 500 ns maximum step, calib at tt printed 'Error: time reversal ... in Icarus Shim VPI' at 8 us and from 328 to 334 us, where the analog solver rejected a step after the Icarus side had already run to its end, and stopped with 'timestep too small' at 353.002 us. The same deck with the 50 ns output step as its maximum ran 0 to 360 us with no reversal and no stop (x_dbgb, with Sparse 1.3). The whole-circuit decks keep the 50 ns maximum step.
+
 **Looser simulator tolerances.** reltol 1e-3 (with abstol 1e-10 and vntol 1e-5) ran the mixed-signal deck three times faster but stopped on 'timestep too small' at 101 us; reltol 3e-4 failed its operating point. The benches keep reltol 1e-4 and only raise XSPICE's trtol from 1 back to 7.
 
 **Whole circuit with the logic as kit cells is too slow for CI.** With ptd_keep and ptd_search as 365 sg13g2 cells (about 5,000 transistors) the power bench ran 10 us in 6.3 minutes at tt (about 37 s of CPU per simulated us; the KLU solver had not finished the same 10 us after 7 minutes), so one search and the power-down would take over four hours. The active and power-down rows stay on signoff/pending until the logic is smaller or the bench is split; see the README.
@@ -88,7 +90,7 @@ The CI run of f4c1f21 took 102 minutes on 8 cores (about 640 CPU-minutes), again
 | d_cosim: the clock into the RTL as an XSPICE digital oscillator, with no analog CLK node, and 5 ns edges on the bridges into the kit buffers | calib's first 60 us at tt, both at once | 129 s (6,401 timepoints) | 26 s (2,033 timepoints) | out at 59 us 2.497304 V in both |
 | the same with 1 ns or 200 ps bridge edges | calib's first 20 us at tt | | | 'timestep too small' at 14.0 us, where aon rises, as with the d_osc clock alone |
 | the drawn core (Magic's C-only extraction, 2,700 capacitors) and the Revision-2 analog side (29 more shifters, ptd_ret, clamps) | calib's first 60 us at tt, on a loaded machine | 95 s with the schematic core | 142 s | DC figures the same; the extraction's capacitors cost a third of the time even in DC decks |
-| maximum step 250 ns and 500 ns in place of the 50 ns output step | calib's first 60 us at tt, side by side | 171 s (3,016 timepoints) | 145 s (2,161), 142 s (2,050) | out at 59 us the same (2.4973 V) |
+| maximum step 250 ns and 500 ns in place of the 50 ns output step | calib's first 60 us at tt, side by side | 171 s (3,016 timepoints) | 145 s (2,161), 142 s (2,050) | out at 59 us the same (2.4973 V), but not kept: over the whole run (below) the longer steps were rejected after the Icarus side had moved on |
 | KLU in the d_cosim runs | the same, with a 500 ns maximum step | 142 s | 104 s | out at 59 us within 5 uV |
 | KLU and `noopiter` in the DC decks | trim at tt, nominal, on the extracted core | 93 s | 78 s (KLU), 74 s (both) | every figure the same |
 
