@@ -26,7 +26,7 @@ build/xschem/ptd_dac.spice: xschem/ptd_dacunit.sch xschem/ptd_dacunit.sym
 
 # the README's test command: everything from source, the project's own tests and layout rules,
 # then the sign-off of each configuration (the drawn core first: it takes about a minute)
-test: all test-units test-logic layout-rules
+test: all test-units test-logic layout-rules check-top
 	@status=0; \
 	signoff run signoff/ptd_core.toml || status=$$?; \
 	signoff run signoff/prithermdiff.toml || status=$$?; \
@@ -119,3 +119,8 @@ build/extracted/ptd_core_temps.spice: build/layout/ptd_core.gds build/layout/ptd
 # the drawn core's own sign-off: DRC, LVS, extraction and its row (about 140 s of CPU)
 test-core: netlists layout extract
 	signoff run signoff/ptd_core.toml
+
+# the top level loads whole in ngspice: every subcircuit found, every port count right
+.PHONY: check-top
+check-top: all
+	tclsh tests/check_top.tcl

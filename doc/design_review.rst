@@ -1,51 +1,191 @@
-Design review: second round
-===========================
+Design review
+=============
 
-A second reading of the plan and the specification, with nothing simulated, found the three cases below.
-Each held for the plan as it then stood. The table gives the failing case, its severity, the fix (or the reason
-for none) and the test or run that covers it. The first round's thirteen findings, with their tests and
-results, are in review.md.
+The plan was reviewed three times before and during the design, each time by reviewers who had no part
+in it and worked concrete cases through it by reading, without simulating: the plan's review (findings
+1 to 13), a second review of the plan (cases S1 to S3), and the review of Revision 2, which moved every
+flip-flop behind the EN-switched header and N0, V0 into hv latches (R1 to R9). Each finding was adopted.
+The table gives each failing case, its severity, the fix (or the reason for none), the test or run that
+covers it and the result. Results name their bench; the figures of the whole-circuit and sample benches
+are those of the CI run that the README's results table names, the block benches' those of the run named
+in the row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 28 7 27 17 17
 
    * - #
      - Failing case
      - Severity
      - Fix
      - Test or run
+     - Result
    * - 1
-     - The binding rows hold on the extracted core, but every bench runs the schematic core. If the layout
-       brings C_out from 0.5 pF to 2 pF, tau grows to 8-17 us and a 32 us hold lasts only 2-3 tau, so the
-       search can take wrong bits. Magic's netlist also renumbers devices, maybe one per finger, and drops
-       trise, so a bench could no longer heat Mhot.
+     - Sign chain: as first written, out rose with Mhot's heat and with the code, so a +5 °C step read
+       N1 − N0 ≈ −16.
      - high
-     - Not built yet: the core is not drawn. When it is, every transistor bench includes the extracted
-       ptd_core, and the extraction script writes the hot and reference temperature parameters on every
-       finger of Mhot and Mref and fails if one is missing.
-     - Listed in signoff/pending under layout_core until the drawn core and its extraction exist.
+     - out rises with heat; N > 0 drives DAC pos on the Mref side (out falls); a bit is cleared on lo.
+     - calib (every corner) and main (tt): dt_codes at +5 °C; the logic smoke test's sensor model has the
+       same chain.
+     - See calib.dt_codes and main.dt_codes in the README (10 to 25 LSB).
    * - 2
-     - CLK may stop in power-down. If it stops together with EN, ptd_keep never sees EN low, so the analog
-       side stays on, or ptd_search stays powered and leaks about 1 uA at ff_hot.
+     - RL rhigh against RB rppd: their spreads and temperature coefficients do not cancel, S ≈ 0.20 V/°C
+       at ff_hot.
      - high
-     - First fix: the pin table stated that CLK must run 5 cycles after EN falls (EN synchroniser,
-       isolation, header off). Since revision 2 no flip-flop stays on: ptd_seq and ptd_search sit on
-       vddsw, which the header switches from EN without a clock, so CLK may stop with EN. The smoke test
-       stops CLK with EN in most of its power-downs.
-     - The power bench measures the power-down current twice: with CLK running, and after CLK stops
-       30 cycles after EN falls, both judged against the 1 uA limit. That run does not finish within
-       CI's limit yet, so the case stays open on signoff/pending (powerdown_current).
+     - RB, RL and the window's Rw are one rhigh unit (0.5u/10.5u).
+     - sens at three corners.
+     - sens.s_v_per_c at or above 0.25 V/°C at every corner (README).
    * - 3
-     - After a recalibration with SEL = 0, V0 still shows the old N0 as valid until the new search ends, and
-       stays valid if EN drops mid-search. BUSY was low during the wake, so a user waiting for BUSY = 0 or
-       V0 = 1 reads the stale code.
+     - S × ±2 °C beyond the output swing at ss_cold (VDDA 3.0 V).
+     - high
+     - S about 0.29 V/°C at tt; swing ±0.9 V with both DACs' cascodes on out.
+     - sens at ss_cold: linearity over 4 °C.
+     - sens.lin_pct (README).
+   * - 4
+     - LSB near 0.5 °C at ff_hot, where Mhot reaches 143 °C and the pair compresses.
      - medium
-     - ptd_seq clears V0 at the start of every SEL = 0 wake and checks the clear before the search, raises
-       BUSY at its first clock, drops it only once V0 reads back after the write, and holds every result
-       pin low until then. The datasheet tells the user to wait for BUSY to rise and then fall before
-       reading V0 and N0.
-     - tests/logic_smoke (recalibration, EN dropped mid-search and during the N0 write, result pins
-       watched every 10 ns): 79 checks on the RTL and 79 on the synthesised netlists passed in
-       ``make test-logic`` when ptd_seq was written; not yet run in CI. The earlier ptd_keep version
-       passed 55 checks in CI.
+     - LSB centred at 0.28-0.30 °C at 27 °C.
+     - dtrange at ff_hot on every 5 °C segment to ±15 °C; the model's tanh is the next step's.
+     - dtrange.step_c (README).
+   * - 5
+     - About 40 kept flip-flops leak past 1 uA at ff_hot; a gated search woke with junk.
+     - high
+     - First ptd_keep with ptd_search behind a header; then Revision 2 (R1 to R4).
+     - See R1 to R4.
+     - See R1 to R4.
+   * - 6
+     - A dead analog side (both comparators low) read as inside the window: N0 = +127 flagged valid.
+     - medium
+     - hi_n = lo_n = 0 is an error, no store, V = 0; end codes never valid.
+     - tests/logic_smoke: comparators stuck low and stuck high, on the RTL and the synthesised netlists;
+       retpu: VDDA ramped with every input low, V0 stays 0.
+     - Smoke test passes in ``make test-logic`` (158 checks when ptd_seq was written); retpu.v0_ones 0 at
+       every corner over 20 samples (ret_v0_powerup).
+   * - 7
+     - VDDA first with VDDD absent turned the analog side and the heater on.
+     - medium
+     - ptd_lsup forces y low while its input rail is absent.
+     - shifters: VDDA ramped with VDDD at 0.
+     - vdda_first and vdda_first_output met at every corner (11.2 nA and 0.186 V at worst).
+   * - 8
+     - The pair's gate and tail had no driver.
+     - medium
+     - ptd_bias exports vg; ptd_pair has a cascoded tail on vbn, vcn.
+     - sens prints the operating point at the null.
+     - At tt: vg 1.42 V, Mhot 0.956 uA, Mref 0.953 uA (sens, on the extracted core).
+   * - 9
+     - A start-up injector that never lets go; the DACs' gate load missing from the start-up bench.
+     - medium
+     - Injector off when running and when aon = 0; the bench loads the bias with the whole core.
+     - startup at every corner, aon release and a 10 us VDDA ramp, no figure unless the injector ends
+       below 1 % of the bias.
+     - On the extracted core the ss_cold start first took 20.5 us; the vbp diode now runs at 2 I_B
+       (doc/failures.md). startup.t_start_us in the README.
+   * - 10
+     - The logic as kit cells in every whole-circuit run costs 20-60 minutes a search.
+     - medium
+     - The whole-circuit runs use the RTL in d_cosim; the power bench adds a short cells-only run.
+     - power (run 1 and run 2); CI's time printed by .ci/run.
+     - See R5 and the README's CI time.
+   * - 11
+     - A DC code sweep alone cannot report the untrimmed offset in °C.
+     - low
+     - trim searches Mhot's dta at code 0 for the null.
+     - trim, 20 samples at three corners.
+     - trim.ito_c reported (README).
+   * - 12
+     - Re-checking lo at the ninth hold can flag a good code invalid.
+     - low
+     - The ninth hold reads hi_n only.
+     - tests/logic_smoke: out just above vlo at the final code, with and without 2 mV of comparator noise.
+     - Passes in ``make test-logic``; the next step's logic bench takes the case over.
+   * - 13
+     - A DAC that subtracts from a mirror branch cuts it off near N ≈ 64.
+     - low
+     - Each DAC only adds current on its side.
+     - dtrange to ±15 °C with ±3 °C offset at every corner.
+     - dtrange.range_c 15 °C (README).
+   * - S1
+     - The rows hold on the extracted core, but the benches ran the schematic; Magic renumbers and splits
+       devices and drops trise, so a bench could no longer heat Mhot.
+     - high
+     - ptd_core drawn (layout/ptd_core.tcl); layout/temps.tcl writes trise={dta_hot}, {dta_ref} on every
+       finger and fails if one is missing, and lists the fingers; every transistor bench steps each
+       finger's dta from that list.
+     - tests/test_temps.tcl; signoff/ptd_core.toml (DRC, LVS, core_null); every bench of
+       signoff/prithermdiff.toml on the extracted core.
+     - 20 fingers of each found; the core's sign-off passes (README, Layout of the core).
+   * - S2
+     - CLK may stop in power-down; the always-on logic then never saw EN low.
+     - high
+     - Revision 2: no flip-flop stays on; the header follows EN without a clock, so CLK may stop with EN.
+     - power run 1 stops CLK with EN; r6 stops it mid-search.
+     - See R1 and R6.
+   * - S3
+     - After a recalibration V0 showed the old N0 as valid, and BUSY was low during the wake.
+     - medium
+     - ptd_seq clears V0 at every SEL = 0 wake and checks the clear, raises BUSY at its first clock, drops
+       it only once V0 reads back, and holds the result pins low until then.
+     - tests/logic_smoke (recalibration, EN dropped mid-search and during the write, result pins watched
+       every 10 ns).
+     - Passes in ``make test-logic``.
+   * - R1
+     - The kept sg13g2 logic drew 2.89 uA from VDDD at ff_hot against the 1 uA power-down row.
+     - high
+     - No lv cell stays powered: ptd_seq and ptd_search on vddsw, N0 and V0 in ptd_ret on VDDA.
+     - power at ff_hot: both rails over the last 10 us of the power-down, N0 and V0 read back after the
+       wake, else no figure.
+     - power.ipd_ua (README).
+   * - R2
+     - The gated logic wakes with random flip-flops.
+     - high
+     - por_n from ptd_lgate holds the logic in reset until vddsw is up.
+     - tests/logic_smoke starts every wake from X; lgate measures por_n against alive_h.
+     - Smoke test passes; por_n leads alive_h by 3.3 to 4.7 ns at the three corners (lgate bench, its
+       own run; row vddsw_por_first).
+   * - R3
+     - Random flip-flops while vddsw ramps or collapses could write junk into N0 and V0.
+     - high
+     - A write needs the strobe and alive_h (and no clr_h).
+     - ret (b): every write input held high while ptd_lgate collapses vddsw and wakes it again.
+     - ret.r3_flips 0 at every corner (its own run; row ret_r3). A write whose inputs rise in the same
+       30 ns as EN falls can still land; the logic never starts a write on that edge (doc/failures.md).
+   * - R4
+     - Outputs of a dead domain float; an always-on isolation gate leaks.
+     - medium
+     - ptd_clamp (one hv NMOS a pin) holds every output low while hold_h is high.
+     - lgate: a pin in power-down with its buffer's rail off; power: every pin over the power-down.
+     - lgate.pin_pd_mv below 0.01 mV (own run); power.pins_pd_mv (README).
+   * - R5
+     - RTL in d_cosim draws no VDDD current; the cells alone simulate at 48 to 76 s per us.
+     - high
+     - power = run 1 (d_cosim) + run 2 (the cells over the wake and about ten clocks, scaled by the RTL's
+       clock counts), summed in one command bench; the full-length cells run is a make target.
+     - power at tt.
+     - power.iact_ua and its parts (README).
+   * - R6
+     - EN dropped mid-search: logic-fed shifters with a = ab = 0 kept aon and the code bits high, about
+       28 uA for 100 us or more.
+     - high
+     - alive_h (EN's copy and vddsw up) forces every logic-fed shifter low and gates ptd_ret's writes.
+     - shifters (one shifter, vddsw collapsing); r6 (the whole circuit, EN dropped at 100 us, both rails
+       for 220 us) at ss_cold and ff_hot.
+     - shifters.r6_fall_ns 25 to 31 ns (own run); r6 rows (README).
+   * - R7
+     - BUSY fell before N0 and V0 were written; a tester dropping EN at BUSY's fall lost N0.
+     - high
+     - BUSY from ptd_seq, falling only once v0q reads back; results shown only while BUSY is low.
+     - calib, main and power drop EN as the tester sees BUSY fall, and read N0 after the next wake.
+     - calib.dt_codes, main.dt_codes and power's N0 read back (README).
+   * - R8
+     - SEL was taken 1 to 3 us after EN's rise; a change then stored the idle code as N1.
+     - medium
+     - SEL is taken on the edge on which BUSY rises; the pin table says to keep SEL steady until then.
+     - tests/logic_smoke moves SEL just after BUSY rises, both ways.
+     - No effect; passes in ``make test-logic``. The next step's logic bench takes the case over.
+   * - R9
+     - Bridge buffers on VDDD in the d_cosim runs hid a dead logic rail and added 0.6-0.8 uA to VDDD.
+     - medium
+     - Every buffer that stands for a logic cell sits on vddsw; the tester's drivers on its own rail.
+     - benches/cosim_harness.spice; power's VDDD figure in power-down.
+     - power.ipd_ua's VDDD part (README).
