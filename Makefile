@@ -35,6 +35,7 @@ test-units:
 	tclsh tests/test_dc_search.tcl
 	tclsh tests/test_bias_loop.tcl
 	tclsh tests/test_temps.tcl
+	tclsh tests/test_power_logic.tcl
 
 rtl: build/rtl/ptd_digital
 
@@ -102,3 +103,33 @@ build/extracted/ptd_core_temps.spice: build/layout/ptd_core.gds build/layout/ptd
 # the drawn core's own sign-off: DRC, LVS, extraction and its row (about 140 s of CPU)
 test-core: netlists layout extract
 	signoff run signoff/ptd_core.toml
+
+# The power bench's second run (the logic's own supply current, cells alone on vddsw) outside
+# signoff, at typical, with the corner's header written here as signoff writes it:
+#   make power-logic        the wake and 12 counting clocks, scaled to one search (about 5 CPU-minutes)
+#   make power-logic-full   the whole search on the cells, which bounds the scaling (hours of CPU;
+#                           not in CI); the figures go to build/power_logic_full/result.txt
+KITMODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+.PHONY: power-logic power-logic-full
+build/power_logic_%/header.spice:
+	@mkdir -p $(@D)
+	{ echo "* tt, as signoff writes a corner's header"; \
+	  echo ".lib $(KITMODELS)/cornerMOSlv.lib mos_tt"; \
+	  echo ".lib $(KITMODELS)/cornerMOShv.lib mos_tt"; \
+	  echo ".lib $(KITMODELS)/cornerRES.lib res_typ"; \
+	  echo ".lib $(KITMODELS)/cornerCAP.lib cap_typ"; \
+	  echo ".lib $(KITMODELS)/cornerHBT.lib hbt_typ"; \
+	  echo ".lib $(KITMODELS)/cornerDIO.lib dio_tt"; \
+	  echo ".include $(KITMODELS)/sg13g2_bondpad.lib"; \
+	  echo ".option seed=1 reltol=1e-4 method=gear"; \
+	  echo ".temp 27"; echo ".param vdd=3.3"; echo ".param vddd=1.2"; } > $@
+
+power-logic: synth build/power_logic_short/header.spice
+	SIGNOFF_HEADER=$(CURDIR)/build/power_logic_short/header.spice SIGNOFF_DIR=$(CURDIR)/build/power_logic_short \
+	  SIGNOFF_CORNER=tt tclsh benches/power_logic.tcl short > build/power_logic_short/result.txt 2>&1; \
+	  status=$$?; cat build/power_logic_short/result.txt; exit $$status
+
+power-logic-full: synth build/power_logic_full/header.spice
+	SIGNOFF_HEADER=$(CURDIR)/build/power_logic_full/header.spice SIGNOFF_DIR=$(CURDIR)/build/power_logic_full \
+	  SIGNOFF_CORNER=tt tclsh benches/power_logic.tcl full > build/power_logic_full/result.txt 2>&1; \
+	  status=$$?; cat build/power_logic_full/result.txt; exit $$status

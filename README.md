@@ -68,6 +68,13 @@ The tests, as CI runs them (`.ci/run` installs what is missing and calls this):
 
 `make test` builds everything from source (xschem netlists, the RTL for the mixed-signal runs, synthesis of the logic to sg13g2 cells), runs the unit tests of the project's own measurement code and the logic's smoke test, then `signoff run signoff/prithermdiff.toml`, and prints signoff/pending. The project needs the `signoff` command (installed on this machine, read `signoff help`), ngspice 45 with XSPICE and Icarus (d_cosim), xschem, Icarus Verilog, Yosys and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the items on signoff/pending are not met or not built yet.
 
+The logic's own supply current, which the whole-circuit run with the RTL in d_cosim cannot give, is the power bench's second run: benches/power_logic.tcl simulates ptd_seq and ptd_search as their synthesised sg13g2 cells alone on vddsw (an ideal 1.2 V source for ptd_lgate's output, its drop ignored) over the wake and ten counting clocks, and scales the charge to one SEL = 0 search by the clocks that an Icarus run of the RTL counts in each phase (benches/power_logic_count.sv). The figure is scaled, not simulated over the whole search:
+
+    make power-logic        # about 8 CPU-minutes at tt; prints ilogic_ua and its parts
+    make power-logic-full   # the whole search on the cells, which bounds the scaling: about 95 CPU-minutes, not in CI
+
+One run of `make power-logic` at tt, on the bench as first committed (before its commit), gave ilogic_ua = 1.18 uA (the wake 12.3 pC, 1.20 pC per counting clock over 311 counting clocks, 0.70 pC per sequencer clock over the 11 clocks of the write and readback, 333 clocks and 332.75 us from EN's rise to BUSY's fall; 47.6 nA with the clock stopped) in 498 s of ngspice CPU. `make power-logic-full` has not been run.
+
 ## Pins
 
 | pin | dir | level | function |

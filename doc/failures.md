@@ -53,6 +53,25 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 
 **Whole circuit with the logic as kit cells is too slow for CI.** With ptd_keep and ptd_search as 365 sg13g2 cells (about 5,000 transistors) the power bench ran 10 us in 6.3 minutes at tt (about 37 s of CPU per simulated us; the KLU solver had not finished the same 10 us after 7 minutes), so one search and the power-down would take over four hours. The active and power-down rows stay on signoff/pending until the logic is smaller or the bench is split; see the README.
 
+**Cells-only run of the logic: 'timestep too small' and its CPU time.** The power bench's second run (benches/power_logic.tcl: ptd_seq and ptd_search as 316 sg13g2 cells alone on vddsw, with the Liberty's wire loads, kit buffers for every input and a behavioural comparator pair) stopped with 'timestep too small' at xseq._037_ (the inverter of ptd_seq's step[1], into a mux2) whenever reltol was 1e-3: during vddsw's ramp from zero, and at the clock edges that move step (5.0 us and 7.0 us). A looser reltol cut the Newton iterations, a maximum step did not matter, and ngspice's cshunt cured the stop by adding capacitance that moved the charges. Two decks now share the work: the rail's ramp from zero with uic at reltol 3e-4 and trtol 1 (the first period only), and the wake and counting clocks from an operating point taken in reset (por_n low holds every flip-flop; the clock gates' latches are open with CLK low) at reltol 3e-4 and trtol 7, tran 1n with a 100 ns maximum step. Each try below was one run at tt on the same deck (CPU from ngspice's analysis time; the machine was shared):
+
+| settings (deck only) | stretch | CPU | result |
+|---|---|---|---|
+| ramp with uic; reltol 1e-3, abstol 1e-10, vntol 1e-4, trtol 7, max step 20 ns | 0 to 4 us | 45 s | stopped at 1.28 us, during the ramp (xseq._037_) |
+| ramp with uic; reltol 1e-4, trtol 1, max step 20 ns | 0 to 4 us | 139 s | ran; first period 4.0221 pC |
+| the same, max step 100 ns | 0 to 4 us | 134 s | 4.0223, 0.3919, 0.2451 pC in the first three periods |
+| the same, no max step | 0 to 4 us | over 320 s | killed unfinished |
+| operating point in reset; reltol 1e-4, trtol 1 | 0 to 4 us | 108 s (4,452 iterations) | ran |
+| operating point; reltol 1e-3, trtol 7 | 0 to 4 us | 52 s (2,112 iterations) | ran; reset periods within 1.8% |
+| the same, wake and counting clocks | 0 to 26.25 us | 91 s | stopped at 5.0 us, the first edge out of reset (xseq._037_) |
+| operating point; reltol 1e-3, trtol 1 | 0 to 8 us | 158 s | stopped at 7.0 us (xseq._037_) |
+| operating point; reltol 1e-3, trtol 7, cshunt 1e-16 | 0 to 8 us | 111 s | ran, but every period 2.2 to 3.7% above reltol 3e-4 |
+| operating point; reltol 3e-4, trtol 7 | 0 to 8 us | 143 s | ran; within 0.6% of reltol 1e-3, trtol 1 where both ran |
+| the same, wake and counting clocks (kept) | 0 to 26.25 us | 453 s | ran; aon at 11.0013 us and BUSY at 5.0009 us, on the RTL's edges |
+| ramp deck; reltol 1e-3, trtol 1 | 0 to 2.26 us | 44 s | first period 4.0276 pC (4.0223 at reltol 1e-4) |
+| ramp deck; reltol 3e-4, trtol 1 (kept) | 0 to 2.26 us | 53 s | first period 4.0268 pC |
+The kept run (`make power-logic`, both decks at tt) took 498 s of ngspice CPU (53 s ramp, 445 s wake and counting clocks) and gave ilogic_ua 1.1809 (qwake_pc 12.333, qclock_pc 1.1991, qseq_pc 0.69992, ileak_na 47.555).
+
 ## CI time
 
 The CI run of f4c1f21 took 102 minutes on 8 cores (about 640 CPU-minutes), against 120 for CI and 30 aimed at. Each lever below was timed on one bench at one corner and kept only where the figures stayed the same.
