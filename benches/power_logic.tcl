@@ -14,7 +14,7 @@
 #
 #   tclsh benches/power_logic.tcl          from the project's root, as a command bench:
 #       SIGNOFF_HEADER (the corner's models), SIGNOFF_DIR (decks go in $SIGNOFF_DIR/logic)
-#   tclsh benches/power_logic.tcl full     the whole search on the cells (hours of CPU)
+#   tclsh benches/power_logic.tcl full     the whole search on the cells (about 95 CPU-minutes, estimated)
 #
 # Exits non-zero on any ngspice error, a CPU time-out, a missing measurement, an unparsed line,
 # or a deck whose wake does not follow the RTL's clock by clock.
@@ -58,12 +58,12 @@ set read_delay_ns 150
 set t_en_ns [expr {$en_period * $period_ns + $period_ns / 4}]
 # the analog side, the same in both: Mhot 3 C above Mref, S 0.29 V/C, 85 mV a code, d 70 mV
 set sensor {VREF 1.65 GAIN 0.29 STEP 0.085 HALF_WINDOW 0.07 DT 3.0 N0_OLD 10}
-# counting clocks simulated after the wake, of which the first two are left out (the search's
-# first clocks after the sequencer's clock stops), then the clock stopped for the leakage
+# counting clocks simulated after the wake, of which the first two are left out (at tt the first
+# drew 10% more than the ten after it), then the clock stopped for the leakage
 set count_sim 12
 set count_skip 2
 set stop_periods 2
-# simulator settings for this deck only (see doc/failures.md, power_logic)
+# simulator settings of these decks only (doc/failures.md, 'Cells-only run of the logic')
 set settings [dict create \
     ramp_options "reltol=3e-4 trtol=1 method=gear" ramp_tmax 100n \
     options "reltol=3e-4 trtol=7 method=gear" tmax 100n tstep 1n edge 1n]
