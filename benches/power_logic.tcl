@@ -176,7 +176,7 @@ puts $f [with_wire_loads [slurp [file join $root build syn ptd_seq.spice]]]
 puts $f [with_wire_loads [slurp [file join $root build syn ptd_search.spice]]]
 close $f
 
-proc ns {t} { return [format %.6gn $t] }
+proc ns {t} { return [format %.10gn $t] }
 
 # CLK: a PWL of 'cycles' pulses rising at whole microseconds, into a kit buffer
 proc clock_pwl {cycles edge_ns} {

@@ -65,7 +65,7 @@ namespace eval power_logic {
         set names {ileak t_aon t_busy_rise t_busy_fall q_search n0_code v0_pin}
         foreach line [split $text \n] {
             set line [string trim $line]
-            if {[regexp -nocase {^(error|fatal)|timestep too small|singular matrix|no convergence|simulation\(s\) aborted|failed!?$|out of interval|no such variable|invalid} $line]} {
+            if {[regexp -nocase {^(error|fatal)|timestep too small|singular matrix|no convergence|simulation\(s\) aborted|failed!?$|out of interval|no such variable|invalid|non-increasing} $line]} {
                 error "log: '$line'"
             }
             # ngspice's own line of each period's measure: its window as it was taken

@@ -39,7 +39,7 @@ lassign [power_logic::read_log [slurp power_logic_log_ok.txt]] charges values wi
 check "log: ten periods read" [expr {[dict size $charges] == 10 && [close_to [dict get $charges 4] 3e-12]}]
 check "log: events and leakage read" [expr {[close_to [dict get $values t_aon] 3.999e-6] && [close_to [dict get $values ileak] 2e-9]}]
 check "log: windows in place" [expr {![catch {power_logic::check_windows $windows 1.25e-6 1e-6}]}]
-foreach {case what} {garbled "a garbled charge" aborted "an aborted transient"} {
+foreach {case what} {garbled "a garbled charge" aborted "an aborted transient" pwl "a clock source out of order"} {
     check "log: $what fails" [catch {power_logic::read_log [slurp power_logic_log_$case.txt]}]
 }
 lassign [power_logic::read_log [slurp power_logic_log_clipped.txt]] c v clipped

@@ -44,3 +44,4 @@ write("power_logic_log_aborted.txt", log[:8] + [
     'doAnalyses: TRAN:  Timestep too small; time = 4.5e-06, timestep = 1e-20: trouble with node "xseq._037_"',
     "tran simulation(s) aborted"] + log[8:])
 write("power_logic_log_missing.txt", [l for l in log if not l.startswith("q_period 9 ")])
+write("power_logic_log_pwl.txt", log[:3] + ["Warning : voltage source vclk has non-increasing PWL time points."] + log[3:])

@@ -70,10 +70,10 @@ The tests, as CI runs them (`.ci/run` installs what is missing and calls this):
 
 The logic's own supply current, which the whole-circuit run with the RTL in d_cosim cannot give, is the power bench's second run: benches/power_logic.tcl simulates ptd_seq and ptd_search as their synthesised sg13g2 cells alone on vddsw (an ideal 1.2 V source for ptd_lgate's output, its drop ignored) over the wake and ten counting clocks, and scales the charge to one SEL = 0 search by the clocks that an Icarus run of the RTL counts in each phase (benches/power_logic_count.sv). The figure is scaled, not simulated over the whole search:
 
-    make power-logic        # about 8 CPU-minutes at tt; prints ilogic_ua and its parts
+    make power-logic        # about 9 CPU-minutes at tt; prints ilogic_ua and its parts
     make power-logic-full   # the whole search on the cells, which bounds the scaling: about 95 CPU-minutes, not in CI
 
-One run of the bench on commit c9a42aa at tt (`signoff sim` of a scratch configuration holding it as a command bench) gave ilogic_ua = 1.1809 uA: the wake 12.33 pC, 1.199 pC per counting clock over 311 counting clocks, 0.700 pC per sequencer clock over the 11 clocks of the write and readback, 333 clocks and 332.75 us from EN's rise to BUSY's fall, and 47.6 nA with the clock stopped; it took 548 s of ngspice CPU (56 s for the rail's ramp, 492 s for the wake and counting clocks). A reference at tighter tolerances reads the counting clock 2% lower, and a longer run over the first trial hold shows that the ten counting clocks kept miss the timer's carries and each hold's last two clocks, so the scaled figure is about 3% low, near 1.22 uA (doc/failures.md). `make power-logic-full` has not been run.
+One run of the bench on commit c9a42aa at tt (`signoff sim` of a scratch configuration holding it as a command bench) gave ilogic_ua = 1.1809 uA: the wake 12.33 pC, 1.199 pC per counting clock over 311 counting clocks, 0.700 pC per sequencer clock over the 11 clocks of the write and readback, 333 clocks and 332.75 us from EN's rise to BUSY's fall, and 47.6 nA with the clock stopped; it took 548 s of ngspice CPU (56 s for the rail's ramp, 492 s for the wake and counting clocks). A reference at tighter tolerances reads the counting clock 2% lower, and a longer run over the first trial hold shows that the ten counting clocks kept miss the timer's carries and each hold's last two clocks, so the scaled figure is about 3% low, near 1.22 uA (doc/failures.md). `make power-logic-full` has not been run to the end: it was started only to check that its deck reads and takes its operating point, and stopped within two minutes of CPU.
 
 ## Pins
 

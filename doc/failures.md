@@ -73,7 +73,9 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 | operating point; reltol 1e-4, trtol 1, wake and counting clocks (reference) | 0 to 26.25 us | 1,002 s (39,703 iterations) | aon and BUSY on the same edges; the kept settings read the wake's periods 0.1 to 1.2% and the counting clocks 1.8 to 2.1% higher |
 The kept run (`make power-logic`, both decks at tt) took 498 s of ngspice CPU (53 s ramp, 445 s wake and counting clocks) and gave ilogic_ua 1.1809 (qwake_pc 12.333, qclock_pc 1.1991, qseq_pc 0.69992, ileak_na 47.555). Against the reference at reltol 1e-4 and trtol 1 (1,002 s for the second deck alone), the kept settings overstate the counting clock by 2.0% (1.1991 against 1.1755 pC) and so the figure by about 2%, on the safe side of the limit; a tighter reference was not run.
 
-**Ten counting clocks understate a hold.** A longer run of the same second deck (reltol 3e-4, trtol 7; 71 periods from EN: the settle, the first trial hold and five clocks of the second; 1,378 s of CPU, outside CI) shows that a counting clock's charge follows ptd_search's 5-bit timer: 1.17 to 1.21 pC on most clocks, 1.28 to 1.32 pC where the timer carries into bit 3 or 4, and 1.51 then 2.12 to 2.32 pC on the last two clocks of each hold (the timer's wrap, and the new trial code with its DAC bits). The ten clocks that the bench keeps (timer 2 to 11 of the settle) average 1.199 pC; the whole first trial hold averages 1.238 pC (3.2% more) and the settle with its last two clocks 1.268 pC. Taking those means for the 23 settle clocks and for all 288 trial and check clocks gives about 386 pC for the counting against the scaling's 373 pC, so the printed ilogic_ua (1.181 uA) is about 3.2% low, near 1.22 uA. Simulating a whole hold in the bench would take about 20 CPU-minutes against its 10; the full-length run (`make power-logic-full`) is the bound and has not been run.
+**Ten counting clocks understate a hold.** A longer run of the same second deck (reltol 3e-4, trtol 7; 71 periods from EN: the settle, the first trial hold and five clocks of the second; 1,378 s of CPU, outside CI) shows that a counting clock's charge follows ptd_search's 5-bit timer: 1.17 to 1.21 pC on most clocks, 1.28 to 1.32 pC where the timer carries into bit 3 or 4, and 1.51 then 2.12 to 2.32 pC on the last two clocks of each hold (the timer's wrap, and the new trial code with its DAC bits). The ten clocks that the bench keeps (timer 2 to 11 of the settle) average 1.199 pC; the whole first trial hold averages 1.238 pC (3.2% more) and the settle with its last two clocks 1.268 pC. Taking those means for the 23 settle clocks and for all 288 trial and check clocks gives about 386 pC for the counting against the scaling's 373 pC, so the printed ilogic_ua (1.181 uA) is about 3.2% low, near 1.22 uA. Simulating a whole hold in the bench would take about 20 CPU-minutes against its 10; the full-length run (`make power-logic-full`) is the bound and has not been run to the end.
+
+**The whole-search deck's clock out of order.** benches/power_logic.tcl first wrote the PWL times with six significant digits, so past 100 us a clock edge's two points (100000.5 ns) collapsed, and ngspice only warned ('non-increasing PWL time points') and ran on with a wrong clock. Found on the first start of the full-length deck, which was killed as its second deck began. The times now carry ten digits, and the log reader fails on that warning (a unit case covers it); the short decks, whose times need six digits at most, were not affected.
 
 ## CI time
 
