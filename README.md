@@ -73,7 +73,7 @@ The logic's own supply current, which the whole-circuit run with the RTL in d_co
     make power-logic        # about 9 CPU-minutes at tt; prints ilogic_ua and its parts
     make power-logic-full   # the whole search on the cells, which bounds the scaling: about 95 CPU-minutes, not in CI
 
-One run of the bench on commit c9a42aa at tt (`signoff sim` of a scratch configuration holding it as a command bench) gave ilogic_ua = 1.1809 uA: the wake 12.33 pC, 1.199 pC per counting clock over 311 counting clocks, 0.700 pC per sequencer clock over the 11 clocks of the write and readback, 333 clocks and 332.75 us from EN's rise to BUSY's fall, and 47.6 nA with the clock stopped; it took 548 s of ngspice CPU (56 s for the rail's ramp, 492 s for the wake and counting clocks). A reference at tighter tolerances reads the counting clock 2% lower, and a longer run over the first trial hold shows that the ten counting clocks kept miss the timer's carries and each hold's last two clocks, so the scaled figure is about 3% low, near 1.22 uA (doc/failures.md). `make power-logic-full` has not been run to the end: it was started only to check that its deck reads and takes its operating point, and stopped within two minutes of CPU.
+Runs of the bench on commits c9a42aa and 90a1e7a at tt (`signoff sim` of a scratch configuration holding it as a command bench) both gave ilogic_ua = 1.1809 uA: the wake 12.33 pC, 1.199 pC per counting clock over 311 counting clocks, 0.700 pC per sequencer clock over the 11 clocks of the write and readback, 333 clocks and 332.75 us from EN's rise to BUSY's fall, and 47.6 nA with the clock stopped; they took 548 and 566 s of ngspice CPU on a shared machine (56 and 71 s for the rail's ramp, 492 and 495 s for the wake and counting clocks). A reference at tighter tolerances reads the counting clock 2% lower, and a longer run over the first trial hold shows that the ten counting clocks kept miss the timer's carries and each hold's last two clocks, so the scaled figure is about 3% low, near 1.22 uA (doc/failures.md). `make power-logic-full` has not been run to the end: it was started only to check that its deck reads and takes its operating point, and stopped within two minutes of CPU.
 
 ## Pins
 
