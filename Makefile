@@ -116,3 +116,9 @@ build/extracted/ptd_core_temps.spice: build/layout/ptd_core.gds build/layout/ptd
 # the drawn core's own sign-off: DRC, LVS, extraction and its row (about 140 s of CPU)
 test-core: netlists layout extract
 	signoff run signoff/ptd_core.toml
+
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI
+# (crossings/crossings.toml, two cores); writes doc/crossings.md. About 50 CPU-minutes.
+.PHONY: crossings
+crossings: all layout extract
+	bash crossings/run.sh

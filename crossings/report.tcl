@@ -1,0 +1,262 @@
+#!/usr/bin/env tclsh
+# doc/crossings.md from the output of crossings/run.sh: signoff's own verdicts and printed figures
+# usage: tclsh crossings/report.tcl OUT_DIR CONFIG DOC
+if {$argc != 3} { puts stderr "usage: report.tcl OUT_DIR CONFIG DOC"; exit 2 }
+lassign $argv out config doc
+
+proc fail {message} { puts stderr "crossings report: $message"; exit 1 }
+proc slurp {path} {
+    if {![file exists $path]} { fail "missing $path" }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# corners and rows of the configuration (flat keys only: strings, numbers, booleans)
+proc read_config {path} {
+    set corners {}
+    set rows {}
+    set block ""
+    set item {}
+    foreach line [split [slurp $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        if {[regexp {^\[\[?([a-z_.]+)\]\]?$} $line -> name]} {
+            if {$block eq "corner"} { lappend corners $item }
+            if {$block eq "spec"} { lappend rows $item }
+            set block $name
+            set item {}
+            continue
+        }
+        if {$block ni {corner spec}} { continue }
+        if {![regexp {^([a-z_]+) = (.*)$} $line -> key value]} { fail "unread line in $path: $line" }
+        if {[regexp {^"(.*)"$} $value -> text]} { set value $text }
+        dict set item $key $value
+    }
+    if {$block eq "corner"} { lappend corners $item }
+    if {$block eq "spec"} { lappend rows $item }
+    if {![llength $corners] || ![llength $rows]} { fail "no corners or rows in $path" }
+    return [list $corners $rows]
+}
+
+proc limit_text {row} {
+    set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
+    set has_min [dict exists $row min]
+    set has_max [dict exists $row max]
+    if {$has_min && $has_max} { return "[dict get $row min] to [dict get $row max]$unit" }
+    if {$has_min} { return "≥ [dict get $row min]$unit" }
+    if {$has_max} { return "≤ [dict get $row max]$unit" }
+    return "reported"
+}
+
+lassign [read_config $config] corners rows
+set corner_names {}
+foreach corner $corners { lappend corner_names [dict get $corner name] }
+
+# every run of run.sh: NAME.cmd, NAME.log, NAME.rc, NAME.time
+set runs {}
+foreach cmd [lsort [glob -nocomplain -directory $out *.cmd]] {
+    lappend runs [file rootname [file tail $cmd]]
+}
+if {![llength $runs]} { fail "no runs in $out" }
+
+set cpu 0.0
+set wall 0.0
+set commands {}
+set errors {}
+set notes {}
+# figures: "bench|corner" -> list of {name value}; verdicts: row -> corner -> {status text}
+set figures [dict create]
+set verdicts [dict create]
+set bench_order {}
+foreach run $runs {
+    set command [string trim [slurp $out/$run.cmd]]
+    set rc [string trim [slurp $out/$run.rc]]
+    set times [string trim [slurp $out/$run.time]]
+    if {![regexp {^([0-9.]+) ([0-9.]+) ([0-9.]+)$} $times -> user system real]} {
+        fail "unread CPU time of $run: $times"
+    }
+    set cpu [expr {$cpu + $user + $system}]
+    set wall [expr {$wall + $real}]
+    lappend commands [list $command $rc [expr {($user + $system)/60.0}] [expr {$real/60.0}]]
+    set run_misses 0
+    foreach line [split [slurp $out/$run.log] \n] {
+        if {[string trim $line] eq ""} { continue }
+        if {[regexp {^row (\S+), ([^:]+): (.*)$} $line -> row status text]} {
+            set where ""
+            set qualifier ""
+            foreach name $corner_names {
+                if {[regexp " at $name\\M(, \[^;\]*)?" $text -> qualifier]} { set where $name; break }
+            }
+            if {$where eq ""} { fail "$run: verdict of $row names no crossing: $line" }
+            if {[dict exists $verdicts $row $where]} { fail "$run: two verdicts of $row at $where" }
+            dict set verdicts $row $where [list $status $text $qualifier]
+            if {[string match "missed*" $status]} { incr run_misses }
+            continue
+        }
+        if {[regexp {^(\S+) (\S+)( mismatch)?: (.*)$} $line -> bench where mismatch values] \
+                && $where in $corner_names} {
+            if {$bench ni $bench_order} { lappend bench_order $bench }
+            foreach pair [split $values ,] {
+                set pair [string trim $pair]
+                if {![regexp {^([A-Za-z0-9_]+)=(.+)$} $pair -> name value]} {
+                    fail "$run: unread figure '$pair' in: $line"
+                }
+                if {$mismatch ne ""} { set name "$name (samples)" }
+                dict lappend figures "$bench|$where" [list $name $value]
+            }
+            continue
+        }
+        if {[string match "Not a sign-off.*" $line]} { continue }
+        lappend notes "$run: $line"
+    }
+    # signoff sim exits 1 on a missed row; any other failure leaves no verdict or a status alone
+    if {$rc != 0 && !($rc == 1 && $run_misses > 0)} { lappend errors "`$command` exited with status $rc" }
+}
+
+# rows of the benches that ran, each with a verdict at every crossing (none for a mismatch row
+# that ran at 0 samples, where the figure printed is the nominal one)
+set zero_sample_benches {}
+foreach c $commands {
+    if {[regexp {\--samples 0} [lindex $c 0]]} {
+        foreach word [lindex $c 0] { if {$word in $bench_order} { lappend zero_sample_benches $word } }
+    }
+}
+set misses {}
+set missing {}
+set lines {}
+lappend lines "# Crossings" ""
+lappend lines "Generated by crossings/report.tcl from the output of crossings/run.sh (`make crossings`); do not edit by hand."
+lappend lines "Each block's shortest bench ran once, outside CI, at the crossings of the specification's ranges in crossings/crossings.toml, with the rows and limits of signoff/prithermdiff.toml and its limits file for those benches. The causes of the misses are in doc/failures.md." ""
+set dirty [string trim [slurp $out/dirty]]
+set commit [string trim [slurp $out/commit]]
+lappend lines "Run: [string trim [slurp $out/date]], commit $commit[expr {$dirty eq "" ? "" : " with uncommitted changes"}], -j 2. CPU time [format %.1f [expr {$cpu/60.0}]] minutes (user and system of every process), wall [format %.1f [expr {$wall/60.0}]] minutes." ""
+lappend lines "| command | exit status | CPU minutes | wall minutes |" "|---|---|---|---|"
+foreach c $commands {
+    lassign $c command rc cpu_min wall_min
+    lappend lines "| `$command` | $rc | [format %.2f $cpu_min] | [format %.2f $wall_min] |"
+}
+lappend lines "" "## Crossings" ""
+lappend lines "| crossing | process | VDDA (V) | VDDD (V) | temperature (°C) | res, cap, hbt |" "|---|---|---|---|---|---|"
+foreach corner $corners {
+    set params [expr {[dict exists $corner params] ? [dict get $corner params] : ""}]
+    set vddd "?"
+    regexp {vddd = ([0-9.]+)} $params -> vddd
+    lappend lines "| [dict get $corner name] | [dict get $corner process] | [dict get $corner vdd] | $vddd | [dict get $corner temp] | [dict get $corner res] |"
+}
+
+lappend lines "" "## Rows" ""
+lappend lines "Each cell is signoff's verdict at that crossing: the figure, then met or missed. A mismatch row's figure is its statistic over the samples that ran (the row's own count where it says 20)." ""
+set header "| row | figure | limit |"
+set rule "|---|---|---|"
+foreach name $corner_names { append header " $name |"; append rule "---|" }
+foreach bench $bench_order {
+    set bench_rows {}
+    foreach row $rows {
+        if {[lindex [split [dict get $row figure] .] 0] eq $bench} { lappend bench_rows $row }
+    }
+    lappend lines "### $bench" ""
+    if {[llength $bench_rows]} {
+        lappend lines $header $rule
+        foreach row $bench_rows {
+            set name [dict get $row name]
+            set line "| $name[expr {[dict exists $row stretch] ? " (stretch)" : ""}] | [dict get $row figure] | [limit_text $row] |"
+            foreach where $corner_names {
+                if {[dict exists $verdicts $name $where]} {
+                    lassign [dict get $verdicts $name $where] status text samples
+                    set value $text
+                    regexp {^(\S+ ?[^ (]*)} $text -> value
+                    regsub { on the schematic$} $status {} short
+                    append line " [string trim $value]$samples, $short |"
+                    if {[string match "missed*" $status] && ![dict exists $row stretch]} {
+                        lappend misses "$name at $where: [string trim $value]$samples against [limit_text $row]"
+                    } elseif {![string match "met*" $status] && ![string match "missed*" $status]} {
+                        lappend misses "$name at $where: $status, $text"
+                    }
+                } elseif {$bench in $zero_sample_benches && [dict exists $row samples]} {
+                    set figure [lindex [split [dict get $row figure] .] 1]
+                    set value "no figure"
+                    if {[dict exists $figures "$bench|$where"]} {
+                        foreach pair [dict get $figures "$bench|$where"] {
+                            if {[lindex $pair 0] eq $figure} { set value [lindex $pair 1] }
+                        }
+                    }
+                    if {$value eq "no figure"} { lappend missing "$name at $where" }
+                    append line " $value nominal, not judged (0 samples) |"
+                } else {
+                    append line " no verdict |"
+                    lappend missing "$name at $where"
+                }
+            }
+            lappend lines $line
+        }
+        lappend lines ""
+    }
+
+    # every figure the bench printed
+    set names {}
+    set sample_names {}
+    foreach where $corner_names {
+        if {![dict exists $figures "$bench|$where"]} { lappend missing "$bench at $where (no figures)"; continue }
+        foreach pair [dict get $figures "$bench|$where"] {
+            set figure [lindex $pair 0]
+            if {[string match "* (samples)" $figure]} {
+                if {$figure ni $sample_names} { lappend sample_names $figure }
+            } elseif {$figure ni $names} {
+                lappend names $figure
+            }
+        }
+    }
+    set names [concat $names $sample_names]
+    lappend lines "All figures that $bench printed (over mismatch samples: least..greatest and sigma):" ""
+    set header2 "| figure |"
+    set rule2 "|---|"
+    foreach name $corner_names { append header2 " $name |"; append rule2 "---|" }
+    lappend lines $header2 $rule2
+    foreach figure $names {
+        set line "| $figure |"
+        foreach where $corner_names {
+            set value ""
+            if {[dict exists $figures "$bench|$where"]} {
+                foreach pair [dict get $figures "$bench|$where"] {
+                    if {[lindex $pair 0] eq $figure} { set value [lindex $pair 1] }
+                }
+            }
+            append line " $value |"
+        }
+        lappend lines $line
+    }
+    lappend lines ""
+}
+
+lappend lines "## Misses" ""
+if {[llength $misses]} {
+    foreach miss $misses { lappend lines "- $miss" }
+} else {
+    lappend lines "No row was missed."
+}
+lappend lines ""
+if {[llength $missing] || [llength $errors]} {
+    lappend lines "## Runs that gave no verdict" ""
+    foreach item $errors { lappend lines "- $item" }
+    foreach item $missing { lappend lines "- $item: no verdict or figure" }
+    lappend lines ""
+}
+if {[llength $notes]} {
+    lappend lines "## Other lines that signoff printed" ""
+    foreach note $notes { lappend lines "    $note" }
+    lappend lines ""
+}
+
+lappend lines "## Not run at the crossings" ""
+lappend lines "- calib, main, power and r6 (the whole circuit, allowed up to 60 minutes a corner in signoff/prithermdiff.toml) and dtrange (a DC trim search over the ΔT sweep at two offsets, about 9 CPU-minutes at tt): too long for this pass. Their rows were not run at the crossings."
+lappend lines "- The mismatch rows of trim (trimmed_offset, untrimmed_offset, window_margin): trim ran at 0 samples, the nominal circuit only, so its figures are printed beside the limit and not judged."
+lappend lines "- retpu and dac_dnl ran 2 mismatch samples a crossing, not the rows' 20; comp ran its 20."
+lappend lines ""
+
+set f [open $doc w]
+puts -nonewline $f [join $lines \n]
+close $f
+puts "wrote $doc: [llength $misses] misses, [llength $missing] without a verdict, CPU [format %.1f [expr {$cpu/60.0}]] minutes"
+if {[llength $missing] || [llength $errors]} { exit 1 }
