@@ -98,14 +98,19 @@ foreach run $runs {
         if {[regexp {^(\S+) (\S+)( mismatch)?: (.*)$} $line -> bench where mismatch values] \
                 && $where in $corner_names} {
             if {$bench ni $bench_order} { lappend bench_order $bench }
+            # a failed run prints its fault in place of the figures
+            set pairs {}
             foreach pair [split $values ,] {
                 set pair [string trim $pair]
-                if {![regexp {^([A-Za-z0-9_]+)=(.+)$} $pair -> name value]} {
-                    fail "$run: unread figure '$pair' in: $line"
-                }
+                if {![regexp {^([A-Za-z0-9_]+)=(.+)$} $pair -> name value]} { set pairs {}; break }
                 if {$mismatch ne ""} { set name "$name (samples)" }
-                dict lappend figures "$bench|$where" [list $name $value]
+                lappend pairs [list $name $value]
             }
+            if {![llength $pairs]} {
+                lappend errors "$bench at $where[expr {$mismatch ne "" ? " (samples)" : ""}]: $values"
+                continue
+            }
+            foreach pair $pairs { dict lappend figures "$bench|$where" $pair }
             continue
         }
         if {[string match "Not a sign-off.*" $line]} { continue }
@@ -238,7 +243,7 @@ if {[llength $misses]} {
 }
 lappend lines ""
 if {[llength $missing] || [llength $errors]} {
-    lappend lines "## Runs that gave no verdict" ""
+    lappend lines "## Runs that failed or gave no verdict" ""
     foreach item $errors { lappend lines "- $item" }
     foreach item $missing { lappend lines "- $item: no verdict or figure" }
     lappend lines ""
@@ -252,7 +257,7 @@ if {[llength $notes]} {
 lappend lines "## Not run at the crossings" ""
 lappend lines "- calib, main, power and r6 (the whole circuit, allowed up to 60 minutes a corner in signoff/prithermdiff.toml) and dtrange (a DC trim search over the ΔT sweep at two offsets, about 9 CPU-minutes at tt): too long for this pass. Their rows were not run at the crossings."
 lappend lines "- The mismatch rows of trim (trimmed_offset, untrimmed_offset, window_margin): trim ran at 0 samples, the nominal circuit only, so its figures are printed beside the limit and not judged."
-lappend lines "- retpu and dac_dnl ran 2 mismatch samples a crossing, not the rows' 20; comp ran its 20."
+lappend lines "- retpu and dac_dnl ran 2 mismatch samples a crossing, not the rows' 20, to save CPU time; dac_dnl's 3-sigma figure over 2 samples is a rough one. comp ran its row's 20 samples, because a 3-sigma statistic over 2 samples misses ±20 mV even at tt: `signoff sim signoff/prithermdiff.toml comp --corner tt,ff_hot --samples 2` gave −21.5 mV from two samples of −6.58 and +2.58 mV at tt."
 lappend lines ""
 
 set f [open $doc w]

@@ -7,7 +7,8 @@ cd "$(dirname "$0")/.."
 config=crossings/crossings.toml
 out=build/crossings
 corners="ss_cold_hi ff_hot_lo mss_pbcs_cold mss_pbcs_hot mff_pwcs_cold mff_pwcs_hot"
-blocks="startup bias_loop window shifters heater lgate ret retpu dac_dnl kit_temp sens"
+blocks="startup bias_loop window comp shifters heater lgate ret kit_temp sens"
+sampled="retpu dac_dnl"
 jobs=2
 
 rm -rf "$out"
@@ -25,13 +26,14 @@ run() {
     { time "$@" > "$out/$name.log" 2>&1; echo $? > "$out/$name.rc"; } 2> "$out/$name.time"
 }
 
-# per crossing, so that each verdict is that crossing's alone. comp's offset row is a 3-sigma
-# statistic, which two samples cannot estimate: it runs its 20 samples. retpu and dac_dnl run 2.
+# per crossing, so that each verdict is that crossing's alone. Without --samples every bench runs
+# nominal and comp's offset row its own 20 samples (a 3-sigma statistic, which two samples can't
+# estimate); --samples 2 would also add two samples to every bench without a mismatch row, so
+# retpu and dac_dnl, whose rows are all mismatch rows, run apart at 2 samples.
 for corner in $corners; do
-    run "$corner" signoff sim $config $blocks --corner "$corner" --samples 2 -j $jobs \
-        --out "$out/sim/$corner"
-    run "${corner}_comp" signoff sim $config comp --corner "$corner" --samples 20 -j $jobs \
-        --out "$out/sim/${corner}_comp"
+    run "$corner" signoff sim $config $blocks --corner "$corner" -j $jobs --out "$out/sim/$corner"
+    run "${corner}_samples" signoff sim $config $sampled --corner "$corner" --samples 2 -j $jobs \
+        --out "$out/sim/${corner}_samples"
 done
 
 # the sensing chain's trim search, nominal only: its rows are mismatch rows and are left out
