@@ -118,7 +118,7 @@ test-core: netlists layout extract
 	signoff run signoff/ptd_core.toml
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI
-# (crossings/crossings.toml, two cores); writes doc/crossings.md. About 50 CPU-minutes.
+# (crossings/crossings.toml, two cores); writes doc/crossings.md. 55 CPU-minutes, 30 minutes wall.
 .PHONY: crossings
 crossings: all layout extract
 	bash crossings/run.sh

@@ -56,9 +56,11 @@ foreach corner $corners { lappend corner_names [dict get $corner name] }
 
 # every run of run.sh: NAME.cmd, NAME.log, NAME.rc, NAME.time
 set runs {}
-foreach cmd [lsort [glob -nocomplain -directory $out *.cmd]] {
-    lappend runs [file rootname [file tail $cmd]]
+# in the order they ran
+foreach cmd [glob -nocomplain -directory $out *.cmd] {
+    lappend runs [list [file mtime $cmd] [file rootname [file tail $cmd]]]
 }
+set runs [lmap pair [lsort -integer -index 0 $runs] {lindex $pair 1}]
 if {![llength $runs]} { fail "no runs in $out" }
 
 set cpu 0.0
@@ -81,6 +83,8 @@ foreach run $runs {
     set wall [expr {$wall + $real}]
     lappend commands [list $command $rc [expr {($user + $system)/60.0}] [expr {$real/60.0}]]
     set run_misses 0
+    set run_corner ""
+    if {[regexp {\-\-corner (\S+)} $command -> named] && $named in $corner_names} { set run_corner $named }
     foreach line [split [slurp $out/$run.log] \n] {
         if {[string trim $line] eq ""} { continue }
         if {[regexp {^row (\S+), ([^:]+): (.*)$} $line -> row status text]} {
@@ -89,10 +93,12 @@ foreach run $runs {
             foreach name $corner_names {
                 if {[regexp " at $name\\M(, \[^;\]*)?" $text -> qualifier]} { set where $name; break }
             }
+            # a verdict with no figure ('not measured: ...') names no crossing: the run's own
+            if {$where eq "" && $run_corner ne ""} { set where $run_corner }
             if {$where eq ""} { fail "$run: verdict of $row names no crossing: $line" }
             if {[dict exists $verdicts $row $where]} { fail "$run: two verdicts of $row at $where" }
             dict set verdicts $row $where [list $status $text $qualifier]
-            if {[string match "missed*" $status]} { incr run_misses }
+            if {![string match "met*" $status]} { incr run_misses }
             continue
         }
         if {[regexp {^(\S+) (\S+)( mismatch)?: (.*)$} $line -> bench where mismatch values] \
@@ -116,7 +122,7 @@ foreach run $runs {
         if {[string match "Not a sign-off.*" $line]} { continue }
         lappend notes "$run: $line"
     }
-    # signoff sim exits 1 on a missed row; any other failure leaves no verdict or a status alone
+    # signoff sim exits 1 on a row not met; any other failure leaves no verdict or a status alone
     if {$rc != 0 && !($rc == 1 && $run_misses > 0)} { lappend errors "`$command` exited with status $rc" }
 }
 
@@ -170,10 +176,14 @@ foreach bench $bench_order {
             foreach where $corner_names {
                 if {[dict exists $verdicts $name $where]} {
                     lassign [dict get $verdicts $name $where] status text samples
-                    set value $text
-                    regexp {^(\S+ ?[^ (]*)} $text -> value
                     regsub { on the schematic$} $status {} short
-                    append line " [string trim $value]$samples, $short |"
+                    if {[string match "met*" $status] || [string match "missed*" $status]} {
+                        set value $text
+                        regexp {^(\S+ ?[^ (]*)} $text -> value
+                        append line " [string trim $value]$samples, $short |"
+                    } else {
+                        append line " $short |"
+                    }
                     if {[string match "missed*" $status] && ![dict exists $row stretch]} {
                         lappend misses "$name at $where: [string trim $value]$samples against [limit_text $row]"
                     } elseif {![string match "met*" $status] && ![string match "missed*" $status]} {
@@ -214,7 +224,7 @@ foreach bench $bench_order {
         }
     }
     set names [concat $names $sample_names]
-    lappend lines "All figures that $bench printed (over mismatch samples: least..greatest and sigma):" ""
+    lappend lines "All figures that $bench printed (a figure marked samples gives least..greatest and sigma over the mismatch samples):" ""
     set header2 "| figure |"
     set rule2 "|---|"
     foreach name $corner_names { append header2 " $name |"; append rule2 "---|" }
@@ -235,7 +245,7 @@ foreach bench $bench_order {
     lappend lines ""
 }
 
-lappend lines "## Misses" ""
+lappend lines "## Misses and rows not measured" ""
 if {[llength $misses]} {
     foreach miss $misses { lappend lines "- $miss" }
 } else {

@@ -44,6 +44,8 @@ The figures were made by one run of the CI script (`signoff run signoff/pritherm
 
 The operating point at the null at tt (sens bench): vg 1.42 V, tail 1.91 uA, Mhot 0.956 uA, Mref 0.953 uA; out swings from 0.22 to 3.06 V at tt and from 0.15 to 2.84 V at ss_cold (VDDA 3.0 V). The window's half-width d is 69.5, 52.9 and 95.4 mV at tt, ss_cold and ff_hot (window bench, `signoff sim ... window`). The comparator's offset with its threshold error is within ±6.6 mV over 20 samples at tt (comp bench, 3 sigma 9 mV against 20).
 
+Each block's shortest bench was also run once outside CI at six crossings of the ranges (slow and cold at the high supplies, fast and hot at the low supplies, and MOS against passive corners at both temperature ends): `make crossings`, about 55 CPU-minutes on two cores, writes doc/crossings.md. On commit a71bde6 every row judged there was met except vddsw_detect, missed at four crossings, and the stretch row sensitivity_2c. The ret bench stopped at ss, −40 °C, 3.6 V and 1.32 V, so its four rows were not measured there, and heater_leakage was not judged at the three cold crossings (met in a rerun once the figure was listed as printed in nA). trim ran nominal only, and retpu and dac_dnl ran two samples a crossing. doc/failures.md gives the causes.
+
 ## Layout of the core
 
 ![ptd_core layout](doc/ptd_core_layout.png)
@@ -97,4 +99,4 @@ The tests, as CI runs them (`.ci/run` installs what is missing and calls this):
 
 ## Layout of the repository
 
-`xschem/` leaf cells, schematics and symbols (ptd_bias, ptd_pair, ptd_mirror and ptd_dac are wired diagrams with the reason for each size beside its devices; ptd_dacunit, ptd_dac's unit current source, is repeated there by instance arrays), `spice/` the levels above (ptd_core, ptd_analog, prithermdiff), `rtl/` the logic, `syn/` its synthesis and SPICE netlist writer, `layout/` the core's Magic script, its GDS fix, the extraction step that writes the transducers' offsets and the layout plot, `benches/` the ngspice decks and the dtrange search, `signoff/` the sign-off configuration, the locked limits' copy and the pending list, `tests/` unit and smoke tests with their cases, `doc/` the review tables and the failures met.
+`xschem/` leaf cells, schematics and symbols (ptd_bias, ptd_pair, ptd_mirror and ptd_dac are wired diagrams with the reason for each size beside its devices; ptd_dacunit, ptd_dac's unit current source, is repeated there by instance arrays), `spice/` the levels above (ptd_core, ptd_analog, prithermdiff), `rtl/` the logic, `syn/` its synthesis and SPICE netlist writer, `layout/` the core's Magic script, its GDS fix, the extraction step that writes the transducers' offsets and the layout plot, `benches/` the ngspice decks and the dtrange search, `signoff/` the sign-off configuration, the locked limits' copy and the pending list, `crossings/` the configuration and scripts of the crossings run, `tests/` unit and smoke tests with their cases, `doc/` the review tables and the failures met.

@@ -48,6 +48,18 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 
 **A write started at EN's falling edge can land.** With every write input raised at the logic side at the same instant as EN falls (before the rail has moved), the ret bench stored 0xFF over 0x5A: through a logic-fed shifter the write is as fast as EN's path through its shifter, g and the NOR to alive_h (about 30 ns). No flip-flop on vddsw can change at that instant unless a clock edge writes, so the bench now raises the inputs once vddsw has drooped by 2% and keeps them high until the rail is back above 60% at the next wake: no flips at any corner. The same run with alive_h tied high on ptd_ret and its shifters (outside CI, tt) gave 0xFF, so the check does catch a missing gate. A write strobe must not coincide with EN's fall.
 
+## Crossings
+
+`make crossings` ran each block's shortest bench once at six crossings of the specification's ranges (crossings/crossings.toml): ss at −40 °C with VDDA 3.6 V and VDDD 1.32 V, ff at 125 °C with 3.0 V and 1.08 V, and ss MOS with bcs passives and ff MOS with wcs passives at both temperature ends, at 3.3 V and 1.2 V. The run of commit a71bde6 on 2026-12-24 (54.6 CPU-minutes, 30 minutes wall on two cores) is in doc/crossings.md. These are its failures.
+
+**Rail detector outside its window at four crossings.** ptd_lgate's detector compares vddsw with VDDD and trips at a share of VDDD, and that share moves with process and temperature: 88.7% at ss, −40 °C and 76.5% at ff, 125 °C (det_pct, lgate bench). The vddsw_detect row holds a fixed 0.95 to 1.06 V, so det_v is 1.135 V at ss, −40 °C with VDDD 1.32 V, 0.850 V at ff, 125 °C with VDDD 1.08 V, 1.064 V at ss, −40 °C and 0.919 V at ff, 125 °C (both at 1.2 V). At the three corners of signoff/prithermdiff.toml the supply skew and the process skew cancel (ss_cold has VDDD 1.08 V and ff_hot 1.32 V); at the crossings they add. A threshold that scales with VDDD cannot hold that window over 1.08 to 1.32 V even without spread, because 0.95/1.08 (88%) is above 1.06/1.32 (80%); and the share's own spread of 12 points is about 145 mV at 1.2 V, wider than the 110 mV window. The detector needs a threshold that does not follow VDDD. Not fixed yet.
+
+**ret bench stopped at ss, −40 °C, 3.6 V and 1.32 V.** The transient stopped with 'timestep too small' at 45.0006 us (trouble with node xben.net1, the EN pin's kit buffer), 0.6 ns into the write strobe's 2 ns edge, so ret_write, ret_r3, ret_clear and ret_leakage were not measured at that crossing. The five reads and three R3 checks before it were right. A copy of that run's deck outside the project, with the strobe's edge (vwe and vv0we) moved from 45 us to 45.1 us and the R3 stress window ending at 44.9 us, ran through (101 s of CPU): write_errors 0, r3_flips 0, rst_errors 0, leak_na 0.0131 to 0.0140 nA. Moving the window's end alone still stopped at 45.0006 us. So the cell works at this crossing and the bench's strobe edge there is what ngspice cannot step through. Not fixed yet: the bench still stops there.
+
+**Heater leakage not judged at the cold crossings.** At −40 °C the heater switch leaks 1.1e-5 to 1.9e-4 nA, and signoff takes such a lone value as a figure without its unit's prefix ('not measured'). The deck prints leak_na in nA, so crossings/crossings.toml now lists it in the heater bench's as_printed. Rerun after that change with `signoff sim crossings/crossings.toml heater --corner C` at each cold crossing: met, 1.29e-5, 1.07e-5 and 1.90e-4 nA. In signoff/prithermdiff.toml the row sees three corners at once and is judged on ff_hot's 10.3 nA.
+
+Two runs outside `make crossings` check figures that it gave from too few samples. dac_dnl ran 2 samples a crossing, and their 3-sigma figure came to 0.497 LSB at ff MOS with wcs passives at −40 °C and 0.469 LSB at ss, −40 °C, 3.6 V, close to the 0.5 LSB limit. `signoff sim crossings/crossings.toml dac_dnl --corner mff_pwcs_cold,ss_cold_hi -j 2` with the row's 20 samples gave 0.372 and 0.356 LSB, both met (6.1 CPU-minutes). comp ran its own 20 samples in the make run, since a 3-sigma figure over 2 samples misses ±20 mV even at tt. The whole pass, with a first run stopped after 6 minutes because `--samples 2` also added two samples to every bench without a mismatch row, these checks and the trials of the configuration, took about 78 CPU-minutes.
+
 ## Benches
 
 **Flip-flops flipping within one step.** In the cell-level decks at ff_hot with a 50 ns step, Newton flipped several flip-flops before the clock edge reached them (trtol 7). The keep_leak and cells_time decks set trtol = 1 (both were removed with ptd_keep; power keeps it).
