@@ -155,3 +155,9 @@ power-logic-full: synth build/power_logic_full/header.spice
 	SIGNOFF_HEADER=$(CURDIR)/build/power_logic_full/header.spice SIGNOFF_DIR=$(CURDIR)/build/power_logic_full \
 	  SIGNOFF_CORNER=tt tclsh benches/power_logic.tcl full > build/power_logic_full/result.txt 2>&1; \
 	  status=$$?; cat build/power_logic_full/result.txt; exit $$status
+
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI
+# (crossings/crossings.toml, two cores); writes doc/crossings.md. 55 CPU-minutes, 30 minutes wall.
+.PHONY: crossings
+crossings: all layout extract
+	bash crossings/run.sh
