@@ -40,6 +40,7 @@ test-units:
 	tclsh tests/test_bias_loop.tcl
 	tclsh tests/test_power_calc.tcl
 	tclsh tests/test_temps.tcl
+	tclsh tests/test_offop.tcl
 	$(MAKE) --no-print-directory test-layout-rules
 
 rtl: build/rtl/ptd_digital

@@ -7,7 +7,7 @@ E {}
 T {ptd_bias: self-biased beta multiplier with start-up} -1550 -720 0 0 0.4 0.4 {}
 T {M1-M4 with RB set I_B = n Ut ln8 / RB; M5-M15 copy I_B (gates on vbc) into the five bias lines.
 The start-up chain pulls x high while vbn is low, and Msi then pulls vbc down until the loop runs.
-Mc1-Mc7, beside the node each one shorts: power-down clamps, on when aon = 0.} -1550 -670 0 0 0.2 0.2 {}
+Mc1-Mc7, beside the node each one shorts: power-down clamps, on when aon = 0 (Mc8 on vgs, Mc9-Mc11 on the start-up chain).} -1550 -670 0 0 0.2 0.2 {}
 T {aon inverter} -1490 -490 0 0 0.2 0.2 {}
 T {start-up pull-up, 4 x 0.3u/50u
 in series: 0.15 uA} -1140 -520 0 0 0.2 0.2 {}
@@ -543,3 +543,33 @@ model=cparasitic
 C=50f
 spiceprefix=X
 }
+C {sg13g2_pr/sg13_hv_pmos.sym} -860 -350 0 1 {name=Mc9 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -1050 -320 -880 -320 {lab=su1}
+N -880 -380 -960 -380 {lab=VDDA}
+N -880 -350 -880 -380 {lab=VDDA}
+N -840 -350 -820 -350 {lab=aon}
+C {sg13g2_pr/sg13_hv_pmos.sym} -860 -250 0 1 {name=Mc10 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -1050 -220 -880 -220 {lab=su2}
+N -880 -280 -960 -280 {lab=VDDA}
+N -880 -250 -880 -280 {lab=VDDA}
+N -840 -250 -820 -250 {lab=aon}
+C {sg13g2_pr/sg13_hv_pmos.sym} -860 -150 0 1 {name=Mc11 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -1050 -120 -880 -120 {lab=su3}
+N -880 -180 -960 -180 {lab=VDDA}
+N -880 -150 -880 -180 {lab=VDDA}
+N -840 -150 -820 -150 {lab=aon}
+C {lab_pin.sym} -820 -350 2 0 {name=l33 sig_type=std_logic lab=aon}
+C {lab_pin.sym} -820 -250 2 0 {name=l34 sig_type=std_logic lab=aon}
+C {lab_pin.sym} -820 -150 2 0 {name=l35 sig_type=std_logic lab=aon}
+T {Mc9-Mc11: aon = 0: su1-su3 to VDDA;} -800 -310 0 0 0.2 0.2 {}
+T {between off PMOS they were held by leakage;} -800 -295 0 0 0.2 0.2 {}
+T {Msu4 then holds VDDA off x. 0.5u/0.5u} -800 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1570 340 0 1 {name=Mc8 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1450 270 1550 270 {lab=vgs}
+N 1550 270 1550 310 {lab=vgs}
+N 1550 340 1550 370 {lab=VSS}
+N 1550 370 1550 440 {lab=VSS}
+N 1590 340 1610 340 {lab=aonn}
+C {lab_pin.sym} 1610 340 2 0 {name=l36 sig_type=std_logic lab=aonn}
+T {Mc8: aon = 0: vgs to VSS; with vg at 0} 1480 600 0 0 0.2 0.2 {}
+T {and no current in M13 it was held by leakage} 1480 615 0 0 0.2 0.2 {}

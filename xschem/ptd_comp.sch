@@ -10,7 +10,7 @@ T {inp drives the mirror's output side: inp > inn pulls x low, M5 pulls y high, 
 T {The PMOS stage is there because the OTA's low level of x follows the higher input (x >= max(inp,inn) - Vgs):} -400 -240 0 0 0.3 0.3 {}
 T {with out at VREF + 1 V that is above mid-rail, so an inverter at x alone would misread; M5 (2x M3, so 1 uA at balance} -400 -220 0 0 0.3 0.3 {}
 T {against the 1 uA load) turns on fully for any x below balance and gives y rail to rail at every input level.} -400 -200 0 0 0.3 0.3 {}
-T {Current taken: 2 units of I_B (about 2 uA at tt) from VDDA when on; leakage only when off.} -400 -180 0 0 0.3 0.3 {}
+T {Current taken: 2 units of I_B (about 2 uA at tt) from VDDA when on; leakage only when off, with every node at a rail (MPx, MPy, MPn1, MPt, MPts, MPys).} -400 -180 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -700 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -680 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -660 0 0 {name=p3 lab=inp}
@@ -107,3 +107,31 @@ C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=Cy model=cparasitic C=5f spicepref
 C {lab_pin.sym} 300 470 0 1 {name=l60 sig_type=std_logic lab=y}
 C {lab_pin.sym} 300 530 0 1 {name=l61 sig_type=std_logic lab=VSS}
 T {short internal wire, estimate} 240 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 500 0 0 {name=MPn1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 470 0 1 {name=l62 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 580 500 0 0 {name=l63 sig_type=std_logic lab=aon}
+C {lab_pin.sym} 620 530 0 1 {name=l64 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 620 500 0 1 {name=l65 sig_type=std_logic lab=VDDA}
+T {aon = 0: n1 to VDDA, else only} 540 550 0 0 0.2 0.2 {}
+T {M1 leakage holds the mirror diode} 540 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 500 0 0 {name=MPt l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 470 0 1 {name=l66 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 880 500 0 0 {name=l67 sig_type=std_logic lab=aon}
+C {lab_pin.sym} 920 530 0 1 {name=l68 sig_type=std_logic lab=t}
+C {lab_pin.sym} 920 500 0 1 {name=l69 sig_type=std_logic lab=VDDA}
+T {aon = 0: tail node to VDDA (M1, M2} 840 550 0 0 0.2 0.2 {}
+T {off with Vgs < 0), else held by leakage} 840 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 500 0 0 {name=MPts l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 1 {name=l70 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1180 500 0 0 {name=l71 sig_type=std_logic lab=aon}
+C {lab_pin.sym} 1220 530 0 1 {name=l72 sig_type=std_logic lab=ts}
+C {lab_pin.sym} 1220 500 0 1 {name=l73 sig_type=std_logic lab=VDDA}
+T {aon = 0: ts to VDDA, between two} 1140 550 0 0 0.2 0.2 {}
+T {off switches (MT, MTs) otherwise} 1140 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 500 0 0 {name=MPys l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 470 0 1 {name=l74 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1480 500 0 0 {name=l75 sig_type=std_logic lab=aon}
+C {lab_pin.sym} 1520 530 0 1 {name=l76 sig_type=std_logic lab=ys}
+C {lab_pin.sym} 1520 500 0 1 {name=l77 sig_type=std_logic lab=VDDA}
+T {aon = 0: ys to VDDA, between M6} 1440 550 0 0 0.2 0.2 {}
+T {and M6s, both off; smallest device} 1440 565 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ T {ptd_window: vhi = VREF + d, vlo = VREF - d, d = I*Rw.} -400 -300 0 0 0.3 0.3 
 T {I is one bias unit (I_B, about 1 uA at tt) from a vbp source into vhi and a matched vbn sink out of vlo;} -400 -280 0 0 0.3 0.3 {}
 T {Rw is 2.5 units of the rhigh unit (w=0.5u l=10.5u) shared with RB and RL, so d = I_B*Rw tracks n*Ut*ln(K)*Rw/RB} -400 -260 0 0 0.3 0.3 {}
 T {(proportional to absolute temperature, free of the rhigh spread): Rw = 1.25 RB, about 87 mV at tt.} -400 -240 0 0 0.3 0.3 {}
-T {Current taken: I_B from VDDA (about 1 uA at tt). aon = 0 opens both switches: no current, vhi = vlo = VREF.} -400 -220 0 0 0.3 0.3 {}
+T {Current taken: I_B from VDDA (about 1 uA at tt). aon = 0 opens both switches: no current, vhi = vlo = VREF; MPo and MNo hold the switches' inner nodes at the rails.} -400 -220 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -700 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -680 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -660 0 0 {name=p3 lab=VREF}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l25 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1180 0 0 0 {name=l26 sig_type=std_logic lab=aon}
 C {lab_pin.sym} 1220 30 0 1 {name=l27 sig_type=std_logic lab=aonb}
 C {lab_pin.sym} 1220 0 0 1 {name=l28 sig_type=std_logic lab=VDDA}
-T {aon inverter: drives MPsw only} 1140 50 0 0 0.2 0.2 {}
+T {aon inverter: drives MPsw and MNo} 1140 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MNi l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l29 sig_type=std_logic lab=aonb}
 C {lab_pin.sym} 1480 0 0 0 {name=l30 sig_type=std_logic lab=aon}
@@ -94,3 +94,17 @@ C {sg13g2_pr/cap_cpara.sym} 300 750 0 0 {name=Clo model=cparasitic C=20f spicepr
 C {lab_pin.sym} 300 720 0 1 {name=l59 sig_type=std_logic lab=vlo}
 C {lab_pin.sym} 300 780 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {wire to comparator lo, estimate} 240 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 750 0 0 {name=MPo l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 720 0 1 {name=l89 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 580 750 0 0 {name=l90 sig_type=std_logic lab=aon}
+C {lab_pin.sym} 620 780 0 1 {name=l91 sig_type=std_logic lab=nsp}
+C {lab_pin.sym} 620 750 0 1 {name=l92 sig_type=std_logic lab=VDDA}
+T {aon = 0: nsp to VDDA; between MPsw} 540 800 0 0 0.2 0.2 {}
+T {and MPs, both off, it floated} 540 815 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 750 0 0 {name=MNo l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 720 0 1 {name=l93 sig_type=std_logic lab=nsn}
+C {lab_pin.sym} 880 750 0 0 {name=l94 sig_type=std_logic lab=aonb}
+C {lab_pin.sym} 920 780 0 1 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 750 0 1 {name=l96 sig_type=std_logic lab=VSS}
+T {aon = 0: nsn to VSS; between MNs} 840 800 0 0 0.2 0.2 {}
+T {and MNsw, both off, it floated} 840 815 0 0 0.2 0.2 {}
