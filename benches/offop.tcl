@@ -6,6 +6,9 @@
 # run whose log already shows the fallback, op_direct = 0 is printed and the currents are not.
 source [file join [file dirname [info script]] offop_calc.tcl]
 set limit_s 300
+# the unit tests shorten the limit
+if {[info exists env(OFFOP_LIMIT_S)]} { set limit_s $env(OFFOP_LIMIT_S) }
+if {![string is integer -strict $limit_s] || $limit_s < 1} { puts stderr "offop: time limit '$limit_s'"; exit 1 }
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)]} { puts stderr "offop: $name is not set"; exit 1 }

@@ -54,5 +54,43 @@ check "finished fallback log: fallback seen" [expr {[seen offop_fallback.log] ==
 check "empty log: no fallback seen" [expr {[offop_fallback_seen ""] == 0}]
 check "run ended inside the fallback is no finished op: fails" [catch {offop_read_file [case offop_cut_in_fallback.log]}]
 
+# the bench itself, with a stand-in for ngspice that prints a case log and may hang
+proc bench {name log sleep} {
+    global root here env
+    set dir [file join $root build test_offop $name]
+    file delete -force $dir
+    file mkdir [file join $dir bin]
+    file copy [file join $here cases offop_stub_ngspice] [file join $dir bin ngspice]
+    set f [open [file join $dir header.spice] w]; puts $f "* test header"; close $f
+    set f [open [file join $dir cells.spice] w]; puts $f "* test cells"; close $f
+    set saved $env(PATH)
+    set env(PATH) "[file join $dir bin]:$saved"
+    set env(SIGNOFF_HEADER) [file join $dir header.spice]
+    set env(SIGNOFF_NETLIST) [file join $dir cells.spice]
+    set env(SIGNOFF_DIR) $dir
+    set env(OFFOP_LIMIT_S) 2
+    set env(OFFOP_STUB_LOG) [file join $here cases $log]
+    set env(OFFOP_STUB_SLEEP) $sleep
+    set code [catch {exec sh -c "cd '$root' && tclsh benches/offop.tcl" 2>@1} output]
+    set env(PATH) $saved
+    return [list $code $output]
+}
+proc figure {output name} {
+    if {[regexp -line "^$name = (\\S+)\$" $output -> value]} { return $value }
+    return ""
+}
+lassign [bench direct offop_direct.log 0] code output
+check "bench, direct op: op_direct 1 and both currents" \
+    [expr {$code == 0 && [figure $output op_direct] eq "1" && [figure $output ioff_vdda_na] eq "39.9296" && [figure $output ioff_vddd_na] eq "15.1559"}]
+lassign [bench fallback offop_fallback.log 0] code output
+check "bench, finished fallback: op_direct 0" [expr {$code == 0 && [figure $output op_direct] eq "0"}]
+lassign [bench limit_fallback offop_cut_in_fallback.log 5] code output
+check "bench, limit inside the fallback: op_direct 0, no currents" \
+    [expr {$code == 0 && [figure $output op_direct] eq "0" && [figure $output ioff_vdda_na] eq ""}]
+lassign [bench limit_gmin offop_cut_in_gmin.log 5] code output
+check "bench, limit before the fallback: fails" [expr {$code != 0 && [figure $output op_direct] eq ""}]
+lassign [bench garbled offop_garbled.log 0] code output
+check "bench, garbled log: fails" [expr {$code != 0 && [figure $output op_direct] eq ""}]
+
 puts "[expr {$checks - $failures}] passed, $failures failed"
 exit [expr {$failures > 0}]

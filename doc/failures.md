@@ -60,7 +60,7 @@ CPU time of the offop bench (one `signoff sim ... offop` a corner, on the leaves
 
 **Operating point of the whole circuit with the analog side off.** The DC operating point failed gmin and source stepping and then the transient operating point, with every node left at NaN, both with the RTL (calib at tt) and with the synthesised cells (power). Several nodes are then held only by leakage. The whole-circuit benches now ramp both supplies from zero in 1 us and start the transient with uic, which is also how the chip powers up.
 
-**Singular-matrix warnings read as a failed op.** The first reading of offop's log failed every run that printed 'singular matrix', but ngspice prints that as a warning inside gmin stepping and goes on. benches/offop_calc.tcl now fails on errors, an aborted op, a failed transient op and a missing or NaN current only; op_direct is 0 whenever source stepping failed or the transient op started. Its tests (tests/test_offop.tcl, 19 checks on logs in tests/cases/offop_*.log) cover both outcomes, a fallback line inside another line, and garbled, cut, NaN, doubled, missing and empty logs.
+**Singular-matrix warnings read as a failed op.** The first reading of offop's log failed every run that printed 'singular matrix', but ngspice prints that as a warning inside gmin stepping and goes on. benches/offop_calc.tcl now fails on errors, an aborted op, a failed transient op and a missing or NaN current only; op_direct is 0 whenever source stepping failed or the transient op started. Its tests (tests/test_offop.tcl, 24 checks on logs in tests/cases/offop_*.log, 4 s) cover both outcomes, a fallback line inside another line, and garbled, cut, NaN, doubled, missing and empty logs; five of them run the bench itself with a stand-in for ngspice that prints a case log and hangs, under a 2 s limit.
 
 **Looser simulator tolerances.** reltol 1e-3 (with abstol 1e-10 and vntol 1e-5) ran the mixed-signal deck three times faster but stopped on 'timestep too small' at 101 us; reltol 3e-4 failed its operating point. The benches keep reltol 1e-4 and only raise XSPICE's trtol from 1 back to 7.
 
