@@ -6,13 +6,7 @@ set work [file join $root build test_bias_loop]
 file delete -force $work
 file mkdir $work
 
-set failures 0
-set checks 0
-proc check {name ok} {
-    global failures checks
-    incr checks
-    if {$ok} { puts "pass  $name" } else { puts "FAIL  $name"; incr failures }
-}
+source [file join [file dirname [file normalize [info script]]] checks.tcl]
 
 # run the bench on a netlist text; returns {exit code, output}
 proc bench {name netlist} {
@@ -51,5 +45,4 @@ check "cut netlist: the bench fails" [expr {$code != 0}]
 lassign [bench empty ""] code output
 check "empty netlist: the bench fails" [expr {$code != 0}]
 
-puts "[expr {$checks - $failures}] passed, $failures failed"
-exit [expr {$failures > 0}]
+finish

@@ -5,18 +5,7 @@ set benches [file normalize [file join $here .. benches]]
 set work [file join [file normalize [file join $here .. build]] test_dc_search]
 file mkdir $work
 
-set failures 0
-set checks 0
-proc check {name ok} {
-    global failures checks
-    incr checks
-    if {$ok} {
-        puts "pass  $name"
-    } else {
-        puts "FAIL  $name"
-        incr failures
-    }
-}
+source [file join [file dirname [file normalize [info script]]] checks.tcl]
 
 # run a case deck with its .param line replaced; returns name -> value of the echoed lines
 proc run {deck params {drop ""}} {
@@ -80,5 +69,4 @@ foreach {lsb nnull d} {0.09 37.4 0.07  0.09 -90.2 0.07  0.117 5.5 0.095  0.09 13
 set r [run dcsearch_sar.sp "lsb = 0.09 nnull = 37.4 d = 0.07 vddd = 1.2" {blo }]
 check "search: no lo_n comparator gives no code" [expr {[value $r code] eq ""}]
 
-puts "[expr {$checks - $failures}] passed, $failures failed"
-exit [expr {$failures > 0}]
+finish

@@ -3,16 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches dtrange_calc.tcl]
 
-set failures 0
-proc check {name ok} {
-    global failures
-    if {$ok} {
-        puts "pass  $name"
-    } else {
-        puts "FAIL  $name"
-        incr failures
-    }
-}
+source [file join [file dirname [file normalize [info script]]] checks.tcl]
 proc near {a b {tolerance 1e-6}} { expr {abs($a - $b) <= $tolerance} }
 proc case {name} {
     global here
@@ -56,8 +47,4 @@ foreach bad {garbled no_null no_lsb} {
 }
 check "empty input is an error" [catch {dtrange::report ""}]
 
-if {$failures} {
-    puts "$failures test(s) failed"
-    exit 1
-}
-puts "all dtrange tests passed"
+finish

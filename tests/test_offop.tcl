@@ -4,13 +4,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root benches offop_calc.tcl]
 
-set failures 0
-set checks 0
-proc check {name ok} {
-    global failures checks
-    incr checks
-    if {$ok} { puts "pass  $name" } else { puts "FAIL  $name"; incr failures }
-}
+source [file join [file dirname [file normalize [info script]]] checks.tcl]
 proc case {name} { global here; return [file join $here cases $name] }
 
 # the fallback (gmin and source stepping failed, transient op finished): op_direct 0, currents read
@@ -92,5 +86,4 @@ check "bench, limit before the fallback: fails" [expr {$code != 0 && [figure $ou
 lassign [bench garbled offop_garbled.log 0] code output
 check "bench, garbled log: fails" [expr {$code != 0 && [figure $output op_direct] eq ""}]
 
-puts "[expr {$checks - $failures}] passed, $failures failed"
-exit [expr {$failures > 0}]
+finish

@@ -3,13 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches power_calc.tcl]
 
-set failures 0
-set checks 0
-proc check {name ok} {
-    global failures checks
-    incr checks
-    if {$ok} { puts "pass  $name" } else { puts "FAIL  $name"; incr failures }
-}
+source [file join [file dirname [file normalize [info script]]] checks.tcl]
 proc figure {text name} {
     if {[regexp -line "^$name = (\\S+)\$" $text -> value]} { return $value }
     return ""
@@ -44,5 +38,4 @@ check "a missing value fails" [catch {power_report [dict remove $good ipd_vddd_u
 check "a garbled value fails" [catch {power_report [dict merge $good {iact_vdda_ua 3..7}]}]
 check "a garbled logic current fails" [catch {power_report [dict merge $good {ilogic_ua nan}]}]
 
-puts "[expr {$checks - $failures}] passed, $failures failed"
-exit [expr {$failures > 0}]
+finish

@@ -5,16 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches power_logic_calc.tcl]
 
-set failures 0
-proc check {name ok} {
-    global failures
-    if {$ok} {
-        puts "pass  $name"
-    } else {
-        puts "FAIL  $name"
-        incr failures
-    }
-}
+source [file join [file dirname [file normalize [info script]]] checks.tcl]
 proc slurp {name} {
     global here
     set f [open [file join $here cases $name]]; set text [read $f]; close $f
@@ -106,8 +97,4 @@ check "whole: the wake's sum and the finish's mean" [expr {[close_to [dict get $
 dict unset all 27
 check "whole: a missing period fails" [catch {power_logic::whole $counts $all 26.75e-6}]
 
-if {$failures} {
-    puts "$failures failed"
-    exit 1
-}
-puts "all passed"
+finish

@@ -6,16 +6,7 @@ set pair [file join $here cases temps_pair.spice]
 set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] temps_test_[pid]]
 file mkdir $tmp
 
-set failures 0
-proc check {name ok} {
-    global failures
-    if {$ok} {
-        puts "pass  $name"
-    } else {
-        puts "FAIL  $name"
-        incr failures
-    }
-}
+source [file join [file dirname [file normalize [info script]]] checks.tcl]
 # runs temps.tcl on a case; returns {exit-code messages output-lines}
 proc run {case} {
     global script pair here tmp
@@ -78,8 +69,4 @@ set rc [catch {exec tclsh $script $pair [file join $here cases temps_none.spice]
 check "no netlist: exit 1" [expr {$rc == 1 && [string match "*can't read*" $msg]}]
 
 file delete -force $tmp
-if {$failures} {
-    puts "$failures test(s) of temps.tcl failed"
-    exit 1
-}
-puts "temps.tcl: all tests passed"
+finish
