@@ -1,8 +1,5 @@
 * the sensing chain (ptd_sense) at DC as xana, held as the logic and ptd_lgate hold it in a search:
 * vddsw from the header's on-resistance, alive_h high, aon and the code bits from logic gates
-* KLU, and gmin stepping at once (plain Newton from zero never converges here): a fifth faster,
-* the same figures
-.option klu noopiter
 vdda vdda 0 {vdd}
 vddd vsws 0 {vddd}
 rsw vsws vddsw 10

@@ -21,30 +21,48 @@ prithermdiff is a differential temperature sensor IP for IHP SG13G2. It sits bes
 
 ## Results
 
-The figures were made by one run of the CI script (`signoff run signoff/prithermdiff.toml`, 58.5 minutes on 8 cores) on a clean clone of commit ec8f9c9, on the schematic with estimated wire loads; nothing is extracted from a layout yet. Each corner's figure is the worst over its values (segments, start-up cases or mismatch samples).
+The figures come from one run of the CI script (`.ci/run`, which calls `make test`) on a clean clone of commit 351aa75 with the locked limits beside it: 42.3 minutes on 8 cores, about 280 CPU-minutes. Every transistor bench runs ptd_core (the transducer pair, the mirrors, RL and both DACs) as its extracted layout, Magic's C-only extraction with each transducer's temperature offset written on every finger; the other leaves run as their schematics with estimated wire loads, which is why sign-off's own table says "schematic". The logic runs as RTL in d_cosim in the whole-circuit benches, and as its synthesised kit cells in the power bench's second run. Each corner's figure is the worst over its values (segments, start-up cases or mismatch samples). The run ended SIGNOFF FAIL on one bench, dtrange, whose own log check stopped on a 'singular matrix' warning in a DC operating point that gmin stepping then solved; the DC decks have gone back to ngspice's default solver settings since, and dtrange was run again alone (below). Everything else that failed is on signoff/pending.
 
-| row (specification's limit) | figure | tt | ss_cold | ff_hot | status |
+| row (limit) | figure | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| sensitivity (≥ 0.25 V/°C) | sens.s_v_per_c | 0.292 | 0.263 | 0.325 | met |
-| linearity (≤ 5%) | sens.lin_pct | 1.38 | 0.91 | 2.09 | met |
-| sensitivity over 2 °C (stretch, ≥ 0.5 V/°C) | sens.s2_v_per_c | 0.292 | 0.263 | 0.326 | missed, gates nothing |
-| dT range (≥ 10 °C) | dtrange.range_c | 15 | 15 | 15 | met |
-| dT step (0.2 to 0.5 °C/LSB) | dtrange.step_c | 0.294 to 0.333 | 0.278 to 0.313 | 0.357 to 0.385 | met |
-| output step of one LSB (≤ 250 mV) | dtrange.lsb_mv | 90.1 | 73.9 | 117.3 | met |
-| trimmed offset, 20 samples (≤ 150 mV) | trim.resid_mv | 67.0 | 42.6 | 89.9 | met |
-| untrimmed offset, 20 samples (reported, mean ± 3 sigma) | trim.ito_c | −2.93 | | | reported; −3.34 to +2.52 °C over the three corners |
-| calibration time (≤ 400 us) | calib.t_cal_us | 321.5 | 321.5 | 321.5 | met |
+| calibration time (≤ 400 us) | calib.t_cal_us | 331.0 | 331.0 | 331.0 | met |
 | function at every corner (10 to 25 LSB) | calib.dt_codes | 16 (N0 10, N1 26) | 17 (N0 11, N1 28) | 14 (N0 8, N1 22) | met |
 | function at typical (10 to 25 LSB) | main.dt_codes | 16 (N0 10, N1 26) | | | met |
-| active current at tt (≤ 50 uA) | power.iact_ua | not measured | | | pending: the cell-level run does not finish in CI |
-| power-down current at ff_hot (≤ 1 uA) | power.ipd_ua | | | not measured | pending: same run; ptd_keep alone leaks 2.89 uA at ff_hot |
-| bias start-up (≤ 20 us) | startup.t_start_us | 12.6 | 16.8 | 10.0 | met |
+| active current at tt (≤ 50 uA) | power.iact_ua | 38.16 | | | met: VDDA 36.37, VDDD 0.60, logic cells 1.18 (scaled from run 2) |
+| power-down current at ff_hot (≤ 1 uA) | power.ipd_ua | 0.0003 | | 0.0498 | met: VDDA 0.0346, VDDD 0.0152 at ff_hot, N0 read back after 44 us of power-down |
+| bias start-up (≤ 20 us) | startup.t_start_us | 6.2 to 10.0 | 9.4 to 12.3 | 4.2 to 8.8 | met |
+| trimmed offset, 20 samples (≤ 150 mV) | trim.resid_mv | 80.4 | 70.1 | 108.1 | met |
+| untrimmed offset, 20 samples (reported, mean ± 3 sigma) | trim.ito_c | −3.10 to 2.49 | −3.61 to 3.06 | −2.56 to 1.91 | reported |
+| sensitivity (≥ 0.25 V/°C) | sens.s_v_per_c | 0.292 | 0.263 | 0.325 | met |
+| linearity (≤ 5 %) | sens.lin_pct | 1.38 | 0.92 | 2.09 | met |
+| sensitivity over 2 °C (stretch, ≥ 0.5 V/°C) | sens.s2_v_per_c | 0.292 | 0.263 | 0.326 | missed, gates nothing |
+| dT range, step, output step | dtrange.* | | | | not measured in that run; see below |
 | model against transistors (≤ 1 LSB) | model.err_lsb | | | | pending: model not built |
-| logic bench, reset test, flow, slack | logic.*, flow.* | | | | pending: not built |
+| logic bench, reset test, flow and slack | logic.*, flow.* | | | | pending: not built |
 
-The operating point at the null at tt (sens bench): vg 1.42 V, tail 1.91 uA, Mhot 0.956 uA, Mref 0.953 uA; out swings from 0.22 to 3.06 V at tt and from 0.15 to 2.84 V at ss_cold (VDDA 3.0 V). The window's half-width d is 69.5, 52.9 and 95.4 mV at tt, ss_cold and ff_hot (window bench, `signoff sim ... window`). The comparator's offset with its threshold error is within ±6.6 mV over 20 samples at tt (comp bench, 3 sigma 9 mV against 20).
+The project's own rows in the same run, all met except one:
 
-Each block's shortest bench was also run once outside CI at six crossings of the ranges (slow and cold at the high supplies, fast and hot at the low supplies, and MOS against passive corners at both temperature ends): `make crossings`, about 55 CPU-minutes on two cores, writes doc/crossings.md. On commit a71bde6 every row judged there was met except vddsw_detect, missed at four crossings, and the stretch row sensitivity_2c. The ret bench stopped at ss, −40 °C, 3.6 V and 1.32 V, so its four rows were not measured there, and heater_leakage was not judged at the three cold crossings (met in a rerun once the figure was listed as printed in nA). trim ran nominal only, and retpu and dac_dnl ran two samples a crossing. doc/failures.md gives the causes.
+| row (limit) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| window_margin: vhi − vlo less one LSB's step, 20 samples (≥ 40 mV) | 75.0 | 48.9 | 113.9 |
+| dac_dnl: worst DNL, mean + 3 sigma of 20 samples (≤ 0.5 LSB) | 0.28 | | |
+| comp_offset, 3 sigma of 20 samples (±20 mV) | −9.5 to 8.4 | | |
+| bias_stability: the beta multiplier's DC loop gain (< 1) | 0.347 | 0.338 | 0.371 |
+| kit_mos_temperature, kit_res_temperature, kit_dta | −1.31 mV/K, −2258 ppm/K, 1.00 | −1.11, −2183, 1.00 | −1.63, −2323, 1.00 |
+| r6_analog_off (≤ 5 us) and r6_powerdown (≤ 1 uA): EN dropped mid-search | | 0.089 us, 0.0022 uA | 0.108 us, 0.053 uA |
+| pins_low_powerdown (≤ 100 mV) | 0.0015 | | 0.0039 |
+| ret_leakage (≤ 50 nA), ret_r3, ret_write, ret_clear (0) | 0.033, 0, 0, 0 | 0.015, 0, 0, 0 | 2.98, 0, 0, 0 |
+| ret_v0_powerup, 20 samples (0) | 0 | | |
+| header_drop (≤ 20 mV), vddsw_por_first (≥ 0 ns), alive_fall (≤ 1000 ns) | 3.4, 3.7, 29.6 | 5.2, 4.7, 29.3 | 2.9, 3.3, 33.8 |
+| off_state_op: the aon = 0 operating point without the transient fallback (1) | 0 | 0 | 1 | 
+
+off_state_op is missed at tt and ss_cold and listed on signoff/pending: five floating nodes of ptd_mirror need off switches, which means redrawing the core. Both planted faults were caught: the layout slip by LVS (signoff/ptd_core.toml, which ended SIGNOFF PASS in that run), and ptd_ret's V0 capacitors on the wrong nodes by ret_v0_powerup.
+
+The operating point at the null at tt (sens): vg 1.42 V, Mhot 0.956 uA, Mref 0.953 uA; out swings from 0.22 to 3.06 V. The window's half-width d is 86.8, 66.1 and 119.2 mV at tt, ss_cold and ff_hot (window bench, its own run): Rw is now 2.5 units of the shared rhigh unit, so that the window holds one LSB's step with the comparators' error at ss_cold (doc/failures.md).
+
+### CI time
+
+The 42.3 minutes and about 280 CPU-minutes of that run went, roughly: the whole-circuit runs with the RTL in d_cosim (calib at three corners, main, power run 1 at tt and ff_hot, r6 at two corners) about 150 CPU-minutes, each 18 to 25 minutes of CPU; trim's 60 samples about 70; dtrange and sens about 45; the block benches, the power bench's cells-only run (9 minutes), the core's sign-off, the faults, synthesis and the unit tests the rest. That is over the 30 minutes aimed at: the drawn core's 2,700 extracted capacitors cost a third of each simulation's time, the Revision-2 analog side (29 more shifters, ptd_ret, clamps) more, and the whole-circuit decks had to keep a 50 ns maximum step and XSPICE's default trtol, because longer steps or trtol 7 made d_cosim's Icarus side meet a rejected analog step ('time reversal') or stop the run (doc/failures.md, CI time). The levers tried, with their measured effect, are in that table.
 
 ## Layout of the core
 
@@ -56,7 +74,7 @@ ptd_core (the transducer pair, the mirrors, RL and both DACs) is drawn by layout
     make extract    # build/extracted/ptd_core.spice, then ptd_core_temps.spice with trise on Mhot and Mref
     signoff run signoff/ptd_core.toml
 
-One run of `make layout extract` and `signoff run signoff/ptd_core.toml` on commit 41bd5ab (50 s on 8 cores, 135 s of CPU): drc, lvs and pex pass (no error in the kit's KLayout deck; 142 devices and 77 nets match after merging), area 107,870 um² (506 x 213 um), and the extracted core's sensitivity at its null with the real bias (core_null bench) is 0.292, 0.263 and 0.325 V/°C at tt, ss_cold and ff_hot against 0.25 (against Mref's temperature −0.292, −0.263 and −0.325), with out − VREF at code 0 of −30.1, −17.6 and −40.7 mV. The run ends SIGNOFF FAIL on its lock check only: the project's copy of signoff/prithermdiff.limits.toml differs from the locked one. The whole-circuit benches above still run the schematic core.
+One run of `make layout extract` and `signoff run signoff/ptd_core.toml` on commit 41bd5ab (50 s on 8 cores, 135 s of CPU): drc, lvs and pex pass (no error in the kit's KLayout deck; 142 devices and 77 nets match after merging), area 107,870 um² (506 x 213 um), and the extracted core's sensitivity at its null with the real bias (core_null bench) is 0.292, 0.263 and 0.325 V/°C at tt, ss_cold and ff_hot against 0.25 (against Mref's temperature −0.292, −0.263 and −0.325), with out − VREF at code 0 of −30.1, −17.6 and −40.7 mV. In the CI run of commit 351aa75 the core's configuration ended SIGNOFF PASS (drc, lvs, pex, its rows and the layout fault), and every transistor bench of signoff/prithermdiff.toml ran this extracted core.
 
 Two of the kit's rules are measured again by the project's own scripts, on top of the kit's deck that sign-off runs (`make layout-rules`, KLayout's Python module). layout/rule_lub.py takes the distance from every point of N+ active outside NWell to the nearest substrate tie (LU.b, 20 um); the kit's deck only asks that each N+ shape touch a tie grown by 20 um. layout/rule_widemetal.py measures the space in front of every edge of a wide line: M1.e and M1.f, Mn.e and Mn.f on Metal2 to Metal5, and TM2.bR, which the kit's deck runs only as a recommended rule. Each script's comment says where its definition of width and parallel run differs from the kit's. On commit 2f6afcb the core gives lub_violations = 0, with its farthest N+ point 7.865 um from a tie (50 N+ areas, 3 tie bands), and widemetal_violations = 0 (100 wide edges each on Metal1, Metal2 and Metal3, none on Metal4, Metal5 or TopMetal2). Their tests on small layouts that the test draws pass (`make test-layout-rules`, part of `make test-units`): 171 checks on commit 2f6afcb, and 173 on commit 2809208, which adds a run with no PDK_ROOT for each script.
 
@@ -72,7 +90,7 @@ The tests, as CI runs them (`.ci/run` installs what is missing and calls this):
 
     make test
 
-`make test` builds everything from source (xschem netlists, the RTL for the mixed-signal runs, synthesis of the logic to sg13g2 cells), runs the unit tests of the project's own measurement code and the logic's smoke test, then `signoff run signoff/prithermdiff.toml`, and prints signoff/pending. The project needs the `signoff` command (installed on this machine, read `signoff help`), ngspice 45 with XSPICE and Icarus (d_cosim), xschem, Icarus Verilog, Yosys and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the items on signoff/pending are not met or not built yet.
+`make test` builds everything from source (xschem netlists, the RTL for the mixed-signal runs, synthesis of the logic to sg13g2 cells, the core's layout and its extraction with the transducers' offsets), runs the unit tests of the project's own measurement code, the logic's smoke test, the project's own layout rules on the core and the top level's load check, then `signoff run` on each configuration (signoff/ptd_core.toml, then signoff/prithermdiff.toml), and prints signoff/pending. The project needs the `signoff` command (installed on this machine, read `signoff help`), ngspice 45 with XSPICE and Icarus (d_cosim), xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN at best, because the items on signoff/pending are not met or not built yet.
 
 The logic's own supply current, which the whole-circuit run with the RTL in d_cosim cannot give, is the power bench's second run: benches/power_logic.tcl simulates ptd_seq and ptd_search as their synthesised sg13g2 cells alone on vddsw (an ideal 1.2 V source for ptd_lgate's output, its drop ignored) over the wake and ten counting clocks, and scales the charge to one SEL = 0 search by the clocks that an Icarus run of the RTL counts in each phase (benches/power_logic_count.sv). The figure is scaled, not simulated over the whole search:
 
@@ -108,4 +126,4 @@ Every result pin (N0, N1, V0, V1) reads 0 while BUSY is high and until the first
 
 ## Layout of the repository
 
-`xschem/` leaf cells, schematics and symbols (ptd_bias, ptd_pair, ptd_mirror and ptd_dac are wired diagrams with the reason for each size beside its devices; ptd_dacunit, ptd_dac's unit current source, is repeated there by instance arrays), `spice/` the levels above (ptd_core, ptd_analog, prithermdiff), `rtl/` the logic, `syn/` its synthesis and SPICE netlist writer, `layout/` the core's Magic script, its GDS fix, the extraction step that writes the transducers' offsets and the layout plot, `benches/` the ngspice decks and the dtrange search, `signoff/` the sign-off configuration, the locked limits' copy and the pending list, `crossings/` the configuration and scripts of the crossings run, `tests/` unit and smoke tests with their cases, `doc/` the review tables and the failures met.
+`xschem/` the leaf cells, schematics and symbols (ptd_bias, ptd_pair, ptd_mirror, ptd_dac over its unit ptd_dacunit, ptd_lsup, ptd_lsdn, ptd_lgate, ptd_clamp and ptd_ret are wired diagrams with the reason for each size beside its devices), `spice/` the levels above (ptd_core, ptd_sense, ptd_analog, prithermdiff), `rtl/` the logic (ptd_seq, ptd_search and the d_cosim wrapper), `syn/` its synthesis and SPICE netlist writer, `layout/` the core's Magic script, its GDS fix, the extraction step that writes the transducers' offsets, the project's own layout rules and the layout plot, `benches/` the ngspice decks, their shared includes (the DC pins and search lines, the whole circuit's tester sequence) and the command benches, `signoff/` the two sign-off configurations, the locked limits' copy and the pending list, `crossings/` the configuration and scripts of the crossings run, `tests/` unit and smoke tests with their cases and the planted faults, `doc/` the review table, the crossings' results and the failures met.

@@ -137,7 +137,7 @@ The CI run of f4c1f21 took 102 minutes on 8 cores (about 640 CPU-minutes), again
 | the drawn core (Magic's C-only extraction, 2,700 capacitors) and the Revision-2 analog side (29 more shifters, ptd_ret, clamps) | calib's first 60 us at tt, on a loaded machine | 95 s with the schematic core | 142 s | DC figures the same; the extraction's capacitors cost a third of the time even in DC decks |
 | maximum step 250 ns and 500 ns in place of the 50 ns output step | calib's first 60 us at tt, side by side | 171 s (3,016 timepoints) | 145 s (2,161), 142 s (2,050) | out at 59 us the same (2.4973 V), but not kept: over the whole run (below) the longer steps were rejected after the Icarus side had moved on |
 | KLU in the d_cosim runs | the same, with a 500 ns maximum step | 142 s | 104 s | out at 59 us within 5 uV |
-| KLU and `noopiter` in the DC decks | trim at tt, nominal, on the extracted core | 93 s | 78 s (KLU), 74 s (both) | every figure the same |
+| KLU and `noopiter` in the DC decks | trim at tt, nominal, on the extracted core | 93 s | 78 s (KLU), 74 s (both) | every figure the same, but not kept: in the CI run of 351aa75 an operating point of dtrange printed 'singular matrix' at every corner before gmin stepping solved it, and dtrange's own log check stops on that line |
 
 ## Layout (ptd_core)
 
