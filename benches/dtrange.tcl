@@ -83,7 +83,9 @@ foreach {folder pipe} $pipes {
         set failed 1
     }
     set f [open [file join $folder dtrange.log]]; set log [read $f]; close $f
-    if {[regexp -line {^(Error|ERROR).*|.*(singular matrix|Timestep too small|no convergence|simulation\(s\) aborted).*} $log bad]} {
+    # a 'singular matrix' warning inside gmin or source stepping that then completes is no failure
+    # (at ff_hot RL's string warns so on the extracted core); a stepping that fails ends in one of these
+    if {[regexp -line {^(Error|ERROR).*|.*(Timestep too small|no convergence|simulation\(s\) aborted).*} $log bad]} {
         puts stderr "dtrange: $folder: $bad"
         set failed 1
     }

@@ -86,6 +86,8 @@ Two runs outside `make crossings` check figures that it gave from too few sample
 
 **The whole circuit stopped at ff_hot as the analog side turned off.** calib and power at ff_hot stopped with 'timestep too small' at 325.042 us, 42 ns after aon fell at the end of the N0 search, with Sparse 1.3 or KLU, gear or trap, and with rshunt = 1e13 alike. Several nodes of the bias, the comparators and the window were then held only by leakage. With the off levels those leaves now have (the off_state_op entry) the same run went through 325 us at ff_hot with gear and with trap.
 
+**dtrange stopped on a warning.** On the extracted core, a few of dtrange's operating points at ff_hot print 'Warning: singular matrix' for nodes of RL's rhigh string while gmin stepping runs, and the stepping then completes (also with ngspice's default solver). dtrange's own log check stopped on that line, so the bench gave no figure. It now stops on errors, 'timestep too small', 'no convergence' and aborted analyses, as sign-off voids a run, and no longer on the warning.
+
 **Time reversal in d_cosim with long analog steps.** With XSPICE's trtol at 1, KLU and a 500 ns maximum step, calib at tt printed 'Error: time reversal ... in Icarus Shim VPI' at 8 us and from 328 to 334 us, where the analog solver rejected a step after the Icarus side had already run to its end, and stopped with 'timestep too small' at 353.002 us. The same deck with the 50 ns output step as its maximum ran 0 to 360 us with no reversal and no stop (x_dbgb, with Sparse 1.3). The whole-circuit decks keep the 50 ns maximum step.
 
 **Singular-matrix warnings read as a failed op.** The first reading of offop's log failed every run that printed 'singular matrix', but ngspice prints that as a warning inside gmin stepping and goes on. benches/offop_calc.tcl now fails on errors, an aborted op, a failed transient op and a missing or NaN current only; op_direct is 0 whenever source stepping failed or the transient op started. Its tests (tests/test_offop.tcl, 24 checks on logs in tests/cases/offop_*.log, 4 s) cover both outcomes, a fallback line inside another line, and garbled, cut, NaN, doubled, missing and empty logs; five of them run the bench itself with a stand-in for ngspice that prints a case log and hangs, under a 2 s limit.
