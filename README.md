@@ -21,7 +21,7 @@ prithermdiff is a differential temperature sensor IP for IHP SG13G2. It sits bes
 
 ## Results
 
-The figures come from one run of the CI script (`.ci/run`, which calls `make test`) on a clean clone of commit 351aa75 with the locked limits beside it: 42.3 minutes on 8 cores, about 280 CPU-minutes. Every transistor bench runs ptd_core (the transducer pair, the mirrors, RL and both DACs) as its extracted layout, Magic's C-only extraction with each transducer's temperature offset written on every finger; the other leaves run as their schematics with estimated wire loads, which is why sign-off's own table says "schematic". The logic runs as RTL in d_cosim in the whole-circuit benches, and as its synthesised kit cells in the power bench's second run. Each corner's figure is the worst over its values (segments, start-up cases or mismatch samples). The run ended SIGNOFF FAIL on one bench, dtrange, whose own log check stopped on a 'singular matrix' warning in a DC operating point that gmin stepping then solved; the DC decks have gone back to ngspice's default solver settings since, and dtrange was run again alone (below). Everything else that failed is on signoff/pending.
+The figures come from one run of the CI script (`.ci/run`, which calls `make test`) on a clean clone of commit 351aa75 with the locked limits beside it: 42.3 minutes on 8 cores, about 280 CPU-minutes. Every transistor bench runs ptd_core (the transducer pair, the mirrors, RL and both DACs) as its extracted layout, Magic's C-only extraction with each transducer's temperature offset written on every finger; the other leaves run as their schematics with estimated wire loads, which is why sign-off's own table says "schematic". The logic runs as RTL in d_cosim in the whole-circuit benches, and as its synthesised kit cells in the power bench's second run. Each corner's figure is the worst over its values (segments, start-up cases or mismatch samples). The run ended SIGNOFF FAIL on one bench, dtrange, whose own log check stopped on a 'singular matrix' warning in a DC operating point that gmin stepping then solved; everything else that failed is on signoff/pending. dtrange now stops only on errors and failed analyses, as sign-off voids a run, and the DC decks have gone back to ngspice's default solver settings. A second CI run on a clean clone of d3ba954 with these changes had, when this was written, given the same whole-circuit figures (calib 331.0 us and 16, 17, 14 LSB; main 16 LSB) and dtrange's rows at tt and ff_hot (table); its dtrange at ss_cold, the slowest run at about 33 CPU-minutes an offset with the default solver, was still running, so that corner's dT rows are not shown here. On the schematic core before this step dtrange gave 15 °C, 0.278 to 0.313 °C/LSB and 73.9 mV at ss_cold.
 
 | row (limit) | figure | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -36,7 +36,9 @@ The figures come from one run of the CI script (`.ci/run`, which calls `make tes
 | sensitivity (≥ 0.25 V/°C) | sens.s_v_per_c | 0.292 | 0.263 | 0.325 | met |
 | linearity (≤ 5 %) | sens.lin_pct | 1.38 | 0.92 | 2.09 | met |
 | sensitivity over 2 °C (stretch, ≥ 0.5 V/°C) | sens.s2_v_per_c | 0.292 | 0.263 | 0.326 | missed, gates nothing |
-| dT range, step, output step | dtrange.* | | | | not measured in that run; see below |
+| dT range (≥ 10 °C) | dtrange.range_c | 15 | see below | 15 | met at tt and ff_hot (run of d3ba954) |
+| dT step (0.2 to 0.5 °C/LSB) | dtrange.step_c | 0.294 to 0.333 | see below | 0.357 to 0.385 | met at tt and ff_hot (run of d3ba954) |
+| output step of one LSB (≤ 250 mV) | dtrange.lsb_mv | 89.0 to 90.1 | see below | 115.4 to 117.3 | met at tt and ff_hot (run of d3ba954) |
 | model against transistors (≤ 1 LSB) | model.err_lsb | | | | pending: model not built |
 | logic bench, reset test, flow and slack | logic.*, flow.* | | | | pending: not built |
 
