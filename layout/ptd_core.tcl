@@ -217,7 +217,10 @@ lappend pmir $dmp4
 set pcas [list $dmp1]
 foreach k $pmorder {lappend pcas [dict get $pcmap $k]}
 lappend pcas $dmp1
-set kill [list [f1 $PH 0.5 0.5 dhot VDDA aon] [f1 $PH 0.5 0.5 dref VDDA aon]]
+# off switches, 0.5u/0.5u to VDDA while aon is low: the mirrors' gates (Mk1, Mk2) and the
+# four mirror-cascode nodes and sref (Mk3-Mk7), so that no node of the core floats when off
+set kill {}
+foreach n {dhot dref ah ar bh br sref} {lappend kill [f1 $PH 0.5 0.5 $n VDDA aon]}
 
 # DAC periphery, 0.5u/0.5u: per bit the input inverter's PMOS, the steering pair and the
 # pull-up; one vbp pull-up a DAC

@@ -27,6 +27,10 @@ S = 0.29 V/C at tt;
 in series out, r[1] ... r[47], VREF} 480 60 0 0 0.2 0.2 {}
 T {vbp: no device here; the port
 stays for ptd_core's wiring} -1060 130 0 0 0.2 0.2 {}
+T {Mk3-Mk7 off: the mirror-cascode nodes
+and sref to VDDA while aon is low, so that
+no node of the core floats (0.5u/0.5u,
+smallest hv device; leakage only when on)} 800 -520 0 0 0.2 0.2 {}
 N -1000 -400 700 -400 {lab=VDDA}
 N -1000 400 700 400 {lab=VSS}
 N -800 -400 -800 -330 {lab=VDDA}
@@ -95,6 +99,27 @@ N 650 -300 650 -330 {lab=VDDA}
 N 650 -270 650 -120 {lab=dhot}
 N 610 -300 570 -300 {lab=aon}
 N -840 -300 -880 -300 {lab=aon}
+N 700 -400 1300 -400 {lab=VDDA}
+N 860 -400 860 -330 {lab=VDDA}
+N 860 -300 860 -330 {lab=VDDA}
+N 860 -270 860 -230 {lab=ah}
+N 820 -300 800 -300 {lab=aon}
+N 960 -400 960 -330 {lab=VDDA}
+N 960 -300 960 -330 {lab=VDDA}
+N 960 -270 960 -230 {lab=bh}
+N 920 -300 900 -300 {lab=aon}
+N 1060 -400 1060 -330 {lab=VDDA}
+N 1060 -300 1060 -330 {lab=VDDA}
+N 1060 -270 1060 -230 {lab=ar}
+N 1020 -300 1000 -300 {lab=aon}
+N 1160 -400 1160 -330 {lab=VDDA}
+N 1160 -300 1160 -330 {lab=VDDA}
+N 1160 -270 1160 -230 {lab=br}
+N 1120 -300 1100 -300 {lab=aon}
+N 1260 -400 1260 -330 {lab=VDDA}
+N 1260 -300 1260 -330 {lab=VDDA}
+N 1260 -270 1260 -230 {lab=sref}
+N 1220 -300 1200 -300 {lab=aon}
 C {iopin.sym} -1000 -400 2 0 {name=p1 lab=VDDA}
 C {iopin.sym} -1000 400 2 0 {name=p2 lab=VSS}
 C {iopin.sym} 750 -120 0 0 {name=p3 lab=dhot}
@@ -248,6 +273,56 @@ m=1
 value=31.4k
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 630 -300 0 0 {name=Mk1
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 860 -230 2 0 {name=l23 sig_type=std_logic lab=ah}
+C {lab_pin.sym} 800 -300 0 0 {name=l24 sig_type=std_logic lab=aon}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -300 0 0 {name=Mk3
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 960 -230 2 0 {name=l25 sig_type=std_logic lab=bh}
+C {lab_pin.sym} 900 -300 0 0 {name=l26 sig_type=std_logic lab=aon}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 -300 0 0 {name=Mk4
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 -230 2 0 {name=l27 sig_type=std_logic lab=ar}
+C {lab_pin.sym} 1000 -300 0 0 {name=l28 sig_type=std_logic lab=aon}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -300 0 0 {name=Mk5
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1160 -230 2 0 {name=l29 sig_type=std_logic lab=br}
+C {lab_pin.sym} 1100 -300 0 0 {name=l30 sig_type=std_logic lab=aon}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -300 0 0 {name=Mk6
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 -230 2 0 {name=l31 sig_type=std_logic lab=sref}
+C {lab_pin.sym} 1200 -300 0 0 {name=l32 sig_type=std_logic lab=aon}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -300 0 0 {name=Mk7
 l=0.5u
 w=0.5u
 ng=1

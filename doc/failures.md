@@ -28,6 +28,8 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 
 **Off-state operating point.** With aon = 0 the DC operating point of the analog side fails gmin and source stepping and converges only through ngspice's transient fallback (signoff notes it on the startup bench). The offop bench (benches/offop.tcl on benches/blocks/offop.sp: ptd_analog with EN and HEAT low, RST_N high, every logic-side input at 0 V through 2 kOhm, both supplies on) shows it at tt (47 s of CPU) and at ss_cold, where the fallback ran for over 20 minutes and was stopped; at ff_hot, where leakage is large, the op converged by gmin stepping. Two ops of the same deck, one with a 1 GOhm shunt on every node (`option rshunt=1e9`, which converges directly) and one without, moved 131 nodes by more than 20 mV; read against the circuit with aon = 0, the nodes held only by leakage are: in ptd_bias the start-up chain's su1, su2, su3 (between PMOS that are all off) and vgs (M12 and M13 with no current); in ptd_comp n1, t, ts and ys (the OTA's diode and tail and both switch stacks, off with vbn and aon at 0); in ptd_window nsp and nsn (between each current source and its switch); in ptd_mirror ah, ar, bh, br (between the off mirror devices and the off cascodes) and sref with an and bn below it; in ptd_pair tail and tb; in ptd_dac the 14 steering nodes d0-d6, held near |Vtp| only by the dump switch's subthreshold current; in ptd_lgate pn and sx (between two off devices each); in ptd_lsdn z, which sits at -0.10 V with its supply vddsw at 0. Fixed in the leaves that could change: 0.5u/0.5u switches on each node, on when aon = 0 (ptd_bias Mc8 to VSS, Mc9-Mc11 to VDDA; ptd_comp MPn1, MPt, MPts, MPys to VDDA; ptd_window MPo to VDDA and MNo to VSS). That is not enough: with them the op still falls back at tt and ss_cold (offop: op_direct 0 at both, 1 at ff_hot; the ss_cold fallback now finishes, in 246 to 254 s of CPU). Trials on a copy of the netlist (one op at tt each, 12 to 76 s of CPU, with the first form of the bias fix below) found the nodes that decide it: the leaf switches with five 0.5u/0.5u PMOS in ptd_mirror, ah, ar, bh, br and sref to VDDA gated by aon (sref high turns Mn1 and Mn2 on and grounds an and bn), converge by gmin stepping; the leaf switches with the pair's tail and tb grounded (through an inverter of aon), or with the DACs' 14 d nodes grounded, still fall back. With the leaves as they are now and those five PMOS added to a copy of the extracted core's netlist, offop's deck converges by gmin stepping at all three corners (15, 33 and 16 s of CPU at tt, ss_cold and ff_hot), drawing 0.034, 0.0009 and 38.4 nA from VDDA and 0.066, 0.0027 and 15.2 nA from VDDD. The fallback's own figures are no DC state: at tt it gave 17.7 nA from VDDA where the converged op gives 0.034 nA. ptd_mirror is drawn in the core's layout, so the row off_state_op stays open until those five devices are added there (the pair's tail and tb and the DACs' d nodes then still rest on leakage, and want switches too when the core is redrawn). The added switches cost no power-down current worth counting: offop at ff_hot (a converged op) gives 37.6 nA from VDDA and 15.2 nA from VDDD, against 39.9 and 15.2 nA before them; each comparator's off current at ff_hot rose from 0.080 to 0.194 nA (comp bench), as its switch stacks now stand across VDDA as single devices.
 
+**Off-state operating point, closed in the drawn core.** The five 0.5u/0.5u hv PMOS (Mk3-Mk7: ah, bh, ar, br and sref to VDDA while aon is low) are now in xschem/ptd_mirror.sch and in the core's layout (layout/ptd_core.tcl: one row of seven off switches with Mk1 and Mk2, beside the PMOS mirror; the block's outline and area did not change, 1.0863e5 um2). signoff/ptd_core.toml: DRC clean, LVS match, SIGNOFF PASS. offop on the new extraction (`signoff sim ... offop`, one run a corner): op_direct 1 at tt, ss_cold and ff_hot, with 0.034, 0.0009 and 38.4 nA from VDDA and 0.066, 0.0027 and 15.2 nA from VDDD, as in the trial on the copy. The pair's tail and tb and the DACs' steering nodes still rest on leakage in power-down; the op converges without them.
+
 CPU time of the offop bench (one `signoff sim ... offop` a corner, on the leaves with the switches): 66 s at tt and 246 s at ss_cold (both through the fallback), 25 s at ff_hot (gmin stepping); about 6 CPU-minutes a CI run while the fallback stays, about 1 once ptd_mirror has its switches (15 to 33 s a corner in the trial above). The bench gives ngspice 300 s: a run that the limit ends after the fallback has begun prints op_direct = 0 and no currents, and one that it ends before fails. Rows re-run after the change, each at the corners named, against the same bench on the leaves before it: startup (tt 6.24 and 9.96 us, 137 s of CPU; ss_cold 9.43 and 12.29 us, 167 s; ff_hot 4.16 and 8.77 us, 109 s; before 7.2 and 9.6, 10.4 and 12.3, 5.2 and 8.6 us), window (d 86.8, 66.1 and 119.2 mV at tt, ss_cold and ff_hot, the same to 0.1 uV; about 1 s each), comp with 20 samples (3 sigma offset -9.47 to +8.43 mV at tt and -9.48 to +8.51 mV at ff_hot, the same; crowbar 0.354 and 0.417 uA; 34 and 31 s), heater (19.1 mW, leakage 0.0065 nA at tt; leaf unchanged), bias_loop (0.347, 0.338 and 0.3705 at tt, ss_cold and ff_hot, the same) and sens at tt (s_v_per_c 0.29206, lin_pct 1.3751, as before; 266 s of CPU) and at ff_hot (0.32512 and 2.0918, against 0.325 and 2.09 in the README's run; 261 s). Not re-run: sens at ss_cold, heater at ss_cold and ff_hot (its leaf is unchanged), the whole-circuit benches.
 
 **Start-up chain's gates on VSS.** The first fix of su1-su3 tied the gates of Msu2-Msu4 to VSS, so that with aon = 0 Msu1 alone is off and Msc holds the chain at x = 0, with no new device. The startup bench at tt then stopped at the aon release with 'timestep too small' at node aon (5.03 us); the same deck with the gates back on aonn ran through (7.23 and 9.57 us). The chain keeps its gates on aonn and gets three PMOS clamps to VDDA instead (Mc9-Mc11), which leave it where its leakage used to take it: 6.24 and 9.96 us at tt.
