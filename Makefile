@@ -46,6 +46,7 @@ test-units:
 	tclsh tests/test_offop.tcl
 	$(MAKE) --no-print-directory test-layout-rules
 	tclsh tests/test_power_logic.tcl
+	python3 tests/test_datasheet.py
 
 rtl: build/rtl/ptd_digital
 
@@ -162,3 +163,15 @@ power-logic-full: synth build/power_logic_full/header.spice
 .PHONY: crossings
 crossings: all layout extract
 	bash crossings/run.sh
+
+# the datasheet's electrical table and plots from one finished CI run (outside CI):
+#   make datasheet RUN=/path/to/clone/build/signoff/prithermdiff
+# matplotlib comes from the package registry into a virtual environment of the build
+.PHONY: datasheet
+build/plotenv/bin/python:
+	python3 -m venv build/plotenv
+	build/plotenv/bin/pip install -q matplotlib
+
+datasheet: build/plotenv/bin/python
+	@test -n "$(RUN)" || { echo "make datasheet RUN=<clone>/build/signoff/prithermdiff"; exit 1; }
+	build/plotenv/bin/python doc/datasheet.py $(RUN) doc/model/linearity.csv

@@ -65,6 +65,7 @@ foreach x -2 -1.75 -1.5 -1.25 -1 -0.75 -0.5 -0.25 0 0.25 0.5 0.75 1 1.25 1.5 1.7
   op
   let o = v(xana.out)
   set olist = ( $olist $&o )
+  echo "sweep: Mhot $x C from the null, out $&o V"
   let sxy4 = $sxy4 + $x*(o - $vrefv)
   set sxy4 = $&sxy4
   if abs($x) < 1.01
@@ -111,5 +112,19 @@ set thot = $&t
 op
 let out_max_v = v(xana.out)
 echo "out_max_v = $&out_max_v"
+destroy all
+
+* noise estimate at the null (the datasheet's; no row): .noise of out from 1 Hz to 100 MHz, which
+* holds the output node's pole; ngspice has no periodic noise analysis, so the search's clocked
+* holds are not in it. Referred to Mhot's temperature through s_v_per_c.
+set thot = $tnull
+.include benches/set_mhot.inc
+* .noise needs an AC value on its input source, which changes nothing at DC
+alter vref_src ac = 1
+noise v(xana.out) vref_src dec 10 1 1e8
+setplot noise2
+let vn_uv = onoise_total*1e6
+let tn_mc = vn_uv*1e-3/$s4
+echo "noise estimate: out $&vn_uv uV rms, $&tn_mc mC rms of Mhot, 1 Hz to 100 MHz"
 .endc
 .end

@@ -1,0 +1,288 @@
+"""Writes the datasheet's electrical table and plots from one CI run of signoff/prithermdiff.toml.
+
+Usage: python doc/datasheet.py RUN MODEL_RECORDS
+  RUN            build/signoff/prithermdiff of a finished `signoff run` (report.json, spec/values.csv,
+                 spec/sens/CORNER/run.log, spec/dtrange/CORNER/command.log)
+  MODEL_RECORDS  the model's full-linearity records (doc/model/linearity.csv: corner, dt_c, dn)
+
+It replaces the block between the two 'electrical table' markers of doc/datasheet.md and writes
+doc/plots/out_vs_dt.png, dn_vs_dt.png and trim_residual.png. Every input must be there and parse:
+a missing file, a corner without its lines or a row without values stops it (exit 1).
+`make datasheet RUN=...` runs it (matplotlib in a virtual environment of the build).
+"""
+import csv
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+class InputError(Exception):
+    pass
+
+
+def read_text(path):
+    if not os.path.isfile(path):
+        raise InputError(f"{path} is missing")
+    with open(path, encoding="utf-8") as f:
+        return f.read()
+
+
+def rows_in_order():
+    """Every [[spec]] row of the locked limits and of the project's configuration, in order."""
+    rows = []
+    for name in ("signoff/prithermdiff.limits.toml", "signoff/prithermdiff.toml"):
+        data = tomllib.loads(read_text(os.path.join(ROOT, name)))
+        for r in data.get("spec", []):
+            r = dict(r)
+            r["source"] = "specification" if "limits" in name else "project"
+            rows.append(r)
+    return rows
+
+
+def read_values(run):
+    """values.csv: row -> list of (where, value, unit, netlist)."""
+    out = {}
+    text = read_text(os.path.join(run, "spec", "values.csv"))
+    reader = csv.DictReader(text.splitlines())
+    if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+        raise InputError("values.csv has no header row, where, value, unit")
+    for line in reader:
+        try:
+            v = float(line["value"])
+        except (TypeError, ValueError):
+            raise InputError(f"values.csv: row {line.get('row')!r} has the value {line.get('value')!r}")
+        out.setdefault(line["row"], []).append((line["where"], v, line["unit"], line.get("netlist", "")))
+    return out
+
+
+def corner_of(where):
+    for c in CORNERS:
+        if where == c or where.startswith(c + " "):
+            return c
+    return None
+
+
+def fmt(v):
+    if v is None:
+        return ""
+    if v == 0:
+        return "0"
+    a = abs(v)
+    if a >= 100:
+        return f"{v:.1f}"
+    if a >= 1:
+        return f"{v:.3g}" if a < 10 else f"{v:.1f}"
+    return f"{v:.3g}"
+
+
+def summarize(values):
+    """min, typ and max over the corners: typ is tt's value (the median of tt's samples)."""
+    vals = [v for _, v, _, _ in values]
+    tt = sorted(v for w, v, _, _ in values if corner_of(w) == "tt")
+    typ = None
+    if tt:
+        n = len(tt)
+        typ = tt[n // 2] if n % 2 else 0.5 * (tt[n // 2 - 1] + tt[n // 2])
+    corners = sorted({corner_of(w) for w, _, _, _ in values if corner_of(w)}, key=CORNERS.index)
+    return min(vals), typ, max(vals), corners
+
+
+def electrical_table(run, commit):
+    rows = rows_in_order()
+    values = read_values(run)
+    lines = [
+        f"<!-- electrical table: written by doc/datasheet.py from the CI run of {commit}; do not edit -->",
+        "",
+        f"From the CI run of commit {commit} (`.ci/run` on a clean clone): ptd_core as its extracted layout,"
+        " the other leaves as schematics with estimated wire loads, the logic as RTL in d_cosim"
+        " (the power bench's second run: its synthesised cells). Min and max are over every value of the"
+        " three corners (tt, ss_cold, ff_hot) and their samples; typ is tt's value, or the median of tt's"
+        " samples. A blank typ means the row is measured at other corners only.",
+        "",
+        "| row | figure | limit | min | typ | max | unit | corners | source |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    missing = []
+    for r in rows:
+        name = r["name"]
+        limit = []
+        if "min" in r:
+            limit.append(f"≥ {r['min']}")
+        if "max" in r:
+            limit.append(f"≤ {r['max']}")
+        lim = " and ".join(limit)
+        if r.get("stretch"):
+            lim += " (stretch)"
+        if "samples" in r:
+            lim += f", {r['samples']} samples" + (f" ({r['statistic']})" if "statistic" in r else "")
+        if name not in values:
+            missing.append(name)
+            lines.append(f"| {name} | {r['figure']} | {lim} | | | | {r.get('unit', '')} | not measured | {r['source']} |")
+            continue
+        lo, typ, hi, corners = summarize(values[name])
+        lines.append(f"| {name} | {r['figure']} | {lim} | {fmt(lo)} | {fmt(typ)} | {fmt(hi)} |"
+                     f" {r.get('unit', '')} | {', '.join(corners)} | {r['source']} |")
+    lines.append("")
+    if missing:
+        lines.append("Not measured in that run: " + ", ".join(missing) + ".")
+    else:
+        lines.append("Every row was measured in that run.")
+    lines.append("<!-- end of electrical table -->")
+    return "\n".join(lines)
+
+
+SWEEP = re.compile(r"^sweep: Mhot (-?[0-9.]+) C from the null, out ([-0-9.eE+]+) V$")
+NOISE = re.compile(r"^noise estimate: out ([-0-9.eE+]+) uV rms, ([-0-9.eE+]+) mC rms of Mhot")
+DTR = re.compile(r"^offset ([+-][0-9]+) C, dT ([+-][0-9]+) C: N1 - N0 = (-?[0-9]+)$")
+
+
+def sens_sweep(run, corner):
+    text = read_text(os.path.join(run, "spec", "sens", corner, "run.log"))
+    pts = [(float(m.group(1)), float(m.group(2))) for m in map(SWEEP.match, text.splitlines()) if m]
+    if len(pts) != 17:
+        raise InputError(f"sens at {corner}: {len(pts)} sweep lines, not 17")
+    noise = [m for m in map(NOISE.match, text.splitlines()) if m]
+    if len(noise) != 1:
+        raise InputError(f"sens at {corner}: {len(noise)} noise lines, not 1")
+    return pts, float(noise[0].group(1)), float(noise[0].group(2))
+
+
+def dtrange_points(run, corner):
+    text = read_text(os.path.join(run, "spec", "dtrange", corner, "command.log"))
+    pts = [(int(m.group(1)), int(m.group(2)), int(m.group(3))) for m in map(DTR.match, text.splitlines()) if m]
+    if len(pts) != 14:
+        raise InputError(f"dtrange at {corner}: {len(pts)} points, not 14")
+    return pts
+
+
+def model_records(path):
+    text = read_text(path)
+    out = {}
+    reader = csv.DictReader(line for line in text.splitlines() if not line.startswith("#"))
+    if reader.fieldnames is None or not {"corner", "dt_c", "dn"} <= set(reader.fieldnames):
+        raise InputError(f"{path} has no header corner, dt_c, dn")
+    for line in reader:
+        try:
+            out.setdefault(line["corner"], []).append((float(line["dt_c"]), float(line["dn"])))
+        except (TypeError, ValueError):
+            raise InputError(f"{path}: a line does not parse: {line}")
+    for c in CORNERS:
+        if not out.get(c):
+            raise InputError(f"{path} has no records at {c}")
+    return out
+
+
+def plots(run, model_path, commit, plt):
+    os.makedirs(os.path.join(ROOT, "doc", "plots"), exist_ok=True)
+    colours = {"tt": "#1565c0", "ss_cold": "#2e7d32", "ff_hot": "#c62828"}
+    noise = {}
+
+    fig, ax = plt.subplots(figsize=(5.2, 3.4), dpi=110)
+    for c in CORNERS:
+        pts, vn, tn = sens_sweep(run, c)
+        noise[c] = (vn, tn)
+        ax.plot([p[0] for p in pts], [p[1] for p in pts], "o-", ms=3, color=colours[c], label=c)
+    ax.set_xlabel("Mhot's temperature from the null at the trim code (°C)")
+    ax.set_ylabel("out (V)")
+    ax.set_title(f"Output node, extracted core (CI run of {commit}, sens)", fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(ROOT, "doc", "plots", "out_vs_dt.png"))
+    plt.close(fig)
+
+    model = model_records(model_path)
+    fig, ax = plt.subplots(figsize=(5.2, 3.4), dpi=110)
+    for c in CORNERS:
+        m = sorted(model[c])
+        ax.plot([p[0] for p in m], [p[1] for p in m], "-", lw=1, color=colours[c], label=f"model, {c}")
+        pts = dtrange_points(run, c)
+        ax.plot([p[1] for p in pts if p[0] == 3], [p[2] for p in pts if p[0] == 3], "o", ms=4,
+                mfc="none", color=colours[c], label=f"transistors, {c}")
+    ax.set_xlabel("ΔT, Mhot over Mref, about a +3 °C offset (°C)")
+    ax.set_ylabel("N1 − N0 (LSB)")
+    ax.set_title(f"Digital ΔT: model records, transistors (CI run of {commit}, dtrange)", fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    fig.savefig(os.path.join(ROOT, "doc", "plots", "dn_vs_dt.png"))
+    plt.close(fig)
+
+    values = read_values(run)
+    if "trimmed_offset" not in values:
+        raise InputError("values.csv has no trimmed_offset row")
+    fig, ax = plt.subplots(figsize=(5.2, 3.0), dpi=110)
+    for i, c in enumerate(CORNERS):
+        v = [x for w, x, _, _ in values["trimmed_offset"] if corner_of(w) == c]
+        if len(v) != 20:
+            raise InputError(f"trimmed_offset at {c}: {len(v)} samples, not 20")
+        ax.plot([i + 0.03 * (k - 10) for k in range(20)], v, "o", ms=4, color=colours[c])
+    ax.axhline(150, color="k", lw=0.8, ls="--")
+    ax.text(2.45, 150, " limit", va="center", fontsize=8)
+    ax.set_xticks(range(3), CORNERS)
+    ax.set_ylabel("|out − VREF| after trim (mV)")
+    ax.set_title(f"Trimmed residual, 20 mismatch samples (CI run of {commit}, trim)", fontsize=9)
+    ax.grid(alpha=0.3, axis="y")
+    fig.tight_layout()
+    fig.savefig(os.path.join(ROOT, "doc", "plots", "trim_residual.png"))
+    plt.close(fig)
+    return noise
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__)
+        return 2
+    run, model_path = argv[1], argv[2]
+    try:
+        report = json.loads(read_text(os.path.join(run, "report.json")))
+        clone = os.path.normpath(os.path.join(run, "..", "..", ".."))
+        git = subprocess.run(["git", "-C", clone, "rev-parse", "--short", "HEAD"],
+                             capture_output=True, text=True)
+        commit = git.stdout.strip()
+        if git.returncode or not commit:
+            raise InputError(f"{clone} is not the git clone that the run was made in")
+        table = electrical_table(run, commit)
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+        noise = plots(run, model_path, commit, plt)
+    except (InputError, json.JSONDecodeError, tomllib.TOMLDecodeError) as e:
+        print(f"datasheet: {e}")
+        return 1
+    noise_lines = [
+        f"<!-- noise table: written by doc/datasheet.py from the CI run of {commit}; do not edit -->",
+        "",
+        "| corner | out, 1 Hz to 100 MHz (µV rms) | referred to Mhot (m°C rms) |",
+        "|---|---|---|",
+    ]
+    for c in CORNERS:
+        vn, tn = noise[c]
+        noise_lines.append(f"| {c} | {vn:.0f} | {tn:.1f} |")
+    noise_lines += ["", f"(sens bench, CI run of {commit})", "<!-- end of noise table -->"]
+    path = os.path.join(ROOT, "doc", "datasheet.md")
+    text = read_text(path)
+    for tag, block in (("electrical table", table), ("noise table", "\n".join(noise_lines))):
+        start = text.find(f"<!-- {tag}")
+        end = text.find(f"<!-- end of {tag} -->")
+        if start < 0 or end < start:
+            print(f"datasheet: doc/datasheet.md has no {tag} markers")
+            return 1
+        text = text[:start] + block + text[end + len(f"<!-- end of {tag} -->"):]
+    with open(path, "w", encoding="utf-8") as f:
+        f.write(text)
+    print(f"verdict of that run: {report.get('verdict')}")
+    for c, (vn, tn) in noise.items():
+        print(f"noise estimate at {c}: out {vn:.1f} uV rms, {tn:.1f} mC rms of Mhot")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

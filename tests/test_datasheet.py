@@ -1,0 +1,92 @@
+"""Tests of doc/datasheet.py's reading and summarising (not its plots: no matplotlib here).
+
+Runs on the cases of tests/cases/datasheet (written by make_cases.py there). Exits non-zero on any
+failed check. Run: python3 tests/test_datasheet.py
+"""
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "doc"))
+import datasheet as ds  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "datasheet")
+RUN = os.path.join(CASES, "run")
+passed = failed = 0
+
+
+def check(name, ok):
+    global passed, failed
+    if ok:
+        passed += 1
+    else:
+        failed += 1
+        print(f"FAIL {name}")
+
+
+def raises(name, fn, *args):
+    try:
+        fn(*args)
+    except ds.InputError:
+        check(name, True)
+        return
+    check(name + " (no error raised)", False)
+
+
+# summarising: min, typ (tt), max, whatever the order of the values
+vals = ds.read_values(RUN)
+lo, typ, hi, corners = ds.summarize(vals["sensitivity"])
+check("sensitivity min", lo == 0.26)
+check("sensitivity typ is tt's", typ == 0.29)
+check("sensitivity max", hi == 0.33)
+check("corners in order", corners == ["tt", "ss_cold", "ff_hot"])
+lo2, typ2, hi2, _ = ds.summarize(list(reversed(vals["sensitivity"])))
+check("reversed order, same min, typ, max", (lo2, typ2, hi2) == (0.26, 0.29, 0.33))
+lo, typ, hi, corners = ds.summarize(vals["trimmed_offset"])
+check("tt samples: median 3 as typ", typ == 3)
+check("tt samples: min 1, max 5", (lo, hi) == (1, 5))
+check("tt samples: corner tt only", corners == ["tt"])
+_, typ4, _, _ = ds.summarize([("tt sample 1", 4.0, "", ""), ("tt sample 2", 2.0, "", "")])
+check("two tt samples: mean of the middle pair", typ4 == 3.0)
+_, typ5, _, c5 = ds.summarize([("ss_cold", 1.0, "", ""), ("ff_hot", 2.0, "", "")])
+check("no tt value: typ blank", typ5 is None and c5 == ["ss_cold", "ff_hot"])
+check("corner of a sample", ds.corner_of("ss_cold sample 12") == "ss_cold")
+check("no corner in a look-alike", ds.corner_of("tt_x") is None)
+
+# the logs: known answers and sign
+pts, vn, tn = ds.sens_sweep(RUN, "ss_cold")
+check("sens: 17 points from -2 to 2", len(pts) == 17 and pts[0][0] == -2 and pts[-1][0] == 2)
+slope = (pts[-1][1] - pts[0][1]) / 4
+check("sens: the slope 0.26 with its sign", abs(slope - 0.26) < 1e-4)
+check("sens: noise 260 uV", vn == 260.0)
+d = ds.dtrange_points(RUN, "tt")
+check("dtrange: 14 points", len(d) == 14)
+check("dtrange: +15 C gives +48, -15 C gives -48",
+      (3, 15, 48) in d and (3, -15, -48) in d and (-3, 15, 48) in d)
+m = ds.model_records(os.path.join(CASES, "model_ok.csv"))
+check("model: tt has two records", sorted(m["tt"]) == [(-1.0, -3.0), (1.0, 3.0)])
+
+# missing and garbled inputs fail
+raises("values: missing run", ds.read_values, os.path.join(CASES, "no_such_run"))
+raises("sens: a run cut short", ds.sens_sweep, os.path.join(CASES, "sens_cut"), "tt")
+raises("sens: missing corner", ds.sens_sweep, os.path.join(CASES, "sens_cut"), "ff_hot")
+raises("dtrange: missing log", ds.dtrange_points, os.path.join(CASES, "sens_cut"), "tt")
+raises("model: a corner missing", ds.model_records, os.path.join(CASES, "model_no_ff.csv"))
+raises("model: missing file", ds.model_records, os.path.join(CASES, "no_such.csv"))
+
+
+def read_values_file(path):
+    """read_values on a single file placed as a run's spec/values.csv"""
+    import shutil
+    import tempfile
+    with tempfile.TemporaryDirectory() as tmp:
+        os.makedirs(os.path.join(tmp, "spec"))
+        shutil.copy(path, os.path.join(tmp, "spec", "values.csv"))
+        return ds.read_values(tmp)
+
+
+raises("values: a number with a unit glued on", read_values_file, os.path.join(CASES, "values_garbled.csv"))
+raises("values: no header", read_values_file, os.path.join(CASES, "values_noheader.csv"))
+
+print(f"{passed} passed, {failed} failed")
+sys.exit(1 if failed else 0)

@@ -1,0 +1,146 @@
+# prithermdiff: datasheet
+
+Differential temperature sensor IP for IHP SG13G2. It reports the self-heating of a power amplifier's last stage as a digital code, N1 − N0, at 0.28 to 0.39 °C per LSB over process, supply and temperature, so that a production tester or the chip itself can check the amplifier's bias and output power without touching an RF node.
+
+Every figure below names the run that made it. "CI run" is one run of `.ci/run` (which calls `make test`) on a clean clone of the named commit: ptd_core (the transducer pair, the mirrors, RL and both DACs) runs as its extracted layout, the other analog leaves as their schematics with estimated wire loads, and the logic as RTL in d_cosim, or as its synthesised sg13g2 cells where the power bench counts its current. Nothing here is measured on silicon.
+
+## What it is
+
+Two sg13_hv NMOS transducers in weak inversion at about 1 µA each form a differential pair: Mhot sits beside the amplifier, Mref 470 µm away (centre to centre) in the same core. Their current imbalance, carried by cascoded mirrors (gain 6) into RL (1.5 MΩ of rhigh) to VREF, moves the output node by 0.26 to 0.33 V/°C. Two binary-weighted 7-bit current DACs, one on each side of the output, cancel the input temperature offset. A successive-approximation search holds each bit for 32 clocks and reads a two-comparator window of ±d about VREF; its code N is the DAC setting that brings the output into the window. N0 is found with the amplifier idle and kept, N1 with it active, and N1 − N0 is the temperature rise of Mhot over Mref. This is the technique of *Differential temperature sensor with digital offset compensation* (section 3).
+
+The analog side (3.0 to 3.6 V) runs only during a search. The 1.2 V logic sits on a rail (vddsw) that a header switches from VDDD with EN, so every flip-flop is off in power-down; N0 and its valid bit V0 are kept in nine hv latches on VDDA (ptd_ret).
+
+```
+ VDDA 3.0-3.6 V, sg13_hv devices                         vddsw: VDDD 1.08-1.32 V through ptd_lgate
++-----------------------------------------------+       +----------------------------------+
+| ptd_sense  ptd_bias   beta multiplier, start-up|       | ptd_seq    reset, SEL, BUSY,     |
+|            ptd_core   Mhot, Mref, mirrors, RL |       |            N0/V0 write, pins     |
+|                       DAC pos, DAC neg  <-lsup-+-------+-- aon, pos[6:0], neg[6:0]         |
+|            ptd_window vhi, vlo about VREF     |       | ptd_search SAR, 32 clocks a bit  |
+|            ptd_comp x2 -> hi_n, lo_n   -lsdn->+-------+-> hi_n, lo_n                     |
+| ptd_ret    9 hv latches: N0, V0 kept   <-lsup-+-------+-- d[7:0], we, v0d, v0we          |
+|                                        -lsdn->+-------+-> q[7:0], v0q                    |
+| ptd_lgate  header VDDD -> vddsw, por_n,       |       |  every flip-flop on vddsw: the   |
+|            alive_h, hold_h     <-lsup- EN pin |       |  whole logic is off with EN low  |
+| ptd_clamp  x19: output pins low in power-down |       |                                  |
+| ptd_heater rppd + hv switch    <-lsup- HEAT   |       |                                  |
++-----------------------------------------------+       +----------------------------------+
+```
+
+The leaf cells are xschem schematics (xschem/), drawn as circuit diagrams with the reason for each size beside its devices; pictures of them are in doc/leaves/. The core's layout:
+
+![ptd_core layout](ptd_core_layout.png)
+
+## Pins
+
+| pin | dir | level | function |
+|---|---|---|---|
+| VDDA, VDDD, VSS | supply | 3.0-3.6 V, 1.08-1.32 V, 0 | one ground |
+| VREF | in | VDDA/2 | from the bench or a reference, through about 1 kΩ; returns RL and centres the window |
+| CLK | in | 1.2 V, 1 MHz | needed only while EN is high; may stop with EN |
+| RST_N | in | 1.2 V | asynchronous reset, active low: clears N0 and V0 (also in power-down), N1 and V1 |
+| EN | in | 1.2 V | high: the logic's rail on, one search, results shown; low: power-down at once, no clock needed, N0 and V0 kept, N1 and V1 cleared, every output pin held low |
+| SEL | in | 1.2 V | 0: the search's result goes to N0 (amplifier idle); 1: to N1 (active). Taken at the logic's first clock, the edge on which BUSY rises: keep it steady from before EN rises until BUSY rises |
+| HEAT | in | 1.2 V | test pin: the on-chip rppd heater on (5.0 to 7.0 mA from VDDA, below) |
+| N0[7:0], N1[7:0] | out | 1.2 V | two's complement, −127 to +127; N > 0 means Mhot reads hotter than Mref |
+| V0, V1 | out | 1.2 V | N0 valid, N1 valid |
+| BUSY | out | 1.2 V | high from the logic's first clock after EN until the result can be read; for SEL = 0 it falls only once V0 reads back from its latch |
+
+Every result pin (N0, N1, V0, V1) reads 0 while BUSY is high, and every output pin is held low by the IP while EN is low (clamps on VDDA-level control, pins_low_powerdown below).
+
+## Timing
+
+```
+EN    ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______ (may fall once BUSY falls)
+CLK   ____/‾\_/‾\_/‾\_/‾\_ ... 1 MHz ... _/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\______ (may stop with EN)
+SEL   ==X===valid=====X=== don't care ====================================
+BUSY  ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________
+V0,N0 ______________________________ 0 ___________________X== valid ==\___ (pins low with EN low;
+                                                                            the latches keep N0, V0)
+          |<- vddsw up, por_n, first clock: 1-3 us
+          |<------------------ about 331 us: 24 clocks of bias settling, 8 bits x 32 clocks,
+                                a ninth hold, the write of N0 and V0 and its readback ----->|
+```
+
+- A search from EN's rise to BUSY's fall takes 333 clocks; calibration_time (EN to a valid N0 read back) is in the table.
+- A wake with SEL = 0 clears V0 first, so a stale N0 is never shown as valid; a wake with SEL = 1 shows N0 and V0 from the latches and the new N1, V1.
+- EN falling at any time powers the IP down within a few µs (r6_analog_off); a search or a write cut short leaves N0 and V0 as they were before the write began.
+- RST_N low clears N0 and V0 in the latches even in power-down.
+
+## Test procedure (production tester)
+
+1. Power VDDA and VDDD, hold RST_N low for at least 1 µs, release it. Keep EN and HEAT low.
+2. With the amplifier idle and HEAT low, set SEL = 0, start CLK at 1 MHz and raise EN. Wait for BUSY to rise and fall (333 clocks), then read V0 and N0. V0 = 0 means an end code or a dead analog side: fail the part. EN may drop as soon as BUSY falls.
+3. Heater check of the sensor (no amplifier needed): raise HEAT, wait for the die to settle (a few ms for the local spot; see below), set SEL = 1, raise EN, wait for BUSY to fall and read V1 and N1. Lower HEAT and EN. Expect N1 − N0 within the window of the heater estimate below for the tester's supply and temperature; a code of 0 ± 1 LSB with V1 = 1 means the transducer or the heater is open.
+4. Amplifier check: turn the amplifier on at its test bias, wait for its thermal settling, then set SEL = 1 and raise EN as in step 3 (HEAT low). N1 − N0 is the rise of Mhot over Mref; compare it with the amplifier's expected dissipation (below). Repeat step 2 whenever the die temperature or the supplies have moved, so that N0 is fresh.
+5. A code counts only with its V bit set.
+
+### The heater and the expected N1 − N0
+
+The heater is four rppd segments of 20 µm × 10 µm in series (about 536 Ω) switched by an hv NMOS to VSS, on VDDA. Its power (heater bench, CI run below; the switch drop, 78 to 151 mV, is not counted):
+
+| corner | at the corner's VDDA | at 3.3 V |
+|---|---|---|
+| ss_cold (−40 °C, 3.0 V) | 14.7 mW | 17.8 mW |
+| tt (27 °C, 3.3 V) | 19.1 mW | 19.1 mW |
+| ff_hot (125 °C, 3.6 V) | 24.3 mW | 20.3 mW |
+
+**Thermal estimate, not a simulation.** ngspice sets each transducer's temperature by its instance offset and knows no heat flow, so the expected code comes from a hand estimate: a point source of power P on a semi-infinite silicon die heats a point at distance r by ΔT(r) = P / (2π k r), with k the thermal conductivity of silicon, 148 W/(m·K) at 300 K, falling about as T^−1.3 (205 at −40 °C, 102 at 125 °C). Package and die attach heat Mhot and Mref alike and cancel in N1 − N0. With the heater's centre at r_h from Mhot's centre and Mref 470 µm further:
+
+N1 − N0 ≈ P / (2π k) · (1/r_h − 1/(r_h + 470 µm)) / step
+
+| corner | P (mW) | k (W/(m·K)) | r_h = 10 µm: ΔT, N1 − N0 | r_h = 25 µm: ΔT, N1 − N0 |
+|---|---|---|---|---|
+| ss_cold | 14.7 | 205 | 1.1 °C, about 4 LSB (0.26 LSB/mW) | 0.43 °C, about 1.5 LSB (0.10 LSB/mW) |
+| tt | 19.1 | 148 | 2.0 °C, about 6 LSB (0.34 LSB/mW) | 0.78 °C, about 2.5 LSB (0.13 LSB/mW) |
+| ff_hot | 24.3 | 102 | 3.7 °C, about 10 LSB (0.41 LSB/mW) | 1.4 °C, about 4 LSB (0.16 LSB/mW) |
+
+The step is the dtrange bench's 0.29, 0.31 and 0.37 °C/LSB at ss_cold, tt and ff_hot (CI run of d3ba954). The heater is not part of the drawn core: place it within 10 µm of Mhot, on the side away from Mref, to get a check of several LSB; at 25 µm the heater check is only a few LSB and ±1 LSB of quantisation matters. The same formula gives the amplifier's contribution: its last stage dissipating P_PA at r from Mhot gives about P_PA / (2π k r) less the same at Mref, for example 100 mW at 50 µm about 2 °C, 6 to 7 LSB at tt. The local spot settles in microseconds to milliseconds; the die in tens of milliseconds, which cancels. These numbers are estimates to be replaced by a measurement on silicon.
+
+## Electrical characteristics
+
+<!-- electrical table: written by doc/datasheet.py from the CI run; do not edit -->
+<!-- end of electrical table -->
+
+### Power
+
+Active current (power bench, tt): both rails over the N0 search on transistors with the RTL in d_cosim, plus the logic cells' own current from the bench's second run, scaled from its wake and ten counting clocks to one search by the RTL's clock counts (a scaled figure, not a simulation of the whole search on cells). Power-down current (power bench, ff_hot): both rails over the last 10 µs of at least 20 µs of power-down, with N0 and V0 read back after the wake. Figures in the table (active_current, powerdown_current).
+
+### Area
+
+| part | area | source |
+|---|---|---|
+| ptd_core (pair, mirrors, RL, both DACs) | 108,630 µm² (506 × 213 µm) | drawn, signoff/ptd_core.toml |
+| the other analog leaves, ptd_ret, shifters, clamps, heater | not drawn | an estimate below |
+| the logic (ptd_seq, ptd_search) | see the flow's core area | the stock ORFS flow (flow/) |
+
+**Whole IP, an estimate.** Only the core is drawn. The devices of the other analog leaves, counted from their schematics with the instance counts of spice/ptd_sense.spice and spice/ptd_analog.spice (29 ptd_lsup, 11 ptd_lsdn, 19 ptd_clamp, two comparators, the bias, the window, ptd_lgate, ptd_ret and the heater), take about 34,000 µm² as drawn devices (each finger's length plus contacts, each width plus an hv border of 1.5 µm a side; 29 up-shifters 14,500 of it, ptd_lgate's header 9,900). At a device density of 40 %, usual for analog blocks with hv wells, they need about 85,000 µm²; with the core and the logic that is about 0.2 mm² for the whole IP, before the heater's placement beside Mhot and the supply rings.
+
+### Noise
+
+**An estimate from .noise, not a measurement of the clocked circuit.** ngspice has no periodic noise analysis and its devices are silent in a transient, so the search's holds cannot show noise. The sens bench (CI run below) runs .noise on the sensing chain at the null of each corner, with the extracted core, from 1 Hz to 100 MHz (which holds the output node's pole), and refers the output noise to Mhot's temperature through the measured sensitivity:
+
+<!-- noise table: written by doc/datasheet.py from the CI run; do not edit -->
+<!-- end of noise table -->
+
+One LSB moves the output by 73 to 117 mV (lsb_output_step), so this noise is a small share of a step, and of the window's half-width d (66 to 119 mV); most of it is the transducers' and mirrors' flicker noise, which the two searches of N0 and N1 see at different times.
+
+## Curves
+
+Output node against Mhot's temperature about the null at the trim code, three corners (sens):
+
+![out against dT](plots/out_vs_dt.png)
+
+N1 − N0 against ΔT: the model's records in 0.1 °C steps (doc/model/) and the transistors' DC searches at ±5, ±10 and ±15 °C (dtrange):
+
+![N1 - N0 against dT](plots/dn_vs_dt.png)
+
+The trimmed residual |out − VREF| of 20 mismatch samples at each corner (trim):
+
+![trimmed residual](plots/trim_residual.png)
+
+The plots and the electrical table are written by doc/datasheet.py (`make datasheet RUN=path/build/signoff/prithermdiff`) from the CI run's own values and logs.
+
+## Open items
+
+What is not met or not built stands on signoff/pending, which CI prints; the README lists it with reasons. A part with an item open there is not signed off.
