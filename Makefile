@@ -46,6 +46,7 @@ test-units:
 	tclsh tests/test_offop.tcl
 	$(MAKE) --no-print-directory test-layout-rules
 	tclsh tests/test_power_logic.tcl
+	tclsh tests/test_logic.tcl
 
 rtl: build/rtl/ptd_digital
 
@@ -75,9 +76,12 @@ build/syn/ptd_seq.v build/syn/ptd_search.v build/syn/ptd_seq.ports build/syn/ptd
 build/syn/%.spice: build/syn/%.v build/syn/%.ports syn/spice_netlist.tcl
 	tclsh syn/spice_netlist.tcl $< build/syn/$*.ports $@
 
-# the smoke test runs on the RTL and on the synthesised netlists
+# the smoke test, then the logic bench (sign-off's bench 'logic': the self-checking bench and
+# the reset test), each on the RTL and on the synthesised netlists; the bench prints its
+# figures and fails only when it cannot run (sign-off judges the figures)
 test-logic: synth
 	tclsh tests/logic_smoke.tcl
+	tclsh benches/logic.tcl
 
 # ptd_core drawn: Magic places the kit's devices and wires them; the GDS gets the layers
 # Magic leaves out of rhigh. The schematic for LVS is the core's SPICE with its three leaves.

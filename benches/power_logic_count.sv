@@ -2,9 +2,9 @@
 // scaling of the power bench's second run (benches/power_logic.tcl).
 //
 // ptd_digital runs one search from EN's rise to BUSY's fall around the same
-// behavioural analog side as the cell-level deck: out = VREF + S*dT - step*N, a
-// comparator pair around VREF, both comparators low while aon is low; ptd_ret's
-// latches read back after READ_DELAY. CLK rises at whole microseconds; period k
+// behavioural analog side as the cell-level deck (benches/logic/ptd_sensor.sv, shared
+// with the logic bench): out = VREF + S*dT - step*N, a comparator pair around VREF,
+// both comparators low while aon is low; ptd_ret's latches read back after READ_DELAY. CLK rises at whole microseconds; period k
 // runs from 250 ns after CLK's k-th rising edge to 250 ns after the next, and owns
 // that next rising edge and the falling edge before it. EN rises at the start of
 // period EN_PERIOD, por_n POR_DELAY later.
@@ -25,6 +25,9 @@
 // "class K = C reset R" for each wake period (C: 1 ptd_seq's clock, 2 ptd_search's, 3 both,
 // 0 neither; R: ptd_seq held in reset), and ends with "count_done" or errors.
 `timescale 1ns/1ps
+// the behavioural analog side (ptd_sensor), by its path from the project's root, where
+// benches/power_logic.tcl runs iverilog
+`include "benches/logic/ptd_sensor.sv"
 module power_logic_count;
   parameter int  PERIOD = 1000;          // ns, 1 MHz
   parameter int  EN_PERIOD = 1;          // EN rises 250 ns after CLK's first rising edge
@@ -82,18 +85,10 @@ module power_logic_count;
   always @(ret_n0) q_read <= #(READ_DELAY) ret_n0;
   always @(ret_v0) v0q_read <= #(READ_DELAY) ret_v0;
 
-  // analog side
-  real out_now;
-  always @* begin
-    out_now = VREF + GAIN * DT - STEP * (int'(pos) - int'(neg));
-    if (aon !== 1'b1) begin
-      hi_n = 1'b0;
-      lo_n = 1'b0;
-    end else begin
-      hi_n = !(out_now > VREF + HALF_WINDOW);
-      lo_n = !(out_now < VREF - HALF_WINDOW);
-    end
-  end
+  // analog side: the sensor model shared with the logic bench, no fault mode in use
+  ptd_sensor #(.VREF(VREF), .GAIN(GAIN), .STEP(STEP), .HALF_WINDOW(HALF_WINDOW), .DT(DT)) u_sensor (
+    .aon, .pos, .neg, .dead_now(1'b0), .check_hold(1'b0), .hi_n, .lo_n
+  );
 
   // ---------------------------------------------------------------- periods
   time t_en, t_por, t_aon = 0, t_busy_rise = 0, t_busy_fall = 0;

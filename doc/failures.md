@@ -164,3 +164,19 @@ CPU time of each step, measured here on the drawn core (one run each): `make lay
 **Step in a bench stimulus.** A B-source that switched the ret bench's write inputs on a comparison of vddsw stopped the transient with 'timestep too small' at the switching node. The switch is now a tanh step 10 mV wide.
 
 **Shorter ret timeline.** Halving every time of the ret bench (36 us) stopped on 'timestep too small' at ss_cold inside the EN pin's kit buffer; the bench keeps its 72 us timeline. Its output step of 5 ns had also capped the internal step, so the run took 1.8 to 3.2 CPU-minutes a corner; with 200 ns it takes 51 to 100 s with the same figures.
+
+## The logic bench
+
+benches/logic.tcl (sign-off's bench `logic`, rows logic_bench and logic_reset) runs the self-checking bench benches/logic/logic_bench.sv and the reset test benches/logic/logic_reset.sv in Icarus, each on the RTL and on the synthesised netlists, around the sensor model benches/logic/ptd_sensor.sv (shared with benches/power_logic_count.sv) and the expected result of benches/logic/ptd_expect.sv. These came up while building it.
+
+**A monitor read a net one step late.** The first run counted 316 samples of result pins shown early and 316 of unknown outputs on both passes, all during power-downs: the bench's rail model sets vddsw low and then makes every flop unknown in one step, and a monitor sampling in that same time step read `powered`, a continuous assignment of vddsw, before it had been updated. The monitors now call functions that read the rail's variables themselves. The pins watched through a recalibration failed the same way, counting the unknown pins of a rail still ramping at EN's rise; that watch now counts only once por_n has released the logic (the pins of a dead rail are held low by ptd_clamp, not by the logic).
+
+**Random searches seldom met the window's rule.** With each pair's window drawn from the design's range (d 60-120 mV, comparator errors up to 20 mV) and code steps of 60-110 mV, 1 calibration in 120 ended above vhi, so the ninth hold's hi_n rarely decided. One pair in four now has a window narrower than a step (d 20-45 mV, errors up to 10 mV): 11 calibrations and about 5 N1 runs of 120 are then invalid on the window alone, besides the end codes that one pair in eight reaches.
+
+**A first-end code left unchecked.** Changes made by hand to the RTL, each run against the bench as it then stood on the RTL pass only and then undone: V0 not cleared at a SEL = 0 wake, 346 failed checks; DAC drive swapped to the other side, 488; SEL read at the end of the search, not at BOOT, 5; the result pins' V0 not gated by the end of the run, 4; BUSY dropped without waiting for the readback, 2; the "both comparators low" check of the trials removed, 1 (the analog side dead in the last trial); the end code c = 1 (N = -127) taken as valid, 0. The bench then gained the last codes at either end of the range (-127 an end code, -126 and 126 not), which catches it (1 failed check).
+
+**Planted fault.** tests/faults/ninth_hold_lo.patch makes the ninth hold re-read lo_n in place of hi_n (finding 12). `signoff run signoff/prithermdiff.toml --only faults -j 2` caught it: logic.failures 148 at tt (74 on each pass, 2,555 passed), from the cases with out just above vlo and the comparator reading low in the ninth hold, out just above vhi, and random pairs that end above vhi. The same run caught v0_caps_swapped (13 CPU-minutes for both faults with their clean baseline, 12 minutes wall); a first run of it in a clone without `make netlists` reported v0_caps_swapped as failing without the fault too, since retpu had no ptd_ret netlist.
+
+CPU time: `tclsh benches/logic.tcl` takes 18 to 28 s of CPU on this shared machine (18.1 s user in `signoff sim signoff/prithermdiff.toml logic --corner tt`, 27.7 s in the last run by hand), nearly all of it in the two logic_bench passes; the planted fault adds one more run and a synthesis. `make test-logic` runs it after the smoke test (4 s). The last run: 240 random searches, 319 runs and 2,629 checks a pass, no failed check and no output unknown after reset in 8 scenarios a pass (failures 0, x_outputs 0). Its random calibrations: 11 of 120 invalid, on the window alone; its N1 runs: 17 invalid, 12 of them end codes. The monitors sample every 50 ns; at every 10 ns the same bench took 78 s.
+
+**The power bench's count on the shared sensor model.** benches/power_logic_count.sv now takes its analog side from benches/logic/ptd_sensor.sv. Its output at DT -20, 0.5, 3 and 40 C is the same, byte for byte, as before the change, and `make power-logic` (525 s of ngspice CPU, 9 minutes wall) gave the same figures as before: ilogic_ua 1.1809, qwake_pc 12.333, qclock_pc 1.1991, qseq_pc 0.69992, ileak_na 47.555.
