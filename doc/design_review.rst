@@ -57,10 +57,11 @@ in the row.
      - A dead analog side (both comparators low) read as inside the window: N0 = +127 flagged valid.
      - medium
      - hi_n = lo_n = 0 is an error, no store, V = 0; end codes never valid.
-     - tests/logic_smoke: comparators stuck low and stuck high, on the RTL and the synthesised netlists;
-       retpu: VDDA ramped with every input low, V0 stays 0.
-     - Smoke test passes in ``make test-logic`` (158 checks when ptd_seq was written); retpu.v0_ones 0 at
-       every corner over 20 samples (ret_v0_powerup).
+     - The logic bench (benches/logic.tcl, row logic_bench): each comparator stuck low and stuck high and
+       both together, on the RTL and the synthesised netlists; retpu: VDDA ramped with every input low,
+       V0 stays 0.
+     - logic.failures 0 (2,629 checks a pass, ``signoff sim ... logic``; CI's figure in the README);
+       retpu.v0_ones 0 at every corner over 20 samples (ret_v0_powerup).
    * - 7
      - VDDA first with VDDD absent turned the analog side and the heater on.
      - medium
@@ -97,8 +98,11 @@ in the row.
      - Re-checking lo at the ninth hold can flag a good code invalid.
      - low
      - The ninth hold reads hi_n only.
-     - tests/logic_smoke: out just above vlo at the final code, with and without 2 mV of comparator noise.
-     - Passes in ``make test-logic``; the next step's logic bench takes the case over.
+     - The logic bench: the ninth hold with out just above vlo and the comparator reading low there, out
+       just below and just above vhi, codes −127, −126 and 126. The planted fault ninth_hold_lo
+       (tests/faults/ninth_hold_lo.patch: the ninth hold re-reads lo_n) must fail logic_bench.
+     - logic.failures 0; the fault fails 148 checks (74 a pass) and is caught (``signoff run ... --only
+       faults`` on the logic bench's branch; CI's faults check in the README).
    * - 13
      - A DAC that subtracts from a mirror branch cuts it off near N ≈ 64.
      - low
@@ -126,9 +130,9 @@ in the row.
      - medium
      - ptd_seq clears V0 at every SEL = 0 wake and checks the clear, raises BUSY at its first clock, drops
        it only once V0 reads back, and holds the result pins low until then.
-     - tests/logic_smoke (recalibration, EN dropped mid-search and during the write, result pins watched
-       every 10 ns).
-     - Passes in ``make test-logic``.
+     - The logic bench: the pins watched through two recalibrations, one with a slow readback; EN
+       dropped at 18 points of a calibration, during N0's write, V0's write and the readback included.
+     - logic.failures 0 (row logic_bench).
    * - R1
      - The kept sg13g2 logic drew 2.89 uA from VDDD at ff_hot against the 1 uA power-down row.
      - high
@@ -140,9 +144,11 @@ in the row.
      - The gated logic wakes with random flip-flops.
      - high
      - por_n from ptd_lgate holds the logic in reset until vddsw is up.
-     - tests/logic_smoke starts every wake from X; lgate measures por_n against alive_h.
-     - Smoke test passes; por_n leads alive_h by 3.3 to 4.7 ns at the three corners (lgate bench, its
-       own run; row vddsw_por_first).
+     - The logic bench starts every wake with every flip-flop at X (the lists generated from Yosys'
+       registers of the RTL and from the gate netlists); the Icarus reset test (row logic_reset) counts
+       every output still unknown after reset in 8 wake scenarios; lgate measures por_n against alive_h.
+     - logic.failures 0 and logic.x_outputs 0; por_n leads alive_h by 3.3 to 4.7 ns at the three corners
+       (lgate bench, its own run; row vddsw_por_first).
    * - R3
      - Random flip-flops while vddsw ramps or collapses could write junk into N0 and V0.
      - high
@@ -181,8 +187,8 @@ in the row.
      - SEL was taken 1 to 3 us after EN's rise; a change then stored the idle code as N1.
      - medium
      - SEL is taken on the edge on which BUSY rises; the pin table says to keep SEL steady until then.
-     - tests/logic_smoke moves SEL just after BUSY rises, both ways.
-     - No effect; passes in ``make test-logic``. The next step's logic bench takes the case over.
+     - The logic bench moves SEL just after BUSY rises, both ways, and toggles it through a whole run.
+     - No effect: logic.failures 0 (row logic_bench).
    * - R9
      - Bridge buffers on VDDD in the d_cosim runs hid a dead logic rail and added 0.6-0.8 uA to VDDD.
      - medium
