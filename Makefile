@@ -7,7 +7,7 @@ CELLS := ptd_bias ptd_pair ptd_mirror ptd_dacunit ptd_dac ptd_window ptd_comp \
          ptd_lsup ptd_lsdn ptd_heater ptd_lgate ptd_clamp ptd_ret
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl synth test test-units main clean
+.PHONY: all netlists rtl synth test test-units main clean flow
 all: netlists rtl synth layout extract
 
 netlists: $(NETLISTS)
@@ -46,6 +46,7 @@ test-units:
 	tclsh tests/test_offop.tcl
 	$(MAKE) --no-print-directory test-layout-rules
 	tclsh tests/test_power_logic.tcl
+	tclsh tests/test_flow_parse.tcl
 
 rtl: build/rtl/ptd_digital
 
@@ -162,3 +163,9 @@ power-logic-full: synth build/power_logic_full/header.spice
 .PHONY: crossings
 crossings: all layout extract
 	bash crossings/run.sh
+
+# the kit's stock ORFS flow on the gated logic (flow/flow.tcl), through detailed routing, timed at
+# the slow and fast corners; in build/flow (about 2 minutes and 2.5 CPU-minutes). CI runs it as the
+# bench 'flow' of signoff/prithermdiff.toml.
+flow:
+	tclsh flow/flow.tcl

@@ -164,3 +164,11 @@ CPU time of each step, measured here on the drawn core (one run each): `make lay
 **Step in a bench stimulus.** A B-source that switched the ret bench's write inputs on a comparison of vddsw stopped the transient with 'timestep too small' at the switching node. The switch is now a tanh step 10 mV wide.
 
 **Shorter ret timeline.** Halving every time of the ret bench (36 us) stopped on 'timestep too small' at ss_cold inside the EN pin's kit buffer; the bench keeps its 72 us timeline. Its output step of 5 ns had also capped the internal step, so the run took 1.8 to 3.2 CPU-minutes a corner; with 200 ns it takes 51 to 100 s with the same figures.
+
+## Logic flow (ORFS)
+
+**A bound that counted the outputs' budget twice.** The first SDC bounded every asynchronous input at 50 ns (a tenth of the constrained period) with set_max_delay. That bound also covers the paths straight from ptd_ret's readback q to the N0 pins (n0 = q AND shown), and there OpenSTA takes the output's external delay (100 ns) off it: -50.4 ns of setup slack at both corners for a path of 0.4 ns. Those paths now have their own bound of 0.3 of the period (the same tenth inside the block on top of the output's fifth).
+
+**A crash in the electrical counts.** In flow/sta.tcl, `sta::max_fanout_violation_count` stopped openroad with signal 11 (in CheckFanouts) when no slew, capacitance or fanout check had been reported in the session; the script runs `report_check_types` first. The crash left the report without its last lines, and the flow's reader refused it, as it must.
+
+The recorded run (signoff sim signoff/prithermdiff.toml flow --corner tt): 0 routing violations after the detailed router's fourth pass (140, 57, 71, 0), 0 antenna nets, no slew, capacitance or fanout violation; setup slack 47.877 ns at slow and 49.116 ns at fast (both on the 50 ns bound of the asynchronous inputs; the worst register-to-register path has about 400 ns), hold slack 0.277 ns at slow and 0.117 ns at fast (ptd_seq's reset synchroniser, repaired to the 0.1 ns HOLD_SLACK_MARGIN). 122 s of wall time, 147 s of CPU.
