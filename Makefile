@@ -169,3 +169,10 @@ crossings: all layout extract
 # bench 'flow' of signoff/prithermdiff.toml.
 flow:
 	tclsh flow/flow.tcl
+
+# pictures of the leaves' schematics for the datasheet, doc/leaves/CELL.png (xschem's SVG export,
+# rsvg-convert from Debian's librsvg2-bin, ImageMagick's convert); outside CI
+.PHONY: leaf-png
+leaf-png:
+	@mkdir -p $(HOME)/.xschem
+	bash doc/leaves/export.sh $(CELLS)
