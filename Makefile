@@ -7,7 +7,7 @@ CELLS := ptd_bias ptd_pair ptd_mirror ptd_dacunit ptd_dac ptd_window ptd_comp \
          ptd_lsup ptd_lsdn ptd_heater ptd_lgate ptd_clamp ptd_ret
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl synth test test-units main clean
+.PHONY: all netlists rtl synth test test-units main clean flow
 all: netlists rtl synth layout extract
 
 netlists: $(NETLISTS)
@@ -48,6 +48,7 @@ test-units:
 	tclsh tests/test_power_logic.tcl
 	python3 tests/test_datasheet.py
 	tclsh tests/test_logic.tcl
+	tclsh tests/test_flow_parse.tcl
 
 rtl: build/rtl/ptd_digital
 
@@ -179,3 +180,15 @@ build/plotenv/bin/python:
 datasheet: build/plotenv/bin/python
 	@test -n "$(RUN)" || { echo "make datasheet RUN=<clone>/build/signoff/prithermdiff"; exit 1; }
 	build/plotenv/bin/python doc/datasheet.py $(RUN) doc/model/linearity.csv
+# the kit's stock ORFS flow on the gated logic (flow/flow.tcl), through detailed routing, timed at
+# the slow and fast corners; in build/flow (about 2 minutes and 2.5 CPU-minutes). CI runs it as the
+# bench 'flow' of signoff/prithermdiff.toml.
+flow:
+	tclsh flow/flow.tcl
+
+# pictures of the leaves' schematics for the datasheet, doc/leaves/CELL.png (xschem's SVG export,
+# rsvg-convert from Debian's librsvg2-bin, ImageMagick's convert); outside CI
+.PHONY: leaf-png
+leaf-png:
+	@mkdir -p $(HOME)/.xschem
+	bash doc/leaves/export.sh $(CELLS)

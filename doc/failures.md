@@ -182,3 +182,10 @@ benches/logic.tcl (sign-off's bench `logic`, rows logic_bench and logic_reset) r
 CPU time: `tclsh benches/logic.tcl` takes 18 to 28 s of CPU on this shared machine (18.1 s user in `signoff sim signoff/prithermdiff.toml logic --corner tt`, 27.7 s in the last run by hand), nearly all of it in the two logic_bench passes; the planted fault adds one more run and a synthesis. `make test-logic` runs it after the smoke test (4 s). The last run: 240 random searches, 319 runs and 2,629 checks a pass, no failed check and no output unknown after reset in 8 scenarios a pass (failures 0, x_outputs 0). Its random calibrations: 11 of 120 invalid, on the window alone; its N1 runs: 17 invalid, 12 of them end codes. The monitors sample every 50 ns; at every 10 ns the same bench took 78 s.
 
 **The power bench's count on the shared sensor model.** benches/power_logic_count.sv now takes its analog side from benches/logic/ptd_sensor.sv. Its output at DT -20, 0.5, 3 and 40 C is the same, byte for byte, as before the change, and `make power-logic` (525 s of ngspice CPU, 9 minutes wall) gave the same figures as before: ilogic_ua 1.1809, qwake_pc 12.333, qclock_pc 1.1991, qseq_pc 0.69992, ileak_na 47.555.
+## Logic flow (ORFS)
+
+**A bound that counted the outputs' budget twice.** The first SDC bounded every asynchronous input at 50 ns (a tenth of the constrained period) with set_max_delay. That bound also covers the paths straight from ptd_ret's readback q to the N0 pins (n0 = q AND shown), and there OpenSTA takes the output's external delay (100 ns) off it: -50.4 ns of setup slack at both corners for a path of 0.4 ns. Those paths now have their own bound of 0.3 of the period (the same tenth inside the block on top of the output's fifth).
+
+**A crash in the electrical counts.** In flow/sta.tcl, `sta::max_fanout_violation_count` stopped openroad with signal 11 (in CheckFanouts) when no slew, capacitance or fanout check had been reported in the session; the script runs `report_check_types` first. The crash left the report without its last lines, and the flow's reader refused it, as it must.
+
+The recorded run (signoff sim signoff/prithermdiff.toml flow --corner tt): 0 routing violations after the detailed router's fourth pass (140, 57, 71, 0), 0 antenna nets, no slew, capacitance or fanout violation; setup slack 47.877 ns at slow and 49.116 ns at fast (both on the 50 ns bound of the asynchronous inputs; the worst register-to-register path has about 400 ns), hold slack 0.277 ns at slow and 0.117 ns at fast (ptd_seq's reset synchroniser, repaired to the 0.1 ns HOLD_SLACK_MARGIN). 122 s of wall time, 147 s of CPU.
