@@ -7,8 +7,8 @@ CELLS := ptd_bias ptd_pair ptd_mirror ptd_dacunit ptd_dac ptd_window ptd_comp \
          ptd_lsup ptd_lsdn ptd_heater ptd_lgate ptd_clamp ptd_ret
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl synth test test-units main clean
-all: netlists rtl synth layout extract
+.PHONY: all netlists rtl synth model test test-units main clean
+all: netlists rtl synth layout extract model
 
 netlists: $(NETLISTS)
 
@@ -46,6 +46,7 @@ test-units:
 	tclsh tests/test_offop.tcl
 	$(MAKE) --no-print-directory test-layout-rules
 	tclsh tests/test_power_logic.tcl
+	tclsh tests/test_model.tcl
 
 rtl: build/rtl/ptd_digital
 
@@ -55,6 +56,17 @@ build/rtl/ptd_digital: rtl/ptd_digital.sv rtl/ptd_seq.sv rtl/ptd_search.sv
 
 clean:
 	rm -rf build
+
+# the Verilog-A core (OpenVAF) and the search's RTL for d_cosim, for the model bench
+model: build/model/ptd_core.osdi build/model/ptd_search_cosim
+
+build/model/ptd_core.osdi: model/ptd_core.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+build/model/ptd_search_cosim: model/ptd_search_cosim.sv rtl/ptd_search.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
 
 # logic (ptd_seq and ptd_search, all on the switched rail): RTL compile check,
 # synthesis to kit cells, smoke testbench
