@@ -164,3 +164,25 @@ CPU time of each step, measured here on the drawn core (one run each): `make lay
 **Step in a bench stimulus.** A B-source that switched the ret bench's write inputs on a comparison of vddsw stopped the transient with 'timestep too small' at the switching node. The switch is now a tanh step 10 mV wide.
 
 **Shorter ret timeline.** Halving every time of the ret bench (36 us) stopped on 'timestep too small' at ss_cold inside the EN pin's kit buffer; the bench keeps its 72 us timeline. Its output step of 5 ns had also capped the internal step, so the run took 1.8 to 3.2 CPU-minutes a corner; with 200 ns it takes 51 to 100 s with the same figures.
+
+## Model (model/ptd_core.va, benches/model.tcl)
+
+**Upper-case folder in a d_cosim path.** The first model run found no RTL ('Unable to open input file', then 'mismatched XSPICE/co-simulator input counts: 5/0') and the search never ended: ngspice folds a .model line to lower case, so `sim_args` with the clone's folder name pointed at a path that does not exist. The bench copies the compiled RTL into each run's folder as search.vvp and names it relatively; its log check stops on 'mismatched XSPICE'.
+
+**Instance parameters in OpenVAF.** `dta_hot=3` on the model's instance line was refused ('unknown parameter'): OpenVAF makes every parameter a model parameter unless it carries `(*type="instance"*)`. dta_hot and dta_ref now do, so that each search point sets its own temperatures.
+
+**A DAC sweep that solved every point from scratch.** The first block simulation swept each DAC's code 0 to 127 with bits from `floor()` of a swept source. Every step of the code moved several gates at once, each point fell back to gmin stepping, and the block simulation had not finished after 4 CPU-minutes at tt. One sweep now ramps each bit on and off alone in ten steps (pos bits at 1, 3, .., 13, neg bits at 15, .., 27), so each point starts from the last; the whole block simulation takes about 2.5 CPU-minutes at tt.
+
+**Vectors lost between analyses.** A threshold kept with `let` was gone after `destroy all` and the next `dc` ('RHS invalid'), and `$&iv[0]` is no variable in ngspice's echo. The block deck keeps such values in control variables (`set x = $&v`) and indexes through `let`.
+
+**Why the DC search is slow at ss_cold.** Every operating point of the DC search (search.inc) first runs ngspice's direct Newton pass, which fails after its 100 iterations on this deck at every corner tried, and then dynamic gmin stepping, which converges: at ss_cold on the extracted core about 6 s and 9 s of CPU for the two. Tried on one code at ss_cold (c = 138 after c = 139, Mhot at +3 °C):
+
+| change | CPU of the operating point | out |
+|---|---|---|
+| none (default) | 15.3 s, 21.1 s | 1.45246 V, 1.52634 V |
+| `itl1=400`, with or without gmin 1e-15 | 20-21 s (direct pass still fails) | 1.45246 V |
+| every circuit node's `.nodeset` from the solution at c = 139 | 17.3 s (gmin stepping all the same) | 1.52634 V |
+| the same with `noopiter` | 12.8 s | 1.52634 V |
+| `noopiter` | 9.4 s, 10.1 s | 1.45246 V, 1.52634 V |
+
+A warm start does not help: ngspice has no control command to start an `op` from the last solution, and `.nodeset` reaches only the 376 circuit nodes, not the 7,900 internal nodes of the PSP devices, so gmin stepping still runs. Skipping the direct pass (`option noopiter`) halves the time. The DC search with and without it, at ss_cold with Mhot at 3 + (−10, 0, +10) °C, gave the same codes (103, 139, 173) and the same out − VREF at them to the seventh digit (−17.2449, −47.5257, −28.6645 mV), in 510 s and 252 s of CPU. The model bench's transistor search uses `noopiter`; dtrange is unchanged.
