@@ -139,8 +139,8 @@ foreach corner $corners {
                 dict set q vos_hi [expr {[dict get $p vos_hi] + $comp_sigma * [gauss]}]
                 dict set q vos_lo [expr {[dict get $p vos_lo] + $comp_sigma * [gauss]}]
                 set card [model::card ptd_core_card $q $vddd]
-                lassign [search $points c $card 0 3] n0 v0
-                lassign [search $points c $card 5 3] n1 v1
+                lassign [search $points c 0 $card 3] n0 v0
+                lassign [search $points c 5 $card 3] n1 v1
                 lappend results [list [expr {$n1 - $n0}] $n0 $n1 $v0 $v1]
             }
             set dns [lsort -integer [lmap r $results {lindex $r 0}]]

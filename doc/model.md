@@ -49,4 +49,79 @@ set_code.inc, set_mhot.inc, fingers.inc, dc_pins.inc, unchanged) run with Mhot a
 −6, −3, 0, +3, +6 and +10 °C, and N0 is the code at ΔT = 0. err_lsb is the largest difference of
 N1 − N0 between the two.
 
-RESULTS
+The figures below come from `signoff sim signoff/prithermdiff.toml model --corner C`, one corner
+after the other on a machine shared with other runs: tt on commit ecf64ca, ss_cold and ff_hot on the
+working copy that became commit 4e8516e (the same decks, split into benches/model_decks.tcl; the
+ss_cold run before the bench's timing lines were added).
+
+| corner | err_lsb | N1 − N0 at −10, −6, −3, 0, +3, +6, +10 °C, model | transistors | N0 (both) |
+|---|---|---|---|---|
+| tt | 0 | −33, −20, −10, 0, 9, 19, 31 | the same | 10 |
+| ss_cold | 1 | −36, −22, −11, 0, 10, 20, 34 | −36, −22, −11, 0, 10, 21, 34 | 11 |
+| ff_hot | 0 | −27, −16, −8, 0, 9, 17, 28 | the same | 8 |
+
+At ss_cold the model keeps N = 31 where the transistors keep 32 with Mhot at +9 °C, so the row is met
+there with no margin. Each code of the model agrees with the transistors' at every other point.
+
+The parameters that the block simulations gave:
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| S = km · itail · rout / tw (V/°C) | 0.2928 | 0.263 | 0.3262 |
+| itail (µA), I_B = itail / 2 | 1.909 | 0.985 | 4.485 |
+| tw (K) | 62.96 | 52.78 | 78.94 |
+| toff (K) | 0.033 | 0.035 | 0.025 |
+| largest residual of the tanh fit (K) | 0.047 | 0.049 | 0.037 |
+| km | 6.037 | 6.027 | 6.037 |
+| ios (nA) | −20.1 | −8.2 | −44.7 |
+| rout (MΩ) | 1.600 | 2.339 | 0.951 |
+| τ (ns), cout (fF) | 188, 117 | 268, 114 | 117, 123 |
+| bit 0 of pos, neg (nA) | 56.72, 56.19 | 31.77, 31.58 | 124.2, 123.0 |
+| d_hi, d_lo (mV) | 87.04, 86.58 | 66.20, 66.02 | 119.5, 118.9 |
+| vos_hi, vos_lo (µV) | 21, −23 | 23, −24 | 23, −25 |
+| tcr (ppm/K) | −2091 | −1809 | −2464 |
+
+out's time constant is 0.1 to 0.3 µs on the extracted core, far below the 2 to 3 µs that the
+architecture's budget assumed for C_out ≤ 0.5 pF: the drawn out node carries about 0.12 pF.
+
+## CPU time
+
+Measured with `/usr/bin/time` around `signoff sim` (user time, so signoff's own overhead is in it):
+606 s at tt, 687 s at ss_cold and 423 s at ff_hot, 29 CPU-minutes for the three corners. The
+transistors' search runs beside the rest as a second ngspice process: at ff_hot 298 s of wall time,
+against 116 s for the block simulation and 4 s for the seven model searches (0.4 to 0.6 s each). At
+ss_cold the transistor search is about 600 s, 84 s a point, with `option noopiter` (doc/failures.md).
+
+## Long records
+
+`make model-linearity` and `make model-calib` (benches/model_records.tcl) run outside CI and write
+doc/model_linearity.txt and doc/model_calib.txt, failures included. Each corner's parameters come
+from the same block simulation as in the bench, run again for the record. The calibration's draws
+take their spread from the transistor benches' 20-sample runs in the CI run of commit d3ba954, not
+from mismatch in the block simulation: the untrimmed input offset (trim.ito_c) at each corner as a
+spread of toff, the DACs' worst DNL (dac_dnl, 0.28 LSB at 3 sigma) as a unit spread of
+0.28 / (3 √127) on each bit's weight, scaled by 1/√(2^k), and the comparators' offset
+(comp_offset, −9.5 to 8.4 mV) as a spread of vos_hi and vos_lo. The last two are measured at tt only
+and serve at every corner.
+
+Runs so far, with `tclsh benches/model_records.tcl MODE build/model_MODE tt` on the working copy of
+commit 4e8516e (not through make, so no doc/model_*.txt is written yet). The ss_cold and ff_hot records
+have not been run.
+
+- Linearity at tt (297 s of wall time, 251 s of CPU): N1 − N0 from −49 at −15 °C to +46 at +14.8 °C,
+  no falling step and no end code; the best-fit line is 3.187 LSB/°C (0.3138 °C/LSB) and the largest
+  deviation from it is 1.21 LSB, the pair's tanh compressing the ends. One code step takes 0.3 or
+  0.4 °C everywhere over ±15 °C.
+- Calibration at tt: CALIB
+
+## Planted fault
+
+tests/faults/bias_rb_long.patch draws ptd_bias's two RB segments at twice the rhigh unit's length, so
+RB doubles and I_B falls to about half. ptd_bias runs as its schematic in every transistor bench, so
+the slip reaches them, and the model's I_B, I_LSB, d and S follow it. The [[fault]] entry reruns the
+sensitivity row (sens bench). In the faulted copy (a scratch configuration holding only this fault,
+`signoff run --only faults -j 2`), sens read 0.154, 0.139 and 0.172 V/°C at tt, ss_cold and ff_hot
+against the specification's 0.25 (0.292, 0.263 and 0.325 without it in the CI run of d3ba954), with a
+tail of 0.90, 0.47 and 2.08 µA. signoff's own verdict on the fault was not reached: with --only faults
+it went on to run the whole specification on a clean copy as well, and that run was stopped after 27
+minutes (doc/failures.md). The faulted sens runs took about 6, 12 and 7 minutes of wall time.
