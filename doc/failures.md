@@ -187,4 +187,6 @@ CPU time of each step, measured here on the drawn core (one run each): `make lay
 
 A warm start does not help: ngspice has no control command to start an `op` from the last solution, and `.nodeset` reaches only the 376 circuit nodes, not the 7,900 internal nodes of the PSP devices, so gmin stepping still runs. Skipping the direct pass (`option noopiter`) halves the time. The DC search with and without it, at ss_cold with Mhot at 3 + (−10, 0, +10) °C, gave the same codes (103, 139, 173) and the same out − VREF at them to the seventh digit (−17.2449, −47.5257, −28.6645 mV), in 510 s and 252 s of CPU. The model bench's transistor search uses `noopiter`; dtrange is unchanged.
 
-**Running one fault alone.** `signoff run --only faults` accepts no single fault, and after the faulted rows it runs the whole specification on a clean copy to show the rows pass without the fault: in a scratch configuration holding only bias_rb_long, that meant calib and the other whole-circuit runs at every corner, and the run was stopped after 27 minutes with no verdict. The faulted sens figures had been written by then (doc/model.md). In CI's whole run the clean figures are the main run's, so the fault costs its three sens runs only.
+**Running one fault alone.** `signoff run --only faults` accepts no single fault, and after the faulted rows it runs the whole specification on a clean copy to show the rows pass without the fault: in a scratch configuration holding only bias_rb_long, that meant calib and the other whole-circuit runs at every corner, and the run was stopped after 27 minutes with no verdict. The faulted sens figures had been written by then (doc/model.md). Whether CI's whole run takes the clean figures from its main run, so that the fault costs only its three sens runs, was not checked.
+
+**The calibration record's first run.** benches/model_records.tcl passed the model card where the search's dT belongs, and the first calib run at tt failed ('non-numeric string as operand'), after its block simulation, with no draw run. The call's arguments are in order now; the next run gave its 200 draws.

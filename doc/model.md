@@ -112,7 +112,10 @@ have not been run.
   no falling step and no end code; the best-fit line is 3.187 LSB/°C (0.3138 °C/LSB) and the largest
   deviation from it is 1.21 LSB, the pair's tanh compressing the ends. One code step takes 0.3 or
   0.4 °C everywhere over ±15 °C.
-- Calibration at tt: CALIB
+- Calibration at tt, 200 draws (338 s of wall time, 282 s of CPU; the run after a fix of the call that
+  passed the model card as dT): N0 with Mhot at +3 °C, N1 at +8 °C. N1 − N0 was 15 in 10 draws, 16 in
+  189 and 17 in 1 (mean 15.96, sigma 0.23), every one within the function row's 10 to 25 LSB, with
+  every code valid. The calib bench on transistors reads 16 at tt.
 
 ## Planted fault
 
@@ -124,4 +127,4 @@ sensitivity row (sens bench). In the faulted copy (a scratch configuration holdi
 against the specification's 0.25 (0.292, 0.263 and 0.325 without it in the CI run of d3ba954), with a
 tail of 0.90, 0.47 and 2.08 µA. signoff's own verdict on the fault was not reached: with --only faults
 it went on to run the whole specification on a clean copy as well, and that run was stopped after 27
-minutes (doc/failures.md). The faulted sens runs took about 6, 12 and 7 minutes of wall time.
+minutes (doc/failures.md). The faulted sens runs took 239, 550 and 184 s of wall time (two at a time).
