@@ -7,8 +7,8 @@ CELLS := ptd_bias ptd_pair ptd_mirror ptd_dacunit ptd_dac ptd_window ptd_comp \
          ptd_lsup ptd_lsdn ptd_heater ptd_lgate ptd_clamp ptd_ret
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl synth test test-units main clean flow
-all: netlists rtl synth layout extract
+.PHONY: all netlists rtl synth model test test-units main clean flow
+all: netlists rtl synth layout extract model
 
 netlists: $(NETLISTS)
 
@@ -49,6 +49,7 @@ test-units:
 	python3 tests/test_datasheet.py
 	tclsh tests/test_logic.tcl
 	tclsh tests/test_flow_parse.tcl
+	tclsh tests/test_model.tcl
 
 rtl: build/rtl/ptd_digital
 
@@ -58,6 +59,28 @@ build/rtl/ptd_digital: rtl/ptd_digital.sv rtl/ptd_seq.sv rtl/ptd_search.sv
 
 clean:
 	rm -rf build
+
+# the Verilog-A core (OpenVAF) and the search's RTL for d_cosim, for the model bench
+model: build/model/ptd_core.osdi build/model/ptd_search_cosim
+
+build/model/ptd_core.osdi: model/ptd_core.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+build/model/ptd_search_cosim: model/ptd_search_cosim.sv rtl/ptd_search.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+# the model's long records, outside CI, at the three corners (parameters from each corner's block
+# simulation); each writes its record into doc/, a failed corner included, and fails with it
+#   make model-linearity   N1 - N0 against dT over +-15 C in 0.1 C steps (about 25 CPU-minutes)
+#   make model-calib       200 mismatch draws of a calibration a corner (about 20 CPU-minutes)
+MODEL_CORNERS ?= tt ss_cold ff_hot
+.PHONY: model-linearity model-calib
+model-linearity model-calib: model-%: all
+	@{ echo "# written by make model-$* (benches/model_records.tcl) on commit $$(git rev-parse --short HEAD)"; \
+	  tclsh benches/model_records.tcl $* build/model_$* $(MODEL_CORNERS); echo "exit $$?"; } > doc/model_$*.txt 2>&1; \
+	  cat doc/model_$*.txt; tail -1 doc/model_$*.txt | grep -qx 'exit 0'
 
 # logic (ptd_seq and ptd_search, all on the switched rail): RTL compile check,
 # synthesis to kit cells, smoke testbench

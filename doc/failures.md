@@ -189,3 +189,28 @@ CPU time: `tclsh benches/logic.tcl` takes 18 to 28 s of CPU on this shared machi
 **A crash in the electrical counts.** In flow/sta.tcl, `sta::max_fanout_violation_count` stopped openroad with signal 11 (in CheckFanouts) when no slew, capacitance or fanout check had been reported in the session; the script runs `report_check_types` first. The crash left the report without its last lines, and the flow's reader refused it, as it must.
 
 The recorded run (signoff sim signoff/prithermdiff.toml flow --corner tt): 0 routing violations after the detailed router's fourth pass (140, 57, 71, 0), 0 antenna nets, no slew, capacitance or fanout violation; setup slack 47.877 ns at slow and 49.116 ns at fast (both on the 50 ns bound of the asynchronous inputs; the worst register-to-register path has about 400 ns), hold slack 0.277 ns at slow and 0.117 ns at fast (ptd_seq's reset synchroniser, repaired to the 0.1 ns HOLD_SLACK_MARGIN). 122 s of wall time, 147 s of CPU.
+## Model (model/ptd_core.va, benches/model.tcl)
+
+**Upper-case folder in a d_cosim path.** The first model run found no RTL ('Unable to open input file', then 'mismatched XSPICE/co-simulator input counts: 5/0') and the search never ended: ngspice folds a .model line to lower case, so `sim_args` with the clone's folder name pointed at a path that does not exist. The bench copies the compiled RTL into each run's folder as search.vvp and names it relatively; its log check stops on 'mismatched XSPICE'.
+
+**Instance parameters in OpenVAF.** `dta_hot=3` on the model's instance line was refused ('unknown parameter'): OpenVAF makes every parameter a model parameter unless it carries `(*type="instance"*)`. dta_hot and dta_ref now do, so that each search point sets its own temperatures.
+
+**A DAC sweep that solved every point from scratch.** The first block simulation swept each DAC's code 0 to 127 with bits from `floor()` of a swept source. Every step of the code moved several gates at once, each point fell back to gmin stepping, and the block simulation had not finished after 4 CPU-minutes at tt. One sweep now ramps each bit on and off alone in ten steps (pos bits at 1, 3, .., 13, neg bits at 15, .., 27), so each point starts from the last; the whole block simulation takes about 2.5 CPU-minutes at tt.
+
+**Vectors lost between analyses.** A threshold kept with `let` was gone after `destroy all` and the next `dc` ('RHS invalid'), and `$&iv[0]` is no variable in ngspice's echo. The block deck keeps such values in control variables (`set x = $&v`) and indexes through `let`.
+
+**Why the DC search is slow at ss_cold.** Every operating point of the DC search (search.inc) first runs ngspice's direct Newton pass, which fails after its 100 iterations on this deck at every corner tried, and then dynamic gmin stepping, which converges: at ss_cold on the extracted core about 6 s and 9 s of CPU for the two. Tried on one code at ss_cold (c = 138 after c = 139, Mhot at +3 °C):
+
+| change | CPU of the operating point | out |
+|---|---|---|
+| none (default) | 15.3 s, 21.1 s | 1.45246 V, 1.52634 V |
+| `itl1=400`, with or without gmin 1e-15 | 20-21 s (direct pass still fails) | 1.45246 V |
+| every circuit node's `.nodeset` from the solution at c = 139 | 17.3 s (gmin stepping all the same) | 1.52634 V |
+| the same with `noopiter` | 12.8 s | 1.52634 V |
+| `noopiter` | 9.4 s, 10.1 s | 1.45246 V, 1.52634 V |
+
+A warm start does not help: ngspice has no control command to start an `op` from the last solution, and `.nodeset` reaches only the 376 circuit nodes, not the 7,900 internal nodes of the PSP devices, so gmin stepping still runs. Skipping the direct pass (`option noopiter`) halves the time. The DC search with and without it, at ss_cold with Mhot at 3 + (−10, 0, +10) °C, gave the same codes (103, 139, 173) and the same out − VREF at them to the seventh digit (−17.2449, −47.5257, −28.6645 mV), in 510 s and 252 s of CPU. The model bench's transistor search uses `noopiter`; dtrange is unchanged.
+
+**Running one fault alone.** `signoff run --only faults` accepts no single fault, and after the faulted rows it runs the whole specification on a clean copy to show the rows pass without the fault: in a scratch configuration holding only bias_rb_long, that meant calib and the other whole-circuit runs at every corner, and the run was stopped after 27 minutes with no verdict. The faulted sens figures had been written by then (doc/model.md). Whether CI's whole run takes the clean figures from its main run, so that the fault costs only its three sens runs, was not checked.
+
+**The calibration record's first run.** benches/model_records.tcl passed the model card where the search's dT belongs, and the first calib run at tt failed ('non-numeric string as operand'), after its block simulation, with no draw run. The call's arguments are in order now; the next run gave its 200 draws.
