@@ -45,8 +45,9 @@ in the row.
      - LSB near 0.5 °C at ff_hot, where Mhot reaches 143 °C and the pair compresses.
      - medium
      - LSB centred at 0.28-0.30 °C at 27 °C.
-     - dtrange at ff_hot on every 5 °C segment to ±15 °C; the model's tanh is the next step's.
-     - dtrange.step_c (README).
+     - dtrange at ff_hot on every 5 °C segment to ±15 °C; the model bench fits the pair's tanh at each
+       corner (tw 63, 53 and 79 K at tt, ss_cold and ff_hot) and compares its codes with the transistors'.
+     - dtrange.step_c (README); model.err_lsb 0, 1 and 0 (``signoff sim ... model``, doc/model.md).
    * - 5
      - About 40 kept flip-flops leak past 1 uA at ff_hot; a gated search woke with junk.
      - high

@@ -21,28 +21,34 @@ prithermdiff is a differential temperature sensor IP for IHP SG13G2. It sits bes
 
 ## Results
 
-The figures come from one run of the CI script (`.ci/run`, which calls `make test`) on a clean clone of commit 351aa75 with the locked limits beside it: 42.3 minutes on 8 cores, about 280 CPU-minutes. Every transistor bench runs ptd_core (the transducer pair, the mirrors, RL and both DACs) as its extracted layout, Magic's C-only extraction with each transducer's temperature offset written on every finger; the other leaves run as their schematics with estimated wire loads, which is why sign-off's own table says "schematic". The logic runs as RTL in d_cosim in the whole-circuit benches, and as its synthesised kit cells in the power bench's second run. Each corner's figure is the worst over its values (segments, start-up cases or mismatch samples). The run ended SIGNOFF FAIL on one bench, dtrange, whose own log check stopped on a 'singular matrix' warning in a DC operating point that gmin stepping then solved; everything else that failed is on signoff/pending. dtrange now stops only on errors and failed analyses, as sign-off voids a run, and the DC decks have gone back to ngspice's default solver settings. A second CI run on a clean clone of d3ba954 with these changes ended with exit 0 and SIGNOFF OPEN (signoff/ptd_core.toml SIGNOFF PASS) in 61.2 minutes and about 395 CPU-minutes: the same whole-circuit figures (calib 331.0 us and 16, 17, 14 LSB; main 16 LSB) and dtrange's rows met at every corner (table). Its dtrange at ss_cold, about 33 CPU-minutes an offset with the default solver, was the longest single run.
+**Verdict of the last CI run that finished:** exit 0, SIGNOFF OPEN (signoff/ptd_core.toml SIGNOFF PASS), on a clean clone of d3ba954, in 61.2 minutes and about 395 CPU-minutes. Only a last line of SIGNOFF PASS is signed off. A CI run of c427f07, which adds the model, the logic bench and reset test, the flow, the two new planted faults and the core's off switches, was started on a clean clone at 12:17 UTC on 2026-12-24; its result is not in this file, and the figures below that come from its parts name the runs that made them instead.
 
-| row (limit) | figure | tt | ss_cold | ff_hot | status |
+Every transistor bench runs ptd_core (the transducer pair, the mirrors, RL and both DACs) as its extracted layout, Magic's C-only extraction with each transducer's temperature offset written on every finger ("extracted" below); the other leaves run as their schematics with estimated wire loads, which is why sign-off's own table says "schematic". The logic runs as RTL in d_cosim in the whole-circuit benches, and as its synthesised kit cells in the power bench's second run. Each corner's figure is the worst over its values (segments, start-up cases or mismatch samples).
+
+| row (limit) | figure | tt | ss_cold | ff_hot | status, run |
 |---|---|---|---|---|---|
-| calibration time (≤ 400 us) | calib.t_cal_us | 331.0 | 331.0 | 331.0 | met |
-| function at every corner (10 to 25 LSB) | calib.dt_codes | 16 (N0 10, N1 26) | 17 (N0 11, N1 28) | 14 (N0 8, N1 22) | met |
-| function at typical (10 to 25 LSB) | main.dt_codes | 16 (N0 10, N1 26) | | | met |
-| active current at tt (≤ 50 uA) | power.iact_ua | 38.16 | | | met: VDDA 36.37, VDDD 0.60, logic cells 1.18 (scaled from run 2) |
-| power-down current at ff_hot (≤ 1 uA) | power.ipd_ua | 0.0003 | | 0.0498 | met: VDDA 0.0346, VDDD 0.0152 at ff_hot, N0 read back after 44 us of power-down |
-| bias start-up (≤ 20 us) | startup.t_start_us | 6.2 to 10.0 | 9.4 to 12.3 | 4.2 to 8.8 | met |
-| trimmed offset, 20 samples (≤ 150 mV) | trim.resid_mv | 80.4 | 70.1 | 108.1 | met |
-| untrimmed offset, 20 samples (reported, mean ± 3 sigma) | trim.ito_c | −3.10 to 2.49 | −3.61 to 3.06 | −2.56 to 1.91 | reported |
-| sensitivity (≥ 0.25 V/°C) | sens.s_v_per_c | 0.292 | 0.263 | 0.325 | met |
-| linearity (≤ 5 %) | sens.lin_pct | 1.38 | 0.92 | 2.09 | met |
+| calibration time (≤ 400 us) | calib.t_cal_us | 331.0 | 331.0 | 331.0 | met, extracted (CI d3ba954) |
+| function at every corner (10 to 25 LSB) | calib.dt_codes | 16 (N0 10, N1 26) | 17 (N0 11, N1 28) | 14 (N0 8, N1 22) | met, extracted (CI d3ba954) |
+| function at typical (10 to 25 LSB) | main.dt_codes | 16 (N0 10, N1 26) | | | met, extracted (CI d3ba954) |
+| active current at tt (≤ 50 uA) | power.iact_ua | 38.16 | | | met, extracted: VDDA 36.37, VDDD 0.60, logic cells 1.18 scaled from run 2 (CI d3ba954) |
+| power-down current at ff_hot (≤ 1 uA) | power.ipd_ua | 0.0003 | | 0.0498 | met, extracted: VDDA 0.0346, VDDD 0.0152 at ff_hot, N0 read back after 44 us of power-down (CI d3ba954) |
+| bias start-up (≤ 20 us) | startup.t_start_us | 6.2 to 10.0 | 9.4 to 12.3 | 4.2 to 8.8 | met, extracted (CI d3ba954) |
+| trimmed offset, 20 samples (≤ 150 mV) | trim.resid_mv | 80.4 | 70.1 | 108.1 | met, extracted (CI d3ba954) |
+| untrimmed offset, 20 samples (reported, mean ± 3 sigma) | trim.ito_c | −3.10 to 2.49 | −3.61 to 3.06 | −2.56 to 1.91 | reported (CI d3ba954) |
+| sensitivity (≥ 0.25 V/°C) | sens.s_v_per_c | 0.292 | 0.263 | 0.325 | met, extracted (CI d3ba954; tt and ss_cold again on c427f07's sens deck: the same) |
+| linearity (≤ 5 %) | sens.lin_pct | 1.38 | 0.92 | 2.09 | met, extracted (CI d3ba954) |
 | sensitivity over 2 °C (stretch, ≥ 0.5 V/°C) | sens.s2_v_per_c | 0.292 | 0.263 | 0.326 | missed, gates nothing |
-| dT range (≥ 10 °C) | dtrange.range_c | 15 | 15 | 15 | met (run of d3ba954) |
-| dT step (0.2 to 0.5 °C/LSB) | dtrange.step_c | 0.294 to 0.333 | 0.278 to 0.313 | 0.357 to 0.385 | met (run of d3ba954) |
-| output step of one LSB (≤ 250 mV) | dtrange.lsb_mv | 89.0 to 90.1 | 73.4 to 73.9 | 115.4 to 117.3 | met (run of d3ba954) |
-| model against transistors (≤ 1 LSB) | model.err_lsb | | | | pending: model not built |
-| logic bench, reset test, flow and slack | logic.*, flow.* | | | | pending: not built |
+| dT range (≥ 10 °C) | dtrange.range_c | 15 | 15 | 15 | met, extracted (CI d3ba954) |
+| dT step (0.2 to 0.5 °C/LSB) | dtrange.step_c | 0.294 to 0.333 | 0.278 to 0.313 | 0.357 to 0.385 | met, extracted (CI d3ba954) |
+| output step of one LSB (≤ 250 mV) | dtrange.lsb_mv | 89.0 to 90.1 | 73.4 to 73.9 | 115.4 to 117.3 | met, extracted (CI d3ba954) |
+| model against transistors (≤ 1 LSB) | model.err_lsb | 0 | 1 | 0 | met (no margin at ss_cold), model against extracted (`signoff sim ... model`, one corner each, tt on ecf64ca, ss_cold and ff_hot on 4e8516e) |
+| logic bench (0 failed checks) | logic.failures | 0 | | | met, RTL and gates (`signoff sim ... logic` on 8a80e70) |
+| reset test (0 unknown outputs) | logic.x_outputs | 0 | | | met, RTL and gates (same run) |
+| routing violations after the stock flow (0) | flow.violations | 0 | | | met (`signoff sim ... flow` on 7df088e) |
+| worst setup slack, slow and fast, 5 % derate (≥ 0 ns) | flow.setup_slack_ns | 47.877 | | | met (same run; 49.116 at the fast corner) |
+| worst hold slack, slow and fast, 5 % derate (≥ 0 ns) | flow.hold_slack_ns | 0.117 | | | met (same run; 0.277 at the slow corner) |
 
-The project's own rows in the same run, all met except one:
+The project's own rows, from the CI run of d3ba954 unless named:
 
 | row (limit) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -56,15 +62,27 @@ The project's own rows in the same run, all met except one:
 | ret_leakage (≤ 50 nA), ret_r3, ret_write, ret_clear (0) | 0.033, 0, 0, 0 | 0.015, 0, 0, 0 | 2.98, 0, 0, 0 |
 | ret_v0_powerup, 20 samples (0) | 0 | | |
 | header_drop (≤ 20 mV), vddsw_por_first (≥ 0 ns), alive_fall (≤ 1000 ns) | 3.4, 3.7, 29.6 | 5.2, 4.7, 29.3 | 2.9, 3.3, 33.8 |
-| off_state_op: the aon = 0 operating point without the transient fallback (1) | 0 | 0 | 1 | 
+| off_state_op: the aon = 0 operating point without the transient fallback (1) | 1 | 1 | 1 (`signoff sim ... offop` a corner on 7c05fe8, with ptd_mirror's five off switches drawn; 0, 0 and 1 in CI d3ba954 before them) |
 
-off_state_op is missed at tt and ss_cold and listed on signoff/pending: five floating nodes of ptd_mirror need off switches, which means redrawing the core. Both planted faults were caught: the layout slip by LVS (signoff/ptd_core.toml, which ended SIGNOFF PASS in that run), and ptd_ret's V0 capacitors on the wrong nodes by ret_v0_powerup.
+Four planted faults, each a patch that sign-off applies to a copy and whose first lines say that it is a deliberate test bug: the layout slip (each DAC's centre slots both given to bit 0) caught by LVS, and ptd_bias's RB drawn twice too long (tests/faults/bias_rb_long.patch, which halves I_B and with it the model's S, I_LSB and d) caught by core_sensitivity, both in `signoff run signoff/ptd_core.toml` on c427f07 (SIGNOFF PASS, 4.4 CPU-minutes); ptd_ret's V0 capacitors on the wrong nodes caught by ret_v0_powerup (CI d3ba954); the ninth hold re-reading lo_n (tests/faults/ninth_hold_lo.patch) caught by logic_bench with 148 failed checks (`signoff run ... --only faults` on 8a80e70).
 
-The operating point at the null at tt (sens): vg 1.42 V, Mhot 0.956 uA, Mref 0.953 uA; out swings from 0.22 to 3.06 V. The window's half-width d is 86.8, 66.1 and 119.2 mV at tt, ss_cold and ff_hot (window bench, its own run): Rw is now 2.5 units of the shared rhigh unit, so that the window holds one LSB's step with the comparators' error at ss_cold (doc/failures.md).
+The operating point at the null at tt (sens): vg 1.42 V, Mhot 0.956 uA, Mref 0.953 uA; out swings from 0.22 to 3.06 V. The window's half-width d is 86.8, 66.1 and 119.2 mV at tt, ss_cold and ff_hot (window bench, its own run). The noise estimate at the null (.noise of out from 1 Hz to 100 MHz, sens on c427f07's deck, an estimate: ngspice has no periodic noise analysis) is 8.35 mV rms at tt and 7.61 mV rms at ss_cold, 29 m°C rms of Mhot at both.
+
+The datasheet, doc/datasheet.md, has the pins, timing, the tester's procedure with the heater and its thermal estimate, the area and the noise estimate; its electrical table and plots are written by doc/datasheet.py from a finished CI run (`make datasheet RUN=...`) and have not been written yet (signoff/pending).
+
+### What stands on signoff/pending, and why
+
+- **model:** the model's long records (`make model-linearity`, `make model-calib`) have run at tt only, by hand: 3.187 LSB/°C with its largest deviation from the best-fit line 1.21 LSB, and 200 calibrations with N1 − N0 from 15 to 17 LSB, all valid (doc/model.md). ss_cold and ff_hot are not run.
+- **datasheet:** the electrical table, the noise table and the plots are generated from a finished CI run by doc/datasheet.py; no CI run with the sens deck's sweep and noise lines has finished yet, and the N1 − N0 plot needs the model's linearity records at three corners.
+- **crossings_vddsw_detect:** ptd_lgate's rail detector trips at a share of VDDD (76.5 % to 88.7 % over the crossings), so the row's window of 0.95 to 1.06 V cannot hold over VDDD 1.08 to 1.32 V without a reference of its own (doc/crossings.md).
+- **crossings_ret:** at ss, −40 °C, 3.6 V / 1.32 V the ret bench stops with 'timestep too small' on the write strobe's edge; a copy with the strobe 100 ns later met all four rows.
+- **crossings_whole:** the whole-circuit benches and dtrange have not been run at the crossings.
 
 ### CI time
 
 The last CI run (d3ba954) took 61.2 minutes and about 395 CPU-minutes on 8 cores; the one before (351aa75), with KLU and noopiter in the DC decks, 42.3 minutes and about 280 CPU-minutes. The latter went, roughly: the whole-circuit runs with the RTL in d_cosim (calib at three corners, main, power run 1 at tt and ff_hot, r6 at two corners) about 150 CPU-minutes, each 18 to 25 minutes of CPU; trim's 60 samples about 70; dtrange and sens about 45; the block benches, the power bench's cells-only run (9 minutes), the core's sign-off, the faults, synthesis and the unit tests the rest. That is over the 30 minutes aimed at: the drawn core's 2,700 extracted capacitors cost a third of each simulation's time, the Revision-2 analog side (29 more shifters, ptd_ret, clamps) more, and the whole-circuit decks had to keep a 50 ns maximum step and XSPICE's default trtol, because longer steps or trtol 7 made d_cosim's Icarus side meet a rejected analog step ('time reversal') or stop the run (doc/failures.md, CI time). The levers tried, with their measured effect, are in that table.
+
+Where the CPU went in the run of d3ba954, from the run folders' times (one ngspice thread a run): trim's 60 samples 144 CPU-minutes (ss_cold's 190 to 290 s a sample), calib at three corners 63, dtrange about 47 (two processes a corner, ss_cold the longest at 25 minutes), power 42, main 22, sens 22, r6 13, the block benches about 30, and the rest synthesis, the core's sign-off, the faults and the unit tests. c427f07 adds the model bench (measured at 606, 687 and 423 s of CPU at tt, ss_cold and ff_hot, about 29 CPU-minutes), the flow (147 s of CPU, two router threads that signoff does not count), the logic bench (under 30 s) and the sens deck's noise analysis (about 15 s a corner), so its CI is expected near 70 minutes, still over the 30 aimed at. The next lever, measured by the model bench but not yet taken into trim and dtrange: `option noopiter` skips ngspice's direct Newton pass, which fails at every operating point of the DC decks before gmin stepping solves it; on three ss_cold points it gave identical codes and out to seven digits in 252 s against 510 s (doc/failures.md). Trim and dtrange are about 190 of the CPU-minutes.
 
 ## Layout of the core
 
@@ -92,7 +110,7 @@ The tests, as CI runs them (`.ci/run` installs what is missing and calls this):
 
     make test
 
-`make test` builds everything from source (xschem netlists, the RTL for the mixed-signal runs, synthesis of the logic to sg13g2 cells, the core's layout and its extraction with the transducers' offsets), runs the unit tests of the project's own measurement code, the logic's smoke test, the project's own layout rules on the core and the top level's load check, then `signoff run` on each configuration (signoff/ptd_core.toml, then signoff/prithermdiff.toml), and prints signoff/pending. The project needs the `signoff` command (installed on this machine, read `signoff help`), ngspice 45 with XSPICE and Icarus (d_cosim), xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN at best, because the items on signoff/pending are not met or not built yet.
+`make test` builds everything from source (xschem netlists, the RTL for the mixed-signal runs, synthesis of the logic to sg13g2 cells, the core's layout and its extraction with the transducers' offsets), runs the unit tests of the project's own measurement code, the logic's smoke test and self-checking bench, the project's own layout rules on the core and the top level's load check, then `signoff run` on each configuration (signoff/ptd_core.toml, then signoff/prithermdiff.toml), and prints signoff/pending. The project needs the `signoff` command (installed on this machine, read `signoff help`), ngspice 45 with XSPICE and Icarus (d_cosim), xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys, OpenVAF, OpenROAD with the flow scripts in $FLOW_HOME and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN at best, because the items on signoff/pending are not met or not built yet.
 
 The logic's own supply current, which the whole-circuit run with the RTL in d_cosim cannot give, is the power bench's second run: benches/power_logic.tcl simulates ptd_seq and ptd_search as their synthesised sg13g2 cells alone on vddsw (an ideal 1.2 V source for ptd_lgate's output, its drop ignored) over the wake and ten counting clocks, and scales the charge to one SEL = 0 search by the clocks that an Icarus run of the RTL counts in each phase (benches/power_logic_count.sv). The figure is scaled, not simulated over the whole search:
 
@@ -100,6 +118,18 @@ The logic's own supply current, which the whole-circuit run with the RTL in d_co
     make power-logic-full   # the whole search on the cells, which bounds the scaling: about 95 CPU-minutes, not in CI
 
 Runs of the bench on commits c9a42aa and 90a1e7a at tt (`signoff sim` of a scratch configuration holding it as a command bench) both gave ilogic_ua = 1.1809 uA: the wake 12.33 pC, 1.199 pC per counting clock over 311 counting clocks, 0.700 pC per sequencer clock over the 11 clocks of the write and readback, 333 clocks and 332.75 us from EN's rise to BUSY's fall, and 47.6 nA with the clock stopped; they took 548 and 566 s of ngspice CPU on a shared machine (56 and 71 s for the rail's ramp, 492 and 495 s for the wake and counting clocks). A reference at tighter tolerances reads the counting clock 2% lower, and a longer run over the first trial hold shows that the ten counting clocks kept miss the timer's carries and each hold's last two clocks, so the scaled figure is about 3% low, near 1.22 uA (doc/failures.md). `make power-logic-full` has not been run to the end: it was started only to check that its deck reads and takes its operating point, and stopped within two minutes of CPU.
+
+### The model, the logic and the flow
+
+    make model              # model/ptd_core.va with OpenVAF, and the search's RTL for d_cosim
+    make model-linearity    # N1 - N0 against dT over +-15 C in 0.1 C steps on the model (outside CI)
+    make model-calib        # 200 mismatch draws of a calibration on the model (outside CI)
+    make test-logic         # the logic smoke test and the self-checking bench with the reset test
+    make flow               # the kit's stock ORFS flow on ptd_seq and ptd_search, slow and fast, 5 % derate
+    make leaf-png           # the leaves' pictures in doc/leaves (xschem's SVG export, rsvg-convert)
+    make datasheet RUN=<clone>/build/signoff/prithermdiff   # the datasheet's tables and plots from a CI run
+
+The model (doc/model.md) takes every parameter from block simulations at the corner on the extracted core, runs the search's RTL in d_cosim on it at seven ΔT points and compares N1 − N0 with the transistors' DC search at the same points. The logic bench (benches/logic.tcl) runs a self-checking SystemVerilog bench around a behavioural sensor (benches/logic/ptd_sensor.sv, also used by the power bench's clock count) and an Icarus reset test, each on the RTL and on the synthesised netlists with every flip-flop unknown at each wake. The flow script (flow/flow.tcl) leaves out the flow's `make lvs`, which fails as installed; signoff's own LVS serves the drawn core.
 
 ## Pins
 
@@ -128,4 +158,4 @@ Every result pin (N0, N1, V0, V1) reads 0 while BUSY is high and until the first
 
 ## Layout of the repository
 
-`xschem/` the leaf cells, schematics and symbols (ptd_bias, ptd_pair, ptd_mirror, ptd_dac over its unit ptd_dacunit, ptd_lsup, ptd_lsdn, ptd_lgate, ptd_clamp and ptd_ret are wired diagrams with the reason for each size beside its devices), `spice/` the levels above (ptd_core, ptd_sense, ptd_analog, prithermdiff), `rtl/` the logic (ptd_seq, ptd_search and the d_cosim wrapper), `syn/` its synthesis and SPICE netlist writer, `layout/` the core's Magic script, its GDS fix, the extraction step that writes the transducers' offsets, the project's own layout rules and the layout plot, `benches/` the ngspice decks, their shared includes (the DC pins and search lines, the whole circuit's tester sequence) and the command benches, `signoff/` the two sign-off configurations, the locked limits' copy and the pending list, `crossings/` the configuration and scripts of the crossings run, `tests/` unit and smoke tests with their cases and the planted faults, `doc/` the review table, the crossings' results and the failures met.
+`xschem/` the leaf cells, schematics and symbols, each a wired circuit diagram with the reason for each size beside its devices (pictures in doc/leaves/), `model/` the Verilog-A core and its d_cosim wrapper of the search, `flow/` the stock ORFS flow's configuration, constraints and script, `spice/` the levels above (ptd_core, ptd_sense, ptd_analog, prithermdiff), `rtl/` the logic (ptd_seq, ptd_search and the d_cosim wrapper), `syn/` its synthesis and SPICE netlist writer, `layout/` the core's Magic script, its GDS fix, the extraction step that writes the transducers' offsets, the project's own layout rules and the layout plot, `benches/` the ngspice decks, their shared includes (the DC pins and search lines, the whole circuit's tester sequence) and the command benches, `signoff/` the two sign-off configurations, the locked limits' copy and the pending list, `crossings/` the configuration and scripts of the crossings run, `tests/` unit and smoke tests with their cases and the planted faults, `doc/` the datasheet and its generator, the model's description, the review table, the crossings' results and the failures met.

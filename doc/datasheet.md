@@ -100,6 +100,7 @@ The step is the dtrange bench's 0.29, 0.31 and 0.37 °C/LSB at ss_cold, tt and f
 ## Electrical characteristics
 
 <!-- electrical table: written by doc/datasheet.py from the CI run; do not edit -->
+Not written yet: doc/datasheet.py writes this table from a finished CI run (signoff/pending, datasheet). Until then the README's results table holds every row's figures at the three corners, each naming its run.
 <!-- end of electrical table -->
 
 ### Power
@@ -121,6 +122,13 @@ Active current (power bench, tt): both rails over the N0 search on transistors w
 **An estimate from .noise, not a measurement of the clocked circuit.** ngspice has no periodic noise analysis and its devices are silent in a transient, so the search's holds cannot show noise. The sens bench (CI run below) runs .noise on the sensing chain at the null of each corner, with the extracted core, from 1 Hz to 100 MHz (which holds the output node's pole), and refers the output noise to Mhot's temperature through the measured sensitivity:
 
 <!-- noise table: written by doc/datasheet.py from the CI run; do not edit -->
+Not written from a CI run yet. Two runs of the sens deck as it is now (`signoff sim signoff/prithermdiff.toml sens --corner C`, on the tree of commit 9d8c3ee):
+
+| corner | out, 1 Hz to 100 MHz (µV rms) | referred to Mhot (m°C rms) |
+|---|---|---|
+| tt | 8,352 | 28.6 |
+| ss_cold | 7,608 | 29.0 |
+| ff_hot | not run | not run |
 <!-- end of noise table -->
 
 One LSB moves the output by 73 to 117 mV (lsb_output_step), so this noise is a small share of a step, and of the window's half-width d (66 to 119 mV); most of it is the transducers' and mirrors' flicker noise, which the two searches of N0 and N1 see at different times.
@@ -139,7 +147,7 @@ The trimmed residual |out − VREF| of 20 mismatch samples at each corner (trim)
 
 ![trimmed residual](plots/trim_residual.png)
 
-The plots and the electrical table are written by doc/datasheet.py (`make datasheet RUN=path/build/signoff/prithermdiff`) from the CI run's own values and logs.
+**Not made yet:** the three plots above need a finished CI run with the sens deck's sweep lines and the model's linearity records at three corners (signoff/pending, datasheet). The layout picture is made (`make layout-png`). The plots and the electrical table are written by doc/datasheet.py (`make datasheet RUN=path/build/signoff/prithermdiff`) from the CI run's own values and logs.
 
 ## Open items
 
