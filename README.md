@@ -21,7 +21,7 @@ prithermdiff is a differential temperature sensor IP for IHP SG13G2. It sits bes
 
 ## Results
 
-**Verdict of the last CI run that finished:** exit 0, SIGNOFF OPEN (signoff/ptd_core.toml SIGNOFF PASS), on a clean clone of d3ba954, in 61.2 minutes and about 395 CPU-minutes. Only a last line of SIGNOFF PASS is signed off. A CI run of c427f07, which adds the model, the logic bench and reset test, the flow, the two new planted faults and the core's off switches, was started on a clean clone at 12:17 UTC on 2026-12-24; its result is not in this file, and the figures below that come from its parts name the runs that made them instead.
+**Verdict of the last CI run:** on a clean clone of c427f07 with an empty HOME, `.ci/run` exited 0 in 3,722 s (62 minutes on 8 cores). Both configurations ended SIGNOFF PASS: signoff/ptd_core.toml (drc, lvs, pex, its rows and both of its planted faults), and signoff/prithermdiff.toml (52 of 52 spec items at tt, ss_cold and ff_hot, model, logic and flow included, and both of its planted faults). signoff/pending still holds the project's own items below, which gate nothing: the model's long records, the datasheet's generated tables and plots, and three crossings. The figures below were measured before that run and name the runs that made them; that run's own values are in its build/signoff/prithermdiff/spec/values.csv and are not copied here yet.
 
 Every transistor bench runs ptd_core (the transducer pair, the mirrors, RL and both DACs) as its extracted layout, Magic's C-only extraction with each transducer's temperature offset written on every finger ("extracted" below); the other leaves run as their schematics with estimated wire loads, which is why sign-off's own table says "schematic". The logic runs as RTL in d_cosim in the whole-circuit benches, and as its synthesised kit cells in the power bench's second run. Each corner's figure is the worst over its values (segments, start-up cases or mismatch samples).
 
