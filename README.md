@@ -35,7 +35,7 @@ Every transistor bench runs ptd_core (the transducer pair, the mirrors, RL and b
 | bias start-up (≤ 20 us) | startup.t_start_us | 6.2 to 10.0 | 9.4 to 12.3 | 4.2 to 8.8 | met, extracted (CI d3ba954) |
 | trimmed offset, 20 samples (≤ 150 mV) | trim.resid_mv | 80.4 | 70.1 | 108.1 | met, extracted (CI d3ba954) |
 | untrimmed offset, 20 samples (reported, mean ± 3 sigma) | trim.ito_c | −3.10 to 2.49 | −3.61 to 3.06 | −2.56 to 1.91 | reported (CI d3ba954) |
-| sensitivity (≥ 0.25 V/°C) | sens.s_v_per_c | 0.292 | 0.263 | 0.325 | met, extracted (CI d3ba954; tt and ss_cold again on c427f07's sens deck: the same) |
+| sensitivity (≥ 0.25 V/°C) | sens.s_v_per_c | 0.292 | 0.263 | 0.325 | met, extracted (CI d3ba954; ss_cold again with the sens deck of 9d8c3ee: the same) |
 | linearity (≤ 5 %) | sens.lin_pct | 1.38 | 0.92 | 2.09 | met, extracted (CI d3ba954) |
 | sensitivity over 2 °C (stretch, ≥ 0.5 V/°C) | sens.s2_v_per_c | 0.292 | 0.263 | 0.326 | missed, gates nothing |
 | dT range (≥ 10 °C) | dtrange.range_c | 15 | 15 | 15 | met, extracted (CI d3ba954) |
@@ -66,7 +66,7 @@ The project's own rows, from the CI run of d3ba954 unless named:
 
 Four planted faults, each a patch that sign-off applies to a copy and whose first lines say that it is a deliberate test bug: the layout slip (each DAC's centre slots both given to bit 0) caught by LVS, and ptd_bias's RB drawn twice too long (tests/faults/bias_rb_long.patch, which halves I_B and with it the model's S, I_LSB and d) caught by core_sensitivity, both in `signoff run signoff/ptd_core.toml` on c427f07 (SIGNOFF PASS, 4.4 CPU-minutes); ptd_ret's V0 capacitors on the wrong nodes caught by ret_v0_powerup (CI d3ba954); the ninth hold re-reading lo_n (tests/faults/ninth_hold_lo.patch) caught by logic_bench with 148 failed checks (`signoff run ... --only faults` on 8a80e70).
 
-The operating point at the null at tt (sens): vg 1.42 V, Mhot 0.956 uA, Mref 0.953 uA; out swings from 0.22 to 3.06 V. The window's half-width d is 86.8, 66.1 and 119.2 mV at tt, ss_cold and ff_hot (window bench, its own run). The noise estimate at the null (.noise of out from 1 Hz to 100 MHz, sens on c427f07's deck, an estimate: ngspice has no periodic noise analysis) is 8.35 mV rms at tt and 7.61 mV rms at ss_cold, 29 m°C rms of Mhot at both.
+The operating point at the null at tt (sens): vg 1.42 V, Mhot 0.956 uA, Mref 0.953 uA; out swings from 0.22 to 3.06 V. The window's half-width d is 86.8, 66.1 and 119.2 mV at tt, ss_cold and ff_hot (window bench, its own run). The noise estimate at the null (.noise of out from 1 Hz to 100 MHz, extracted core, `signoff sim ... sens` at ss_cold with the deck of 9d8c3ee, and at tt an ngspice run by hand of the tt sens run's netlist at its null with the same .noise lines; an estimate: ngspice has no periodic noise analysis) is 8.35 mV rms at tt and 7.61 mV rms at ss_cold, 29 m°C rms of Mhot at both.
 
 The datasheet, doc/datasheet.md, has the pins, timing, the tester's procedure with the heater and its thermal estimate, the area and the noise estimate; its electrical table and plots are written by doc/datasheet.py from a finished CI run (`make datasheet RUN=...`) and have not been written yet (signoff/pending).
 
@@ -82,7 +82,7 @@ The datasheet, doc/datasheet.md, has the pins, timing, the tester's procedure wi
 
 The last CI run (d3ba954) took 61.2 minutes and about 395 CPU-minutes on 8 cores; the one before (351aa75), with KLU and noopiter in the DC decks, 42.3 minutes and about 280 CPU-minutes. The latter went, roughly: the whole-circuit runs with the RTL in d_cosim (calib at three corners, main, power run 1 at tt and ff_hot, r6 at two corners) about 150 CPU-minutes, each 18 to 25 minutes of CPU; trim's 60 samples about 70; dtrange and sens about 45; the block benches, the power bench's cells-only run (9 minutes), the core's sign-off, the faults, synthesis and the unit tests the rest. That is over the 30 minutes aimed at: the drawn core's 2,700 extracted capacitors cost a third of each simulation's time, the Revision-2 analog side (29 more shifters, ptd_ret, clamps) more, and the whole-circuit decks had to keep a 50 ns maximum step and XSPICE's default trtol, because longer steps or trtol 7 made d_cosim's Icarus side meet a rejected analog step ('time reversal') or stop the run (doc/failures.md, CI time). The levers tried, with their measured effect, are in that table.
 
-Where the CPU went in the run of d3ba954, from the run folders' times (one ngspice thread a run): trim's 60 samples 144 CPU-minutes (ss_cold's 190 to 290 s a sample), calib at three corners 63, dtrange about 47 (two processes a corner, ss_cold the longest at 25 minutes), power 42, main 22, sens 22, r6 13, the block benches about 30, and the rest synthesis, the core's sign-off, the faults and the unit tests. c427f07 adds the model bench (measured at 606, 687 and 423 s of CPU at tt, ss_cold and ff_hot, about 29 CPU-minutes), the flow (147 s of CPU, two router threads that signoff does not count), the logic bench (under 30 s) and the sens deck's noise analysis (about 15 s a corner), so its CI is expected near 70 minutes, still over the 30 aimed at. The next lever, measured by the model bench but not yet taken into trim and dtrange: `option noopiter` skips ngspice's direct Newton pass, which fails at every operating point of the DC decks before gmin stepping solves it; on three ss_cold points it gave identical codes and out to seven digits in 252 s against 510 s (doc/failures.md). Trim and dtrange are about 190 of the CPU-minutes.
+Where the CPU went in the run of d3ba954, from the run folders' times (one ngspice thread a run): trim's 60 samples 144 CPU-minutes (ss_cold's 190 to 290 s a sample), calib at three corners 63, dtrange about 47 (two processes a corner, ss_cold the longest at 25 minutes), power 42, main 22, sens 22, r6 13, the block benches about 30, and the rest synthesis, the core's sign-off, the faults and the unit tests. c427f07 adds the model bench (measured at 606, 687 and 423 s of CPU at tt, ss_cold and ff_hot, about 29 CPU-minutes), the flow (147 s of CPU, two router threads that signoff does not count), the logic bench (under 30 s) and the sens deck's noise analysis (about 15 s a corner), and its CI run took 62 minutes (3,722 s), still over the 30 aimed at; its per-bench times were not read out. The next lever, measured by the model bench but not yet taken into trim and dtrange: `option noopiter` skips ngspice's direct Newton pass, which fails at every operating point of the DC decks before gmin stepping solves it; on three ss_cold points it gave identical codes and out to seven digits in 252 s against 510 s (doc/failures.md). Trim and dtrange are about 190 of the CPU-minutes.
 
 ## Layout of the core
 
@@ -110,7 +110,7 @@ The tests, as CI runs them (`.ci/run` installs what is missing and calls this):
 
     make test
 
-`make test` builds everything from source (xschem netlists, the RTL for the mixed-signal runs, synthesis of the logic to sg13g2 cells, the core's layout and its extraction with the transducers' offsets), runs the unit tests of the project's own measurement code, the logic's smoke test and self-checking bench, the project's own layout rules on the core and the top level's load check, then `signoff run` on each configuration (signoff/ptd_core.toml, then signoff/prithermdiff.toml), and prints signoff/pending. The project needs the `signoff` command (installed on this machine, read `signoff help`), ngspice 45 with XSPICE and Icarus (d_cosim), xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys, OpenVAF, OpenROAD with the flow scripts in $FLOW_HOME and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN at best, because the items on signoff/pending are not met or not built yet.
+`make test` builds everything from source (xschem netlists, the RTL for the mixed-signal runs, synthesis of the logic to sg13g2 cells, the core's layout and its extraction with the transducers' offsets), runs the unit tests of the project's own measurement code, the logic's smoke test and self-checking bench, the project's own layout rules on the core and the top level's load check, then `signoff run` on each configuration (signoff/ptd_core.toml, then signoff/prithermdiff.toml), and prints signoff/pending. The project needs the `signoff` command (installed on this machine, read `signoff help`), ngspice 45 with XSPICE and Icarus (d_cosim), xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys, OpenVAF, OpenROAD with the flow scripts in $FLOW_HOME and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. The CI run of c427f07 ended SIGNOFF PASS on both configurations; signoff/pending still lists the project's own open items (the model's long records, the datasheet's generated parts, three crossings), which no check gates.
 
 The logic's own supply current, which the whole-circuit run with the RTL in d_cosim cannot give, is the power bench's second run: benches/power_logic.tcl simulates ptd_seq and ptd_search as their synthesised sg13g2 cells alone on vddsw (an ideal 1.2 V source for ptd_lgate's output, its drop ignored) over the wake and ten counting clocks, and scales the charge to one SEL = 0 search by the clocks that an Icarus run of the RTL counts in each phase (benches/power_logic_count.sv). The figure is scaled, not simulated over the whole search:
 

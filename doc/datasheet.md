@@ -122,7 +122,7 @@ Active current (power bench, tt): both rails over the N0 search on transistors w
 **An estimate from .noise, not a measurement of the clocked circuit.** ngspice has no periodic noise analysis and its devices are silent in a transient, so the search's holds cannot show noise. The sens bench (CI run below) runs .noise on the sensing chain at the null of each corner, with the extracted core, from 1 Hz to 100 MHz (which holds the output node's pole), and refers the output noise to Mhot's temperature through the measured sensitivity:
 
 <!-- noise table: written by doc/datasheet.py from the CI run; do not edit -->
-Not written from a CI run yet. Two runs of the sens deck as it is now (`signoff sim signoff/prithermdiff.toml sens --corner C`, on the tree of commit 9d8c3ee):
+Not written from a CI run yet. ss_cold: one run of the sens deck as committed in 9d8c3ee (`signoff sim signoff/prithermdiff.toml sens --corner ss_cold`). tt: one ngspice run by hand of the tt sens run's own netlist (extracted core) at its trim code 0 and null (Mhot +0.103 °C), with the same .noise lines; the sens deck at tt with those lines has not been run through signoff yet.
 
 | corner | out, 1 Hz to 100 MHz (µV rms) | referred to Mhot (m°C rms) |
 |---|---|---|
