@@ -214,3 +214,5 @@ A warm start does not help: ngspice has no control command to start an `op` from
 **Running one fault alone.** `signoff run --only faults` accepts no single fault, and after the faulted rows it runs the whole specification on a clean copy to show the rows pass without the fault: in a scratch configuration holding only bias_rb_long, that meant calib and the other whole-circuit runs at every corner, and the run was stopped after 27 minutes with no verdict. The faulted sens figures had been written by then (doc/model.md). Whether CI's whole run takes the clean figures from its main run, so that the fault costs only its three sens runs, was not checked.
 
 **The calibration record's first run.** benches/model_records.tcl passed the model card where the search's dT belongs, and the first calib run at tt failed ('non-numeric string as operand'), after its block simulation, with no draw run. The call's arguments are in order now; the next run gave its 200 draws.
+
+**.noise in the sens deck.** The first noise analysis added to sens.sp stopped with 'Too many iterations without convergence' and voided the whole run at tt (sens's rows read 'not measured'): ngspice warned that the input source vref_src had no AC value, and the analysis then failed, although the op before it had converged by gmin stepping. Neither itl1 = 2000 nor spice3 gmin stepping (gminsteps = 20, which made even the plain op fail) helped. With `alter vref_src ac = 1` before the analysis it runs (22 s of CPU at tt, by hand on the tt run's netlist); the sens deck at ss_cold then printed the same figures as before and the noise line (11.6 CPU-minutes for the whole deck).
