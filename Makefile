@@ -72,15 +72,25 @@ build/model/ptd_search_cosim: model/ptd_search_cosim.sv rtl/ptd_search.sv
 	iverilog -g2012 -o $@ $^
 
 # the model's long records, outside CI, at the three corners (parameters from each corner's block
-# simulation); each writes its record into doc/, a failed corner included, and fails with it
+# simulation), one process a corner side by side; each writes its record into doc/, a failed corner
+# included, and fails with it; linearity also writes doc/model/linearity.csv for doc/datasheet.py
 #   make model-linearity   N1 - N0 against dT over +-15 C in 0.1 C steps (about 25 CPU-minutes)
 #   make model-calib       200 mismatch draws of a calibration a corner (about 20 CPU-minutes)
 MODEL_CORNERS ?= tt ss_cold ff_hot
 .PHONY: model-linearity model-calib
 model-linearity model-calib: model-%: all
-	@{ echo "# written by make model-$* (benches/model_records.tcl) on commit $$(git rev-parse --short HEAD)"; \
-	  tclsh benches/model_records.tcl $* build/model_$* $(MODEL_CORNERS); echo "exit $$?"; } > doc/model_$*.txt 2>&1; \
-	  cat doc/model_$*.txt; tail -1 doc/model_$*.txt | grep -qx 'exit 0'
+	@rm -rf build/model_$* && mkdir -p build/model_$* doc/model; st=0; pids=""; \
+	  for c in $(MODEL_CORNERS); do \
+	    tclsh benches/model_records.tcl $* build/model_$* $$c > build/model_$*/$$c.log 2>&1 & pids="$$pids $$!"; \
+	  done; \
+	  for p in $$pids; do wait $$p || st=1; done; \
+	  { echo "# written by make model-$* (benches/model_records.tcl) on commit $$(git rev-parse --short HEAD)"; \
+	    for c in $(MODEL_CORNERS); do cat build/model_$*/$$c.log; done; echo "exit $$st"; } > doc/model_$*.txt; \
+	  if [ $* = linearity ]; then \
+	    { echo "# written by make model-linearity (benches/model_records.tcl) on commit $$(git rev-parse --short HEAD)"; \
+	      echo "corner,dt_c,dn"; for c in $(MODEL_CORNERS); do cat build/model_$*/$$c/linearity.csv; done; \
+	    } > doc/model/linearity.csv; fi; \
+	  cat doc/model_$*.txt; test $$st = 0
 
 # logic (ptd_seq and ptd_search, all on the switched rail): RTL compile check,
 # synthesis to kit cells, smoke testbench

@@ -3,6 +3,7 @@
 # steps) and a calibration over mismatch draws, each at the corners given, with the model's
 # parameters from the block simulation at that corner.
 #   tclsh benches/model_records.tcl linearity|calib FOLDER CORNER...
+# Linearity also writes FOLDER/CORNER/linearity.csv (corner,dT,N1 - N0 lines, no header).
 # Each corner's header is written here as signoff writes it, and the cells' netlist is the
 # extracted core with the schematics of ptd_bias, ptd_window and ptd_comp.
 source [file join [file dirname [info script]] model_decks.tcl]
@@ -100,6 +101,10 @@ foreach corner $corners {
                 dict set ns $dt [lindex [search $points p $dt $card 3] 0]
             }
             set n0 [dict get $ns 0.0]
+            # the record as corner, dT, N1 - N0 (end codes included), for doc/datasheet.py
+            set rows {}
+            foreach dt $dts { lappend rows "$corner,$dt,[expr {[dict get $ns $dt] - $n0}]" }
+            write [file join $dir linearity.csv] "[join $rows \n]\n"
             set xs {}; set ys {}; set falls 0; set last ""; set ends 0; set shown ""; set steps {}
             foreach dt $dts {
                 set dn [expr {[dict get $ns $dt] - $n0}]
