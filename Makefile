@@ -26,7 +26,7 @@ build/xschem/ptd_dac.spice: xschem/ptd_dacunit.sch xschem/ptd_dacunit.sym
 
 # the README's test command: everything from source, the project's own tests and layout rules,
 # then the sign-off of each configuration (the drawn core first: it takes about a minute)
-test: all test-units test-logic layout-rules check-top
+test: all test-units layout-rules check-top
 	@status=0; \
 	signoff run signoff/ptd_core.toml || status=$$?; \
 	signoff run signoff/prithermdiff.toml || status=$$?; \
@@ -93,7 +93,7 @@ model-linearity model-calib: model-%: all
 	  cat doc/model_$*.txt; test $$st = 0
 
 # logic (ptd_seq and ptd_search, all on the switched rail): RTL compile check,
-# synthesis to kit cells, smoke testbench
+# synthesis to kit cells, the logic bench by hand
 LOGIC := ptd_seq ptd_search
 LOGIC_RTL := $(LOGIC:%=rtl/%.sv)
 
@@ -111,11 +111,10 @@ build/syn/ptd_seq.v build/syn/ptd_search.v build/syn/ptd_seq.ports build/syn/ptd
 build/syn/%.spice: build/syn/%.v build/syn/%.ports syn/spice_netlist.tcl
 	tclsh syn/spice_netlist.tcl $< build/syn/$*.ports $@
 
-# the smoke test, then the logic bench (sign-off's bench 'logic': the self-checking bench and
-# the reset test), each on the RTL and on the synthesised netlists; the bench prints its
-# figures and fails only when it cannot run (sign-off judges the figures)
+# the logic bench by hand (sign-off's bench 'logic', which CI runs: the self-checking bench and
+# the reset test), each on the RTL and on the synthesised netlists; it prints its figures and
+# fails only when it cannot run (sign-off judges the figures)
 test-logic: synth
-	tclsh tests/logic_smoke.tcl
 	tclsh benches/logic.tcl
 
 # ptd_core drawn: Magic places the kit's devices and wires them; the GDS gets the layers

@@ -49,8 +49,8 @@ foreach path [list $kit_spice $liberty [file join $root build syn ptd_seq.spice]
 
 # ---------------------------------------------------------------- the bench's settings
 # Timing is shared by the RTL count and the deck: CLK rises at whole microseconds, EN 250 ns
-# after CLK's first rising edge, por_n 2 us after EN (the smoke test's rail model gives 3 us;
-# ptd_lgate does not give por_n yet). Period k runs from t_en + (k-1) us to t_en + k us.
+# after CLK's first rising edge, por_n 2 us after EN (the logic bench draws 0.5 to 8 us after
+# the rail is up). Period k runs from t_en + (k-1) us to t_en + k us.
 set period_ns 1000
 set en_period 1
 set por_delay_ns 2000
@@ -76,7 +76,7 @@ foreach {name value} [list PERIOD $period_ns EN_PERIOD $en_period POR_DELAY $por
     lappend defines -Ppower_logic_count.$name=$value
 }
 set image [file join $work count.vvp]
-if {[catch {exec iverilog -g2012 -Wall -s power_logic_count {*}$defines -o $image \
+if {[catch {exec iverilog -g2012 -Wall -s power_logic_count -I[file join $root benches logic] {*}$defines -o $image \
         [file join $root rtl ptd_digital.sv] [file join $root rtl ptd_seq.sv] [file join $root rtl ptd_search.sv] \
         [file join $root benches power_logic_count.sv] 2>@1} message]} {
     fail "iverilog: $message"

@@ -64,9 +64,19 @@ def read_values(run):
 
 def corner_of(where):
     for c in CORNERS:
-        if where == c or where.startswith(c + " "):
+        if where == c or where.startswith(c + " ") or where.startswith(c + ","):
             return c
     return None
+
+
+def met(lo, hi, row):
+    """whether every value of a row lies within its limits: 'yes', 'no', or 'no limit' for a row that
+    is only reported; a stretch row says so"""
+    if "min" not in row and "max" not in row:
+        return "no limit"
+    ok = ("min" not in row or lo >= row["min"]) and ("max" not in row or hi <= row["max"])
+    word = "yes" if ok else "no"
+    return f"{word} (stretch)" if row.get("stretch") else word
 
 
 def fmt(v):
@@ -104,10 +114,12 @@ def electrical_table(run, commit):
         " the other leaves as schematics with estimated wire loads, the logic as RTL in d_cosim"
         " (the power bench's second run: its synthesised cells). Min and max are over every value of the"
         " three corners (tt, ss_cold, ff_hot) and their samples; typ is tt's value, or the median of tt's"
-        " samples. A blank typ means the row is measured at other corners only.",
+        " samples; for a row judged on mean ± 3 sigma, min and max are the worst bounds and typ is tt's mean."
+        " A blank typ means the row is measured at other corners only. Met compares min and max with the"
+        " limit; a stretch row is a goal beyond the specification's limits.",
         "",
-        "| row | figure | limit | min | typ | max | unit | corners | source |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| row | figure | limit | min | typ | max | unit | met | corners | source |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     missing = []
     for r in rows:
@@ -117,18 +129,18 @@ def electrical_table(run, commit):
             limit.append(f"≥ {r['min']}")
         if "max" in r:
             limit.append(f"≤ {r['max']}")
-        lim = " and ".join(limit)
+        lim = " and ".join(limit) or "reported"
         if r.get("stretch"):
             lim += " (stretch)"
         if "samples" in r:
             lim += f", {r['samples']} samples" + (f" ({r['statistic']})" if "statistic" in r else "")
         if name not in values:
             missing.append(name)
-            lines.append(f"| {name} | {r['figure']} | {lim} | | | | {r.get('unit', '')} | not measured | {r['source']} |")
+            lines.append(f"| {name} | {r['figure']} | {lim} | | | | {r.get('unit', '')} | not measured | | {r['source']} |")
             continue
         lo, typ, hi, corners = summarize(values[name])
         lines.append(f"| {name} | {r['figure']} | {lim} | {fmt(lo)} | {fmt(typ)} | {fmt(hi)} |"
-                     f" {r.get('unit', '')} | {', '.join(corners)} | {r['source']} |")
+                     f" {r.get('unit', '')} | {met(lo, hi, r)} | {', '.join(corners)} | {r['source']} |")
     lines.append("")
     if missing:
         lines.append("Not measured in that run: " + ", ".join(missing) + ".")

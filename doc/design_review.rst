@@ -25,8 +25,8 @@ in the row.
        N1 − N0 ≈ −16.
      - high
      - out rises with heat; N > 0 drives DAC pos on the Mref side (out falls); a bit is cleared on lo.
-     - calib (every corner) and main (tt): dt_codes at +5 °C; the logic smoke test's sensor model has the
-       same chain.
+     - calib (every corner) and main (tt): dt_codes at +5 °C; the logic bench's sensor model
+       (benches/logic/ptd_sensor.sv) has the same chain.
      - See calib.dt_codes and main.dt_codes in the README (10 to 25 LSB).
    * - 2
      - RL rhigh against RB rppd: their spreads and temperature coefficients do not cancel, S ≈ 0.20 V/°C

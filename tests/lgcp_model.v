@@ -1,5 +1,5 @@
 // Functional model of the kit cell sg13g2_lgcp_1 for the gate-level pass of the
-// logic smoke test, written from the statetable of the kit's typical Liberty: the
+// logic bench (benches/logic.tcl), written from the statetable of the kit's typical Liberty: the
 // latch follows GATE while CLK is low and holds while CLK is high, and
 // GCLK = CLK AND latch. The kit's own Verilog model does not compile in Icarus
 // ("ifnone with an edge-sensitive path is not supported").

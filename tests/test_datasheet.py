@@ -52,6 +52,16 @@ _, typ5, _, c5 = ds.summarize([("ss_cold", 1.0, "", ""), ("ff_hot", 2.0, "", "")
 check("no tt value: typ blank", typ5 is None and c5 == ["ss_cold", "ff_hot"])
 check("corner of a sample", ds.corner_of("ss_cold sample 12") == "ss_cold")
 check("no corner in a look-alike", ds.corner_of("tt_x") is None)
+check("corner of a 3 sigma bound", ds.corner_of("ss_cold, 3sigma of 20 samples") == "ss_cold")
+
+# met: within the limits, in both orders of the bounds' distance; a stretch row says so
+check("met: 0.26..0.33 against min 0.25", ds.met(0.26, 0.33, {"min": 0.25}) == "yes")
+check("met: 0.24..0.33 against min 0.25", ds.met(0.24, 0.33, {"min": 0.25}) == "no")
+check("met: max 150 exceeded at the top only", ds.met(1, 151, {"max": 150}) == "no")
+check("met: both limits, below the window", ds.met(0.1, 0.3, {"min": 0.2, "max": 0.5}) == "no")
+check("met: both limits, inside", ds.met(0.28, 0.38, {"min": 0.2, "max": 0.5}) == "yes")
+check("met: stretch missed", ds.met(0.26, 0.33, {"min": 0.5, "stretch": True}) == "no (stretch)")
+check("met: no limit", ds.met(-3, 3, {"stretch": True}) == "no limit")
 
 # the logs: known answers and sign
 pts, vn, tn = ds.sens_sweep(RUN, "ss_cold")

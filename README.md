@@ -21,59 +21,59 @@ prithermdiff is a differential temperature sensor IP for IHP SG13G2. It sits bes
 
 ## Results
 
-**Verdict of the last CI run:** on a clean clone of c427f07 with an empty HOME, `.ci/run` exited 0 in 3,722 s (62 minutes on 8 cores). Both configurations ended SIGNOFF PASS: signoff/ptd_core.toml (drc, lvs, pex, its rows and both of its planted faults), and signoff/prithermdiff.toml (52 of 52 spec items at tt, ss_cold and ff_hot, model, logic and flow included, and both of its planted faults). signoff/pending still holds the project's own items below, which gate nothing: the model's long records, the datasheet's generated tables and plots, and three crossings. The figures below were measured before that run and name the runs that made them; that run's own values are in its build/signoff/prithermdiff/spec/values.csv and are not copied here yet.
+**Verdict of the last CI run:** on a clean clone of c427f07 with an empty HOME, `.ci/run` exited 0 in 3,722 s (62 minutes on 8 cores). Both configurations ended SIGNOFF PASS: signoff/ptd_core.toml (drc, lvs, pex, its rows and both of its planted faults), and signoff/prithermdiff.toml (52 of 52 spec items at tt, ss_cold and ff_hot, model, logic and flow included, and both of its planted faults). signoff/pending still holds the project's own items below, which gate nothing: three checks at the supply and temperature crossings. The figures below are that run's own (its build/signoff/prithermdiff/spec/values.csv, the run logs for the parts of a figure), unless a row names another run.
 
 Every transistor bench runs ptd_core (the transducer pair, the mirrors, RL and both DACs) as its extracted layout, Magic's C-only extraction with each transducer's temperature offset written on every finger ("extracted" below); the other leaves run as their schematics with estimated wire loads, which is why sign-off's own table says "schematic". The logic runs as RTL in d_cosim in the whole-circuit benches, and as its synthesised kit cells in the power bench's second run. Each corner's figure is the worst over its values (segments, start-up cases or mismatch samples).
 
 | row (limit) | figure | tt | ss_cold | ff_hot | status, run |
 |---|---|---|---|---|---|
-| calibration time (≤ 400 us) | calib.t_cal_us | 331.0 | 331.0 | 331.0 | met, extracted (CI d3ba954) |
-| function at every corner (10 to 25 LSB) | calib.dt_codes | 16 (N0 10, N1 26) | 17 (N0 11, N1 28) | 14 (N0 8, N1 22) | met, extracted (CI d3ba954) |
-| function at typical (10 to 25 LSB) | main.dt_codes | 16 (N0 10, N1 26) | | | met, extracted (CI d3ba954) |
-| active current at tt (≤ 50 uA) | power.iact_ua | 38.16 | | | met, extracted: VDDA 36.37, VDDD 0.60, logic cells 1.18 scaled from run 2 (CI d3ba954) |
-| power-down current at ff_hot (≤ 1 uA) | power.ipd_ua | 0.0003 | | 0.0498 | met, extracted: VDDA 0.0346, VDDD 0.0152 at ff_hot, N0 read back after 44 us of power-down (CI d3ba954) |
-| bias start-up (≤ 20 us) | startup.t_start_us | 6.2 to 10.0 | 9.4 to 12.3 | 4.2 to 8.8 | met, extracted (CI d3ba954) |
-| trimmed offset, 20 samples (≤ 150 mV) | trim.resid_mv | 80.4 | 70.1 | 108.1 | met, extracted (CI d3ba954) |
-| untrimmed offset, 20 samples (reported, mean ± 3 sigma) | trim.ito_c | −3.10 to 2.49 | −3.61 to 3.06 | −2.56 to 1.91 | reported (CI d3ba954) |
-| sensitivity (≥ 0.25 V/°C) | sens.s_v_per_c | 0.292 | 0.263 | 0.325 | met, extracted (CI d3ba954; ss_cold again with the sens deck of 9d8c3ee: the same) |
-| linearity (≤ 5 %) | sens.lin_pct | 1.38 | 0.92 | 2.09 | met, extracted (CI d3ba954) |
-| sensitivity over 2 °C (stretch, ≥ 0.5 V/°C) | sens.s2_v_per_c | 0.292 | 0.263 | 0.326 | missed, gates nothing |
-| dT range (≥ 10 °C) | dtrange.range_c | 15 | 15 | 15 | met, extracted (CI d3ba954) |
-| dT step (0.2 to 0.5 °C/LSB) | dtrange.step_c | 0.294 to 0.333 | 0.278 to 0.313 | 0.357 to 0.385 | met, extracted (CI d3ba954) |
-| output step of one LSB (≤ 250 mV) | dtrange.lsb_mv | 89.0 to 90.1 | 73.4 to 73.9 | 115.4 to 117.3 | met, extracted (CI d3ba954) |
-| model against transistors (≤ 1 LSB) | model.err_lsb | 0 | 1 | 0 | met (no margin at ss_cold), model against extracted (`signoff sim ... model`, one corner each, tt on ecf64ca, ss_cold and ff_hot on 4e8516e) |
-| logic bench (0 failed checks) | logic.failures | 0 | | | met, RTL and gates (`signoff sim ... logic` on 8a80e70) |
+| calibration time (≤ 400 us) | calib.t_cal_us | 331.0 | 331.0 | 331.0 | met, extracted (CI c427f07) |
+| function at every corner (10 to 25 LSB) | calib.dt_codes | 16 (N0 10, N1 26) | 17 (N0 11, N1 28) | 14 (N0 8, N1 22) | met, extracted (CI c427f07) |
+| function at typical (10 to 25 LSB) | main.dt_codes | 16 (N0 10, N1 26) | | | met, extracted (CI c427f07) |
+| active current at tt (≤ 50 uA) | power.iact_ua | 38.16 | | | met, extracted: VDDA 36.38, VDDD 0.60, logic cells 1.18 scaled from run 2 (CI c427f07) |
+| power-down current at ff_hot (≤ 1 uA) | power.ipd_ua | 0.0003 | | 0.0506 | met, extracted: VDDA 0.0354, VDDD 0.0152 at ff_hot, N0 read back after 44 us of power-down (CI c427f07) |
+| bias start-up (≤ 20 us) | startup.t_start_us | 6.2 to 10.0 | 9.4 to 12.3 | 4.2 to 8.8 | met, extracted (CI c427f07) |
+| trimmed offset, 20 samples (≤ 150 mV) | trim.resid_mv | 81.0 | 63.3 | 110.5 | met, extracted (CI c427f07) |
+| untrimmed offset, 20 samples (reported, mean ± 3 sigma) | trim.ito_c | −2.61 to 2.38 | −3.03 to 2.84 | −2.20 to 1.95 | reported (CI c427f07; −3.10 to 2.49, −3.61 to 3.06 and −2.56 to 1.91 in CI d3ba954, before ptd_mirror's off switches) |
+| sensitivity (≥ 0.25 V/°C) | sens.s_v_per_c | 0.292 | 0.263 | 0.325 | met, extracted (CI c427f07) |
+| linearity (≤ 5 %) | sens.lin_pct | 1.38 | 0.92 | 2.10 | met, extracted (CI c427f07) |
+| sensitivity over 2 °C (stretch, ≥ 0.5 V/°C) | sens.s2_v_per_c | 0.292 | 0.263 | 0.326 | missed, gates nothing (CI c427f07) |
+| dT range (≥ 10 °C) | dtrange.range_c | 15 | 15 | 15 | met, extracted (CI c427f07) |
+| dT step (0.2 to 0.5 °C/LSB) | dtrange.step_c | 0.294 to 0.333 | 0.278 to 0.313 | 0.357 to 0.385 | met, extracted (CI c427f07) |
+| output step of one LSB (≤ 250 mV) | dtrange.lsb_mv | 89.0 to 90.1 | 73.4 to 73.9 | 115.4 to 117.3 | met, extracted (CI c427f07) |
+| model against transistors (≤ 1 LSB) | model.err_lsb | 0 | 1 | 0 | met (no margin at ss_cold), model against extracted (CI c427f07) |
+| logic bench (0 failed checks) | logic.failures | 0 | | | met, RTL and gates (CI c427f07) |
 | reset test (0 unknown outputs) | logic.x_outputs | 0 | | | met, RTL and gates (same run) |
-| routing violations after the stock flow (0) | flow.violations | 0 | | | met (`signoff sim ... flow` on 7df088e) |
+| routing violations after the stock flow (0) | flow.violations | 0 | | | met (CI c427f07) |
 | worst setup slack, slow and fast, 5 % derate (≥ 0 ns) | flow.setup_slack_ns | 47.877 | | | met (same run; 49.116 at the fast corner) |
 | worst hold slack, slow and fast, 5 % derate (≥ 0 ns) | flow.hold_slack_ns | 0.117 | | | met (same run; 0.277 at the slow corner) |
 
-The project's own rows, from the CI run of d3ba954 unless named:
+The project's own rows, from the CI run of c427f07:
 
 | row (limit) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| window_margin: vhi − vlo less one LSB's step, 20 samples (≥ 40 mV) | 75.0 | 48.9 | 113.9 |
+| window_margin: vhi − vlo less one LSB's step, 20 samples (≥ 40 mV) | 74.0 | 47.7 | 110.5 |
 | dac_dnl: worst DNL, mean + 3 sigma of 20 samples (≤ 0.5 LSB) | 0.28 | | |
 | comp_offset, 3 sigma of 20 samples (±20 mV) | −9.5 to 8.4 | | |
 | bias_stability: the beta multiplier's DC loop gain (< 1) | 0.347 | 0.338 | 0.371 |
 | kit_mos_temperature, kit_res_temperature, kit_dta | −1.31 mV/K, −2258 ppm/K, 1.00 | −1.11, −2183, 1.00 | −1.63, −2323, 1.00 |
-| r6_analog_off (≤ 5 us) and r6_powerdown (≤ 1 uA): EN dropped mid-search | | 0.089 us, 0.0022 uA | 0.108 us, 0.053 uA |
+| r6_analog_off (≤ 5 us) and r6_powerdown (≤ 1 uA): EN dropped mid-search | | 0.092 us, 0.0023 uA | 0.110 us, 0.054 uA |
 | pins_low_powerdown (≤ 100 mV) | 0.0015 | | 0.0039 |
 | ret_leakage (≤ 50 nA), ret_r3, ret_write, ret_clear (0) | 0.033, 0, 0, 0 | 0.015, 0, 0, 0 | 2.98, 0, 0, 0 |
 | ret_v0_powerup, 20 samples (0) | 0 | | |
 | header_drop (≤ 20 mV), vddsw_por_first (≥ 0 ns), alive_fall (≤ 1000 ns) | 3.4, 3.7, 29.6 | 5.2, 4.7, 29.3 | 2.9, 3.3, 33.8 |
-| off_state_op: the aon = 0 operating point without the transient fallback (1) | 1 | 1 | 1 (`signoff sim ... offop` a corner on 7c05fe8, with ptd_mirror's five off switches drawn; 0, 0 and 1 in CI d3ba954 before them) |
+| off_state_op: the aon = 0 operating point without the transient fallback (1) | 1 | 1 | 1 (0, 0 and 1 in CI d3ba954, before ptd_mirror's five off switches) |
 
-Four planted faults, each a patch that sign-off applies to a copy and whose first lines say that it is a deliberate test bug: the layout slip (each DAC's centre slots both given to bit 0) caught by LVS, and ptd_bias's RB drawn twice too long (tests/faults/bias_rb_long.patch, which halves I_B and with it the model's S, I_LSB and d) caught by core_sensitivity, both in `signoff run signoff/ptd_core.toml` on c427f07 (SIGNOFF PASS, 4.4 CPU-minutes); ptd_ret's V0 capacitors on the wrong nodes caught by ret_v0_powerup (CI d3ba954); the ninth hold re-reading lo_n (tests/faults/ninth_hold_lo.patch) caught by logic_bench with 148 failed checks (`signoff run ... --only faults` on 8a80e70).
+Four planted faults, each a patch that sign-off applies to a copy and whose first lines say that it is a deliberate test bug: the layout slip (each DAC's centre slots both given to bit 0) caught by LVS, and ptd_bias's RB drawn twice too long (tests/faults/bias_rb_long.patch, which halves I_B and with it the model's S, I_LSB and d) caught by core_sensitivity, both in `signoff run signoff/ptd_core.toml` on c427f07 (SIGNOFF PASS, 4.4 CPU-minutes); ptd_ret's V0 capacitors on the wrong nodes caught by ret_v0_powerup (CI c427f07); the ninth hold re-reading lo_n (tests/faults/ninth_hold_lo.patch) caught by logic_bench with 148 failed checks (CI c427f07; ret_v0_powerup read 3 on each of the 20 samples).
 
-The operating point at the null at tt (sens): vg 1.42 V, Mhot 0.956 uA, Mref 0.953 uA; out swings from 0.22 to 3.06 V. The window's half-width d is 86.8, 66.1 and 119.2 mV at tt, ss_cold and ff_hot (window bench, its own run). The noise estimate at the null (.noise of out from 1 Hz to 100 MHz, extracted core, `signoff sim ... sens` at ss_cold with the deck of 9d8c3ee, and at tt an ngspice run by hand of the tt sens run's netlist at its null with the same .noise lines; an estimate: ngspice has no periodic noise analysis) is 8.35 mV rms at tt and 7.61 mV rms at ss_cold, 29 m°C rms of Mhot at both.
+The operating point at the null at tt (sens): vg 1.42 V, Mhot 0.956 uA, Mref 0.953 uA; out swings from 0.22 to 3.06 V. The window's half-width d is 86.8, 66.1 and 119.2 mV at tt, ss_cold and ff_hot (window bench, its own run). The noise estimate at the null (.noise of out from 1 Hz to 100 MHz, extracted core, the sens bench in CI c427f07; an estimate: ngspice has no periodic noise analysis) is 8.35, 7.61 and 9.05 mV rms at tt, ss_cold and ff_hot, 28.6, 29.0 and 27.8 m°C rms of Mhot.
 
-The datasheet, doc/datasheet.md, has the pins, timing, the tester's procedure with the heater and its thermal estimate, the area and the noise estimate; its electrical table and plots are written by doc/datasheet.py from a finished CI run (`make datasheet RUN=...`) and have not been written yet (signoff/pending).
+The datasheet, doc/datasheet.md, has the pins, timing, the tester's procedure with the heater and its thermal estimate, the area and the noise estimate; its electrical table (every row's min, typ and max over the three corners, and whether it is met), its noise table and its three plots (out against ΔT, N1 − N0 against ΔT from the model's records with the transistors' points, the trimmed residual of 20 samples a corner) are written by doc/datasheet.py (`make datasheet RUN=...`) from the CI run of c427f07 and the model's linearity records of 6e3dece.
+
+The model's long records, `make model-linearity` and `make model-calib` on commit 6e3dece (doc/model_linearity.txt, doc/model_calib.txt, doc/model.md): over ±15 °C in 0.1 °C steps N1 − N0 rises by 3.19, 3.48 and 2.75 LSB/°C at tt, ss_cold and ff_hot, with no falling step and its largest deviation from the best-fit line 1.21, 1.39 and 0.88 LSB; 200 calibrations a corner with mismatch draws (N0 at +3 °C, N1 at +8 °C) gave N1 − N0 of 15 to 17, 17 to 18 and 13 to 14 LSB, every one within 10 to 25 LSB and valid.
 
 ### What stands on signoff/pending, and why
 
-- **model:** the model's long records (`make model-linearity`, `make model-calib`) have run at tt only, by hand: 3.187 LSB/°C with its largest deviation from the best-fit line 1.21 LSB, and 200 calibrations with N1 − N0 from 15 to 17 LSB, all valid (doc/model.md). ss_cold and ff_hot are not run.
-- **datasheet:** the electrical table, the noise table and the plots are generated from a finished CI run by doc/datasheet.py; no CI run with the sens deck's sweep and noise lines has finished yet, and the N1 − N0 plot needs the model's linearity records at three corners.
 - **crossings_vddsw_detect:** ptd_lgate's rail detector trips at a share of VDDD (76.5 % to 88.7 % over the crossings), so the row's window of 0.95 to 1.06 V cannot hold over VDDD 1.08 to 1.32 V without a reference of its own (doc/crossings.md).
 - **crossings_ret:** at ss, −40 °C, 3.6 V / 1.32 V the ret bench stops with 'timestep too small' on the write strobe's edge; a copy with the strobe 100 ns later met all four rows.
 - **crossings_whole:** the whole-circuit benches and dtrange have not been run at the crossings.
@@ -110,7 +110,7 @@ The tests, as CI runs them (`.ci/run` installs what is missing and calls this):
 
     make test
 
-`make test` builds everything from source (xschem netlists, the RTL for the mixed-signal runs, synthesis of the logic to sg13g2 cells, the core's layout and its extraction with the transducers' offsets), runs the unit tests of the project's own measurement code, the logic's smoke test and self-checking bench, the project's own layout rules on the core and the top level's load check, then `signoff run` on each configuration (signoff/ptd_core.toml, then signoff/prithermdiff.toml), and prints signoff/pending. The project needs the `signoff` command (installed on this machine, read `signoff help`), ngspice 45 with XSPICE and Icarus (d_cosim), xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys, OpenVAF, OpenROAD with the flow scripts in $FLOW_HOME and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. The CI run of c427f07 ended SIGNOFF PASS on both configurations; signoff/pending still lists the project's own open items (the model's long records, the datasheet's generated parts, three crossings), which no check gates.
+`make test` builds everything from source (xschem netlists, the RTL for the mixed-signal runs, synthesis of the logic to sg13g2 cells, the core's layout and its extraction with the transducers' offsets), runs the unit tests of the project's own measurement code, the project's own layout rules on the core and the top level's load check, then `signoff run` on each configuration (signoff/ptd_core.toml, then signoff/prithermdiff.toml), and prints signoff/pending. The project needs the `signoff` command (installed on this machine, read `signoff help`), ngspice 45 with XSPICE and Icarus (d_cosim), xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys, OpenVAF, OpenROAD with the flow scripts in $FLOW_HOME and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. The CI run of c427f07 ended SIGNOFF PASS on both configurations; signoff/pending still lists the project's own open items (the model's long records, the datasheet's generated parts, three crossings), which no check gates.
 
 The logic's own supply current, which the whole-circuit run with the RTL in d_cosim cannot give, is the power bench's second run: benches/power_logic.tcl simulates ptd_seq and ptd_search as their synthesised sg13g2 cells alone on vddsw (an ideal 1.2 V source for ptd_lgate's output, its drop ignored) over the wake and ten counting clocks, and scales the charge to one SEL = 0 search by the clocks that an Icarus run of the RTL counts in each phase (benches/power_logic_count.sv). The figure is scaled, not simulated over the whole search:
 
@@ -124,7 +124,7 @@ Runs of the bench on commits c9a42aa and 90a1e7a at tt (`signoff sim` of a scrat
     make model              # model/ptd_core.va with OpenVAF, and the search's RTL for d_cosim
     make model-linearity    # N1 - N0 against dT over +-15 C in 0.1 C steps on the model (outside CI)
     make model-calib        # 200 mismatch draws of a calibration on the model (outside CI)
-    make test-logic         # the logic smoke test and the self-checking bench with the reset test
+    make test-logic         # the logic bench by hand: the self-checking bench with the reset test
     make flow               # the kit's stock ORFS flow on ptd_seq and ptd_search, slow and fast, 5 % derate
     make leaf-png           # the leaves' pictures in doc/leaves (xschem's SVG export, rsvg-convert)
     make datasheet RUN=<clone>/build/signoff/prithermdiff   # the datasheet's tables and plots from a CI run
@@ -158,4 +158,4 @@ Every result pin (N0, N1, V0, V1) reads 0 while BUSY is high and until the first
 
 ## Layout of the repository
 
-`xschem/` the leaf cells, schematics and symbols, each a wired circuit diagram with the reason for each size beside its devices (pictures in doc/leaves/), `model/` the Verilog-A core and its d_cosim wrapper of the search, `flow/` the stock ORFS flow's configuration, constraints and script, `spice/` the levels above (ptd_core, ptd_sense, ptd_analog, prithermdiff), `rtl/` the logic (ptd_seq, ptd_search and the d_cosim wrapper), `syn/` its synthesis and SPICE netlist writer, `layout/` the core's Magic script, its GDS fix, the extraction step that writes the transducers' offsets, the project's own layout rules and the layout plot, `benches/` the ngspice decks, their shared includes (the DC pins and search lines, the whole circuit's tester sequence) and the command benches, `signoff/` the two sign-off configurations, the locked limits' copy and the pending list, `crossings/` the configuration and scripts of the crossings run, `tests/` unit and smoke tests with their cases and the planted faults, `doc/` the datasheet and its generator, the model's description, the review table, the crossings' results and the failures met.
+`xschem/` the leaf cells, schematics and symbols, each a wired circuit diagram with the reason for each size beside its devices (pictures in doc/leaves/), `model/` the Verilog-A core and its d_cosim wrapper of the search, `flow/` the stock ORFS flow's configuration, constraints and script, `spice/` the levels above (ptd_core, ptd_sense, ptd_analog, prithermdiff), `rtl/` the logic (ptd_seq, ptd_search and the d_cosim wrapper), `syn/` its synthesis and SPICE netlist writer, `layout/` the core's Magic script, its GDS fix, the extraction step that writes the transducers' offsets, the project's own layout rules and the layout plot, `benches/` the ngspice decks, their shared includes (the DC pins and search lines, the whole circuit's tester sequence) and the command benches, `signoff/` the two sign-off configurations, the locked limits' copy and the pending list, `crossings/` the configuration and scripts of the crossings run, `tests/` unit tests with their cases and the planted faults, `doc/` the datasheet and its generator, the model's description, the review table, the crossings' results and the failures met.

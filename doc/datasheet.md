@@ -99,8 +99,68 @@ The step is the dtrange bench's 0.29, 0.31 and 0.37 °C/LSB at ss_cold, tt and f
 
 ## Electrical characteristics
 
-<!-- electrical table: written by doc/datasheet.py from the CI run; do not edit -->
-Not written yet: doc/datasheet.py writes this table from a finished CI run (signoff/pending, datasheet). Until then the README's results table holds every row's figures at the three corners, each naming its run.
+<!-- electrical table: written by doc/datasheet.py from the CI run of c427f07; do not edit -->
+
+From the CI run of commit c427f07 (`.ci/run` on a clean clone): ptd_core as its extracted layout, the other leaves as schematics with estimated wire loads, the logic as RTL in d_cosim (the power bench's second run: its synthesised cells). Min and max are over every value of the three corners (tt, ss_cold, ff_hot) and their samples; typ is tt's value, or the median of tt's samples; for a row judged on mean ± 3 sigma, min and max are the worst bounds and typ is tt's mean. A blank typ means the row is measured at other corners only. Met compares min and max with the limit; a stretch row is a goal beyond the specification's limits.
+
+| row | figure | limit | min | typ | max | unit | met | corners | source |
+|---|---|---|---|---|---|---|---|---|---|
+| calibration_time | calib.t_cal_us | ≤ 400 | 331.0 | 331.0 | 331.0 | µs | yes | tt, ss_cold, ff_hot | specification |
+| function_every_corner | calib.dt_codes | ≥ 10 and ≤ 25 | 14.0 | 16.0 | 17.0 | LSB | yes | tt, ss_cold, ff_hot | specification |
+| function_typical | main.dt_codes | ≥ 10 and ≤ 25 | 16.0 | 16.0 | 16.0 | LSB | yes | tt | specification |
+| active_current | power.iact_ua | ≤ 50 | 38.2 | 38.2 | 38.2 | µA | yes | tt | specification |
+| powerdown_current | power.ipd_ua | ≤ 1 | 0.0506 |  | 0.0506 | µA | yes | ff_hot | specification |
+| bias_startup | startup.t_start_us | ≤ 20 | 4.16 | 8.1 | 12.3 | µs | yes | tt, ss_cold, ff_hot | specification |
+| trimmed_offset | trim.resid_mv | ≤ 150, 20 samples | 0.397 | 50.9 | 110.5 | mV | yes | tt, ss_cold, ff_hot | specification |
+| untrimmed_offset | trim.ito_c | reported (stretch), 20 samples (3sigma) | -3.03 | -0.116 | 2.84 | °C | no limit | tt, ss_cold, ff_hot | specification |
+| dt_range | dtrange.range_c | ≥ 10 | 15.0 | 15.0 | 15.0 | °C | yes | tt, ss_cold, ff_hot | specification |
+| dt_step | dtrange.step_c | ≥ 0.2 and ≤ 0.5 | 0.278 | 0.312 | 0.385 | °C/LSB | yes | tt, ss_cold, ff_hot | specification |
+| lsb_output_step | dtrange.lsb_mv | ≤ 250 | 73.3 | 89.4 | 117.3 | mV | yes | tt, ss_cold, ff_hot | specification |
+| sensitivity | sens.s_v_per_c | ≥ 0.25 | 0.263 | 0.292 | 0.325 | V/°C | yes | tt, ss_cold, ff_hot | specification |
+| linearity | sens.lin_pct | ≤ 5 | 0.919 | 1.38 | 2.1 | % | yes | tt, ss_cold, ff_hot | specification |
+| sensitivity_2c | sens.s2_v_per_c | ≥ 0.5 (stretch) | 0.263 | 0.292 | 0.326 | V/°C | no (stretch) | tt, ss_cold, ff_hot | specification |
+| model_agreement | model.err_lsb | ≤ 1 | 0 | 0 | 1 | LSB | yes | tt, ss_cold, ff_hot | specification |
+| logic_bench | logic.failures | ≤ 0 | 0 | 0 | 0 |  | yes | tt | specification |
+| logic_reset | logic.x_outputs | ≤ 0 | 0 | 0 | 0 |  | yes | tt | specification |
+| flow_violations | flow.violations | ≤ 0 | 0 | 0 | 0 |  | yes | tt | specification |
+| setup_slack | flow.setup_slack_ns | ≥ 0 | 47.9 | 47.9 | 47.9 | ns | yes | tt | specification |
+| hold_slack | flow.hold_slack_ns | ≥ 0 | 0.117 | 0.117 | 0.117 | ns | yes | tt | specification |
+| comp_offset | comp.vos_mv | ≥ -20 and ≤ 20, 20 samples (3sigma) | -9.47 | -0.515 | 8.43 | mV | yes | tt | project |
+| comp_crowbar | comp.crowbar_ua | ≤ 2 | 0.246 | 0.354 | 0.417 | uA | yes | tt, ss_cold, ff_hot | project |
+| comp_input_range | comp.cm_errors | ≤ 0 | 0 | 0 | 0 |  | yes | tt, ss_cold, ff_hot | project |
+| vdda_first | shifters.f7_ivdda_end_na | ≤ 50 | 0.00341 | 0.0129 | 11.2 | nA | yes | tt, ss_cold, ff_hot | project |
+| vdda_first_output | shifters.f7_y_max_v | ≤ 0.5 | 0.0736 | 0.139 | 0.186 | V | yes | tt, ss_cold, ff_hot | project |
+| heater_power | heater.heat_3v3_mw | ≥ 10 and ≤ 30 | 17.8 | 19.1 | 20.3 | mW | yes | tt, ss_cold, ff_hot | project |
+| heater_leakage | heater.leak_na | ≤ 50 | 9.1e-06 | 0.00651 | 10.3 | nA | yes | tt, ss_cold, ff_hot | project |
+| header_drop | lgate.drop_mv | ≤ 20 | 2.86 | 3.39 | 5.18 | mV | yes | tt, ss_cold, ff_hot | project |
+| vddsw_por_first | lgate.por_lead_ns | ≥ 0 | 3.26 | 3.7 | 4.69 | ns | yes | tt, ss_cold, ff_hot | project |
+| alive_fall | lgate.alive_fall_ns | ≤ 1000 | 29.3 | 29.6 | 33.8 | ns | yes | tt, ss_cold, ff_hot | project |
+| vddsw_detect | lgate.det_v | ≥ 0.95 and ≤ 1.06 | 0.987 | 0.999 | 0.999 | V | yes | tt, ss_cold, ff_hot | project |
+| lgate_powerdown_vddd | lgate.ipd_vddd_na | ≤ 100 | 0.0318 | 0.0863 | 1.15 | nA | yes | tt, ss_cold, ff_hot | project |
+| lgate_powerdown_vdda | lgate.ipd_vdda_na | ≤ 20 | 3.77e-05 | 0.000564 | 0.655 | nA | yes | tt, ss_cold, ff_hot | project |
+| pin_clamp_drive | lgate.pin_high_pct | ≥ 95 | 100.0 | 100.0 | 100.0 | % | yes | tt, ss_cold, ff_hot | project |
+| pin_clamp_hold | lgate.pin_pd_mv | ≤ 50 | 0.000438 | 0.00819 | 0.00819 | mV | yes | tt, ss_cold, ff_hot | project |
+| r6_shifter_release | shifters.r6_fall_ns | ≤ 1000 | 25.4 | 26.4 | 31.0 | ns | yes | tt, ss_cold, ff_hot | project |
+| r6_shifter_off | shifters.r6_y_late_v | ≤ 0.5 | 7.95e-12 | 7.8e-10 | 6.2e-07 | V | yes | tt, ss_cold, ff_hot | project |
+| lsup_powerdown_vdda | shifters.lsup_pd_vdda_na | ≤ 3 | 2.82e-05 | 0.0065 | 0.376 | nA | yes | tt, ss_cold, ff_hot | project |
+| lsdn_dead_rail | shifters.lsdn_dead_pa | ≤ 100 | 1.73e-12 | 5.17e-12 | 5.17e-12 | pA | yes | tt, ss_cold, ff_hot | project |
+| ret_write | ret.write_errors | ≤ 0 | 0 | 0 | 0 |  | yes | tt, ss_cold, ff_hot | project |
+| ret_r3 | ret.r3_flips | ≤ 0 | 0 | 0 | 0 |  | yes | tt, ss_cold, ff_hot | project |
+| ret_clear | ret.rst_errors | ≤ 0 | 0 | 0 | 0 |  | yes | tt, ss_cold, ff_hot | project |
+| ret_leakage | ret.leak_na | ≤ 50 | 0.00901 | 0.0322 | 2.98 | nA | yes | tt, ss_cold, ff_hot | project |
+| ret_v0_powerup | retpu.v0_ones | ≤ 0, 20 samples | 0 | 0 | 0 |  | yes | tt | project |
+| off_state_op | offop.op_direct | ≥ 1 | 1 | 1 | 1 |  | yes | tt, ss_cold, ff_hot | project |
+| bias_stability | bias_loop.loop_gain | ≤ 1 | 0.338 | 0.347 | 0.37 |  | yes | tt, ss_cold, ff_hot | project |
+| dac_dnl | dac_dnl.dnl_lsb | ≤ 0.5, 20 samples (3sigma) | -0.0317 | 0.125 | 0.282 | LSB | yes | tt | project |
+| kit_mos_temperature | kit_temp.dvgs_mv_per_k | ≥ -3 and ≤ -0.5 | -1.63 | -1.31 | -1.11 | mV/K | yes | tt, ss_cold, ff_hot | project |
+| kit_res_temperature | kit_temp.rtc_ppm_per_k | ≥ -4000 and ≤ -1000 | -2323.2 | -2258.0 | -2182.5 | ppm/K | yes | tt, ss_cold, ff_hot | project |
+| kit_dta | kit_temp.dta_ratio | ≥ 0.95 and ≤ 1.05 | 1 | 1 | 1 |  | yes | tt, ss_cold, ff_hot | project |
+| window_margin | trim.win_margin_mv | ≥ 40, 20 samples | 47.6 | 82.1 | 129.8 | mV | yes | tt, ss_cold, ff_hot | project |
+| r6_analog_off | r6.r6_off_us | ≤ 5 | 0.092 |  | 0.11 | us | yes | ss_cold, ff_hot | project |
+| r6_powerdown | r6.r6_i_late_ua | ≤ 1 | 0.00228 |  | 0.0536 | uA | yes | ss_cold, ff_hot | project |
+| pins_low_powerdown | power.pins_pd_mv | ≤ 100 | 0.0015 | 0.0015 | 0.00393 | mV | yes | tt, ff_hot | project |
+
+Every row was measured in that run.
 <!-- end of electrical table -->
 
 ### Power
@@ -121,14 +181,15 @@ Active current (power bench, tt): both rails over the N0 search on transistors w
 
 **An estimate from .noise, not a measurement of the clocked circuit.** ngspice has no periodic noise analysis and its devices are silent in a transient, so the search's holds cannot show noise. The sens bench (CI run below) runs .noise on the sensing chain at the null of each corner, with the extracted core, from 1 Hz to 100 MHz (which holds the output node's pole), and refers the output noise to Mhot's temperature through the measured sensitivity:
 
-<!-- noise table: written by doc/datasheet.py from the CI run; do not edit -->
-Not written from a CI run yet. ss_cold: one run of the sens deck as committed in 9d8c3ee (`signoff sim signoff/prithermdiff.toml sens --corner ss_cold`). tt: one ngspice run by hand of the tt sens run's own netlist (extracted core) at its trim code 0 and null (Mhot +0.103 °C), with the same .noise lines; the sens deck at tt with those lines has not been run through signoff yet.
+<!-- noise table: written by doc/datasheet.py from the CI run of c427f07; do not edit -->
 
 | corner | out, 1 Hz to 100 MHz (µV rms) | referred to Mhot (m°C rms) |
 |---|---|---|
-| tt | 8,352 | 28.6 |
-| ss_cold | 7,608 | 29.0 |
-| ff_hot | not run | not run |
+| tt | 8352 | 28.6 |
+| ss_cold | 7608 | 29.0 |
+| ff_hot | 9045 | 27.8 |
+
+(sens bench, CI run of c427f07)
 <!-- end of noise table -->
 
 One LSB moves the output by 73 to 117 mV (lsb_output_step), so this noise is a small share of a step, and of the window's half-width d (66 to 119 mV); most of it is the transducers' and mirrors' flicker noise, which the two searches of N0 and N1 see at different times.
@@ -147,7 +208,11 @@ The trimmed residual |out − VREF| of 20 mismatch samples at each corner (trim)
 
 ![trimmed residual](plots/trim_residual.png)
 
-**Not made yet:** the three plots above need a finished CI run with the sens deck's sweep lines and the model's linearity records at three corners (signoff/pending, datasheet). The layout picture is made (`make layout-png`). The plots and the electrical table are written by doc/datasheet.py (`make datasheet RUN=path/build/signoff/prithermdiff`) from the CI run's own values and logs.
+The three plots and the tables above are written by doc/datasheet.py (`make datasheet RUN=path/build/signoff/prithermdiff`) from the CI run of c427f07 (its values.csv, the sens runs' sweep and noise lines, dtrange's points) and from the model's linearity records, doc/model/linearity.csv, written by `make model-linearity` on commit 6e3dece (doc/model_linearity.txt: 3.19, 3.48 and 2.75 LSB/°C at tt, ss_cold and ff_hot, no falling step). The model's records and the transistors' points come from different runs and commits; the analog netlist is the same in both.
+
+The core's layout (`make layout-png`):
+
+![ptd_core layout](ptd_core_layout.png)
 
 ## Open items
 

@@ -71,9 +71,9 @@ Two runs outside `make crossings` check figures that it gave from too few sample
 
 **Flip-flops flipping within one step.** In the cell-level decks at ff_hot with a 50 ns step, Newton flipped several flip-flops before the clock edge reached them (trtol 7). The keep_leak and cells_time decks set trtol = 1 (both were removed with ptd_keep; power keeps it).
 
-**$isunknown in this Icarus build.** It reported a concatenation of known values as unknown. The smoke test uses a reduction XOR compared with 1'bx.
+**$isunknown in this Icarus build.** It reported a concatenation of known values as unknown. The logic bench uses a reduction XOR compared with 1'bx.
 
-**The kit's Verilog cell models in Icarus.** sg13g2_stdcell.v does not compile in Icarus 13 ("ifnone with an edge-sensitive path is not supported"). The smoke test's gate-level pass turns the synthesised netlists into functional Verilog with Yosys from the kit's typical Liberty, and models the one cell Yosys cannot read from it, sg13g2_lgcp_1 (a statetable), in tests/lgcp_model.v.
+**The kit's Verilog cell models in Icarus.** sg13g2_stdcell.v does not compile in Icarus 13 ("ifnone with an edge-sensitive path is not supported"). The logic bench's gate-level pass (benches/logic.tcl) turns the synthesised netlists into functional Verilog with Yosys from the kit's typical Liberty, and models the one cell Yosys cannot read from it, sg13g2_lgcp_1 (a statetable), in tests/lgcp_model.v.
 
 
 **Double clock edges through d_cosim.** An adc_bridge with in_low below in_high passes the unknown state, so 0 to x to 1 reached the RTL as two rising edges and every counter ran twice as fast. The bridges now use one threshold at VDDD/2.
@@ -179,7 +179,7 @@ benches/logic.tcl (sign-off's bench `logic`, rows logic_bench and logic_reset) r
 
 **Planted fault.** tests/faults/ninth_hold_lo.patch makes the ninth hold re-read lo_n in place of hi_n (finding 12). `signoff run signoff/prithermdiff.toml --only faults -j 2` caught it: logic.failures 148 at tt (74 on each pass, 2,555 passed), from the cases with out just above vlo and the comparator reading low in the ninth hold, out just above vhi, and random pairs that end above vhi. The same run caught v0_caps_swapped (13 CPU-minutes for both faults with their clean baseline, 12 minutes wall); a first run of it in a clone without `make netlists` reported v0_caps_swapped as failing without the fault too, since retpu had no ptd_ret netlist.
 
-CPU time: `tclsh benches/logic.tcl` takes 18 to 28 s of CPU on this shared machine (18.1 s user in `signoff sim signoff/prithermdiff.toml logic --corner tt`, 27.7 s in the last run by hand), nearly all of it in the two logic_bench passes; the planted fault adds one more run and a synthesis. `make test-logic` runs it after the smoke test (4 s). The last run: 240 random searches, 319 runs and 2,629 checks a pass, no failed check and no output unknown after reset in 8 scenarios a pass (failures 0, x_outputs 0). Its random calibrations: 11 of 120 invalid, on the window alone; its N1 runs: 17 invalid, 12 of them end codes. The monitors sample every 50 ns; at every 10 ns the same bench took 78 s.
+CPU time: `tclsh benches/logic.tcl` takes 18 to 28 s of CPU on this shared machine (18.1 s user in `signoff sim signoff/prithermdiff.toml logic --corner tt`, 27.7 s in the last run by hand), nearly all of it in the two logic_bench passes; the planted fault adds one more run and a synthesis. `make test-logic` runs it by hand; `make test` leaves it to sign-off. The last run: 240 random searches, 319 runs and 2,629 checks a pass, no failed check and no output unknown after reset in 8 scenarios a pass (failures 0, x_outputs 0). Its random calibrations: 11 of 120 invalid, on the window alone; its N1 runs: 17 invalid, 12 of them end codes. The monitors sample every 50 ns; at every 10 ns the same bench took 78 s.
 
 **The power bench's count on the shared sensor model.** benches/power_logic_count.sv now takes its analog side from benches/logic/ptd_sensor.sv. Its output at DT -20, 0.5, 3 and 40 C is the same, byte for byte, as before the change, and `make power-logic` (525 s of ngspice CPU, 9 minutes wall) gave the same figures as before: ilogic_ua 1.1809, qwake_pc 12.333, qclock_pc 1.1991, qseq_pc 0.69992, ileak_na 47.555.
 ## Logic flow (ORFS)

@@ -104,18 +104,25 @@ spread of toff, the DACs' worst DNL (dac_dnl, 0.28 LSB at 3 sigma) as a unit spr
 (comp_offset, −9.5 to 8.4 mV) as a spread of vos_hi and vos_lo. The last two are measured at tt only
 and serve at every corner.
 
-Runs so far, with `tclsh benches/model_records.tcl MODE build/model_MODE tt` on the working copy of
-commit 4e8516e (not through make, so no doc/model_*.txt is written yet). The ss_cold and ff_hot records
-have not been run.
+The records of commit 6e3dece, `make model-linearity` and `make model-calib` run side by side (six
+processes, one a corner and record), written by make into
+doc/model_linearity.txt, doc/model_calib.txt and doc/model/linearity.csv; both exited 0. Wall time a
+corner, block simulation included: linearity 358, 348 and 305 s, calibration 416, 408 and 361 s at
+tt, ss_cold and ff_hot, about 37 minutes of CPU for both records.
 
-- Linearity at tt (297 s of wall time, 251 s of CPU): N1 − N0 from −49 at −15 °C to +46 at +14.8 °C,
-  no falling step and no end code; the best-fit line is 3.187 LSB/°C (0.3138 °C/LSB) and the largest
-  deviation from it is 1.21 LSB, the pair's tanh compressing the ends. One code step takes 0.3 or
-  0.4 °C everywhere over ±15 °C.
-- Calibration at tt, 200 draws (338 s of wall time, 282 s of CPU; the run after a fix of the call that
-  passed the model card as dT): N0 with Mhot at +3 °C, N1 at +8 °C. N1 − N0 was 15 in 10 draws, 16 in
-  189 and 17 in 1 (mean 15.96, sigma 0.23), every one within the function row's 10 to 25 LSB, with
-  every code valid. The calib bench on transistors reads 16 at tt.
+| corner | best-fit slope (LSB/°C) | °C/LSB | largest deviation from the line | N1 − N0 at −15 / +15 °C | 200 calibrations: N1 − N0 (count) | mean, sigma |
+|---|---|---|---|---|---|---|
+| tt | 3.187 | 0.314 | 1.21 LSB | −49 / +46 | 15 (10), 16 (189), 17 (1) | 15.96, 0.23 |
+| ss_cold | 3.476 | 0.288 | 1.39 LSB | −53 / +50 | 17 (111), 18 (89) | 17.45, 0.50 |
+| ff_hot | 2.745 | 0.364 | 0.88 LSB | −41 / +41 | 13 (54), 14 (146) | 13.73, 0.44 |
+
+- Linearity: no falling step and no end code over ±15 °C at any corner; the deviation from the
+  best-fit line is largest at the ends, where the pair's tanh compresses. One code step takes 0.3 or
+  0.4 °C everywhere over ±15 °C at tt; the slopes match dtrange's step_c on transistors (0.278 to
+  0.385 °C/LSB in the CI run of c427f07).
+- Calibration: N0 with Mhot at +3 °C, N1 at +8 °C. Every one of the 600 draws gave N1 − N0 within the
+  function row's 10 to 25 LSB with both codes valid. The calib bench on transistors read 16, 17 and 14 at
+  tt, ss_cold and ff_hot in the CI run of c427f07, each among the model's most frequent values there.
 
 ## Planted fault
 
