@@ -122,7 +122,7 @@ foreach pass {rtl gates} {
         set image [file join $dir $test.vvp]
         set sources [list {*}$models {*}$logic [file join $root benches logic $test.sv]]
         set params [expr {$test eq "logic_bench" ? [list -P$test.SEARCHES=$searches] : {}}]
-        if {[catch {exec iverilog -g2012 -Wall {*}$defines {*}$params -I$dir -s $test -o $image {*}$sources 2>@1} message]} {
+        if {[catch {exec iverilog -g2012 -Wall {*}$defines {*}$params -I$dir -I[file join $root benches logic] -s $test -o $image {*}$sources 2>@1} message]} {
             fail "$test on $pass: iverilog: $message"
         }
         if {[string trim $message] ne ""} { puts "iverilog ($test on $pass): $message" }
