@@ -93,6 +93,15 @@ def parse_args(argv, usage):
     return rest[0], opts["--top"], opts["--lyp"]
 
 
+def load(argv, usage, names):
+    """The command line GDS [--top CELL] [--lyp FILE] read: the GDS path, its layout, the top cell, and
+    each named layer's merged region under it."""
+    path, top, lyp = parse_args(argv, usage)
+    layers = kit_layers(names, lyp)
+    layout, cell = read_top(path, top)
+    return path, layout, cell, {n: region(layout, cell, layers[n]) for n in names}
+
+
 def run(main, name):
     """Exit 0 clean, 1 on a violation, 2 when the check could not run."""
     try:

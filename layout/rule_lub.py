@@ -64,11 +64,8 @@ def farthest(nplus, ties, dbu):
 
 
 def main(argv):
-    path, top, lyp = kitlayers.parse_args(argv, USAGE)
-    layers = kitlayers.kit_layers(NAMES, lyp)
-    layout, cell = kitlayers.read_top(path, top)
+    path, layout, cell, get = kitlayers.load(argv, USAGE, NAMES)
     dbu = layout.dbu
-    get = {n: kitlayers.region(layout, cell, layers[n]) for n in NAMES}
 
     digisub = get["DigiSub.drawing"]
     rim = digisub - digisub.sized(-1)

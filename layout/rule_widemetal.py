@@ -94,11 +94,8 @@ def check(metal, wide, space, run):
 
 
 def main(argv):
-    path, top, lyp = kitlayers.parse_args(argv, USAGE)
-    layers = kitlayers.kit_layers(NAMES, lyp)
-    layout, cell = kitlayers.read_top(path, top)
+    path, layout, cell, get = kitlayers.load(argv, USAGE, NAMES)
     dbu = layout.dbu
-    get = {n: kitlayers.region(layout, cell, layers[n]) for n in NAMES}
 
     counts = {}
     checked = {}
