@@ -33,8 +33,10 @@ cal alive_h 0 150f
 * the logic-fed up-shifters
 * R3's stress: from the moment the rail starts to collapse (2% down, after 29.5 us) until it is
 * back above 60% of VDDD at the next wake, every write input is high at the logic side, as random
-* flip-flops could leave it before the logic's reset takes hold (a smooth step, 10 mV wide)
-bjunk junk 0 v = {vddd}*((time > 29.5u && time < 35u) ? 0.5*(1 - tanh((v(vddsw) - 0.98*{vddd})/0.01)) : ((time >= 35u && time < 45u) ? 0.5*(1 - tanh((v(vddsw) - 0.6*{vddd})/0.01)) : 0))
+* flip-flops could leave it before the logic's reset takes hold (a smooth step, 10 mV wide).
+* The stress ends at 44.9 us and the next write strobe rises at 45.1 us: with both at 45 us the
+* transient stopped on 'timestep too small' at ss, -40 C, 3.6 V / 1.32 V (doc/failures.md)
+bjunk junk 0 v = {vddd}*((time > 29.5u && time < 35u) ? 0.5*(1 - tanh((v(vddsw) - 0.98*{vddd})/0.01)) : ((time >= 35u && time < 44.9u) ? 0.5*(1 - tanh((v(vddsw) - 0.6*{vddd})/0.01)) : 0))
 vd7 dp7 0 pwl(0 0 15u 0 15.002u {vddd} 18u {vddd} 18.002u 0 44u 0 44.002u {vddd} 47u {vddd} 47.002u 0)
 vd6 dp6 0 pwl(0 0 5u 0 5.002u {vddd} 8u {vddd} 8.002u 0 23u 0 23.002u {vddd} 26u {vddd} 26.002u 0)
 vd5 dp5 0 pwl(0 0 15u 0 15.002u {vddd} 18u {vddd} 18.002u 0 44u 0 44.002u {vddd} 47u {vddd} 47.002u 0)
@@ -43,9 +45,9 @@ vd3 dp3 0 pwl(0 0 5u 0 5.002u {vddd} 8u {vddd} 8.002u 0 23u 0 23.002u {vddd} 26u
 vd2 dp2 0 pwl(0 0 15u 0 15.002u {vddd} 18u {vddd} 18.002u 0 44u 0 44.002u {vddd} 47u {vddd} 47.002u 0)
 vd1 dp1 0 pwl(0 0 5u 0 5.002u {vddd} 8u {vddd} 8.002u 0 23u 0 23.002u {vddd} 26u {vddd} 26.002u 0)
 vd0 dp0 0 pwl(0 0 15u 0 15.002u {vddd} 18u {vddd} 18.002u 0 44u 0 44.002u {vddd} 47u {vddd} 47.002u 0)
-vwe wep 0 pwl(0 0 6u 0 6.002u {vddd} 7u {vddd} 7.002u 0 16u 0 16.002u {vddd} 17u {vddd} 17.002u 0 24u 0 24.002u {vddd} 25u {vddd} 25.002u 0 45u 0 45.002u {vddd} 46u {vddd} 46.002u 0)
+vwe wep 0 pwl(0 0 6u 0 6.002u {vddd} 7u {vddd} 7.002u 0 16u 0 16.002u {vddd} 17u {vddd} 17.002u 0 24u 0 24.002u {vddd} 25u {vddd} 25.002u 0 45.1u 0 45.102u {vddd} 46u {vddd} 46.002u 0)
 vv0d v0dp 0 pwl(0 0 10u 0 10.002u {vddd} 13u {vddd} 13.002u 0 23u 0 23.002u {vddd} 26u {vddd} 26.002u 0 44u 0 44.002u {vddd} 47u {vddd} 47.002u 0)
-vv0we v0wep 0 pwl(0 0 11u 0 11.002u {vddd} 12u {vddd} 12.002u 0 20u 0 20.002u {vddd} 21u {vddd} 21.002u 0 24u 0 24.002u {vddd} 25u {vddd} 25.002u 0 45u 0 45.002u {vddd} 46u {vddd} 46.002u 0)
+vv0we v0wep 0 pwl(0 0 11u 0 11.002u {vddd} 12u {vddd} 12.002u 0 20u 0 20.002u {vddd} 21u {vddd} 21.002u 0 24u 0 24.002u {vddd} 25u {vddd} 25.002u 0 45.1u 0 45.102u {vddd} 46u {vddd} 46.002u 0)
 ven ens 0 pwl(0 0 3u 0 3.002u {vddd} 30u {vddd} 30.002u 0 40u 0 40.002u {vddd} 50u {vddd} 50.002u 0)
 vrst rsts 0 pwl(0 0 2u 0 2.002u {vddd} 60u {vddd} 60.002u 0 62u 0 62.002u {vddd})
 bd7 ds7 0 v = max(v(dp7), v(junk))

@@ -61,7 +61,7 @@ CPU time of the offop bench (one `signoff sim ... offop` a corner, on the leaves
 
 **Rail detector outside its window at four crossings.** ptd_lgate's detector compares vddsw with VDDD and trips at a share of VDDD, and that share moves with process and temperature: 88.7% at ss, −40 °C and 76.5% at ff, 125 °C (det_pct, lgate bench). The vddsw_detect row holds a fixed 0.95 to 1.06 V, so det_v is 1.135 V at ss, −40 °C with VDDD 1.32 V, 0.850 V at ff, 125 °C with VDDD 1.08 V, 1.064 V at ss, −40 °C and 0.919 V at ff, 125 °C (both at 1.2 V). At the three corners of signoff/prithermdiff.toml the supply skew and the process skew cancel (ss_cold has VDDD 1.08 V and ff_hot 1.32 V); at the crossings they add. A threshold that scales with VDDD cannot hold that window over 1.08 to 1.32 V even without spread, because 0.95/1.08 (88%) is above 1.06/1.32 (80%); and the share's own spread of 12 points is about 145 mV at 1.2 V, wider than the 110 mV window. The detector needs a threshold that does not follow VDDD. Not fixed yet.
 
-**ret bench stopped at ss, −40 °C, 3.6 V and 1.32 V.** The transient stopped with 'timestep too small' at 45.0006 us (trouble with node xben.net1, the EN pin's kit buffer), 0.6 ns into the write strobe's 2 ns edge, so ret_write, ret_r3, ret_clear and ret_leakage were not measured at that crossing. The five reads and three R3 checks before it were right. A copy of that run's deck outside the project, with the strobe's edge (vwe and vv0we) moved from 45 us to 45.1 us and the R3 stress window ending at 44.9 us, ran through (101 s of CPU): write_errors 0, r3_flips 0, rst_errors 0, leak_na 0.0131 to 0.0140 nA. Moving the window's end alone still stopped at 45.0006 us. So the cell works at this crossing and the bench's strobe edge there is what ngspice cannot step through. Not fixed yet: the bench still stops there.
+**ret bench stopped at ss, −40 °C, 3.6 V and 1.32 V.** The transient stopped with 'timestep too small' at 45.0006 us (trouble with node xben.net1, the EN pin's kit buffer), 0.6 ns into the write strobe's 2 ns edge, so ret_write, ret_r3, ret_clear and ret_leakage were not measured at that crossing. The five reads and three R3 checks before it were right. A copy of that run's deck outside the project, with the strobe's edge (vwe and vv0we) moved from 45 us to 45.1 us and the R3 stress window ending at 44.9 us, ran through (101 s of CPU): write_errors 0, r3_flips 0, rst_errors 0, leak_na 0.0131 to 0.0140 nA. Moving the window's end alone still stopped at 45.0006 us. So the cell works at this crossing and the bench's strobe edge there is what ngspice cannot step through. Fix: benches/blocks/ret.sp now ends the stress at 44.9 us and raises the write strobes (vwe, vv0we) at 45.1 us. `signoff sim signoff/prithermdiff.toml ret --corner tt,ss_cold,ff_hot` gave write_errors 0, r3_flips 0, rst_errors 0 and leak_na up to 0.0325, 0.0145 and 2.981 nA, as in the CI run of c427f07; `signoff sim crossings/crossings.toml ret --corner ss_cold_hi,ff_hot_lo` ran through with the same zeros and 0.0140 and 2.433 nA.
 
 **Heater leakage not judged at the cold crossings.** At −40 °C the heater switch leaks 1.1e-5 to 1.9e-4 nA, and signoff takes such a lone value as a figure without its unit's prefix ('not measured'). The deck prints leak_na in nA, so crossings/crossings.toml now lists it in the heater bench's as_printed. Rerun after that change with `signoff sim crossings/crossings.toml heater --corner C` at each cold crossing: met, 1.29e-5, 1.07e-5 and 1.90e-4 nA. In signoff/prithermdiff.toml the row sees three corners at once and is judged on ff_hot's 10.3 nA.
 
