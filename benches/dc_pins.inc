@@ -1,5 +1,8 @@
 * the sensing chain (ptd_sense) at DC as xana, held as the logic and ptd_lgate hold it in a search:
 * vddsw from the header's on-resistance, alive_h high, aon and the code bits from logic gates
+* the first Newton pass never converges on the extracted core and gmin stepping follows anyway:
+* skip it (same codes and out to seven digits, half the time; doc/failures.md, CI time)
+.option noopiter
 vdda vdda 0 {vdd}
 vddd vsws 0 {vddd}
 rsw vsws vddsw 10

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # dtrange: the window's DC trim search on ptd_analog at dT = -15..+15 C, offsets +3 C and -3 C
 source [file join [file dirname [info script]] dtrange_calc.tcl]
+source [file join [file dirname [info script]] dc_search.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)]} { puts stderr "dtrange: $name is not set"; exit 1 }
@@ -11,23 +12,9 @@ set dts {-15 -10 -5 0 5 10 15}
 
 # one deck an offset: a search at each dT, then out at N0 - 1, N0, N0 + 1
 proc deck {offset} {
-    global env root dts
-    return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @ROOT@ $root @OFFSET@ $offset @DTS@ $dts] {* dtrange: trim search of the sensing chain (ptd_sense) with Mhot at offset + dT
-.include @HEADER@
-.include @NETLIST@
-.include @ROOT@/spice/ptd_sense.spice
-.param dta_hot = 0 dta_ref = 0
-.include @ROOT@/benches/dc_pins.inc
-
-.control
-set core = xana.xcore.
-.include @ROOT@/benches/fingers.inc
-let vdl = @vddd[dc]
-set vdl = $&vdl
-let thd = vdl/2
-set thd = $&thd
-set c0 = 128
+    global dts
+    return [dc_search_deck "dtrange: trim search of the sensing chain (ptd_sense) with Mhot at offset + dT" \
+        $offset $dts {set c0 = 128
 
 foreach dt @DTS@
   let t = @OFFSET@ + $dt
@@ -51,8 +38,6 @@ foreach kk -1 0 1
   echo "lsbout @OFFSET@ $kk $&o"
   destroy all
 end
-.endc
-.end
 }]
 }
 

@@ -1,5 +1,6 @@
 # model bench's decks and run helpers (sourced by model.tcl and model_records.tcl)
 source [file join [file dirname [info script]] model_calc.tcl]
+source [file join [file dirname [info script]] dc_search.tcl]
 set root [pwd]
 
 # --- block simulation: bias, extracted core with out held at VREF, window and comparators
@@ -170,33 +171,14 @@ echo "bias @T0@ $ita @T1@ $&it"
 
 # --- the transistors' DC search (dtrange's machinery) at offset + dT
 proc search_deck {dts offset} {
-    global env root
-    return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @ROOT@ $root @OFFSET@ $offset @DTS@ $dts] {* model_search: trim search of the sensing chain (ptd_sense) with Mhot at offset + dT
-.include @HEADER@
-.include @NETLIST@
-.include @ROOT@/spice/ptd_sense.spice
-.param dta_hot = 0 dta_ref = 0
-.include @ROOT@/benches/dc_pins.inc
-
-.control
-* the first Newton pass never converges on this deck; gmin stepping gives the same codes
-option noopiter
-set core = xana.xcore.
-.include @ROOT@/benches/fingers.inc
-let vdl = @vddd[dc]
-set vdl = $&vdl
-let thd = vdl/2
-set thd = $&thd
-foreach dt @DTS@
+    return [dc_search_deck "model_search: trim search of the sensing chain (ptd_sense) with Mhot at offset + dT" \
+        $offset $dts {foreach dt @DTS@
   let t = @OFFSET@ + $dt
   set thot = $&t
 .include @ROOT@/benches/set_mhot.inc
 .include @ROOT@/benches/search.inc
   echo "tcode $dt $c"
 end
-.endc
-.end
 }]
 }
 

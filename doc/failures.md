@@ -142,6 +142,7 @@ The CI run of f4c1f21 took 102 minutes on 8 cores (about 640 CPU-minutes), again
 | maximum step 250 ns and 500 ns in place of the 50 ns output step | calib's first 60 us at tt, side by side | 171 s (3,016 timepoints) | 145 s (2,161), 142 s (2,050) | out at 59 us the same (2.4973 V), but not kept: over the whole run (below) the longer steps were rejected after the Icarus side had moved on |
 | KLU in the d_cosim runs | the same, with a 500 ns maximum step | 142 s | 104 s | out at 59 us within 5 uV |
 | KLU and `noopiter` in the DC decks | trim at tt, nominal, on the extracted core | 93 s | 78 s (KLU), 74 s (both) | every figure the same, but not kept: in the CI run of 351aa75 an operating point of dtrange printed 'singular matrix' at every corner before gmin stepping solved it, and dtrange's own log check stops on that line |
+| `noopiter` alone in the DC decks (benches/dc_pins.inc: trim, sens, dtrange, the model bench's search), dtrange's log check passing a 'singular matrix' warning inside a stepping that completes | trim at ss_cold, 20 samples, six at a time (`signoff sim ... trim --corner ss_cold -j 6`) | 190 to 290 s a sample in the CI run of d3ba954 | 39.7 CPU-minutes for the 20 (about 119 s a sample), 7.7 minutes wall | kept: every sample's n_trim the same as in the CI run of c427f07, resid_mv, win_margin_mv and ito_c within 10 uV and 1e-6 °C; sens at tt the same to five digits (0.29206 V/°C, 1.3751 %); dtrange at ss_cold in 12.3 minutes wall and 24 CPU-minutes (25 minutes wall in the CI run of d3ba954), its code and lsbout lines byte for byte those of the CI run of c427f07 |
 
 ## Layout (ptd_core)
 
