@@ -196,7 +196,8 @@ power-logic-full: synth build/power_logic_full/header.spice
 	  status=$$?; cat build/power_logic_full/result.txt; exit $$status
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI
-# (crossings/crossings.toml, two cores); writes doc/crossings.md. 55 CPU-minutes, 30 minutes wall.
+# (crossings/crossings.toml): the blocks four at a time, then calib, r6 and dtrange at every
+# crossing six at a time; writes doc/crossings.md.
 .PHONY: crossings
 crossings: all layout extract
 	bash crossings/run.sh

@@ -9,7 +9,8 @@ out=build/crossings
 corners="ss_cold_hi ff_hot_lo mss_pbcs_cold mss_pbcs_hot mff_pwcs_cold mff_pwcs_hot"
 blocks="startup bias_loop window comp shifters heater lgate ret kit_temp sens"
 sampled="retpu dac_dnl"
-jobs=2
+jobs=4
+whole_jobs=6
 
 rm -rf "$out"
 mkdir -p "$out"
@@ -39,5 +40,11 @@ done
 # the sensing chain's trim search, nominal only: its rows are mismatch rows and are left out
 run trim signoff sim $config trim --corner "${corners// /,}" --samples 0 -j $jobs \
     --out "$out/sim/trim"
+
+# the whole circuit at every crossing in one run, side by side (dtrange runs two ngspice
+# processes of its own): calib, r6 and dtrange, nominal. main is calib's job at tt, and the
+# power rows are stated at tt and ff_hot, so neither runs here.
+run whole signoff sim $config calib r6 dtrange --corner "${corners// /,}" -j $whole_jobs \
+    --out "$out/sim/whole"
 
 tclsh crossings/report.tcl "$out" $config doc/crossings.md
