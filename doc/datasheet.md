@@ -173,9 +173,9 @@ Active current (power bench, tt): both rails over the N0 search on transistors w
 |---|---|---|
 | ptd_core (pair, mirrors, RL, both DACs) | 108,630 µm² (506 × 213 µm) | drawn, signoff/ptd_core.toml |
 | the other analog leaves, ptd_ret, shifters, clamps, heater | not drawn | an estimate below |
-| the logic (ptd_seq, ptd_search) | see the flow's core area | the stock ORFS flow (flow/) |
+| the logic (ptd_seq, ptd_search) | 26,955 µm² die; 6,584 µm² of cells, 41 % of a 16,047 µm² core | the stock ORFS flow (flow/), its finish report in the CI run of c427f07 |
 
-**Whole IP, an estimate.** Only the core is drawn. The devices of the other analog leaves, counted from their schematics with the instance counts of spice/ptd_sense.spice and spice/ptd_analog.spice (29 ptd_lsup, 11 ptd_lsdn, 19 ptd_clamp, two comparators, the bias, the window, ptd_lgate, ptd_ret and the heater), take about 34,000 µm² as drawn devices (each finger's length plus contacts, each width plus an hv border of 1.5 µm a side; 29 up-shifters 14,500 of it, ptd_lgate's header 9,900). At a device density of 40 %, usual for analog blocks with hv wells, they need about 85,000 µm²; with the core and the logic that is about 0.2 mm² for the whole IP, before the heater's placement beside Mhot and the supply rings.
+**Whole IP, an estimate.** Only the core is drawn. The devices of the other analog leaves, counted from their schematics with the instance counts of spice/ptd_sense.spice and spice/ptd_analog.spice (29 ptd_lsup, 11 ptd_lsdn, 19 ptd_clamp, two comparators, the bias, the window, ptd_lgate, ptd_ret and the heater), take about 34,000 µm² as drawn devices (each finger's length plus contacts, each width plus an hv border of 1.5 µm a side; 29 up-shifters 14,500 of it, ptd_lgate's header 9,900). At a device density of 40 %, usual for analog blocks with hv wells, they need about 85,000 µm²; with the core (108,630 µm²) and the logic's die (26,955 µm²) that is about 0.22 mm² for the whole IP, before the heater's placement beside Mhot and the supply rings.
 
 ### Noise
 
