@@ -95,7 +95,7 @@ N1 − N0 ≈ P / (2π k) · (1/r_h − 1/(r_h + 470 µm)) / step
 | tt | 19.1 | 148 | 2.0 °C, about 6 LSB (0.34 LSB/mW) | 0.78 °C, about 2.5 LSB (0.13 LSB/mW) |
 | ff_hot | 24.3 | 102 | 3.7 °C, about 10 LSB (0.41 LSB/mW) | 1.4 °C, about 4 LSB (0.16 LSB/mW) |
 
-The step is the dtrange bench's 0.29, 0.31 and 0.37 °C/LSB at ss_cold, tt and ff_hot (CI run of d3ba954). The heater is not part of the drawn core: place it within 10 µm of Mhot, on the side away from Mref, to get a check of several LSB; at 25 µm the heater check is only a few LSB and ±1 LSB of quantisation matters. The same formula gives the amplifier's contribution: its last stage dissipating P_PA at r from Mhot gives about P_PA / (2π k r) less the same at Mref, for example 100 mW at 50 µm about 2 °C, 6 to 7 LSB at tt. The local spot settles in microseconds to milliseconds; the die in tens of milliseconds, which cancels. These numbers are estimates to be replaced by a measurement on silicon.
+The step is the dtrange bench's 0.29, 0.31 and 0.37 °C/LSB at ss_cold, tt and ff_hot (CI runs of d3ba954 and c427f07, the same figures). The heater is not part of the drawn core: place it within 10 µm of Mhot, on the side away from Mref, to get a check of several LSB; at 25 µm the heater check is only a few LSB and ±1 LSB of quantisation matters. The same formula gives the amplifier's contribution: its last stage dissipating P_PA at r from Mhot gives about P_PA / (2π k r) less the same at Mref, for example 100 mW at 50 µm about 2 °C, 6 to 7 LSB at tt. The local spot settles in microseconds to milliseconds; the die in tens of milliseconds, which cancels. These numbers are estimates to be replaced by a measurement on silicon.
 
 ## Electrical characteristics
 
