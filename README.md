@@ -75,8 +75,7 @@ The model's long records, `make model-linearity` and `make model-calib` on commi
 ### What stands on signoff/pending, and why
 
 - **crossings_vddsw_detect:** ptd_lgate's rail detector trips at a share of VDDD (76.5 % to 88.7 % over the crossings), so the row's window of 0.95 to 1.06 V cannot hold over VDDD 1.08 to 1.32 V without a reference of its own (doc/crossings.md).
-- **crossings_ret:** at ss, −40 °C, 3.6 V / 1.32 V the ret bench stops with 'timestep too small' on the write strobe's edge; a copy with the strobe 100 ns later met all four rows.
-- **crossings_whole:** the whole-circuit benches and dtrange have not been run at the crossings.
+- **crossings_whole:** `make crossings` on 24c7927 ran calib, r6 and dtrange at the six crossings as well as the blocks (doc/crossings.md, 351 CPU-minutes, 80 minutes wall): r6 and dtrange met every row at each, calib read N1 − N0 of 13 to 17 LSB with t_cal_us 331 at five, and at ss, −40 °C, 3.6 V / 1.32 V calib stopped with 'timestep too small' in the N1 search (505 us), so its two rows have no figure there. main and power are not run at the crossings (main is calib's job at tt; the power rows are stated at tt and ff_hot). The ret bench, which stopped at that crossing before, now runs through there with its rows met (its write strobe moved 100 ns).
 
 ### CI time
 

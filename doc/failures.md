@@ -59,6 +59,8 @@ CPU time of the offop bench (one `signoff sim ... offop` a corner, on the leaves
 
 `make crossings` ran each block's shortest bench once at six crossings of the specification's ranges (crossings/crossings.toml): ss at −40 °C with VDDA 3.6 V and VDDD 1.32 V, ff at 125 °C with 3.0 V and 1.08 V, and ss MOS with bcs passives and ff MOS with wcs passives at both temperature ends, at 3.3 V and 1.2 V. The run of commit a71bde6 on 2026-12-24 (54.6 CPU-minutes, 30 minutes wall on two cores) is in doc/crossings.md. These are its failures.
 
+**calib stopped at ss, −40 °C, 3.6 V and 1.32 V.** In `make crossings` on 24c7927 (calib, r6 and dtrange at the six crossings, six at a time) calib at ss_cold_hi stopped with 'timestep too small' at 505.0 us (step 6.25e-20 s, 'cause unrecorded'), in the N1 search that starts at 350 us; the calibration before it had ended with V0 high at 336 us (t_cal_us 331). The other five crossings ran through: t_cal_us 331 and N1 − N0 of 14, 17, 13, 17 and 15. The ret bench met a stop of the same kind at the same crossing (below), on a strobe edge; the node here is not named by ngspice and has not been found yet. Not fixed: the crossing's calib has no figure (signoff/pending, crossings_whole).
+
 **Rail detector outside its window at four crossings.** ptd_lgate's detector compares vddsw with VDDD and trips at a share of VDDD, and that share moves with process and temperature: 88.7% at ss, −40 °C and 76.5% at ff, 125 °C (det_pct, lgate bench). The vddsw_detect row holds a fixed 0.95 to 1.06 V, so det_v is 1.135 V at ss, −40 °C with VDDD 1.32 V, 0.850 V at ff, 125 °C with VDDD 1.08 V, 1.064 V at ss, −40 °C and 0.919 V at ff, 125 °C (both at 1.2 V). At the three corners of signoff/prithermdiff.toml the supply skew and the process skew cancel (ss_cold has VDDD 1.08 V and ff_hot 1.32 V); at the crossings they add. A threshold that scales with VDDD cannot hold that window over 1.08 to 1.32 V even without spread, because 0.95/1.08 (88%) is above 1.06/1.32 (80%); and the share's own spread of 12 points is about 145 mV at 1.2 V, wider than the 110 mV window. The detector needs a threshold that does not follow VDDD. Not fixed yet.
 
 **ret bench stopped at ss, −40 °C, 3.6 V and 1.32 V.** The transient stopped with 'timestep too small' at 45.0006 us (trouble with node xben.net1, the EN pin's kit buffer), 0.6 ns into the write strobe's 2 ns edge, so ret_write, ret_r3, ret_clear and ret_leakage were not measured at that crossing. The five reads and three R3 checks before it were right. A copy of that run's deck outside the project, with the strobe's edge (vwe and vv0we) moved from 45 us to 45.1 us and the R3 stress window ending at 44.9 us, ran through (101 s of CPU): write_errors 0, r3_flips 0, rst_errors 0, leak_na 0.0131 to 0.0140 nA. Moving the window's end alone still stopped at 45.0006 us. So the cell works at this crossing and the bench's strobe edge there is what ngspice cannot step through. Fix: benches/blocks/ret.sp now ends the stress at 44.9 us and raises the write strobes (vwe, vv0we) at 45.1 us. `signoff sim signoff/prithermdiff.toml ret --corner tt,ss_cold,ff_hot` gave write_errors 0, r3_flips 0, rst_errors 0 and leak_na up to 0.0325, 0.0145 and 2.981 nA, as in the CI run of c427f07; `signoff sim crossings/crossings.toml ret --corner ss_cold_hi,ff_hot_lo` ran through with the same zeros and 0.0140 and 2.433 nA.
