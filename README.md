@@ -21,34 +21,34 @@ prithermdiff is a differential temperature sensor IP for IHP SG13G2. It sits bes
 
 ## Results
 
-**Verdict of the last CI run:** on a clean clone of c427f07 with an empty HOME, `.ci/run` exited 0 in 3,722 s (62 minutes on 8 cores). Both configurations ended SIGNOFF PASS: signoff/ptd_core.toml (drc, lvs, pex, its rows and both of its planted faults), and signoff/prithermdiff.toml (52 of 52 spec items at tt, ss_cold and ff_hot, model, logic and flow included, and both of its planted faults). signoff/pending still holds the project's own items below, which gate nothing: three checks at the supply and temperature crossings. The figures below are that run's own (its build/signoff/prithermdiff/spec/values.csv, the run logs for the parts of a figure), unless a row names another run.
+**Verdict of the last CI run:** on a clean clone of 5f6d03a with an empty HOME, `.ci/run` exited 0 in 4,285 s (71 minutes on 8 cores, with three to four simulations of another clone sharing the cores for about 55 of them; see CI time). Both configurations ended SIGNOFF PASS: signoff/ptd_core.toml (drc, lvs, pex, its rows and both of its planted faults), and signoff/prithermdiff.toml (52 of 52 spec items at tt, ss_cold and ff_hot, model, logic and flow included, and both of its planted faults). signoff/pending still holds the project's own items below, which gate nothing: two items of the supply and temperature crossings. The figures below were read from the CI run of c427f07 (its build/signoff/prithermdiff/spec/values.csv, the run logs for the parts of a figure) and are the same to every digit shown in the run of 5f6d03a, which only moved the DC decks' solver settings, the ret bench's strobe and the benches' shared code; rows name the run.
 
 Every transistor bench runs ptd_core (the transducer pair, the mirrors, RL and both DACs) as its extracted layout, Magic's C-only extraction with each transducer's temperature offset written on every finger ("extracted" below); the other leaves run as their schematics with estimated wire loads, which is why sign-off's own table says "schematic". The logic runs as RTL in d_cosim in the whole-circuit benches, and as its synthesised kit cells in the power bench's second run. Each corner's figure is the worst over its values (segments, start-up cases or mismatch samples).
 
 | row (limit) | figure | tt | ss_cold | ff_hot | status, run |
 |---|---|---|---|---|---|
-| calibration time (≤ 400 us) | calib.t_cal_us | 331.0 | 331.0 | 331.0 | met, extracted (CI c427f07) |
-| function at every corner (10 to 25 LSB) | calib.dt_codes | 16 (N0 10, N1 26) | 17 (N0 11, N1 28) | 14 (N0 8, N1 22) | met, extracted (CI c427f07) |
-| function at typical (10 to 25 LSB) | main.dt_codes | 16 (N0 10, N1 26) | | | met, extracted (CI c427f07) |
-| active current at tt (≤ 50 uA) | power.iact_ua | 38.16 | | | met, extracted: VDDA 36.38, VDDD 0.60, logic cells 1.18 scaled from run 2 (CI c427f07) |
-| power-down current at ff_hot (≤ 1 uA) | power.ipd_ua | 0.0003 | | 0.0506 | met, extracted: VDDA 0.0354, VDDD 0.0152 at ff_hot, N0 read back after 44 us of power-down (CI c427f07) |
-| bias start-up (≤ 20 us) | startup.t_start_us | 6.2 to 10.0 | 9.4 to 12.3 | 4.2 to 8.8 | met, extracted (CI c427f07) |
-| trimmed offset, 20 samples (≤ 150 mV) | trim.resid_mv | 81.0 | 63.3 | 110.5 | met, extracted (CI c427f07) |
-| untrimmed offset, 20 samples (reported, mean ± 3 sigma) | trim.ito_c | −2.61 to 2.38 | −3.03 to 2.84 | −2.20 to 1.95 | reported (CI c427f07; −3.10 to 2.49, −3.61 to 3.06 and −2.56 to 1.91 in CI d3ba954, before ptd_mirror's off switches) |
-| sensitivity (≥ 0.25 V/°C) | sens.s_v_per_c | 0.292 | 0.263 | 0.325 | met, extracted (CI c427f07) |
-| linearity (≤ 5 %) | sens.lin_pct | 1.38 | 0.92 | 2.10 | met, extracted (CI c427f07) |
-| sensitivity over 2 °C (stretch, ≥ 0.5 V/°C) | sens.s2_v_per_c | 0.292 | 0.263 | 0.326 | missed, gates nothing (CI c427f07) |
-| dT range (≥ 10 °C) | dtrange.range_c | 15 | 15 | 15 | met, extracted (CI c427f07) |
-| dT step (0.2 to 0.5 °C/LSB) | dtrange.step_c | 0.294 to 0.333 | 0.278 to 0.313 | 0.357 to 0.385 | met, extracted (CI c427f07) |
-| output step of one LSB (≤ 250 mV) | dtrange.lsb_mv | 89.0 to 90.1 | 73.4 to 73.9 | 115.4 to 117.3 | met, extracted (CI c427f07) |
-| model against transistors (≤ 1 LSB) | model.err_lsb | 0 | 1 | 0 | met (no margin at ss_cold), model against extracted (CI c427f07) |
-| logic bench (0 failed checks) | logic.failures | 0 | | | met, RTL and gates (CI c427f07) |
+| calibration time (≤ 400 us) | calib.t_cal_us | 331.0 | 331.0 | 331.0 | met, extracted (CI c427f07 and 5f6d03a) |
+| function at every corner (10 to 25 LSB) | calib.dt_codes | 16 (N0 10, N1 26) | 17 (N0 11, N1 28) | 14 (N0 8, N1 22) | met, extracted (CI c427f07 and 5f6d03a) |
+| function at typical (10 to 25 LSB) | main.dt_codes | 16 (N0 10, N1 26) | | | met, extracted (CI c427f07 and 5f6d03a) |
+| active current at tt (≤ 50 uA) | power.iact_ua | 38.16 | | | met, extracted: VDDA 36.38, VDDD 0.60, logic cells 1.18 scaled from run 2 (CI c427f07 and 5f6d03a) |
+| power-down current at ff_hot (≤ 1 uA) | power.ipd_ua | 0.0003 | | 0.0506 | met, extracted: VDDA 0.0354, VDDD 0.0152 at ff_hot, N0 read back after 44 us of power-down (CI c427f07 and 5f6d03a) |
+| bias start-up (≤ 20 us) | startup.t_start_us | 6.2 to 10.0 | 9.4 to 12.3 | 4.2 to 8.8 | met, extracted (CI c427f07 and 5f6d03a) |
+| trimmed offset, 20 samples (≤ 150 mV) | trim.resid_mv | 81.0 | 63.3 | 110.5 | met, extracted (CI c427f07 and 5f6d03a) |
+| untrimmed offset, 20 samples (reported, mean ± 3 sigma) | trim.ito_c | −2.61 to 2.38 | −3.03 to 2.84 | −2.20 to 1.95 | reported (CI c427f07 and 5f6d03a; −3.10 to 2.49, −3.61 to 3.06 and −2.56 to 1.91 in CI d3ba954, before ptd_mirror's off switches) |
+| sensitivity (≥ 0.25 V/°C) | sens.s_v_per_c | 0.292 | 0.263 | 0.325 | met, extracted (CI c427f07 and 5f6d03a) |
+| linearity (≤ 5 %) | sens.lin_pct | 1.38 | 0.92 | 2.10 | met, extracted (CI c427f07 and 5f6d03a) |
+| sensitivity over 2 °C (stretch, ≥ 0.5 V/°C) | sens.s2_v_per_c | 0.292 | 0.263 | 0.326 | missed, gates nothing (CI c427f07 and 5f6d03a) |
+| dT range (≥ 10 °C) | dtrange.range_c | 15 | 15 | 15 | met, extracted (CI c427f07 and 5f6d03a) |
+| dT step (0.2 to 0.5 °C/LSB) | dtrange.step_c | 0.294 to 0.333 | 0.278 to 0.313 | 0.357 to 0.385 | met, extracted (CI c427f07 and 5f6d03a) |
+| output step of one LSB (≤ 250 mV) | dtrange.lsb_mv | 89.0 to 90.1 | 73.4 to 73.9 | 115.4 to 117.3 | met, extracted (CI c427f07 and 5f6d03a) |
+| model against transistors (≤ 1 LSB) | model.err_lsb | 0 | 1 | 0 | met (no margin at ss_cold), model against extracted (CI c427f07 and 5f6d03a) |
+| logic bench (0 failed checks) | logic.failures | 0 | | | met, RTL and gates (CI c427f07 and 5f6d03a) |
 | reset test (0 unknown outputs) | logic.x_outputs | 0 | | | met, RTL and gates (same run) |
-| routing violations after the stock flow (0) | flow.violations | 0 | | | met (CI c427f07) |
+| routing violations after the stock flow (0) | flow.violations | 0 | | | met (CI c427f07 and 5f6d03a) |
 | worst setup slack, slow and fast, 5 % derate (≥ 0 ns) | flow.setup_slack_ns | 47.877 | | | met (same run; 49.116 at the fast corner) |
 | worst hold slack, slow and fast, 5 % derate (≥ 0 ns) | flow.hold_slack_ns | 0.117 | | | met (same run; 0.277 at the slow corner) |
 
-The project's own rows, from the CI run of c427f07:
+The project's own rows, from the CI runs of c427f07 and 5f6d03a (the same figures):
 
 | row (limit) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -64,11 +64,11 @@ The project's own rows, from the CI run of c427f07:
 | header_drop (≤ 20 mV), vddsw_por_first (≥ 0 ns), alive_fall (≤ 1000 ns) | 3.4, 3.7, 29.6 | 5.2, 4.7, 29.3 | 2.9, 3.3, 33.8 |
 | off_state_op: the aon = 0 operating point without the transient fallback (1) | 1 | 1 | 1 (0, 0 and 1 in CI d3ba954, before ptd_mirror's five off switches) |
 
-Four planted faults, each a patch that sign-off applies to a copy and whose first lines say that it is a deliberate test bug: the layout slip (each DAC's centre slots both given to bit 0) caught by LVS, and ptd_bias's RB drawn twice too long (tests/faults/bias_rb_long.patch, which halves I_B and with it the model's S, I_LSB and d) caught by core_sensitivity, both in `signoff run signoff/ptd_core.toml` on c427f07 (SIGNOFF PASS, 4.4 CPU-minutes); ptd_ret's V0 capacitors on the wrong nodes caught by ret_v0_powerup (CI c427f07); the ninth hold re-reading lo_n (tests/faults/ninth_hold_lo.patch) caught by logic_bench with 148 failed checks (CI c427f07; ret_v0_powerup read 3 on each of the 20 samples).
+Four planted faults, each a patch that sign-off applies to a copy and whose first lines say that it is a deliberate test bug: the layout slip (each DAC's centre slots both given to bit 0) caught by LVS, and ptd_bias's RB drawn twice too long (tests/faults/bias_rb_long.patch, which halves I_B and with it the model's S, I_LSB and d) caught by core_sensitivity, both in `signoff run signoff/ptd_core.toml` on c427f07 (SIGNOFF PASS, 4.4 CPU-minutes); ptd_ret's V0 capacitors on the wrong nodes caught by ret_v0_powerup (CI c427f07 and 5f6d03a); the ninth hold re-reading lo_n (tests/faults/ninth_hold_lo.patch) caught by logic_bench with 148 failed checks (CI c427f07 and 5f6d03a; ret_v0_powerup read 3 on each of the 20 samples).
 
-The operating point at the null at tt (sens): vg 1.42 V, Mhot 0.956 uA, Mref 0.953 uA; out swings from 0.22 to 3.06 V. The window's half-width d is 86.8, 66.1 and 119.2 mV at tt, ss_cold and ff_hot (window bench, its own run). The noise estimate at the null (.noise of out from 1 Hz to 100 MHz, extracted core, the sens bench in CI c427f07; an estimate: ngspice has no periodic noise analysis) is 8.35, 7.61 and 9.05 mV rms at tt, ss_cold and ff_hot, 28.6, 29.0 and 27.8 m°C rms of Mhot.
+The operating point at the null at tt (sens): vg 1.42 V, Mhot 0.956 uA, Mref 0.953 uA; out swings from 0.22 to 3.06 V. The window's half-width d is 86.8, 66.1 and 119.2 mV at tt, ss_cold and ff_hot (window bench, its own run). The noise estimate at the null (.noise of out from 1 Hz to 100 MHz, extracted core, the sens bench in CI c427f07 and 5f6d03a; an estimate: ngspice has no periodic noise analysis) is 8.35, 7.61 and 9.05 mV rms at tt, ss_cold and ff_hot, 28.6, 29.0 and 27.8 m°C rms of Mhot.
 
-The datasheet, doc/datasheet.md, has the pins, timing, the tester's procedure with the heater and its thermal estimate, the area and the noise estimate; its electrical table (every row's min, typ and max over the three corners, and whether it is met), its noise table and its three plots (out against ΔT, N1 − N0 against ΔT from the model's records with the transistors' points, the trimmed residual of 20 samples a corner) are written by doc/datasheet.py (`make datasheet RUN=...`) from the CI run of c427f07 and the model's linearity records of 6e3dece.
+The datasheet, doc/datasheet.md, has the pins, timing, the tester's procedure with the heater and its thermal estimate, the area and the noise estimate; its electrical table (every row's min, typ and max over the three corners, and whether it is met), its noise table and its three plots (out against ΔT, N1 − N0 against ΔT from the model's records with the transistors' points, the trimmed residual of 20 samples a corner) are written by doc/datasheet.py (`make datasheet RUN=...`) from the CI run of 5f6d03a and the model's linearity records of 6e3dece.
 
 The model's long records, `make model-linearity` and `make model-calib` on commit 6e3dece (doc/model_linearity.txt, doc/model_calib.txt, doc/model.md): over ±15 °C in 0.1 °C steps N1 − N0 rises by 3.19, 3.48 and 2.75 LSB/°C at tt, ss_cold and ff_hot, with no falling step and its largest deviation from the best-fit line 1.21, 1.39 and 0.88 LSB; 200 calibrations a corner with mismatch draws (N0 at +3 °C, N1 at +8 °C) gave N1 − N0 of 15 to 17, 17 to 18 and 13 to 14 LSB, every one within 10 to 25 LSB and valid.
 
@@ -79,9 +79,11 @@ The model's long records, `make model-linearity` and `make model-calib` on commi
 
 ### CI time
 
-The last CI run (d3ba954) took 61.2 minutes and about 395 CPU-minutes on 8 cores; the one before (351aa75), with KLU and noopiter in the DC decks, 42.3 minutes and about 280 CPU-minutes. The latter went, roughly: the whole-circuit runs with the RTL in d_cosim (calib at three corners, main, power run 1 at tt and ff_hot, r6 at two corners) about 150 CPU-minutes, each 18 to 25 minutes of CPU; trim's 60 samples about 70; dtrange and sens about 45; the block benches, the power bench's cells-only run (9 minutes), the core's sign-off, the faults, synthesis and the unit tests the rest. That is over the 30 minutes aimed at: the drawn core's 2,700 extracted capacitors cost a third of each simulation's time, the Revision-2 analog side (29 more shifters, ptd_ret, clamps) more, and the whole-circuit decks had to keep a 50 ns maximum step and XSPICE's default trtol, because longer steps or trtol 7 made d_cosim's Icarus side meet a rejected analog step ('time reversal') or stop the run (doc/failures.md, CI time). The levers tried, with their measured effect, are in that table.
+The last CI run (5f6d03a) took 71.4 minutes (4,285 s) on 8 cores, but not alone: for about 55 of those minutes three to four ngspice runs of another clone (a calib at two corners and a power bench, one thread each) shared the machine, so its wall time overstates the CI's own. The run before it (c427f07) took 62 minutes alone. Both are over the 30 minutes aimed at.
 
-Where the CPU went in the run of d3ba954, from the run folders' times (one ngspice thread a run): trim's 60 samples 144 CPU-minutes (ss_cold's 190 to 290 s a sample), calib at three corners 63, dtrange about 47 (two processes a corner, ss_cold the longest at 25 minutes), power 42, main 22, sens 22, r6 13, the block benches about 30, and the rest synthesis, the core's sign-off, the faults and the unit tests. c427f07 adds the model bench (measured at 606, 687 and 423 s of CPU at tt, ss_cold and ff_hot, about 29 CPU-minutes), the flow (147 s of CPU, two router threads that signoff does not count), the logic bench (under 30 s) and the sens deck's noise analysis (about 15 s a corner), and its CI run took 62 minutes (3,722 s), still over the 30 aimed at; its per-bench times were not read out. The next lever, measured by the model bench but not yet taken into trim and dtrange: `option noopiter` skips ngspice's direct Newton pass, which fails at every operating point of the DC decks before gmin stepping solves it; on three ss_cold points it gave identical codes and out to seven digits in 252 s against 510 s (doc/failures.md). Trim and dtrange are about 190 of the CPU-minutes.
+Where the CPU goes, from the run folders' times of d3ba954 (one ngspice thread a run): trim's 60 samples 144 CPU-minutes (ss_cold's 190 to 290 s a sample), calib at three corners 63, dtrange about 47 (two processes a corner, ss_cold the longest at 25 minutes), power 42, main 22, sens 22, r6 13, the block benches about 30, and the rest synthesis, the core's sign-off, the faults and the unit tests; c427f07 added the model bench (about 29 CPU-minutes), the flow (147 s of CPU), the logic bench (under 30 s) and the sens deck's noise analysis (about 15 s a corner). The drawn core's 2,700 extracted capacitors cost a third of each simulation's time, the Revision-2 analog side more, and the whole-circuit decks keep a 50 ns maximum step and XSPICE's default trtol, because longer steps or trtol 7 made d_cosim's Icarus side meet a rejected analog step ('time reversal') or stop the run (doc/failures.md, CI time, where the levers tried are listed with their measured effect).
+
+Since 5f6d03a the DC decks skip ngspice's first Newton pass (`option noopiter` in benches/dc_pins.inc), which fails at every operating point before gmin stepping solves it: trim at ss_cold took 39.7 CPU-minutes for its 20 samples (about 119 s a sample, against 190 to 290 s), with every code the same, and dtrange at ss_cold 12.3 minutes of wall time and 24 CPU-minutes against 25 minutes, its lines byte for byte the same (`signoff sim` runs of each, doc/failures.md). The per-bench times of the CI run of 5f6d03a were not read out, and with the other clone's runs beside it they would not be its own.
 
 ## Layout of the core
 
@@ -109,7 +111,7 @@ The tests, as CI runs them (`.ci/run` installs what is missing and calls this):
 
     make test
 
-`make test` builds everything from source (xschem netlists, the RTL for the mixed-signal runs, synthesis of the logic to sg13g2 cells, the core's layout and its extraction with the transducers' offsets), runs the unit tests of the project's own measurement code, the project's own layout rules on the core and the top level's load check, then `signoff run` on each configuration (signoff/ptd_core.toml, then signoff/prithermdiff.toml), and prints signoff/pending. The project needs the `signoff` command (installed on this machine, read `signoff help`), ngspice 45 with XSPICE and Icarus (d_cosim), xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys, OpenVAF, OpenROAD with the flow scripts in $FLOW_HOME and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. The CI run of c427f07 ended SIGNOFF PASS on both configurations; signoff/pending still lists the project's own open items (the model's long records, the datasheet's generated parts, three crossings), which no check gates.
+`make test` builds everything from source (xschem netlists, the RTL for the mixed-signal runs, synthesis of the logic to sg13g2 cells, the core's layout and its extraction with the transducers' offsets), runs the unit tests of the project's own measurement code, the project's own layout rules on the core and the top level's load check, then `signoff run` on each configuration (signoff/ptd_core.toml, then signoff/prithermdiff.toml), and prints signoff/pending. The project needs the `signoff` command (installed on this machine, read `signoff help`), ngspice 45 with XSPICE and Icarus (d_cosim), xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys, OpenVAF, OpenROAD with the flow scripts in $FLOW_HOME and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. The CI run of 5f6d03a ended SIGNOFF PASS on both configurations; signoff/pending still lists the project's own open items (two of the crossings), which no check gates.
 
 The logic's own supply current, which the whole-circuit run with the RTL in d_cosim cannot give, is the power bench's second run: benches/power_logic.tcl simulates ptd_seq and ptd_search as their synthesised sg13g2 cells alone on vddsw (an ideal 1.2 V source for ptd_lgate's output, its drop ignored) over the wake and ten counting clocks, and scales the charge to one SEL = 0 search by the clocks that an Icarus run of the RTL counts in each phase (benches/power_logic_count.sv). The figure is scaled, not simulated over the whole search:
 

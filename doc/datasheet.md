@@ -99,9 +99,9 @@ The step is the dtrange bench's 0.29, 0.31 and 0.37 °C/LSB at ss_cold, tt and f
 
 ## Electrical characteristics
 
-<!-- electrical table: written by doc/datasheet.py from the CI run of c427f07; do not edit -->
+<!-- electrical table: written by doc/datasheet.py from the CI run of 5f6d03a; do not edit -->
 
-From the CI run of commit c427f07 (`.ci/run` on a clean clone): ptd_core as its extracted layout, the other leaves as schematics with estimated wire loads, the logic as RTL in d_cosim (the power bench's second run: its synthesised cells). Min and max are over every value of the three corners (tt, ss_cold, ff_hot) and their samples; typ is tt's value, or the median of tt's samples; for a row judged on mean ± 3 sigma, min and max are the worst bounds and typ is tt's mean. A blank typ means the row is measured at other corners only. Met compares min and max with the limit; a stretch row is a goal beyond the specification's limits.
+From the CI run of commit 5f6d03a (`.ci/run` on a clean clone): ptd_core as its extracted layout, the other leaves as schematics with estimated wire loads, the logic as RTL in d_cosim (the power bench's second run: its synthesised cells). Min and max are over every value of the three corners (tt, ss_cold, ff_hot) and their samples; typ is tt's value, or the median of tt's samples; for a row judged on mean ± 3 sigma, min and max are the worst bounds and typ is tt's mean. A blank typ means the row is measured at other corners only. Met compares min and max with the limit; a stretch row is a goal beyond the specification's limits.
 
 | row | figure | limit | min | typ | max | unit | met | corners | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -147,7 +147,7 @@ From the CI run of commit c427f07 (`.ci/run` on a clean clone): ptd_core as its 
 | ret_write | ret.write_errors | ≤ 0 | 0 | 0 | 0 |  | yes | tt, ss_cold, ff_hot | project |
 | ret_r3 | ret.r3_flips | ≤ 0 | 0 | 0 | 0 |  | yes | tt, ss_cold, ff_hot | project |
 | ret_clear | ret.rst_errors | ≤ 0 | 0 | 0 | 0 |  | yes | tt, ss_cold, ff_hot | project |
-| ret_leakage | ret.leak_na | ≤ 50 | 0.00901 | 0.0322 | 2.98 | nA | yes | tt, ss_cold, ff_hot | project |
+| ret_leakage | ret.leak_na | ≤ 50 | 0.00902 | 0.0322 | 2.98 | nA | yes | tt, ss_cold, ff_hot | project |
 | ret_v0_powerup | retpu.v0_ones | ≤ 0, 20 samples | 0 | 0 | 0 |  | yes | tt | project |
 | off_state_op | offop.op_direct | ≥ 1 | 1 | 1 | 1 |  | yes | tt, ss_cold, ff_hot | project |
 | bias_stability | bias_loop.loop_gain | ≤ 1 | 0.338 | 0.347 | 0.37 |  | yes | tt, ss_cold, ff_hot | project |
@@ -181,7 +181,7 @@ Active current (power bench, tt): both rails over the N0 search on transistors w
 
 **An estimate from .noise, not a measurement of the clocked circuit.** ngspice has no periodic noise analysis and its devices are silent in a transient, so the search's holds cannot show noise. The sens bench (CI run below) runs .noise on the sensing chain at the null of each corner, with the extracted core, from 1 Hz to 100 MHz (which holds the output node's pole), and refers the output noise to Mhot's temperature through the measured sensitivity:
 
-<!-- noise table: written by doc/datasheet.py from the CI run of c427f07; do not edit -->
+<!-- noise table: written by doc/datasheet.py from the CI run of 5f6d03a; do not edit -->
 
 | corner | out, 1 Hz to 100 MHz (µV rms) | referred to Mhot (m°C rms) |
 |---|---|---|
@@ -189,7 +189,7 @@ Active current (power bench, tt): both rails over the N0 search on transistors w
 | ss_cold | 7608 | 29.0 |
 | ff_hot | 9045 | 27.8 |
 
-(sens bench, CI run of c427f07)
+(sens bench, CI run of 5f6d03a)
 <!-- end of noise table -->
 
 One LSB moves the output by 73 to 117 mV (lsb_output_step), so this noise is a small share of a step, and of the window's half-width d (66 to 119 mV); most of it is the transducers' and mirrors' flicker noise, which the two searches of N0 and N1 see at different times.
@@ -208,7 +208,7 @@ The trimmed residual |out − VREF| of 20 mismatch samples at each corner (trim)
 
 ![trimmed residual](plots/trim_residual.png)
 
-The three plots and the tables above are written by doc/datasheet.py (`make datasheet RUN=path/build/signoff/prithermdiff`) from the CI run of c427f07 (its values.csv, the sens runs' sweep and noise lines, dtrange's points) and from the model's linearity records, doc/model/linearity.csv, written by `make model-linearity` on commit 6e3dece (doc/model_linearity.txt: 3.19, 3.48 and 2.75 LSB/°C at tt, ss_cold and ff_hot, no falling step). The model's records and the transistors' points come from different runs and commits; the analog netlist is the same in both.
+The three plots and the tables above are written by doc/datasheet.py (`make datasheet RUN=path/build/signoff/prithermdiff`) from the CI run of 5f6d03a (its values.csv, the sens runs' sweep and noise lines, dtrange's points) and from the model's linearity records, doc/model/linearity.csv, written by `make model-linearity` on commit 6e3dece (doc/model_linearity.txt: 3.19, 3.48 and 2.75 LSB/°C at tt, ss_cold and ff_hot, no falling step). The model's records and the transistors' points come from different runs and commits; the analog netlist is the same in both.
 
 The core's layout (`make layout-png`):
 

@@ -63,6 +63,8 @@ CPU time of the offop bench (one `signoff sim ... offop` a corner, on the leaves
 
 **Rail detector outside its window at four crossings.** ptd_lgate's detector compares vddsw with VDDD and trips at a share of VDDD, and that share moves with process and temperature: 88.7% at ss, −40 °C and 76.5% at ff, 125 °C (det_pct, lgate bench). The vddsw_detect row holds a fixed 0.95 to 1.06 V, so det_v is 1.135 V at ss, −40 °C with VDDD 1.32 V, 0.850 V at ff, 125 °C with VDDD 1.08 V, 1.064 V at ss, −40 °C and 0.919 V at ff, 125 °C (both at 1.2 V). At the three corners of signoff/prithermdiff.toml the supply skew and the process skew cancel (ss_cold has VDDD 1.08 V and ff_hot 1.32 V); at the crossings they add. A threshold that scales with VDDD cannot hold that window over 1.08 to 1.32 V even without spread, because 0.95/1.08 (88%) is above 1.06/1.32 (80%); and the share's own spread of 12 points is about 145 mV at 1.2 V, wider than the 110 mV window. The detector needs a threshold that does not follow VDDD. Not fixed yet.
 
+**Rail detector, attempt 1: a bandgap reference of its own (not taken into the product).** A copy of ptd_lgate with the detector replaced by a bandgap on VDDA (three pnpMPA of 1, 8 and 1 units, 0.51 uA a branch at tt, on only while en_h is high, a kick start-up switched off on the core's current, a divider to a threshold of 0.985 V DC at tt), an hv comparator of vddsw against it driving por_n, a timer that holds por_n until the reference settles and 38 mV of hysteresis once alive_h is high. On that copy `signoff sim signoff/prithermdiff.toml lgate` gave det_v 1.0048, 1.0095 and 1.0009 V at tt, ss_cold and ff_hot with every other lgate row met, and `signoff sim crossings/crossings.toml lgate` 0.993 to 1.015 V at the six crossings, all met; a scratch DC sweep of 30 mismatch seeds a corner gave a threshold sigma of about 11 mV. It draws 4.1 uA from VDDA at tt while awake (2.8 at ss_cold, 7.3 at ff_hot), and the power bench at tt on it gave active_current 41.76 uA against 38.16, met. It failed in the whole circuit: calib at ss_cold on it was voided by d_cosim, 'time reversal (8.001e-06 -> 7.974e-06) in Icarus Shim VPI' and again at 353 us, where por_n now rises 0.25 to 1.5 us after EN instead of 22 ns (calib at ff_hot met, N1 − N0 = 14; at tt an earlier form with a timer twice as long was voided the same way at 9.0 us, and met with the timer halved). So the detector's slow por_n edge lands on the logic's clock in d_cosim; the next attempt wants por_n released in step with the clock, or a faster edge at the vddsw side. The copy is not in the product, and the row stays listed (signoff/pending, crossings_vddsw_detect).
+
 **ret bench stopped at ss, −40 °C, 3.6 V and 1.32 V.** The transient stopped with 'timestep too small' at 45.0006 us (trouble with node xben.net1, the EN pin's kit buffer), 0.6 ns into the write strobe's 2 ns edge, so ret_write, ret_r3, ret_clear and ret_leakage were not measured at that crossing. The five reads and three R3 checks before it were right. A copy of that run's deck outside the project, with the strobe's edge (vwe and vv0we) moved from 45 us to 45.1 us and the R3 stress window ending at 44.9 us, ran through (101 s of CPU): write_errors 0, r3_flips 0, rst_errors 0, leak_na 0.0131 to 0.0140 nA. Moving the window's end alone still stopped at 45.0006 us. So the cell works at this crossing and the bench's strobe edge there is what ngspice cannot step through. Fix: benches/blocks/ret.sp now ends the stress at 44.9 us and raises the write strobes (vwe, vv0we) at 45.1 us. `signoff sim signoff/prithermdiff.toml ret --corner tt,ss_cold,ff_hot` gave write_errors 0, r3_flips 0, rst_errors 0 and leak_na up to 0.0325, 0.0145 and 2.981 nA, as in the CI run of c427f07; `signoff sim crossings/crossings.toml ret --corner ss_cold_hi,ff_hot_lo` ran through with the same zeros and 0.0140 and 2.433 nA.
 
 **Heater leakage not judged at the cold crossings.** At −40 °C the heater switch leaks 1.1e-5 to 1.9e-4 nA, and signoff takes such a lone value as a figure without its unit's prefix ('not measured'). The deck prints leak_na in nA, so crossings/crossings.toml now lists it in the heater bench's as_printed. Rerun after that change with `signoff sim crossings/crossings.toml heater --corner C` at each cold crossing: met, 1.29e-5, 1.07e-5 and 1.90e-4 nA. In signoff/prithermdiff.toml the row sees three corners at once and is judged on ff_hot's 10.3 nA.
