@@ -21,7 +21,7 @@ prithermdiff is a differential temperature sensor IP for IHP SG13G2. It sits bes
 
 ## Results
 
-**Verdict of the last CI run:** on a clean clone of 5f6d03a with an empty HOME, `.ci/run` exited 0 in 4,285 s (71 minutes on 8 cores, with three to four simulations of another clone sharing the cores for about 55 of them; see CI time). Both configurations ended SIGNOFF PASS: signoff/ptd_core.toml (drc, lvs, pex, its rows and both of its planted faults), and signoff/prithermdiff.toml (52 of 52 spec items at tt, ss_cold and ff_hot, model, logic and flow included, and both of its planted faults). signoff/pending still holds the project's own items below, which gate nothing: two items of the supply and temperature crossings. The figures below were read from the CI run of c427f07 (its build/signoff/prithermdiff/spec/values.csv, the run logs for the parts of a figure) and are the same to every digit shown in the run of 5f6d03a, which only moved the DC decks' solver settings, the ret bench's strobe and the benches' shared code; rows name the run.
+**Verdict of the last CI run:** on a clean clone of 680d562 (5f6d03a with docs and pending reasons only) with an empty HOME, `.ci/run` exited 0 in 3,131 s (52 minutes on 8 cores, alone on the machine), both configurations SIGNOFF PASS. The run of 5f6d03a before it also exited 0 with SIGNOFF PASS on both, in 4,285 s while sharing the cores (see CI time). Both configurations ended SIGNOFF PASS: signoff/ptd_core.toml (drc, lvs, pex, its rows and both of its planted faults), and signoff/prithermdiff.toml (52 of 52 spec items at tt, ss_cold and ff_hot, model, logic and flow included, and both of its planted faults). signoff/pending still holds the project's own items below, which gate nothing: two items of the supply and temperature crossings. The figures below were read from the CI run of c427f07 (its build/signoff/prithermdiff/spec/values.csv, the run logs for the parts of a figure) and are the same to every digit shown in the run of 5f6d03a, which only moved the DC decks' solver settings, the ret bench's strobe and the benches' shared code; rows name the run.
 
 Every transistor bench runs ptd_core (the transducer pair, the mirrors, RL and both DACs) as its extracted layout, Magic's C-only extraction with each transducer's temperature offset written on every finger ("extracted" below); the other leaves run as their schematics with estimated wire loads, which is why sign-off's own table says "schematic". The logic runs as RTL in d_cosim in the whole-circuit benches, and as its synthesised kit cells in the power bench's second run. Each corner's figure is the worst over its values (segments, start-up cases or mismatch samples).
 
@@ -79,7 +79,7 @@ The model's long records, `make model-linearity` and `make model-calib` on commi
 
 ### CI time
 
-The last CI run (5f6d03a) took 71.4 minutes (4,285 s) on 8 cores, but not alone: for about 55 of those minutes three to four ngspice runs of another clone (a calib at two corners and a power bench, one thread each) shared the machine, so its wall time overstates the CI's own. The run before it (c427f07) took 62 minutes alone. Both are over the 30 minutes aimed at.
+The last CI run (680d562, the DC decks with `noopiter`) took 52.2 minutes (3,131 s) on 8 cores alone on the machine, against 62 minutes for c427f07 without it. The one before (5f6d03a) took 71.4 minutes (4,285 s), but not alone: for about 55 of those minutes three to four ngspice runs of another clone (a calib at two corners and a power bench, one thread each) shared the machine, so its wall time overstates the CI's own. The run before it (c427f07) took 62 minutes alone. All are over the 30 minutes aimed at.
 
 Where the CPU goes, from the run folders' times of d3ba954 (one ngspice thread a run): trim's 60 samples 144 CPU-minutes (ss_cold's 190 to 290 s a sample), calib at three corners 63, dtrange about 47 (two processes a corner, ss_cold the longest at 25 minutes), power 42, main 22, sens 22, r6 13, the block benches about 30, and the rest synthesis, the core's sign-off, the faults and the unit tests; c427f07 added the model bench (about 29 CPU-minutes), the flow (147 s of CPU), the logic bench (under 30 s) and the sens deck's noise analysis (about 15 s a corner). The drawn core's 2,700 extracted capacitors cost a third of each simulation's time, the Revision-2 analog side more, and the whole-circuit decks keep a 50 ns maximum step and XSPICE's default trtol, because longer steps or trtol 7 made d_cosim's Icarus side meet a rejected analog step ('time reversal') or stop the run (doc/failures.md, CI time, where the levers tried are listed with their measured effect).
 
