@@ -50,6 +50,18 @@ proc limit_text {row} {
     return "reported"
 }
 
+# the value that BENCH printed for FIGURE at a crossing, or "no figure"
+proc printed {bench where figure} {
+    global figures
+    set value "no figure"
+    if {[dict exists $figures "$bench|$where"]} {
+        foreach pair [dict get $figures "$bench|$where"] {
+            if {[lindex $pair 0] eq $figure} { set value [lindex $pair 1] }
+        }
+    }
+    return $value
+}
+
 lassign [read_config $config] corners rows
 set corner_names {}
 foreach corner $corners { lappend corner_names [dict get $corner name] }
@@ -198,26 +210,14 @@ foreach bench $bench_order {
                         lappend misses "$name at $where: $status, $text"
                     }
                 } elseif {$bench in $zero_sample_benches && [dict exists $row samples]} {
-                    set figure [lindex [split [dict get $row figure] .] 1]
-                    set value "no figure"
-                    if {[dict exists $figures "$bench|$where"]} {
-                        foreach pair [dict get $figures "$bench|$where"] {
-                            if {[lindex $pair 0] eq $figure} { set value [lindex $pair 1] }
-                        }
-                    }
+                    set value [printed $bench $where [lindex [split [dict get $row figure] .] 1]]
                     if {$value eq "no figure"} { lappend missing "$name at $where" }
                     append line " $value nominal, not judged (0 samples) |"
                 } elseif {[dict exists $shared $name] && $where in [lindex [dict get $shared $name] 2]} {
                     # one line of signoff judged the row over every crossing of the run: met there
                     # means met at each; otherwise only the crossing it names has a verdict
                     lassign [dict get $shared $name] status named
-                    set figure [lindex [split [dict get $row figure] .] 1]
-                    set value "no figure"
-                    if {[dict exists $figures "$bench|$where"]} {
-                        foreach pair [dict get $figures "$bench|$where"] {
-                            if {[lindex $pair 0] eq $figure} { set value [lindex $pair 1] }
-                        }
-                    }
+                    set value [printed $bench $where [lindex [split [dict get $row figure] .] 1]]
                     if {[string match "met*" $status] && $value ne "no figure"} {
                         append line " $value, met (one verdict over the run's crossings) |"
                     } else {
