@@ -27,9 +27,7 @@ The analog side (3.0 to 3.6 V) runs only during a search. The 1.2 V logic sits o
 +-----------------------------------------------+       +----------------------------------+
 ```
 
-The leaf cells are xschem schematics (xschem/), drawn as circuit diagrams with the reason for each size beside its devices; pictures of them are in doc/leaves/. The core's layout:
-
-![ptd_core layout](ptd_core_layout.png)
+The leaf cells are xschem schematics (xschem/), drawn as circuit diagrams with the reason for each size beside its devices; pictures of them are in doc/leaves/.
 
 ## Pins
 
@@ -163,6 +161,10 @@ From the CI run of commit 5f6d03a (`.ci/run` on a clean clone): ptd_core as its 
 Every row was measured in that run.
 <!-- end of electrical table -->
 
+### Operating point
+
+At the null at tt (sens bench, extracted core, CI runs of c427f07 and 5f6d03a): vg 1.42 V, Mhot 0.956 µA, Mref 0.953 µA; out swings from 0.22 to 3.06 V. The window's half-width d is 86.8, 66.1 and 119.2 mV at tt, ss_cold and ff_hot (window bench, schematic, its own run).
+
 ### Power
 
 Active current (power bench, tt): both rails over the N0 search on transistors with the RTL in d_cosim, plus the logic cells' own current from the bench's second run, scaled from its wake and ten counting clocks to one search by the RTL's clock counts (a scaled figure, not a simulation of the whole search on cells). Power-down current (power bench, ff_hot): both rails over the last 10 µs of at least 20 µs of power-down, with N0 and V0 read back after the wake. Figures in the table (active_current, powerdown_current).
@@ -210,9 +212,50 @@ The trimmed residual |out − VREF| of 20 mismatch samples at each corner (trim)
 
 The three plots and the tables above are written by doc/datasheet.py (`make datasheet RUN=path/build/signoff/prithermdiff`) from the CI run of 5f6d03a (its values.csv, the sens runs' sweep and noise lines, dtrange's points) and from the model's linearity records, doc/model/linearity.csv, written by `make model-linearity` on commit 6e3dece (doc/model_linearity.txt: 3.19, 3.48 and 2.75 LSB/°C at tt, ss_cold and ff_hot, no falling step). The model's records and the transistors' points come from different runs and commits; the analog netlist is the same in both.
 
-The core's layout (`make layout-png`):
+## Layout
 
 ![ptd_core layout](ptd_core_layout.png)
+
+ptd_core (the transducer pair, the mirrors, RL and both DACs) is drawn by layout/ptd_core.tcl, a Magic script that places the kit's own device generators with the schematic's sizes and wires them straight: devices in rows, Metal2 stubs from each pin to Metal3 tracks in the channel between two rows, a tap band in every channel but the one where the NMOS rows meet the PMOS rows (VSS among the NMOS rows, VDDA among the PMOS rows), and Metal4 risers in one spine in the middle where the ports are labelled. Mhot sits at the block's left end and Mref at its right end, 441 um apart edge to edge (470 um between centres), each with a 10u/1u dummy finger on both sides and the same margins; the mirrors are single fingers in a common-centroid order with dummies at both ends; RL's 48 rhigh segments lie in the row between the NMOS and PMOS mirrors; each DAC's 127 units fill a 16 x 8 array inside a ring of dummy units, each bit's units in pairs mirrored about the array's centre (bit 0 beside the centre).
+
+    make layout     # build/layout/ptd_core.gds and the LVS schematic
+    make extract    # build/extracted/ptd_core.spice, then ptd_core_temps.spice with trise on Mhot and Mref
+    signoff run signoff/ptd_core.toml
+
+One run of `make layout extract` and `signoff run signoff/ptd_core.toml` on commit 41bd5ab (50 s on 8 cores, 135 s of CPU): drc, lvs and pex pass (no error in the kit's KLayout deck; 142 devices and 77 nets match after merging; the area is in the table above), and the extracted core's sensitivity at its null with the real bias (core_null bench) is 0.292, 0.263 and 0.325 V/°C at tt, ss_cold and ff_hot against 0.25 (against Mref's temperature −0.292, −0.263 and −0.325), with out − VREF at code 0 of −30.1, −17.6 and −40.7 mV. In the CI run of commit 351aa75 the core's configuration ended SIGNOFF PASS (drc, lvs, pex, its rows and the layout fault), and every transistor bench of signoff/prithermdiff.toml ran this extracted core.
+
+Two of the kit's rules are measured again by the project's own scripts, on top of the kit's deck that sign-off runs (`make layout-rules`, KLayout's Python module). layout/rule_lub.py takes the distance from every point of N+ active outside NWell to the nearest substrate tie (LU.b, 20 um); the kit's deck only asks that each N+ shape touch a tie grown by 20 um. layout/rule_widemetal.py measures the space in front of every edge of a wide line: M1.e and M1.f, Mn.e and Mn.f on Metal2 to Metal5, and TM2.bR, which the kit's deck runs only as a recommended rule. Each script's comment says where its definition of width and parallel run differs from the kit's. On commit 2f6afcb the core gives lub_violations = 0, with its farthest N+ point 7.865 um from a tie (50 N+ areas, 3 tie bands), and widemetal_violations = 0 (100 wide edges each on Metal1, Metal2 and Metal3, none on Metal4, Metal5 or TopMetal2). Their tests on small layouts that the test draws pass (`make test-layout-rules`, part of `make test-units`): 171 checks on commit 2f6afcb, and 173 on commit 2809208, which adds a run with no PDK_ROOT for each script.
+
+## Verification
+
+Four planted faults, each a patch that sign-off applies to a copy and whose first lines say that it is a deliberate test bug: the layout slip (tests/faults/layout_slip.patch: each DAC's centre slots both given to bit 0, so bit 0 is drawn with two units) caught by LVS in 9 s (`signoff run signoff/ptd_core.toml` on 2f6afcb), and ptd_bias's RB drawn twice too long (tests/faults/bias_rb_long.patch, which halves I_B and with it the model's S, I_LSB and d) caught by core_sensitivity, both in `signoff run signoff/ptd_core.toml` on c427f07 (SIGNOFF PASS, 4.4 CPU-minutes); ptd_ret's V0 capacitors on the wrong nodes caught by ret_v0_powerup (CI c427f07 and 5f6d03a); the ninth hold re-reading lo_n (tests/faults/ninth_hold_lo.patch) caught by logic_bench with 148 failed checks (CI c427f07 and 5f6d03a; ret_v0_powerup read 3 on each of the 20 samples).
+
+The logic's own supply current, which the whole-circuit run with the RTL in d_cosim cannot give, is the power bench's second run: benches/power_logic.tcl simulates ptd_seq and ptd_search as their synthesised sg13g2 cells alone on vddsw (an ideal 1.2 V source for ptd_lgate's output, its drop ignored) over the wake and ten counting clocks, and scales the charge to one SEL = 0 search by the clocks that an Icarus run of the RTL counts in each phase (benches/power_logic_count.sv). The figure is scaled, not simulated over the whole search:
+
+    make power-logic        # about 9 CPU-minutes at tt; prints ilogic_ua and its parts
+    make power-logic-full   # the whole search on the cells, which bounds the scaling: about 95 CPU-minutes, not in CI
+
+Runs of the bench on commits c9a42aa and 90a1e7a at tt (`signoff sim` of a scratch configuration holding it as a command bench) both gave ilogic_ua = 1.1809 uA: the wake 12.33 pC, 1.199 pC per counting clock over 311 counting clocks, 0.700 pC per sequencer clock over the 11 clocks of the write and readback, 333 clocks and 332.75 us from EN's rise to BUSY's fall, and 47.6 nA with the clock stopped; they took 548 and 566 s of ngspice CPU on a shared machine (56 and 71 s for the rail's ramp, 492 and 495 s for the wake and counting clocks). A reference at tighter tolerances reads the counting clock 2% lower, and a longer run over the first trial hold shows that the ten counting clocks kept miss the timer's carries and each hold's last two clocks, so the scaled figure is about 3% low, near 1.22 uA (doc/failures.md). `make power-logic-full` has not been run to the end: it was started only to check that its deck reads and takes its operating point, and stopped within two minutes of CPU.
+
+The model, the logic and the flow have make targets of their own besides sign-off's benches:
+
+    make model              # model/ptd_core.va with OpenVAF, and the search's RTL for d_cosim
+    make model-linearity    # N1 - N0 against dT over +-15 C in 0.1 C steps on the model (outside CI)
+    make model-calib        # 200 mismatch draws of a calibration on the model (outside CI)
+    make test-logic         # the logic bench by hand: the self-checking bench with the reset test
+    make flow               # the kit's stock ORFS flow on ptd_seq and ptd_search, slow and fast, 5 % derate
+    make leaf-png           # the leaves' pictures in doc/leaves (xschem's SVG export, rsvg-convert)
+    make datasheet RUN=<clone>/build/signoff/prithermdiff   # the datasheet's tables and plots from a CI run
+
+The model (doc/model.md) takes every parameter from block simulations at the corner on the extracted core, runs the search's RTL in d_cosim on it at seven ΔT points and compares N1 − N0 with the transistors' DC search at the same points. The logic bench (benches/logic.tcl) runs a self-checking SystemVerilog bench around a behavioural sensor (benches/logic/ptd_sensor.sv, also used by the power bench's clock count) and an Icarus reset test, each on the RTL and on the synthesised netlists with every flip-flop unknown at each wake. The flow script (flow/flow.tcl) leaves out the flow's `make lvs`, which fails as installed; signoff's own LVS serves the drawn core.
+
+## CI time
+
+The last CI run (680d562, the DC decks with `noopiter`) took 52.2 minutes (3,131 s) on 8 cores alone on the machine, against 62 minutes for c427f07 without it. The one before (5f6d03a) took 71.4 minutes (4,285 s), but not alone: for about 55 of those minutes three to four ngspice runs of another clone (a calib at two corners and a power bench, one thread each) shared the machine, so its wall time overstates the CI's own. The run before it (c427f07) took 62 minutes alone. All are over the 30 minutes aimed at.
+
+Where the CPU goes, from the run folders' times of d3ba954 (one ngspice thread a run): trim's 60 samples 144 CPU-minutes (ss_cold's 190 to 290 s a sample), calib at three corners 63, dtrange about 47 (two processes a corner, ss_cold the longest at 25 minutes), power 42, main 22, sens 22, r6 13, the block benches about 30, and the rest synthesis, the core's sign-off, the faults and the unit tests; c427f07 added the model bench (about 29 CPU-minutes), the flow (147 s of CPU), the logic bench (under 30 s) and the sens deck's noise analysis (about 15 s a corner). The drawn core's 2,700 extracted capacitors cost a third of each simulation's time, the Revision-2 analog side more, and the whole-circuit decks keep a 50 ns maximum step and XSPICE's default trtol, because longer steps or trtol 7 made d_cosim's Icarus side meet a rejected analog step ('time reversal') or stop the run (doc/failures.md, CI time, where the levers tried are listed with their measured effect).
+
+Since 5f6d03a the DC decks skip ngspice's first Newton pass (`option noopiter` in benches/dc_pins.inc), which fails at every operating point before gmin stepping solves it: trim at ss_cold took 39.7 CPU-minutes for its 20 samples (about 119 s a sample, against 190 to 290 s), with every code the same, and dtrange at ss_cold 12.3 minutes of wall time and 24 CPU-minutes against 25 minutes, its lines byte for byte the same (`signoff sim` runs of each, doc/failures.md). The per-bench times of the CI run of 5f6d03a were not read out, and with the other clone's runs beside it they would not be its own.
 
 ## Open items
 
