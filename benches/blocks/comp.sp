@@ -1,32 +1,35 @@
 * comp: ptd_comp's input offset with its threshold error, the inverter's crowbar, delay,
-* decisions at the window's input extremes, and the off state
+* decisions at the window's input extremes, and the off state. ptd_comp takes vbn from ptd_bias,
+* whose aon is the comparator's, as in ptd_sense; o_n drives its ptd_lsdn. The comparator's own
+* current is read in vicomp, apart from the bias's; ib_ua is the bias's I_B (M5's drain).
+* CPU time: about 5 s a run (signoff sim, one thread); 5.4 CPU-minutes for tt, ss_cold and ff_hot
+* with 20 mismatch samples each (63 runs)
 .include build/xschem/ptd_comp.spice
 
-* ---- BENCH FIXTURE (stands in for ptd_bias until it netlists) ----------------------------
-* I_B = Vt_PTAT / RB with RB = 5 rhigh units (w=1u l=10u), as the beta-multiplier's
-* n*Ut*ln(K)/RB would give: 1.0 uA at 27 C (tt), proportional to absolute temperature over
-* the rhigh spread; copied into a diode-connected NMOS unit (vbn).
-bptat np 0 v = 0.0747*(temper+273.15)/300.15
-vfix np r0 0
-xfrb1 r0 r1 0 rhigh w=1e-6 l=10e-6 m=1 b=0
-xfrb2 r1 r2 0 rhigh w=1e-6 l=10e-6 m=1 b=0
-xfrb3 r2 r3 0 rhigh w=1e-6 l=10e-6 m=1 b=0
-xfrb4 r3 r4 0 rhigh w=1e-6 l=10e-6 m=1 b=0
-xfrb5 r4 0 0 rhigh w=1e-6 l=10e-6 m=1 b=0
-ffn vdda vbn vfix 1
-xfmn vbn vbn 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
-* ---- end of bench fixture ---------------------------------------------------------------
+.include build/xschem/ptd_bias.spice
+.include build/xschem/ptd_lsdn.spice
+
+* the real bias, loaded by this comparator alone (its aon is the comparator's, as in ptd_sense)
+xbias vdda 0 aon vg vbn vbp vcn vcp ptd_bias
 
 vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+* the comparator's own supply current, apart from the bias's
+vicomp vdda vddc 0
+* tester's stimulus: inn at VREF, inp steps 50 mV either side of it for the delay
 vinn inn 0 {vdd/2}
 vinp inp 0 dc {vdd/2} pulse({vdd/2-0.05} {vdd/2+0.05} 20u 10n 10n 20u 40u)
 vaon aon 0 {vdd}
-xdut vdda 0 inp inn vbn aon o_n ptd_comp
-* o_n drives a down shifter's hv gate pair in use: about 5 fF
-co o_n 0 5f
+xdut vddc 0 inp inn vbn aon o_n ptd_comp
+* o_n drives its down-shifter, as in ptd_sense
+xld vdda vddd 0 o_n o_l ptd_lsdn
+* o_l, the shifter's output, drives a logic input: about 5 fF
+cl o_l 0 5f
 
 .control
 op
+let ib_ua = abs(@n.xbias.xm5.nsg13_hv_pmos[ids])*1e6
+echo "ib_ua = $&ib_ua"
 let vddv = v(vdda)
 let half = vddv/2
 let lo = half - 0.03
@@ -54,7 +57,7 @@ let xb = vos_v + $half + 100u
 set xa = $&xa
 set xb = $&xb
 dc vinp $xa $xb 0.2u
-let itot = -i(vdda) - i(vfix)
+let itot = i(vicomp)
 let iend = itot[0]
 if itot[length(itot)-1] > iend
   let iend = itot[length(itot)-1]
@@ -99,7 +102,7 @@ alter vaon dc = 0
 alter vinp dc = $lo01
 op
 let off_on_v = v(o_n)
-let ioff_na = (-i(vdda) - i(vfix))*1e9
+let ioff_na = i(vicomp)*1e9
 echo "off_o_n_v = $&off_on_v"
 echo "ioff_na = $&ioff_na"
 alter vaon dc = $vddv
