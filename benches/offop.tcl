@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
 # offop: the analog side's DC operating point in power-down (benches/blocks/offop.sp, ptd_analog
 # with aon = 0 and EN low). Prints op_direct = 1 when ngspice's op converged without its transient
-# fallback (read from ngspice's log, which the deck cannot see), and the supply currents of that op.
+# fallback (read from ngspice's log, which the deck cannot see), and the supply currents of that op
+# when every retention latch of ptd_ret holds a state in it. They are one DC state's currents, not
+# the power-down current, which is quoted from the power bench's transient only.
 # ngspice gets a time limit: at ss_cold the fallback ran for over 20 minutes. If the limit ends a
 # run whose log already shows the fallback, op_direct = 0 is printed and the currents are not.
 source [file join [file dirname [info script]] offop_calc.tcl]
@@ -55,4 +57,13 @@ if {$code == 124} {
 }
 if {$code != 0} { puts stderr "offop: ngspice exited with $code; see $logpath"; exit 1 }
 if {[catch {offop_read_file $logpath} result]} { puts stderr "offop: $result"; exit 1 }
+# a DC op does not know which state a latch holds: the op is taken only with every retention-latch
+# node within 10 % of VDDA of a rail (and each q opposite its qb); otherwise nothing is printed
+# as a figure and the run fails, naming the nodes
+set undecided [offop_undecided $result]
+if {[llength $undecided] > 0} {
+    foreach line $undecided { puts "offop: $line" }
+    puts stderr "offop: [llength $undecided] retention-latch nodes hold no state in this op (op_direct [dict get $result op_direct]); no figure is printed"
+    exit 1
+}
 foreach name {op_direct ioff_vdda_na ioff_vddd_na} { puts "$name = [dict get $result $name]" }

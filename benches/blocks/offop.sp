@@ -1,6 +1,9 @@
 * offop: DC operating point of ptd_analog powered down as on the chip (aon = 0, EN low)
 * Run by benches/offop.tcl, which adds the run's models and cells and reads ngspice's log for
-* the transient fallback (op_direct); the deck prints the supply currents of its op.
+* the transient fallback (op_direct); the deck prints the supply currents of its op and the
+* retention latches' levels. A DC op does not know which state a latch holds, so these are the
+* currents of one operating point, not the power-down current: that is quoted from the power
+* bench's transient only (power.ipd_ua).
 .include spice/ptd_analog.spice
 .include spice/ptd_sense.spice
 .param dta_hot = 0 dta_ref = 0
@@ -92,5 +95,45 @@ let ioff_vdda_na = -i(vdda)*1e9
 let ioff_vddd_na = -i(vddd)*1e9
 echo "ioff_vdda_na = $&ioff_vdda_na"
 echo "ioff_vddd_na = $&ioff_vddd_na"
+* the retention latches' nodes (ptd_ret: each q and its qb) and VDDA, their supply: the op's
+* currents mean something only with every latch in a state, which benches/offop.tcl checks
+let vdda_v = v(vdda)
+echo "vdda_v = $&vdda_v"
+let ret_q7_v = v(xa.q7_h)
+echo "ret_q7_v = $&ret_q7_v"
+let ret_qb7_v = v(xa.xret.qb7)
+echo "ret_qb7_v = $&ret_qb7_v"
+let ret_q6_v = v(xa.q6_h)
+echo "ret_q6_v = $&ret_q6_v"
+let ret_qb6_v = v(xa.xret.qb6)
+echo "ret_qb6_v = $&ret_qb6_v"
+let ret_q5_v = v(xa.q5_h)
+echo "ret_q5_v = $&ret_q5_v"
+let ret_qb5_v = v(xa.xret.qb5)
+echo "ret_qb5_v = $&ret_qb5_v"
+let ret_q4_v = v(xa.q4_h)
+echo "ret_q4_v = $&ret_q4_v"
+let ret_qb4_v = v(xa.xret.qb4)
+echo "ret_qb4_v = $&ret_qb4_v"
+let ret_q3_v = v(xa.q3_h)
+echo "ret_q3_v = $&ret_q3_v"
+let ret_qb3_v = v(xa.xret.qb3)
+echo "ret_qb3_v = $&ret_qb3_v"
+let ret_q2_v = v(xa.q2_h)
+echo "ret_q2_v = $&ret_q2_v"
+let ret_qb2_v = v(xa.xret.qb2)
+echo "ret_qb2_v = $&ret_qb2_v"
+let ret_q1_v = v(xa.q1_h)
+echo "ret_q1_v = $&ret_q1_v"
+let ret_qb1_v = v(xa.xret.qb1)
+echo "ret_qb1_v = $&ret_qb1_v"
+let ret_q0_v = v(xa.q0_h)
+echo "ret_q0_v = $&ret_q0_v"
+let ret_qb0_v = v(xa.xret.qb0)
+echo "ret_qb0_v = $&ret_qb0_v"
+let ret_v0q_v = v(xa.v0q_h)
+echo "ret_v0q_v = $&ret_v0q_v"
+let ret_v0qb_v = v(xa.xret.v0qb)
+echo "ret_v0qb_v = $&ret_v0qb_v"
 .endc
 .end

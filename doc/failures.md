@@ -26,9 +26,9 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 
 **Port order after a second read_slang.** Reading the second module in the same Yosys session reordered its ports. syn/synth.tcl starts one Yosys per module and records the RTL's port order, and the SPICE writer checks it against the netlist.
 
-**Off-state operating point.** With aon = 0 the DC operating point of the analog side fails gmin and source stepping and converges only through ngspice's transient fallback (signoff notes it on the startup bench). The offop bench (benches/offop.tcl on benches/blocks/offop.sp: ptd_analog with EN and HEAT low, RST_N high, every logic-side input at 0 V through 2 kOhm, both supplies on) shows it at tt (47 s of CPU) and at ss_cold, where the fallback ran for over 20 minutes and was stopped; at ff_hot, where leakage is large, the op converged by gmin stepping. Two ops of the same deck, one with a 1 GOhm shunt on every node (`option rshunt=1e9`, which converges directly) and one without, moved 131 nodes by more than 20 mV; read against the circuit with aon = 0, the nodes held only by leakage are: in ptd_bias the start-up chain's su1, su2, su3 (between PMOS that are all off) and vgs (M12 and M13 with no current); in ptd_comp n1, t, ts and ys (the OTA's diode and tail and both switch stacks, off with vbn and aon at 0); in ptd_window nsp and nsn (between each current source and its switch); in ptd_mirror ah, ar, bh, br (between the off mirror devices and the off cascodes) and sref with an and bn below it; in ptd_pair tail and tb; in ptd_dac the 14 steering nodes d0-d6, held near |Vtp| only by the dump switch's subthreshold current; in ptd_lgate pn and sx (between two off devices each); in ptd_lsdn z, which sits at -0.10 V with its supply vddsw at 0. Fixed in the leaves that could change: 0.5u/0.5u switches on each node, on when aon = 0 (ptd_bias Mc8 to VSS, Mc9-Mc11 to VDDA; ptd_comp MPn1, MPt, MPts, MPys to VDDA; ptd_window MPo to VDDA and MNo to VSS). That is not enough: with them the op still falls back at tt and ss_cold (offop: op_direct 0 at both, 1 at ff_hot; the ss_cold fallback now finishes, in 246 to 254 s of CPU). Trials on a copy of the netlist (one op at tt each, 12 to 76 s of CPU, with the first form of the bias fix below) found the nodes that decide it: the leaf switches with five 0.5u/0.5u PMOS in ptd_mirror, ah, ar, bh, br and sref to VDDA gated by aon (sref high turns Mn1 and Mn2 on and grounds an and bn), converge by gmin stepping; the leaf switches with the pair's tail and tb grounded (through an inverter of aon), or with the DACs' 14 d nodes grounded, still fall back. With the leaves as they are now and those five PMOS added to a copy of the extracted core's netlist, offop's deck converges by gmin stepping at all three corners (15, 33 and 16 s of CPU at tt, ss_cold and ff_hot), drawing 0.034, 0.0009 and 38.4 nA from VDDA and 0.066, 0.0027 and 15.2 nA from VDDD. The fallback's own figures are no DC state: at tt it gave 17.7 nA from VDDA where the converged op gives 0.034 nA. ptd_mirror is drawn in the core's layout, so the row off_state_op stays open until those five devices are added there (the pair's tail and tb and the DACs' d nodes then still rest on leakage, and want switches too when the core is redrawn). The added switches cost no power-down current worth counting: offop at ff_hot (a converged op) gives 37.6 nA from VDDA and 15.2 nA from VDDD, against 39.9 and 15.2 nA before them; each comparator's off current at ff_hot rose from 0.080 to 0.194 nA (comp bench), as its switch stacks now stand across VDDA as single devices.
+**Off-state operating point.** With aon = 0 the DC operating point of the analog side fails gmin and source stepping and converges only through ngspice's transient fallback (signoff notes it on the startup bench). The offop bench (benches/offop.tcl on benches/blocks/offop.sp: ptd_analog with EN and HEAT low, RST_N high, every logic-side input at 0 V through 2 kOhm, both supplies on) shows it at tt (47 s of CPU) and at ss_cold, where the fallback ran for over 20 minutes and was stopped; at ff_hot, where leakage is large, the op converged by gmin stepping. Two ops of the same deck, one with a 1 GOhm shunt on every node (`option rshunt=1e9`, which converges directly) and one without, moved 131 nodes by more than 20 mV; read against the circuit with aon = 0, the nodes held only by leakage are: in ptd_bias the start-up chain's su1, su2, su3 (between PMOS that are all off) and vgs (M12 and M13 with no current); in ptd_comp n1, t, ts and ys (the OTA's diode and tail and both switch stacks, off with vbn and aon at 0); in ptd_window nsp and nsn (between each current source and its switch); in ptd_mirror ah, ar, bh, br (between the off mirror devices and the off cascodes) and sref with an and bn below it; in ptd_pair tail and tb; in ptd_dac the 14 steering nodes d0-d6, held near |Vtp| only by the dump switch's subthreshold current; in ptd_lgate pn and sx (between two off devices each); in ptd_lsdn z, which sits at -0.10 V with its supply vddsw at 0. Fixed in the leaves that could change: 0.5u/0.5u switches on each node, on when aon = 0 (ptd_bias Mc8 to VSS, Mc9-Mc11 to VDDA; ptd_comp MPn1, MPt, MPts, MPys to VDDA; ptd_window MPo to VDDA and MNo to VSS). That is not enough: with them the op still falls back at tt and ss_cold (offop: op_direct 0 at both, 1 at ff_hot; the ss_cold fallback now finishes, in 246 to 254 s of CPU). Trials on a copy of the netlist (one op at tt each, 12 to 76 s of CPU, with the first form of the bias fix below) found the nodes that decide it: the leaf switches with five 0.5u/0.5u PMOS in ptd_mirror, ah, ar, bh, br and sref to VDDA gated by aon (sref high turns Mn1 and Mn2 on and grounds an and bn), converge by gmin stepping; the leaf switches with the pair's tail and tb grounded (through an inverter of aon), or with the DACs' 14 d nodes grounded, still fall back. With the leaves as they are now and those five PMOS added to a copy of the extracted core's netlist, offop's deck converges by gmin stepping at all three corners (15, 33 and 16 s of CPU at tt, ss_cold and ff_hot); the op's currents are 0.034, 0.0009 and 38.4 nA from VDDA and 0.066, 0.0027 and 15.2 nA from VDDD (one DC state, not the power-down current, which is quoted from the power bench's transient). The fallback's own figures are no DC state: at tt it gave 17.7 nA from VDDA where the converged op gives 0.034 nA. ptd_mirror is drawn in the core's layout, so the row off_state_op stays open until those five devices are added there (the pair's tail and tb and the DACs' d nodes then still rest on leakage, and want switches too when the core is redrawn). The added switches change the off-state op's currents little: offop at ff_hot (a converged op) gives 37.6 nA from VDDA and 15.2 nA from VDDD, against 39.9 and 15.2 nA before them; each comparator's off current at ff_hot rose from 0.080 to 0.194 nA (comp bench), as its switch stacks now stand across VDDA as single devices.
 
-**Off-state operating point, closed in the drawn core.** The five 0.5u/0.5u hv PMOS (Mk3-Mk7: ah, bh, ar, br and sref to VDDA while aon is low) are now in xschem/ptd_mirror.sch and in the core's layout (layout/ptd_core.tcl: one row of seven off switches with Mk1 and Mk2, beside the PMOS mirror; the block's outline and area did not change, 1.0863e5 um2). signoff/ptd_core.toml: DRC clean, LVS match, SIGNOFF PASS. offop on the new extraction (`signoff sim ... offop`, one run a corner): op_direct 1 at tt, ss_cold and ff_hot, with 0.034, 0.0009 and 38.4 nA from VDDA and 0.066, 0.0027 and 15.2 nA from VDDD, as in the trial on the copy. The pair's tail and tb and the DACs' steering nodes still rest on leakage in power-down; the op converges without them.
+**Off-state operating point, closed in the drawn core.** The five 0.5u/0.5u hv PMOS (Mk3-Mk7: ah, bh, ar, br and sref to VDDA while aon is low) are now in xschem/ptd_mirror.sch and in the core's layout (layout/ptd_core.tcl: one row of seven off switches with Mk1 and Mk2, beside the PMOS mirror; the block's outline and area did not change, 1.0863e5 um2). signoff/ptd_core.toml: DRC clean, LVS match, SIGNOFF PASS. offop on the new extraction (`signoff sim ... offop`, one run a corner): op_direct 1 at tt, ss_cold and ff_hot, with op currents of 0.034, 0.0009 and 38.4 nA from VDDA and 0.066, 0.0027 and 15.2 nA from VDDD, as in the trial on the copy. The pair's tail and tb and the DACs' steering nodes still rest on leakage in power-down; the op converges without them.
 
 CPU time of the offop bench (one `signoff sim ... offop` a corner, on the leaves with the switches): 66 s at tt and 246 s at ss_cold (both through the fallback), 25 s at ff_hot (gmin stepping); about 6 CPU-minutes a CI run while the fallback stays, about 1 once ptd_mirror has its switches (15 to 33 s a corner in the trial above). The bench gives ngspice 300 s: a run that the limit ends after the fallback has begun prints op_direct = 0 and no currents, and one that it ends before fails. Rows re-run after the change, each at the corners named, against the same bench on the leaves before it: startup (tt 6.24 and 9.96 us, 137 s of CPU; ss_cold 9.43 and 12.29 us, 167 s; ff_hot 4.16 and 8.77 us, 109 s; before 7.2 and 9.6, 10.4 and 12.3, 5.2 and 8.6 us), window (d 86.8, 66.1 and 119.2 mV at tt, ss_cold and ff_hot, the same to 0.1 uV; about 1 s each), comp with 20 samples (3 sigma offset -9.47 to +8.43 mV at tt and -9.48 to +8.51 mV at ff_hot, the same; crowbar 0.354 and 0.417 uA; 34 and 31 s), heater (19.1 mW, leakage 0.0065 nA at tt; leaf unchanged), bias_loop (0.347, 0.338 and 0.3705 at tt, ss_cold and ff_hot, the same) and sens at tt (s_v_per_c 0.29206, lin_pct 1.3751, as before; 266 s of CPU) and at ff_hot (0.32512 and 2.0918, against 0.325 and 2.09 in the README's run; 261 s). Not re-run: sens at ss_cold, heater at ss_cold and ff_hot (its leaf is unchanged), the whole-circuit benches.
 
@@ -97,6 +97,10 @@ Two runs outside `make crossings` check figures that it gave from too few sample
 **Time reversal in d_cosim with long analog steps.** With XSPICE's trtol at 1, KLU and a 500 ns maximum step, calib at tt printed 'Error: time reversal ... in Icarus Shim VPI' at 8 us and from 328 to 334 us, where the analog solver rejected a step after the Icarus side had already run to its end, and stopped with 'timestep too small' at 353.002 us. The same deck with the 50 ns output step as its maximum ran 0 to 360 us with no reversal and no stop (x_dbgb, with Sparse 1.3). The whole-circuit decks keep the 50 ns maximum step.
 
 **Singular-matrix warnings read as a failed op.** The first reading of offop's log failed every run that printed 'singular matrix', but ngspice prints that as a warning inside gmin stepping and goes on. benches/offop_calc.tcl now fails on errors, an aborted op, a failed transient op and a missing or NaN current only; op_direct is 0 whenever source stepping failed or the transient op started. Its tests (tests/test_offop.tcl, 24 checks on logs in tests/cases/offop_*.log, 4 s) cover both outcomes, a fallback line inside another line, and garbled, cut, NaN, doubled, missing and empty logs; five of them run the bench itself with a stand-in for ngspice that prints a case log and hangs, under a 2 s limit.
+
+**A metastable off-state operating point.** At ff, −40 °C, VDDA 3.6 V (`signoff sim signoff/prithermdiff.toml offop --corner ff_hot --at temp=-40`, 30 s of CPU) the op converged by gmin stepping (op_direct 1) onto the metastable point of N0's eight retention latches (ptd_ret): each q and its qb at 1.211 V, with 165.4 uA from VDDA against 38.4 nA at ff_hot; the skewed V0 latch held 0. Cause: a DC op does not know which state a latch holds, and with q and qb alike it may settle where the latch's inverters cross, a point no latch stays at. Fix: the deck prints VDDA and each latch's q and qb (18 nodes), and benches/offop.tcl prints op_direct and the currents only when every node is within 10 % of VDDA of a rail and each q is opposite its qb; otherwise it names the nodes and exits 1, so the run has no figure. Tests in tests/test_offop.tcl (42 checks, 4 s; cases offop_latch_*.log: a node at mid-rail, all at rails, 9 % and 11 % of VDDA from each rail, q and qb at one rail, a garbled or missing level or VDDA; offop_metastable.log is the log of the run above). The same run now ends with 'offop: 16 retention-latch nodes hold no state in this op (op_direct 1)' and no figure; at tt, ss_cold and ff_hot every latch sits at a rail (N0 = 0, V0 = 0) and offop gives op_direct 1 as before (64 s of CPU for the three). The op's currents are one DC state's, never the power-down current, which is quoted from the power bench's transient.
+
+**Comparator bench on an ideal bias.** benches/blocks/comp.sp biased ptd_comp from a B-source PTAT voltage and an F-source copy that stood in for ptd_bias (about 0.59 uA at ss_cold against ptd_bias's 0.54 uA). The bench now takes vbn from ptd_bias (aon shared, as in ptd_sense), drives ptd_lsdn from o_n, and reads the comparator's own current in a 0 V source. `signoff sim signoff/prithermdiff.toml comp --corner tt,ss_cold,ff_hot -j 2` (20 samples a corner, 63 runs, 5.4 CPU-minutes): 3-sigma offset -5.93 to +7.71 mV at tt, -5.94 to +7.77 at ss_cold, -5.86 to +7.58 at ff_hot; crowbar 0.352, 0.245 and 0.416 uA; no wrong decision; I_B 1.007, 0.525 and 2.347 uA. The nominal figures are those of the fixture to within 1 % (vos 0.025 mV at each corner, crowbar 0.354, 0.246 and 0.417 uA before). The offset's 3-sigma span moved from -9.47..+8.43 mV because the bias and shifter add mismatched devices ahead of the comparator's, so with the same seeds each sample draws other values: 100 samples at tt on ptd_bias give sigma 2.44 mV (-7.12 to +7.50 mV), the 20 give 2.27 mV and the fixture's 20 gave about 2.98 mV.
 
 **Looser simulator tolerances.** reltol 1e-3 (with abstol 1e-10 and vntol 1e-5) ran the mixed-signal deck three times faster but stopped on 'timestep too small' at 101 us; reltol 3e-4 failed its operating point. The benches keep reltol 1e-4 and only raise XSPICE's trtol from 1 back to 7.
 
