@@ -100,7 +100,7 @@ Two runs outside `make crossings` check figures that it gave from too few sample
 
 **A metastable off-state operating point.** At ff, −40 °C, VDDA 3.6 V (`signoff sim signoff/prithermdiff.toml offop --corner ff_hot --at temp=-40`, 30 s of CPU) the op converged by gmin stepping (op_direct 1) onto the metastable point of N0's eight retention latches (ptd_ret): each q and its qb at 1.211 V, with 165.4 uA from VDDA against 38.4 nA at ff_hot; the skewed V0 latch held 0. Cause: a DC op does not know which state a latch holds, and with q and qb alike it may settle where the latch's inverters cross, a point no latch stays at. Fix: the deck prints VDDA and each latch's q and qb (18 nodes), and benches/offop.tcl prints op_direct and the currents only when every node is within 10 % of VDDA of a rail and each q is opposite its qb; otherwise it names the nodes and exits 1, so the run has no figure. Tests in tests/test_offop.tcl (42 checks, 4 s; cases offop_latch_*.log: a node at mid-rail, all at rails, 9 % and 11 % of VDDA from each rail, q and qb at one rail, a garbled or missing level or VDDA; offop_metastable.log is the log of the run above). The same run now ends with 'offop: 16 retention-latch nodes hold no state in this op (op_direct 1)' and no figure; at tt, ss_cold and ff_hot every latch sits at a rail (N0 = 0, V0 = 0) and offop gives op_direct 1 as before (64 s of CPU for the three). The op's currents are one DC state's, never the power-down current, which is quoted from the power bench's transient.
 
-**Comparator bench on an ideal bias.** benches/blocks/comp.sp biased ptd_comp from a B-source PTAT voltage and an F-source copy that stood in for ptd_bias (about 0.59 uA at ss_cold against ptd_bias's 0.54 uA). The bench now takes vbn from ptd_bias (aon shared, as in ptd_sense), drives ptd_lsdn from o_n, and reads the comparator's own current in a 0 V source. `signoff sim signoff/prithermdiff.toml comp --corner tt,ss_cold,ff_hot -j 2` (20 samples a corner, 63 runs, 5.4 CPU-minutes): 3-sigma offset -5.93 to +7.71 mV at tt, -5.94 to +7.77 at ss_cold, -5.86 to +7.58 at ff_hot; crowbar 0.352, 0.245 and 0.416 uA; no wrong decision; I_B 1.007, 0.525 and 2.347 uA. The nominal figures are those of the fixture to within 1 % (vos 0.025 mV at each corner, crowbar 0.354, 0.246 and 0.417 uA before). The offset's 3-sigma span moved from -9.47..+8.43 mV because the bias and shifter add mismatched devices ahead of the comparator's, so with the same seeds each sample draws other values: 100 samples at tt on ptd_bias give sigma 2.44 mV (-7.12 to +7.50 mV), the 20 give 2.27 mV and the fixture's 20 gave about 2.98 mV.
+**Comparator bench on an ideal bias.** benches/blocks/comp.sp biased ptd_comp from a B-source PTAT voltage and an F-source copy that stood in for ptd_bias (about 0.59 uA at ss_cold against ptd_bias's 0.54 uA). The bench now takes vbn from ptd_bias (aon shared, as in ptd_sense), drives ptd_lsdn from o_n, and reads the comparator's own current in a 0 V source. `signoff sim signoff/prithermdiff.toml comp --corner tt,ss_cold,ff_hot -j 2` (20 samples a corner, 63 runs, 5.4 CPU-minutes): 3-sigma offset -5.93 to +7.71 mV at tt, -5.94 to +7.77 at ss_cold, -5.86 to +7.58 at ff_hot; crowbar 0.352, 0.245 and 0.416 uA; no wrong decision; I_B 1.007, 0.525 and 2.347 uA. The nominal figures are those of the fixture to within 1 % (vos 0.025 mV at each corner, crowbar 0.354, 0.246 and 0.417 uA before). The offset's 3-sigma span moved from -9.47..+8.43 mV (the fixture's deck re-run at tt gives that again) because the two decks hold different mismatched devices, so with the same seeds the comparator's devices draw other values: sample by sample the offsets are unrelated (sample 5: -0.92 mV on the fixture, +5.02 mV on ptd_bias). 100 samples at tt on ptd_bias (`--samples 100`, 9.6 CPU-minutes) give sigma 2.44 mV and a 3-sigma span of -7.12 to +7.50 mV; the 20 give 2.27 mV, the fixture's 20 about 2.98 mV.
 
 **Looser simulator tolerances.** reltol 1e-3 (with abstol 1e-10 and vntol 1e-5) ran the mixed-signal deck three times faster but stopped on 'timestep too small' at 101 us; reltol 3e-4 failed its operating point. The benches keep reltol 1e-4 and only raise XSPICE's trtol from 1 back to 7.
 
