@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed three times before and during the design, each time by reviewers who had no part
 in it and worked concrete cases through it by reading, without simulating: the plan's review (findings
-1 to 13), a second review of the plan (cases S1 to S3), and the review of Revision 2, which moved every
-flip-flop behind the EN-switched header and N0, V0 into hv latches (R1 to R9). Each finding was adopted.
+1 to 13), a second review of the plan (cases S1 to S3), the review of Revision 2, which moved every
+flip-flop behind the EN-switched header and N0, V0 into hv latches (R1 to R9), and the review of
+Revision 3, the drawn leaves and the ideal sources left in the benches (T1 to T4). Each finding was
+adopted; T1 to T3 are still open (their rows say why).
 The table gives each failing case, its severity, the fix (or the reason for none), the test or run that
 covers it and the result. Results name their bench; the figures of the whole-circuit and sample benches
 are those of the CI run that the README's results table names, the block benches' those of the run named
@@ -196,3 +198,44 @@ in the row.
      - Every buffer that stands for a logic cell sits on vddsw; the tester's drivers on its own rail.
      - benches/cosim_harness.spice; power's VDDD figure in power-down.
      - power.ipd_ua's VDDD part (README).
+   * - T1
+     - Once ptd_bias runs extracted, Magic renumbers its devices: startup.sp's probe of the injector
+       (``@n.xbias.xmsi...``), window.sp's ``@n.xbias.xm5...`` and bias_loop.tcl's search for the devices
+       on n1 find nothing, and bias_startup (locked) and bias_stability lose their figures.
+     - high
+     - Benches of a drawn cell probe nets, which keep their names, or read a device map written at
+       extraction (as layout/temps.tcl does for the transducers).
+     - startup, bias_loop and window on the extracted ptd_bias at three corners, before its [[cell]] lands.
+     - Open: ptd_bias is not drawn yet (it is one of the drawn leaves of Revision 3's second part), so
+       the benches still run its schematic, whose device names they probe correctly today.
+   * - T2
+     - The plan's budget for the window's half-width d (70 to 120 mV) misses at ss_cold: 66.1 mV there
+       (86.8 at tt, 119.2 at ff_hot); the rows that d serves are met.
+     - medium
+     - d follows its needs: 2d − step ≥ 40 mV at each corner (d ≥ 57 mV at ss_cold, ≥ 79 mV at ff_hot)
+       and d ≤ 130 mV.
+     - window bench on the extracted ptd_window at three corners.
+     - Open: ptd_window is not drawn yet; on its schematic window_margin is met at every corner
+       (README), and the upper limit gets its row with the drawn window.
+   * - T3
+     - tests/faults/bias_rb_long.patch lengthens RB in xschem/ptd_bias.sch only; with ptd_bias drawn,
+       the benches would run the unpatched layout's extraction and the fault would no longer move I_B.
+     - medium
+     - A fault in a drawn cell is planted in its schematic and its layout script alike, so LVS matches
+       and the extraction carries it; ptd_core.toml lists ptd_bias with its layout.
+     - The fault caught by its row, and the model bench's S moved under the patch (one recorded run).
+     - Open: ptd_bias is not drawn yet, so the patch of its schematic is what the benches run; today it
+       is caught by core_sensitivity (signoff/ptd_core.toml).
+   * - T4
+     - benches/blocks/comp.sp biased the comparator from an ideal fixture (a B-source PTAT voltage and
+       an F-source copy) standing in for ptd_bias: about 0.59 uA at ss_cold against ptd_bias's 0.54 and
+       2.5 uA at ff_hot against 2.2.
+     - medium
+     - comp.sp biases the comparator from ptd_bias, as window.sp does, with no B- or F-source.
+     - comp (comp_offset, comp_crowbar, comp_input_range) on ptd_bias at three corners, 20 samples.
+     - Met (commit 4b3056b, ``signoff sim signoff/prithermdiff.toml comp --corner tt,ss_cold,ff_hot``):
+       comp_offset −5.93 to +7.71, −5.94 to +7.77 and −5.86 to +7.58 mV (mean ± 3 sigma of 20) at tt,
+       ss_cold and ff_hot, comp_crowbar 0.352, 0.245 and 0.416 uA, comp_input_range 0; ptd_bias gives
+       1.007, 0.525 and 2.347 uA. The span moved from −9.47 to +8.43 mV because the deck's mismatched
+       devices draw other values, not because of the bias: without mismatch both decks read 0.025 mV,
+       and 100 samples at tt give sigma 2.44 mV. CI's figures are in the README.
