@@ -5,7 +5,8 @@ Usage: python doc/datasheet.py RUN MODEL_RECORDS
                  spec/sens/CORNER/run.log, spec/dtrange/CORNER/command.log)
   MODEL_RECORDS  the model's full-linearity records (doc/model/linearity.csv: corner, dt_c, dn)
 
-It replaces the block between the two 'electrical table' markers of doc/datasheet.md and writes
+It replaces the block between the two 'electrical table' markers of doc/datasheet.md, the block
+between the 'results table' markers of README.md (the specification's rows only), and writes
 doc/plots/out_vs_dt.png, dn_vs_dt.png and trim_residual.png. Every input must be there and parse:
 a missing file, a corner without its lines or a row without values stops it (exit 1).
 `make datasheet RUN=...` runs it (matplotlib in a virtual environment of the build).
@@ -150,6 +151,50 @@ def electrical_table(run, commit):
     return "\n".join(lines)
 
 
+def view_of(values):
+    """'extracted' or 'schematic' when every value of a row ran on that netlist, else both names"""
+    views = sorted({n for _, _, _, n in values})
+    if not views or "" in views:
+        raise InputError("a value without its netlist (extracted or schematic)")
+    return " and ".join(views)
+
+
+def results_table(run, commit):
+    """the README's table: each row of the specification (the locked limits) with its worst figures
+    over the corners and samples, whether it is met, the netlist it ran on and its bench"""
+    values = read_values(run)
+    lines = [
+        f"<!-- results table: written by doc/datasheet.py from the CI run of {commit}; do not edit -->",
+        "",
+        "| row | limit | min | max | unit | met | netlist | bench, corners |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for r in rows_in_order():
+        if r["source"] != "specification":
+            continue
+        name = r["name"]
+        if name not in values:
+            raise InputError(f"values.csv has no {name} row")
+        lo, _, hi, corners = summarize(values[name])
+        lim = " and ".join(([f"≥ {r['min']}"] if "min" in r else []) + ([f"≤ {r['max']}"] if "max" in r else []))
+        if "samples" in r:
+            lim += f", {r['samples']} samples"
+        lines.append(f"| {name} | {lim or 'reported'} | {fmt(lo)} | {fmt(hi)} | {r.get('unit', '')} |"
+                     f" {met(lo, hi, r)} | {view_of(values[name])} |"
+                     f" {r['figure'].split('.')[0]}, {', '.join(corners)} |")
+    lines += ["", f"(CI run of {commit})", "<!-- end of results table -->"]
+    return "\n".join(lines)
+
+
+def replace_block(path, tag, block):
+    text = read_text(path)
+    start = text.find(f"<!-- {tag}")
+    end = text.find(f"<!-- end of {tag} -->")
+    if start < 0 or end < start:
+        raise InputError(f"{os.path.relpath(path, ROOT)} has no {tag} markers")
+    return text[:start] + block + text[end + len(f"<!-- end of {tag} -->"):]
+
+
 SWEEP = re.compile(r"^sweep: Mhot (-?[0-9.]+) C from the null, out ([-0-9.eE+]+) V$")
 NOISE = re.compile(r"^noise estimate: out ([-0-9.eE+]+) uV rms, ([-0-9.eE+]+) mC rms of Mhot")
 DTR = re.compile(r"^offset ([+-][0-9]+) C, dT ([+-][0-9]+) C: N1 - N0 = (-?[0-9]+)$")
@@ -262,6 +307,7 @@ def main(argv):
         if git.returncode or not commit:
             raise InputError(f"{clone} is not the git clone that the run was made in")
         table = electrical_table(run, commit)
+        results = results_table(run, commit)
         import matplotlib
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
@@ -279,17 +325,23 @@ def main(argv):
         vn, tn = noise[c]
         noise_lines.append(f"| {c} | {vn:.0f} | {tn:.1f} |")
     noise_lines += ["", f"(sens bench, CI run of {commit})", "<!-- end of noise table -->"]
-    path = os.path.join(ROOT, "doc", "datasheet.md")
-    text = read_text(path)
-    for tag, block in (("electrical table", table), ("noise table", "\n".join(noise_lines))):
-        start = text.find(f"<!-- {tag}")
-        end = text.find(f"<!-- end of {tag} -->")
-        if start < 0 or end < start:
-            print(f"datasheet: doc/datasheet.md has no {tag} markers")
-            return 1
-        text = text[:start] + block + text[end + len(f"<!-- end of {tag} -->"):]
+    try:
+        path = os.path.join(ROOT, "doc", "datasheet.md")
+        text = replace_block(path, "electrical table", table)
+        for tag, block in (("noise table", "\n".join(noise_lines)),):
+            start, end = text.find(f"<!-- {tag}"), text.find(f"<!-- end of {tag} -->")
+            if start < 0 or end < start:
+                raise InputError(f"doc/datasheet.md has no {tag} markers")
+            text = text[:start] + block + text[end + len(f"<!-- end of {tag} -->"):]
+        readme = os.path.join(ROOT, "README.md")
+        rtext = replace_block(readme, "results table", results)
+    except InputError as e:
+        print(f"datasheet: {e}")
+        return 1
     with open(path, "w", encoding="utf-8") as f:
         f.write(text)
+    with open(readme, "w", encoding="utf-8") as f:
+        f.write(rtext)
     print(f"verdict of that run: {report.get('verdict')}")
     for c, (vn, tn) in noise.items():
         print(f"noise estimate at {c}: out {vn:.1f} uV rms, {tn:.1f} mC rms of Mhot")

@@ -98,5 +98,43 @@ def read_values_file(path):
 raises("values: a number with a unit glued on", read_values_file, os.path.join(CASES, "values_garbled.csv"))
 raises("values: no header", read_values_file, os.path.join(CASES, "values_noheader.csv"))
 
+
+# the README's results table: every row of the specification, its min and max over the corners, met,
+# the netlist; a values.csv written here holds each specification row at three corners
+def results_of(rows_text):
+    import tempfile
+    with tempfile.TemporaryDirectory() as tmp:
+        os.makedirs(os.path.join(tmp, "spec"))
+        with open(os.path.join(tmp, "spec", "values.csv"), "w", encoding="utf-8") as f:
+            f.write("row,where,value,unit,netlist\n" + rows_text)
+        return ds.results_table(tmp, "abc1234")
+
+
+spec_rows = [r for r in ds.rows_in_order() if r["source"] == "specification"]
+check("results: the locked limits have rows", len(spec_rows) > 5)
+body = ""
+for r in spec_rows:
+    if r["name"] == "sensitivity":
+        continue
+    for c in ds.CORNERS:
+        body += f"{r['name']},{c},{r.get('min', r.get('max', 1))},u,extracted\n"
+sens = "sensitivity,ff_hot,0.33,V/°C,extracted\nsensitivity,tt,0.29,V/°C,schematic\nsensitivity,ss_cold,0.19,V/°C,extracted\n"
+table = results_of(sens + body)
+line = [x for x in table.splitlines() if x.startswith("| sensitivity |")]
+check("results: one sensitivity line", len(line) == 1)
+cells = [c.strip() for c in line[0].split("|")[1:-1]] if line else []
+check("results: min 0.19, max 0.33 whatever the order", cells[2:4] == ["0.19", "0.33"])
+check("results: 0.19 under the minimum is not met", cells[5] == "no")
+check("results: both netlists named", cells[6] == "extracted and schematic")
+check("results: bench and corners", cells[7] == "sens, tt, ss_cold, ff_hot")
+check("results: names its run", "(CI run of abc1234)" in table)
+check("results: no project row", "| header_drop |" not in table)
+table2 = results_of(sens.replace("0.19", "0.27") + body)
+line2 = [x for x in table2.splitlines() if x.startswith("| sensitivity |")][0]
+check("results: 0.27..0.33 is met", line2.split("|")[6].strip() == "yes")
+raises("results: a specification row missing", results_of, body)
+raises("results: README without its markers", ds.replace_block, os.path.join(CASES, "model_ok.csv"), "results table", "x")
+raises("results: a value without its netlist", results_of, sens.replace(",extracted\n", ",\n", 1) + body)
+
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
