@@ -18,27 +18,27 @@ T {Comparator: hv PMOS pair, vddsw against vth. Timer: a copy of the core curren
 T {has come up (vth approaches 1.00 V from above). Latch lat: set low by cmp AND rdy, kept by rel, cleared by en_h low; rel goes} -400 -890 0 0 0.3 0.3 {}
 T {MBc holds por_n low from VDDA until the release, so a low vddsw cannot lift it.} -400 -846 0 0 0.3 0.3 {}
 T {to vddsw through the hv inverter MDp/MDn (no lv gate sees VDDA), a Schmitt trigger and a driver: por_n rises in under 1 ns;} -400 -868 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -700 0 0 {name=MP1 l=5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -700 0 0 {name=MP1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -670 0 1 {name=l1 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -20 -700 0 0 {name=l2 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 -730 0 1 {name=l3 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 -700 0 1 {name=l4 sig_type=std_logic lab=VDDA}
-T {mirror 1u/5u, 0.5 uA at tt} 45 -712 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 250 -700 0 0 {name=MP2 l=5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror 2u/10u, 0.4 uA at tt} 45 -712 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 250 -700 0 0 {name=MP2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -670 0 1 {name=l5 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 230 -700 0 0 {name=l6 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 270 -730 0 1 {name=l7 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 270 -700 0 1 {name=l8 sig_type=std_logic lab=VDDA}
-T {diode; small gates keep pg} 295 -712 0 0 0.18 0.18 {}
-T {quick: core settles in 0.3 us} 295 -698 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -550 0 0 {name=MN1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {diode; 20 um2 a mirror device} 295 -712 0 0 0.18 0.18 {}
+T {for MP3's match to it} 295 -698 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -550 0 0 {name=MN1 l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -580 0 1 {name=l9 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -20 -550 0 0 {name=l10 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 -520 0 1 {name=l11 sig_type=std_logic lab=ea}
 C {lab_pin.sym} 20 -550 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {4u/4u: 16 um2 for the pair's} 45 -562 0 0 0.18 0.18 {}
-T {offset, which ln(8) multiplies} 45 -548 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 250 -550 0 0 {name=MN2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {8u/8u: the pair's offset adds to} 45 -562 0 0 0.18 0.18 {}
+T {VT ln(8) = 54 mV and is scaled up with it} 45 -548 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 -550 0 0 {name=MN2 l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 -580 0 1 {name=l13 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 230 -550 0 0 {name=l14 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 270 -520 0 1 {name=l15 sig_type=std_logic lab=rb}
@@ -136,26 +136,26 @@ C {lab_pin.sym} 730 0 0 0 {name=l75 sig_type=std_logic lab=en_h}
 C {lab_pin.sym} 770 30 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 770 0 0 1 {name=l77 sig_type=std_logic lab=VSS}
 T {only while en_h is high} 795 -12 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -700 0 0 {name=MP3 l=5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -700 0 0 {name=MP3 l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -670 0 1 {name=l78 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 1280 -700 0 0 {name=l79 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1320 -730 0 1 {name=l80 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1320 -700 0 1 {name=l81 sig_type=std_logic lab=VDDA}
 T {2 I into R2, Q3 and the divider} 1345 -712 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} 1300 -590 0 0 {name=R2a w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1300 -590 0 0 {name=R2a w=0.5e-6 l=37.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -620 0 1 {name=l82 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 1300 -560 0 1 {name=l83 sig_type=std_logic lab=r2_1}
-C {sg13g2_pr/rhigh.sym} 1300 -510 0 0 {name=R2b w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1300 -510 0 0 {name=R2b w=0.5e-6 l=37.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -540 0 1 {name=l84 sig_type=std_logic lab=r2_1}
 C {lab_pin.sym} 1300 -480 0 1 {name=l85 sig_type=std_logic lab=r2_2}
-C {sg13g2_pr/rhigh.sym} 1300 -430 0 0 {name=R2c w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1300 -430 0 0 {name=R2c w=0.5e-6 l=37.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -460 0 1 {name=l86 sig_type=std_logic lab=r2_2}
 C {lab_pin.sym} 1300 -400 0 1 {name=l87 sig_type=std_logic lab=r2_3}
-C {sg13g2_pr/rhigh.sym} 1300 -350 0 0 {name=R2d w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1300 -350 0 0 {name=R2d w=0.5e-6 l=37.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -380 0 1 {name=l88 sig_type=std_logic lab=r2_3}
 C {lab_pin.sym} 1300 -320 0 1 {name=l89 sig_type=std_logic lab=e3}
-T {R2: 4 units (R2/R1 = 4 sets the} 1325 -640 0 0 0.18 0.18 {}
-T {PTAT share: zero TC at vbg)} 1325 -626 0 0 0.18 0.18 {}
+T {R2: 4 segments of 37.5u (R2/R1 = 3.75 sets the} 1325 -640 0 0 0.18 0.18 {}
+T {PTAT share: vbg 1.02 V, flat to 0.1 mV/K)} 1325 -626 0 0 0.18 0.18 {}
 C {sg13g2_pr/pnpMPA.sym} 1300 -220 0 0 {name=Q3 model=pnpMPA spiceprefix=X w=1.0e-6 l=2.0e-6 m=1}
 C {lab_pin.sym} 1320 -250 0 1 {name=l90 sig_type=std_logic lab=e3}
 C {lab_pin.sym} 1280 -220 0 0 {name=l91 sig_type=std_logic lab=VSS}
@@ -259,7 +259,7 @@ C {lab_pin.sym} 2200 -230 0 1 {name=l154 sig_type=std_logic lab=rd30}
 C {sg13g2_pr/rhigh.sym} 2290 -260 0 0 {name=Rb30 w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2290 -290 0 1 {name=l155 sig_type=std_logic lab=rd30}
 C {lab_pin.sym} 2290 -230 0 1 {name=l156 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 100 0 0 {name=MPt l=5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 100 0 0 {name=MPt l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 130 0 1 {name=l157 sig_type=std_logic lab=tl}
 C {lab_pin.sym} 1280 100 0 0 {name=l158 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1320 70 0 1 {name=l159 sig_type=std_logic lab=VDDA}
@@ -288,208 +288,228 @@ C {lab_pin.sym} 1470 370 0 1 {name=l173 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 1430 400 0 0 {name=l174 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 1470 430 0 1 {name=l175 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1470 400 0 1 {name=l176 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 100 0 0 {name=MPc l=5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 100 0 0 {name=MPc l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 130 0 1 {name=l177 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1680 100 0 0 {name=l178 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1680 100 0 0 {name=l178 sig_type=std_logic lab=pb2}
 C {lab_pin.sym} 1720 70 0 1 {name=l179 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1720 100 0 1 {name=l180 sig_type=std_logic lab=VDDA}
-T {second stage: I} 1745 88 0 0 0.18 0.18 {}
+T {second stage pull-up from pb2, not pg:} 1745 88 0 0 0.18 0.18 {}
+T {o2's swing stays off the reference} 1745 102 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2450 100 0 0 {name=MP6 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2470 130 0 1 {name=l181 sig_type=std_logic lab=pb2}
+C {lab_pin.sym} 2430 100 0 0 {name=l182 sig_type=std_logic lab=pb2}
+C {lab_pin.sym} 2470 70 0 1 {name=l183 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2470 100 0 1 {name=l184 sig_type=std_logic lab=VDDA}
+T {pb2 diode} 2495 88 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2450 400 0 0 {name=MN6 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2470 370 0 1 {name=l185 sig_type=std_logic lab=pb2}
+C {lab_pin.sym} 2430 400 0 0 {name=l186 sig_type=std_logic lab=oa}
+C {lab_pin.sym} 2470 430 0 1 {name=l187 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2470 400 0 1 {name=l188 sig_type=std_logic lab=VSS}
+T {copies MNa: MPc pulls up while} 2495 388 0 0 0.18 0.18 {}
+T {vddsw is below vth, lets go above} 2495 402 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 400 0 0 {name=MNoa l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 370 0 1 {name=l189 sig_type=std_logic lab=oa}
+C {lab_pin.sym} 2680 400 0 0 {name=l190 sig_type=std_logic lab=g}
+C {lab_pin.sym} 2720 430 0 1 {name=l191 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2720 400 0 1 {name=l192 sig_type=std_logic lab=VSS}
+T {oa low in power-down: MN6 off} 2745 388 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 400 0 0 {name=MNc l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 370 0 1 {name=l181 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1680 400 0 0 {name=l182 sig_type=std_logic lab=ob}
-C {lab_pin.sym} 1720 430 0 1 {name=l183 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1720 400 0 1 {name=l184 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1720 370 0 1 {name=l193 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 1680 400 0 0 {name=l194 sig_type=std_logic lab=ob}
+C {lab_pin.sym} 1720 430 0 1 {name=l195 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1720 400 0 1 {name=l196 sig_type=std_logic lab=VSS}
 T {o2 low: vddsw above vth} 1745 388 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1950 520 0 0 {name=MNob l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1970 490 0 1 {name=l185 sig_type=std_logic lab=ob}
-C {lab_pin.sym} 1930 520 0 0 {name=l186 sig_type=std_logic lab=g}
-C {lab_pin.sym} 1970 550 0 1 {name=l187 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1970 520 0 1 {name=l188 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1970 490 0 1 {name=l197 sig_type=std_logic lab=ob}
+C {lab_pin.sym} 1930 520 0 0 {name=l198 sig_type=std_logic lab=g}
+C {lab_pin.sym} 1970 550 0 1 {name=l199 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1970 520 0 1 {name=l200 sig_type=std_logic lab=VSS}
 T {ob low in power-down: MNc off} 1995 508 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1950 100 0 0 {name=MPo2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1970 130 0 1 {name=l189 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1930 100 0 0 {name=l190 sig_type=std_logic lab=en_h}
-C {lab_pin.sym} 1970 70 0 1 {name=l191 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1970 100 0 1 {name=l192 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1970 130 0 1 {name=l201 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 1930 100 0 0 {name=l202 sig_type=std_logic lab=en_h}
+C {lab_pin.sym} 1970 70 0 1 {name=l203 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1970 100 0 1 {name=l204 sig_type=std_logic lab=VDDA}
 T {o2 high in power-down:} 1995 88 0 0 0.18 0.18 {}
 T {cmp low until the comparator decides} 1995 102 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 250 0 0 {name=MCp l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 280 0 1 {name=l193 sig_type=std_logic lab=cmp}
-C {lab_pin.sym} 2180 250 0 0 {name=l194 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 2220 220 0 1 {name=l195 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2220 250 0 1 {name=l196 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2220 280 0 1 {name=l205 sig_type=std_logic lab=cmp}
+C {lab_pin.sym} 2180 250 0 0 {name=l206 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 2220 220 0 1 {name=l207 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2220 250 0 1 {name=l208 sig_type=std_logic lab=VDDA}
 T {cmp = not o2} 2245 238 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 400 0 0 {name=MCn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 370 0 1 {name=l197 sig_type=std_logic lab=cmp}
-C {lab_pin.sym} 2180 400 0 0 {name=l198 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 2220 430 0 1 {name=l199 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2220 400 0 1 {name=l200 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MPtm l=5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l201 sig_type=std_logic lab=tm}
-C {lab_pin.sym} -20 600 0 0 {name=l202 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 20 570 0 1 {name=l203 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 20 600 0 1 {name=l204 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2220 370 0 1 {name=l209 sig_type=std_logic lab=cmp}
+C {lab_pin.sym} 2180 400 0 0 {name=l210 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 2220 430 0 1 {name=l211 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 400 0 1 {name=l212 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MPtm l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l213 sig_type=std_logic lab=tm}
+C {lab_pin.sym} -20 600 0 0 {name=l214 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 20 570 0 1 {name=l215 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 20 600 0 1 {name=l216 sig_type=std_logic lab=VDDA}
 T {timer: I/2 into Ct} 45 588 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 0 730 0 0 {name=Ct model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 700 0 1 {name=l205 sig_type=std_logic lab=tm}
-C {lab_pin.sym} 0 760 0 1 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 700 0 1 {name=l217 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 0 760 0 1 {name=l218 sig_type=std_logic lab=VSS}
 T {Ct 7u x 7u (75 fF): rdy 0.2-0.4 us} 25 718 0 0 0.18 0.18 {}
 T {after the start-up kick ends} 25 732 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 250 730 0 0 {name=MNtr l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 700 0 1 {name=l207 sig_type=std_logic lab=tm}
-C {lab_pin.sym} 230 730 0 0 {name=l208 sig_type=std_logic lab=g}
-C {lab_pin.sym} 270 760 0 1 {name=l209 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 270 730 0 1 {name=l210 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 270 700 0 1 {name=l219 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 230 730 0 0 {name=l220 sig_type=std_logic lab=g}
+C {lab_pin.sym} 270 760 0 1 {name=l221 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 270 730 0 1 {name=l222 sig_type=std_logic lab=VSS}
 T {reset while en_h is low} 295 718 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 730 0 0 {name=MNtk l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 700 0 1 {name=l211 sig_type=std_logic lab=tm}
-C {lab_pin.sym} 480 730 0 0 {name=l212 sig_type=std_logic lab=ks}
-C {lab_pin.sym} 520 760 0 1 {name=l213 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 520 730 0 1 {name=l214 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 700 0 1 {name=l223 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 480 730 0 0 {name=l224 sig_type=std_logic lab=ks}
+C {lab_pin.sym} 520 760 0 1 {name=l225 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 730 0 1 {name=l226 sig_type=std_logic lab=VSS}
 T {and during the kick} 545 718 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 750 600 0 0 {name=MT1p l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 770 630 0 1 {name=l215 sig_type=std_logic lab=tmb}
-C {lab_pin.sym} 730 600 0 0 {name=l216 sig_type=std_logic lab=tm}
-C {lab_pin.sym} 770 570 0 1 {name=l217 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 770 600 0 1 {name=l218 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 770 630 0 1 {name=l227 sig_type=std_logic lab=tmb}
+C {lab_pin.sym} 730 600 0 0 {name=l228 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 770 570 0 1 {name=l229 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 770 600 0 1 {name=l230 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 750 730 0 0 {name=MT1n l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 700 0 1 {name=l219 sig_type=std_logic lab=tmb}
-C {lab_pin.sym} 730 730 0 0 {name=l220 sig_type=std_logic lab=tm}
-C {lab_pin.sym} 770 760 0 1 {name=l221 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 770 730 0 1 {name=l222 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 770 700 0 1 {name=l231 sig_type=std_logic lab=tmb}
+C {lab_pin.sym} 730 730 0 0 {name=l232 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 770 760 0 1 {name=l233 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 770 730 0 1 {name=l234 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 950 600 0 0 {name=MT2p l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 970 630 0 1 {name=l223 sig_type=std_logic lab=rdy}
-C {lab_pin.sym} 930 600 0 0 {name=l224 sig_type=std_logic lab=tmb}
-C {lab_pin.sym} 970 570 0 1 {name=l225 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 970 600 0 1 {name=l226 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 970 630 0 1 {name=l235 sig_type=std_logic lab=rdy}
+C {lab_pin.sym} 930 600 0 0 {name=l236 sig_type=std_logic lab=tmb}
+C {lab_pin.sym} 970 570 0 1 {name=l237 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 970 600 0 1 {name=l238 sig_type=std_logic lab=VDDA}
 T {rdy = tm above mid-rail} 995 588 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 950 730 0 0 {name=MT2n l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 970 700 0 1 {name=l227 sig_type=std_logic lab=rdy}
-C {lab_pin.sym} 930 730 0 0 {name=l228 sig_type=std_logic lab=tmb}
-C {lab_pin.sym} 970 760 0 1 {name=l229 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 970 730 0 1 {name=l230 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 970 700 0 1 {name=l239 sig_type=std_logic lab=rdy}
+C {lab_pin.sym} 930 730 0 0 {name=l240 sig_type=std_logic lab=tmb}
+C {lab_pin.sym} 970 760 0 1 {name=l241 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 970 730 0 1 {name=l242 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 600 0 0 {name=MLr l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 630 0 1 {name=l231 sig_type=std_logic lab=lat}
-C {lab_pin.sym} 1280 600 0 0 {name=l232 sig_type=std_logic lab=en_h}
-C {lab_pin.sym} 1320 570 0 1 {name=l233 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1320 600 0 1 {name=l234 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1320 630 0 1 {name=l243 sig_type=std_logic lab=lat}
+C {lab_pin.sym} 1280 600 0 0 {name=l244 sig_type=std_logic lab=en_h}
+C {lab_pin.sym} 1320 570 0 1 {name=l245 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1320 600 0 1 {name=l246 sig_type=std_logic lab=VDDA}
 T {clear: lat high while en_h is low} 1345 588 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1550 600 0 0 {name=MLk l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1570 630 0 1 {name=l235 sig_type=std_logic lab=lat}
-C {lab_pin.sym} 1530 600 0 0 {name=l236 sig_type=std_logic lab=rel}
-C {lab_pin.sym} 1570 570 0 1 {name=l237 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1570 600 0 1 {name=l238 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1570 630 0 1 {name=l247 sig_type=std_logic lab=lat}
+C {lab_pin.sym} 1530 600 0 0 {name=l248 sig_type=std_logic lab=rel}
+C {lab_pin.sym} 1570 570 0 1 {name=l249 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1570 600 0 1 {name=l250 sig_type=std_logic lab=VDDA}
 T {weak keeper (l = 4u)} 1595 588 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 730 0 0 {name=MLc l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 700 0 1 {name=l239 sig_type=std_logic lab=lat}
-C {lab_pin.sym} 1280 730 0 0 {name=l240 sig_type=std_logic lab=cmp}
-C {lab_pin.sym} 1320 760 0 1 {name=l241 sig_type=std_logic lab=lx}
-C {lab_pin.sym} 1320 730 0 1 {name=l242 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 700 0 1 {name=l251 sig_type=std_logic lab=lat}
+C {lab_pin.sym} 1280 730 0 0 {name=l252 sig_type=std_logic lab=cmp}
+C {lab_pin.sym} 1320 760 0 1 {name=l253 sig_type=std_logic lab=lx}
+C {lab_pin.sym} 1320 730 0 1 {name=l254 sig_type=std_logic lab=VSS}
 T {set: cmp AND rdy} 1345 718 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 830 0 0 {name=MLt l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 800 0 1 {name=l243 sig_type=std_logic lab=lx}
-C {lab_pin.sym} 1280 830 0 0 {name=l244 sig_type=std_logic lab=rdy}
-C {lab_pin.sym} 1320 860 0 1 {name=l245 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 830 0 1 {name=l246 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 800 0 1 {name=l255 sig_type=std_logic lab=lx}
+C {lab_pin.sym} 1280 830 0 0 {name=l256 sig_type=std_logic lab=rdy}
+C {lab_pin.sym} 1320 860 0 1 {name=l257 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 830 0 1 {name=l258 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1550 930 0 0 {name=MLx l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1570 900 0 1 {name=l247 sig_type=std_logic lab=lx}
-C {lab_pin.sym} 1530 930 0 0 {name=l248 sig_type=std_logic lab=g}
-C {lab_pin.sym} 1570 960 0 1 {name=l249 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1570 930 0 1 {name=l250 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1570 900 0 1 {name=l259 sig_type=std_logic lab=lx}
+C {lab_pin.sym} 1530 930 0 0 {name=l260 sig_type=std_logic lab=g}
+C {lab_pin.sym} 1570 960 0 1 {name=l261 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1570 930 0 1 {name=l262 sig_type=std_logic lab=VSS}
 T {lx at VSS in power-down} 1595 918 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1550 730 0 0 {name=MLn l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1570 700 0 1 {name=l251 sig_type=std_logic lab=lat}
-C {lab_pin.sym} 1530 730 0 0 {name=l252 sig_type=std_logic lab=rel}
-C {lab_pin.sym} 1570 760 0 1 {name=l253 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1570 730 0 1 {name=l254 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1570 700 0 1 {name=l263 sig_type=std_logic lab=lat}
+C {lab_pin.sym} 1530 730 0 0 {name=l264 sig_type=std_logic lab=rel}
+C {lab_pin.sym} 1570 760 0 1 {name=l265 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1570 730 0 1 {name=l266 sig_type=std_logic lab=VSS}
 T {keeper: holds lat low} 1595 718 0 0 0.18 0.18 {}
 T {until en_h falls} 1595 732 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 600 0 0 {name=MRp l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 630 0 1 {name=l255 sig_type=std_logic lab=rel}
-C {lab_pin.sym} 1780 600 0 0 {name=l256 sig_type=std_logic lab=lat}
-C {lab_pin.sym} 1820 570 0 1 {name=l257 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1820 600 0 1 {name=l258 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1820 630 0 1 {name=l267 sig_type=std_logic lab=rel}
+C {lab_pin.sym} 1780 600 0 0 {name=l268 sig_type=std_logic lab=lat}
+C {lab_pin.sym} 1820 570 0 1 {name=l269 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1820 600 0 1 {name=l270 sig_type=std_logic lab=VDDA}
 T {rel = not lat} 1845 588 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 730 0 0 {name=MRn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 700 0 1 {name=l259 sig_type=std_logic lab=rel}
-C {lab_pin.sym} 1780 730 0 0 {name=l260 sig_type=std_logic lab=lat}
-C {lab_pin.sym} 1820 760 0 1 {name=l261 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 730 0 1 {name=l262 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 700 0 1 {name=l271 sig_type=std_logic lab=rel}
+C {lab_pin.sym} 1780 730 0 0 {name=l272 sig_type=std_logic lab=lat}
+C {lab_pin.sym} 1820 760 0 1 {name=l273 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 730 0 1 {name=l274 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 600 0 0 {name=MDp l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 630 0 1 {name=l263 sig_type=std_logic lab=z}
-C {lab_pin.sym} 2080 600 0 0 {name=l264 sig_type=std_logic lab=lat}
-C {lab_pin.sym} 2120 570 0 1 {name=l265 sig_type=std_logic lab=vddsw}
-C {lab_pin.sym} 2120 600 0 1 {name=l266 sig_type=std_logic lab=vddsw}
+C {lab_pin.sym} 2120 630 0 1 {name=l275 sig_type=std_logic lab=z}
+C {lab_pin.sym} 2080 600 0 0 {name=l276 sig_type=std_logic lab=lat}
+C {lab_pin.sym} 2120 570 0 1 {name=l277 sig_type=std_logic lab=vddsw}
+C {lab_pin.sym} 2120 600 0 1 {name=l278 sig_type=std_logic lab=vddsw}
 T {hv inverter on vddsw (as ptd_lsdn): z = not lat;} 2145 588 0 0 0.18 0.18 {}
 T {MDn holds z low from VDDA at any vddsw} 2145 602 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 730 0 0 {name=MDn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 700 0 1 {name=l267 sig_type=std_logic lab=z}
-C {lab_pin.sym} 2080 730 0 0 {name=l268 sig_type=std_logic lab=lat}
-C {lab_pin.sym} 2120 760 0 1 {name=l269 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2120 730 0 1 {name=l270 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 700 0 1 {name=l279 sig_type=std_logic lab=z}
+C {lab_pin.sym} 2080 730 0 0 {name=l280 sig_type=std_logic lab=lat}
+C {lab_pin.sym} 2120 760 0 1 {name=l281 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 730 0 1 {name=l282 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2550 500 0 0 {name=MS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2570 530 0 1 {name=l271 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 2530 500 0 0 {name=l272 sig_type=std_logic lab=z}
-C {lab_pin.sym} 2570 470 0 1 {name=l273 sig_type=std_logic lab=vddsw}
-C {lab_pin.sym} 2570 500 0 1 {name=l274 sig_type=std_logic lab=vddsw}
+C {lab_pin.sym} 2570 530 0 1 {name=l283 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 2530 500 0 0 {name=l284 sig_type=std_logic lab=z}
+C {lab_pin.sym} 2570 470 0 1 {name=l285 sig_type=std_logic lab=vddsw}
+C {lab_pin.sym} 2570 500 0 1 {name=l286 sig_type=std_logic lab=vddsw}
 T {Schmitt trigger on vddsw: z -> sb} 2595 488 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2550 600 0 0 {name=MS2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2570 630 0 1 {name=l275 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 2530 600 0 0 {name=l276 sig_type=std_logic lab=z}
-C {lab_pin.sym} 2570 570 0 1 {name=l277 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 2570 600 0 1 {name=l278 sig_type=std_logic lab=vddsw}
+C {lab_pin.sym} 2570 630 0 1 {name=l287 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 2530 600 0 0 {name=l288 sig_type=std_logic lab=z}
+C {lab_pin.sym} 2570 570 0 1 {name=l289 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 2570 600 0 1 {name=l290 sig_type=std_logic lab=vddsw}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2550 730 0 0 {name=MS3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2570 700 0 1 {name=l279 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 2530 730 0 0 {name=l280 sig_type=std_logic lab=z}
-C {lab_pin.sym} 2570 760 0 1 {name=l281 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 2570 730 0 1 {name=l282 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2570 700 0 1 {name=l291 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 2530 730 0 0 {name=l292 sig_type=std_logic lab=z}
+C {lab_pin.sym} 2570 760 0 1 {name=l293 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 2570 730 0 1 {name=l294 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2550 830 0 0 {name=MS4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2570 800 0 1 {name=l283 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 2530 830 0 0 {name=l284 sig_type=std_logic lab=z}
-C {lab_pin.sym} 2570 860 0 1 {name=l285 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2570 830 0 1 {name=l286 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2570 800 0 1 {name=l295 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 2530 830 0 0 {name=l296 sig_type=std_logic lab=z}
+C {lab_pin.sym} 2570 860 0 1 {name=l297 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2570 830 0 1 {name=l298 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 500 0 0 {name=MS5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 530 0 1 {name=l287 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 2780 500 0 0 {name=l288 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 2820 470 0 1 {name=l289 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2820 500 0 1 {name=l290 sig_type=std_logic lab=vddsw}
+C {lab_pin.sym} 2820 530 0 1 {name=l299 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 2780 500 0 0 {name=l300 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 2820 470 0 1 {name=l301 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 500 0 1 {name=l302 sig_type=std_logic lab=vddsw}
 T {feedback: hysteresis} 2845 488 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 830 0 0 {name=MS6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 800 0 1 {name=l291 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 2780 830 0 0 {name=l292 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 2820 860 0 1 {name=l293 sig_type=std_logic lab=vddsw}
-C {lab_pin.sym} 2820 830 0 1 {name=l294 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 800 0 1 {name=l303 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 2780 830 0 0 {name=l304 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 2820 860 0 1 {name=l305 sig_type=std_logic lab=vddsw}
+C {lab_pin.sym} 2820 830 0 1 {name=l306 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3050 600 0 0 {name=MBp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3070 630 0 1 {name=l295 sig_type=std_logic lab=por_n}
-C {lab_pin.sym} 3030 600 0 0 {name=l296 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 3070 570 0 1 {name=l297 sig_type=std_logic lab=vddsw}
-C {lab_pin.sym} 3070 600 0 1 {name=l298 sig_type=std_logic lab=vddsw}
+C {lab_pin.sym} 3070 630 0 1 {name=l307 sig_type=std_logic lab=por_n}
+C {lab_pin.sym} 3030 600 0 0 {name=l308 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 3070 570 0 1 {name=l309 sig_type=std_logic lab=vddsw}
+C {lab_pin.sym} 3070 600 0 1 {name=l310 sig_type=std_logic lab=vddsw}
 T {por_n driver: < 1 ns 10-90 %} 3095 588 0 0 0.18 0.18 {}
 T {into the logic's reset pins} 3095 602 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3050 730 0 0 {name=MBn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3070 700 0 1 {name=l299 sig_type=std_logic lab=por_n}
-C {lab_pin.sym} 3030 730 0 0 {name=l300 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 3070 760 0 1 {name=l301 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3070 730 0 1 {name=l302 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3070 700 0 1 {name=l311 sig_type=std_logic lab=por_n}
+C {lab_pin.sym} 3030 730 0 0 {name=l312 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 3070 760 0 1 {name=l313 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3070 730 0 1 {name=l314 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3300 730 0 0 {name=MBc l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3320 700 0 1 {name=l303 sig_type=std_logic lab=por_n}
-C {lab_pin.sym} 3280 730 0 0 {name=l304 sig_type=std_logic lab=lat}
-C {lab_pin.sym} 3320 760 0 1 {name=l305 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3320 730 0 1 {name=l306 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3320 700 0 1 {name=l315 sig_type=std_logic lab=por_n}
+C {lab_pin.sym} 3280 730 0 0 {name=l316 sig_type=std_logic lab=lat}
+C {lab_pin.sym} 3320 760 0 1 {name=l317 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3320 730 0 1 {name=l318 sig_type=std_logic lab=VSS}
 T {por_n clamp from VDDA while lat is} 3345 718 0 0 0.18 0.18 {}
 T {high, whatever level vddsw has} 3345 732 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1550 1020 0 0 {name=Cl model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1550 990 0 1 {name=l307 sig_type=std_logic lab=lat}
-C {lab_pin.sym} 1550 1050 0 1 {name=l308 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1550 990 0 1 {name=l319 sig_type=std_logic lab=lat}
+C {lab_pin.sym} 1550 1050 0 1 {name=l320 sig_type=std_logic lab=VSS}
 T {Cl, Cr 4u x 4u (24 fF): lat and rdy move in} 1575 1008 0 0 0.18 0.18 {}
 T {a few ns, an edge the simulator resolves} 1575 1022 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 1020 0 0 {name=Cr model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 990 0 1 {name=l309 sig_type=std_logic lab=rdy}
-C {lab_pin.sym} 1100 1050 0 1 {name=l310 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1100 990 0 1 {name=l321 sig_type=std_logic lab=rdy}
+C {lab_pin.sym} 1100 1050 0 1 {name=l322 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3600 -300 0 0 {name=Cwv model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3600 -330 0 1 {name=l311 sig_type=std_logic lab=vth}
-C {lab_pin.sym} 3600 -270 0 1 {name=l312 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3600 -330 0 1 {name=l323 sig_type=std_logic lab=vth}
+C {lab_pin.sym} 3600 -270 0 1 {name=l324 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3700 -300 0 0 {name=Cwz model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3700 -330 0 1 {name=l313 sig_type=std_logic lab=z}
-C {lab_pin.sym} 3700 -270 0 1 {name=l314 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3700 -330 0 1 {name=l325 sig_type=std_logic lab=z}
+C {lab_pin.sym} 3700 -270 0 1 {name=l326 sig_type=std_logic lab=VSS}
 T {estimated wire loads} 3560 -240 0 0 0.18 0.18 {}
