@@ -1,7 +1,7 @@
 * det: ptd_lgate's rail detector (ptd_det) alone, for its threshold under mismatch: the cell woken
 * from en_h under a resistive load that falls slowly from 50 Ohm to nothing, so that vddsw creeps up
 * to VDDD; det_v is vddsw where por_n rises, vth_v the detector's own reference just before
-* CPU time: 5 s a run at tt (signoff sim, one thread); 20 samples at three corners about 5 minutes
+* CPU time: 4 s a run at tt (signoff sim, one thread); 20 samples at three corners about 4 minutes
 .include build/xschem/ptd_lgate.spice
 
 vdda vdda 0 {vdd}
@@ -15,7 +15,9 @@ cpor por 0 80f
 
 .control
 save vddd vsw por xg.xdet.vth
-tran 20n 34u
+* 10 ns maximum step: with 20 ns steps up to por_n's edge, one sample at ss MOS, bcs passives,
+* -40 C stopped 'timestep too small' halfway through o2's fall (doc/failures.md)
+tran 20n 34u 0 10n
 let hdv = v(vddd)[0]/2
 set hd = $&hdv
 meas tran det_v find v(vsw) when v(por)=$hd rise=1
