@@ -8,6 +8,10 @@ vddd VDDD 0 pwl(0 0 1u {vddd})
 vtst VTST 0 pwl(0 0 1u {vddd})
 vref vrefs 0 {vdd/2}
 rref vrefs VREF 1k
+* the reference's decoupling at the pin, as any board has: 1k x 100p = 100 ns, far under a
+* 32 us hold and far over the logic's 5 ns edges. Without it VREF had a few fF behind 1k
+* (5 ps), and calib at ss, -40 C, 3.6/1.32 V stopped 'timestep too small' at a code edge
+cref VREF 0 100p
 
 * RST_N released at 2 us; SEL and HEAT through the tester's source impedance
 vrst rsts 0 pwl(0 0 2u 0 2.005u {vddd})
