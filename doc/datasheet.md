@@ -35,7 +35,7 @@ The leaf cells are xschem schematics (xschem/), drawn as circuit diagrams with t
 | pin | dir | level | function |
 |---|---|---|---|
 | VDDA, VDDD, VSS | supply | 3.0-3.6 V, 1.08-1.32 V, 0 | one ground |
-| VREF | in | VDDA/2 | from the bench or a reference, through about 1 kΩ; returns RL and centres the window |
+| VREF | in | VDDA/2 | from the bench or a reference, through about 1 kΩ, decoupled by about 100 pF at the pin (the whole-circuit benches' source); returns RL and centres the window |
 | CLK | in | 1.2 V, 1 MHz | needed only while EN is high; may stop with EN |
 | RST_N | in | 1.2 V | asynchronous reset, active low: clears N0 and V0 (also in power-down), N1 and V1 |
 | EN | in | 1.2 V | high: the logic's rail on, one search, results shown; low: power-down at once, no clock needed, N0 and V0 kept, N1 and V1 cleared, every output pin held low |
