@@ -123,13 +123,13 @@ C {lab_pin.sym} 270 30 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 270 0 0 1 {name=l69 sig_type=std_logic lab=VSS}
 T {drops ks once the} 295 -12 0 0 0.18 0.18 {}
 T {core carries current} 295 2 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MSU l=40u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MSU l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l70 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 480 0 0 0 {name=l71 sig_type=std_logic lab=ks}
 C {lab_pin.sym} 520 30 0 1 {name=l72 sig_type=std_logic lab=su}
 C {lab_pin.sym} 520 0 0 1 {name=l73 sig_type=std_logic lab=VSS}
-T {kick: 40u long, a few uA} 545 -12 0 0 0.18 0.18 {}
-T {at most into pg} 545 2 0 0 0.18 0.18 {}
+T {kick: 10u long, enough to carry the core past} 545 -12 0 0 0.18 0.18 {}
+T {its point: vth comes from above (safe side)} 545 2 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 750 0 0 0 {name=MSE l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 -30 0 1 {name=l74 sig_type=std_logic lab=su}
 C {lab_pin.sym} 730 0 0 0 {name=l75 sig_type=std_logic lab=en_h}
@@ -513,3 +513,14 @@ C {sg13g2_pr/cap_cpara.sym} 3700 -300 0 0 {name=Cwz model=cparasitic C=5f spicep
 C {lab_pin.sym} 3700 -330 0 1 {name=l325 sig_type=std_logic lab=z}
 C {lab_pin.sym} 3700 -270 0 1 {name=l326 sig_type=std_logic lab=VSS}
 T {estimated wire loads} 3560 -240 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 3250 -300 0 0 {name=Cea model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3250 -330 0 1 {name=l401 sig_type=std_logic lab=ea}
+C {lab_pin.sym} 3250 -270 0 1 {name=l402 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 3370 -300 0 0 {name=Ceb model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3370 -330 0 1 {name=l403 sig_type=std_logic lab=eb}
+C {lab_pin.sym} 3370 -270 0 1 {name=l404 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 3490 -300 0 0 {name=Ce3 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3490 -330 0 1 {name=l405 sig_type=std_logic lab=e3}
+C {lab_pin.sym} 3490 -270 0 1 {name=l406 sig_type=std_logic lab=VSS}
+T {Cea, Ceb, Ce3 6u x 6u (54 fF): the emitters held} 3200 -240 0 0 0.18 0.18 {}
+T {through the latch's and por_n's fast edges} 3200 -226 0 0 0.18 0.18 {}
