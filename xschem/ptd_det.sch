@@ -498,11 +498,11 @@ C {lab_pin.sym} 3320 760 0 1 {name=l317 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3320 730 0 1 {name=l318 sig_type=std_logic lab=VSS}
 T {por_n clamp from VDDA while lat is} 3345 718 0 0 0.18 0.18 {}
 T {high, whatever level vddsw has} 3345 732 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1550 1020 0 0 {name=Cl model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1550 1020 0 0 {name=Cl model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1550 990 0 1 {name=l319 sig_type=std_logic lab=lat}
 C {lab_pin.sym} 1550 1050 0 1 {name=l320 sig_type=std_logic lab=VSS}
-T {Cl, Cr 4u x 4u (24 fF): lat and rdy move in} 1575 1008 0 0 0.18 0.18 {}
-T {a few ns, an edge the simulator resolves} 1575 1022 0 0 0.18 0.18 {}
+T {Cl 8u x 8u (96 fF), Cr 4u x 4u (24 fF), Ccm 4u x 4u:} 1575 1008 0 0 0.18 0.18 {}
+T {cmp, lat and rdy move in a few ns, edges the simulator resolves} 1575 1022 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 1020 0 0 {name=Cr model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 990 0 1 {name=l321 sig_type=std_logic lab=rdy}
 C {lab_pin.sym} 1100 1050 0 1 {name=l322 sig_type=std_logic lab=VSS}
@@ -524,3 +524,6 @@ C {lab_pin.sym} 3490 -330 0 1 {name=l405 sig_type=std_logic lab=e3}
 C {lab_pin.sym} 3490 -270 0 1 {name=l406 sig_type=std_logic lab=VSS}
 T {Cea, Ceb, Ce3 6u x 6u (54 fF): the emitters held} 3200 -240 0 0 0.18 0.18 {}
 T {through the latch's and por_n's fast edges} 3200 -226 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 3610 -300 0 0 {name=Ccm model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3610 -330 0 1 {name=l407 sig_type=std_logic lab=cmp}
+C {lab_pin.sym} 3610 -270 0 1 {name=l408 sig_type=std_logic lab=VSS}
