@@ -98,18 +98,9 @@ C {lab_pin.sym} 230 -180 0 0 {name=l51 sig_type=std_logic lab=g}
 C {lab_pin.sym} 270 -150 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 270 -180 0 1 {name=l53 sig_type=std_logic lab=VSS}
 T {off: n1 to VSS} 295 -192 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -180 0 0 {name=MNea l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -210 0 1 {name=l54 sig_type=std_logic lab=ea}
-C {lab_pin.sym} 480 -180 0 0 {name=l55 sig_type=std_logic lab=g}
-C {lab_pin.sym} 520 -150 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 520 -180 0 1 {name=l57 sig_type=std_logic lab=VSS}
-T {emitters held at VSS in} 545 -192 0 0 0.18 0.18 {}
-T {power-down (defined nodes)} 545 -178 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 750 -180 0 0 {name=MNeb l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 -210 0 1 {name=l58 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 730 -180 0 0 {name=l59 sig_type=std_logic lab=g}
-C {lab_pin.sym} 770 -150 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 770 -180 0 1 {name=l61 sig_type=std_logic lab=VSS}
+T {no emitter switches: in power-down each PNP's emitter-base diode} 500 -192 0 0 0.18 0.18 {}
+T {ties its emitter to VSS; a switch there left the PNPs at exactly zero bias,} 500 -178 0 0 0.18 0.18 {}
+T {where the kit model's base resistance (irb = 1 fA) stops ngspice} 500 -164 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MKr l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l62 sig_type=std_logic lab=ks}
 C {lab_pin.sym} -20 0 0 0 {name=l63 sig_type=std_logic lab=en_h}
@@ -522,7 +513,7 @@ C {lab_pin.sym} 3370 -270 0 1 {name=l404 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 3490 -300 0 0 {name=Ce3 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3490 -330 0 1 {name=l405 sig_type=std_logic lab=e3}
 C {lab_pin.sym} 3490 -270 0 1 {name=l406 sig_type=std_logic lab=VSS}
-T {Cea, Ceb, Ce3 6u x 6u (54 fF): the emitters held} 3200 -240 0 0 0.18 0.18 {}
+T {Cea, Ceb, Ce3 6u x 6u (54 fF): the emitters steady} 3200 -240 0 0 0.18 0.18 {}
 T {through the latch's and por_n's fast edges} 3200 -226 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 3610 -300 0 0 {name=Ccm model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3610 -330 0 1 {name=l407 sig_type=std_logic lab=cmp}
