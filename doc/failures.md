@@ -69,7 +69,7 @@ CPU time of the offop bench (one `signoff sim ... offop` a corner, on the leaves
 
 **Rail detector, attempt 2: its own reference, with a fast por_n (not kept; see attempt 3).** Attempt 1's failure came from por_n's slow rise (0.25 to 1.5 us) reaching d_cosim's bridge while the clock ran. ptd_det, a leaf that ptd_lgate instantiates, keeps the reference of attempt 1 (pnpMPA 1:8 core on VDDA with its kick start-up, vbg = VEB3 + 2 I R2 and a 1/32 divider to vth = 1.00 V, all off with en_h low) and changes the rest: a timer (I/2 into 75 fF) holds the release until the reference has settled; the hv comparator's decision, ANDed with the timer, sets a latch on VDDA that only en_h low clears, so por_n cannot chatter with a drooping rail; the latch reaches vddsw through an hv inverter and a Schmitt trigger that drives por_n with a 10-90 % edge under 1 ns; a pull-down from VDDA holds por_n low until the release at any vddsw. The core pair was enlarged (4u/4u) and R2 set so that det_v is centred. Runs on it (branch detector, ae3720e, 2026-12-25): `signoff sim signoff/prithermdiff.toml lgate det --corner tt,ss_cold,ff_hot -j 4` gave det_v 1.0008, 1.0104 and 0.9915 V; on 20 mismatch samples a corner (det bench) 0.9895 to 1.0144 V at tt (sigma 7.1 mV), 1.0010 to 1.0230 at ss_cold and 0.9792 to 1.0064 at ff_hot; por_n's edge 0.54, 0.81 and 0.40 ns and its delay after EN 1.55, 2.21 and 1.27 us; 2.55 uA from VDDA while awake at tt (1.35 at ss_cold, 5.71 at ff_hot; the 5 uA budget is set at tt); 1.98 nA from VDDA in power-down at ff_hot. `signoff sim crossings/crossings.toml lgate det` at the six crossings gave det_v 0.984 to 1.016 V and 0.972 to 1.028 V over the 20 samples of each, por_n's edge 0.42 to 0.67 ns and its delay 1.49 to 1.67 us, every lgate row met. One det sample (mss_pbcs_cold, seed 14) first stopped 'timestep too small' halfway through the comparator's output edge, at 20 ns steps, with ngspice naming the reference's Q1, whose nodes did not move; the same deck with a 10 ns maximum step ran through (1.0114 V), so benches/blocks/det.sp keeps that step at every corner (about 1.5 s more a run). In the whole circuit with the RTL in d_cosim, `signoff sim signoff/prithermdiff.toml calib --corner tt,ss_cold,ff_hot -j 3` gave t_cal_us 333, 333 and 332 (331 before: por_n now comes 1.3 to 2.2 us after EN), N0 10, 11 and 8, N1 − N0 16, 17 and 14 as before, and no 'time reversal' in any log; main at tt gave N1 − N0 = 16. `signoff sim signoff/prithermdiff.toml power --corner tt,ff_hot -j 2` gave active_current 40.0 uA at tt (38.2 before; 38.76 uA of it from VDDA) and powerdown_current 0.0517 uA at ff_hot (0.0506 before), and r6 at ss_cold and ff_hot 0.092 and 0.109 us to the analog side off and 0.0022 and 0.0549 uA late current, all met and with no 'time reversal'.
 
-**Rail detector, attempt 3: a reference that settles from above (not kept).** `make crossings` on e677eb6 (attempt 2 with the VREF capacitor; stopped after four crossings) showed two faults of ptd_det. First, the ret bench stopped 'timestep too small' at ss_cold_hi (41.38 us) and ff_hot_lo (4.56 us), and one det sample at ss_cold_hi (seed 3, 30.37 us), each at the instant the release latch flips, with ngspice naming a PNP of the reference (Q1 or Q3) whose nodes did not move; a 10 ns maximum step had not cured it. Second, reading the ret run at ff_hot_lo showed the release early: the start-up kick ended 0.9 us after EN with the core's current still far below its point, the reference then crept up (vth 0.62 V when the timer ended 1.67 us after EN, within 1 % of its 0.978 V only 3.86 us after EN), and the comparator, seeing vddsw above that low vth, released por_n. A rail still at 0.7 V would have been released too. The lgate and det benches had not shown it: in lgate vddsw is already at VDDD when the timer ends, and in det it creeps up over 30 us, long after the reference has settled. Fix, both in xschem/ptd_det.sch: the kick device MSU is 10 um long instead of 40 um, so it drives the core past its point and vth comes down to 1.00 V from above (0.99 to 2.45 V, above its final value at each, when the timer ends 0.23 to 0.39 us after EN, in scratch lgate runs at the three corners and five crossings): an early release can then only be at a higher vddsw, and por_n waits for vth to fall below vddsw (0.29 to 1.30 us after EN); and a 54 fF MIM capacitor on each PNP emitter (ea, eb, e3) holds those nodes through the latch's and por_n's edges. Scratch runs with both changes (signoff's decks run by ngspice, cells edited) ran ret through at ss_cold_hi and ff_hot_lo and all 20 det samples at ss_cold_hi. But on the committed schematic (35b268a) `signoff sim signoff/prithermdiff.toml lgate det ret --corner tt,ss_cold,ff_hot` stopped two det samples at ss_cold at the latch's edge; with the latch's capacitor 8u x 8u and 4u x 4u on cmp (45d2f88) all 180 det samples at the corners and crossings ran and every lgate row was met (por_delay 0.30 to 1.36 us), but ret stopped at tt and ss_cold, at tt at 2.00134 us, RST_N's edge, with the detector powered down, at that same instant with a 20 or 50 ns maximum step and with a 10 ns RST_N edge. Cause of these stops, from that tt deck: with a copy of the kit's pnpMPA model in which the current-dependent base resistance (irb = 1 fA, rbm) is left out, or with 50 fA fed into each emitter, or with the emitters' power-down switches (MNea, MNeb) removed, it ran through; with the copy unchanged it stopped as before. So a pnpMPA held at exactly zero bias (its emitter switched to VSS, base and collector at VSS) is where this model stops ngspice, and ngspice then names the PNP as the trouble; at other instants (the latch's edge) the same PNPs are named. With the switches removed (the emitter-base diode alone ties each emitter to VSS in power-down; 20f64db) `signoff sim` of lgate, det and ret met every row at tt and ff_hot and at the six crossings but one: ret still stopped at ss_cold (41.07 us) and ret_r3 read one flip at mss_pbcs_cold, where alive_h rose at the wake 40.48 us while por_n was still low and the release latch unset, and V0 was cleared. That last fault was not run down. Three attempts at a detector on its own reference have not given one that the benches can run through at every corner, so none is in the product: ptd_lgate keeps the detector of the three corners' sign-off (vddsw compared with a share of VDDD), and the crossings item stays listed with these attempts (signoff/pending, crossings_vddsw_detect). The attempts' schematics are in the history (395ad00 to 20f64db; 3566142 removed them).
+**Rail detector, attempt 3: a reference that settles from above (not kept).** `make crossings` on e677eb6 (attempt 2 with the VREF capacitor; stopped after four crossings) showed two faults of ptd_det. First, the ret bench stopped 'timestep too small' at ss_cold_hi (41.38 us) and ff_hot_lo (4.56 us), and one det sample at ss_cold_hi (seed 3, 30.37 us), each at the instant the release latch flips, with ngspice naming a PNP of the reference (Q1 or Q3) whose nodes did not move; a 10 ns maximum step had not cured it. Second, reading the ret run at ff_hot_lo showed the release early: the start-up kick ended 0.9 us after EN with the core's current still far below its point, the reference then crept up (vth 0.62 V when the timer ended 1.67 us after EN, within 1 % of its 0.978 V only 3.86 us after EN), and the comparator, seeing vddsw above that low vth, released por_n. A rail still at 0.7 V would have been released too. The lgate and det benches had not shown it: in lgate vddsw is already at VDDD when the timer ends, and in det it creeps up over 30 us, long after the reference has settled. Fix, both in xschem/ptd_det.sch: the kick device MSU is 10 um long instead of 40 um, so it drives the core past its point and vth comes down to 1.00 V from above (0.99 to 2.45 V, above its final value at each, when the timer ends 0.23 to 0.39 us after EN, in scratch lgate runs at the three corners and five crossings): an early release can then only be at a higher vddsw, and por_n waits for vth to fall below vddsw (0.29 to 1.30 us after EN); and a 54 fF MIM capacitor on each PNP emitter (ea, eb, e3) holds those nodes through the latch's and por_n's edges. Scratch runs with both changes (signoff's decks run by ngspice, cells edited) ran ret through at ss_cold_hi and ff_hot_lo and all 20 det samples at ss_cold_hi. But on the committed schematic (35b268a) `signoff sim signoff/prithermdiff.toml lgate det ret --corner tt,ss_cold,ff_hot` stopped two det samples at ss_cold at the latch's edge; with the latch's capacitor 8u x 8u and 4u x 4u on cmp (45d2f88) all 180 det samples at the corners and crossings ran and every lgate row was met (por_delay 0.30 to 1.36 us), but ret stopped at tt and ss_cold, at tt at 2.00134 us, RST_N's edge, with the detector powered down, at that same instant with a 20 or 50 ns maximum step and with a 10 ns RST_N edge. Cause of these stops, from that tt deck: with a copy of the kit's pnpMPA model in which the current-dependent base resistance (irb = 1 fA, rbm) is left out, or without any base and collector resistance, or with 10 pA or 1 nA fed into each emitter from an ideal source, it ran to its end with every figure met; with 1 pA or 50 fA fed in, or with the emitters' power-down switches (MNea, MNeb) removed, it ran past 2.00134 us within a 60 s check (not to its end); with the copy unchanged it stopped as before. So a pnpMPA held at exactly zero bias (its emitter switched to VSS, base and collector at VSS) is where this model stops ngspice, and ngspice then names the PNP as the trouble; at other instants (the latch's edge) the same PNPs are named. With the switches removed (the emitter-base diode alone ties each emitter to VSS in power-down; 20f64db) `signoff sim` of lgate, det and ret met every row at tt and ff_hot and at the six crossings but one: ret still stopped at ss_cold (41.07 us) and ret_r3 read one flip at mss_pbcs_cold, where alive_h rose at the wake 40.48 us while por_n was still low and the release latch unset, and V0 was cleared. That last fault was not run down. Three attempts at a detector on its own reference have not given one that the benches can run through at every corner, so none is in the product: ptd_lgate keeps the detector of the three corners' sign-off (vddsw compared with a share of VDDD), and the crossings item stays listed with these attempts (signoff/pending, crossings_vddsw_detect). The attempts' schematics are in the history (395ad00 to 20f64db; 3566142 removed them).
 
 **ret bench stopped at ss, −40 °C, 3.6 V and 1.32 V.** The transient stopped with 'timestep too small' at 45.0006 us (trouble with node xben.net1, the EN pin's kit buffer), 0.6 ns into the write strobe's 2 ns edge, so ret_write, ret_r3, ret_clear and ret_leakage were not measured at that crossing. The five reads and three R3 checks before it were right. A copy of that run's deck outside the project, with the strobe's edge (vwe and vv0we) moved from 45 us to 45.1 us and the R3 stress window ending at 44.9 us, ran through (101 s of CPU): write_errors 0, r3_flips 0, rst_errors 0, leak_na 0.0131 to 0.0140 nA. Moving the window's end alone still stopped at 45.0006 us. So the cell works at this crossing and the bench's strobe edge there is what ngspice cannot step through. Fix: benches/blocks/ret.sp now ends the stress at 44.9 us and raises the write strobes (vwe, vv0we) at 45.1 us. `signoff sim signoff/prithermdiff.toml ret --corner tt,ss_cold,ff_hot` gave write_errors 0, r3_flips 0, rst_errors 0 and leak_na up to 0.0325, 0.0145 and 2.981 nA, as in the CI run of c427f07; `signoff sim crossings/crossings.toml ret --corner ss_cold_hi,ff_hot_lo` ran through with the same zeros and 0.0140 and 2.433 nA.
 
