@@ -186,12 +186,12 @@ def results_table(run, commit):
     return "\n".join(lines)
 
 
-def replace_block(path, tag, block):
-    text = read_text(path)
+def replace_block(text, tag, block, name):
+    """text with the part between '<!-- tag' and '<!-- end of tag -->' replaced by block"""
     start = text.find(f"<!-- {tag}")
     end = text.find(f"<!-- end of {tag} -->")
     if start < 0 or end < start:
-        raise InputError(f"{os.path.relpath(path, ROOT)} has no {tag} markers")
+        raise InputError(f"{name} has no {tag} markers")
     return text[:start] + block + text[end + len(f"<!-- end of {tag} -->"):]
 
 
@@ -327,14 +327,10 @@ def main(argv):
     noise_lines += ["", f"(sens bench, CI run of {commit})", "<!-- end of noise table -->"]
     try:
         path = os.path.join(ROOT, "doc", "datasheet.md")
-        text = replace_block(path, "electrical table", table)
-        for tag, block in (("noise table", "\n".join(noise_lines)),):
-            start, end = text.find(f"<!-- {tag}"), text.find(f"<!-- end of {tag} -->")
-            if start < 0 or end < start:
-                raise InputError(f"doc/datasheet.md has no {tag} markers")
-            text = text[:start] + block + text[end + len(f"<!-- end of {tag} -->"):]
+        text = replace_block(read_text(path), "electrical table", table, "doc/datasheet.md")
+        text = replace_block(text, "noise table", "\n".join(noise_lines), "doc/datasheet.md")
         readme = os.path.join(ROOT, "README.md")
-        rtext = replace_block(readme, "results table", results)
+        rtext = replace_block(read_text(readme), "results table", results, "README.md")
     except InputError as e:
         print(f"datasheet: {e}")
         return 1

@@ -133,7 +133,8 @@ table2 = results_of(sens.replace("0.19", "0.27") + body)
 line2 = [x for x in table2.splitlines() if x.startswith("| sensitivity |")][0]
 check("results: 0.27..0.33 is met", line2.split("|")[6].strip() == "yes")
 raises("results: a specification row missing", results_of, body)
-raises("results: README without its markers", ds.replace_block, os.path.join(CASES, "model_ok.csv"), "results table", "x")
+raises("results: README without its markers", ds.replace_block, "no markers here", "results table", "x", "README.md")
+check("replace_block: the part between the markers", ds.replace_block("a<!-- t: x -->old<!-- end of t -->b", "t", "NEW", "f") == "aNEWb")
 raises("results: a value without its netlist", results_of, sens.replace(",extracted\n", ",\n", 1) + body)
 
 print(f"{passed} passed, {failed} failed")
