@@ -238,4 +238,5 @@ in the row.
        ss_cold and ff_hot, comp_crowbar 0.352, 0.245 and 0.416 uA, comp_input_range 0; ptd_bias gives
        1.007, 0.525 and 2.347 uA. The span moved from −9.47 to +8.43 mV because the deck's mismatched
        devices draw other values, not because of the bias: without mismatch both decks read 0.025 mV,
-       and 100 samples at tt give sigma 2.44 mV. CI's figures are in the README.
+       and 100 samples at tt give sigma 2.44 mV. In the CI run of 3bf0bc2 comp_offset read −5.93 to +7.71 mV
+       at tt and comp_crowbar 0.245 to 0.416 uA (the datasheet's electrical table).

@@ -97,9 +97,9 @@ The step is the dtrange bench's 0.29, 0.31 and 0.37 °C/LSB at ss_cold, tt and f
 
 ## Electrical characteristics
 
-<!-- electrical table: written by doc/datasheet.py from the CI run of 5f6d03a; do not edit -->
+<!-- electrical table: written by doc/datasheet.py from the CI run of 3bf0bc2; do not edit -->
 
-From the CI run of commit 5f6d03a (`.ci/run` on a clean clone): ptd_core as its extracted layout, the other leaves as schematics with estimated wire loads, the logic as RTL in d_cosim (the power bench's second run: its synthesised cells). Min and max are over every value of the three corners (tt, ss_cold, ff_hot) and their samples; typ is tt's value, or the median of tt's samples; for a row judged on mean ± 3 sigma, min and max are the worst bounds and typ is tt's mean. A blank typ means the row is measured at other corners only. Met compares min and max with the limit; a stretch row is a goal beyond the specification's limits.
+From the CI run of commit 3bf0bc2 (`.ci/run` on a clean clone): ptd_core as its extracted layout, the other leaves as schematics with estimated wire loads, the logic as RTL in d_cosim (the power bench's second run: its synthesised cells). Min and max are over every value of the three corners (tt, ss_cold, ff_hot) and their samples; typ is tt's value, or the median of tt's samples; for a row judged on mean ± 3 sigma, min and max are the worst bounds and typ is tt's mean. A blank typ means the row is measured at other corners only. Met compares min and max with the limit; a stretch row is a goal beyond the specification's limits.
 
 | row | figure | limit | min | typ | max | unit | met | corners | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -123,8 +123,8 @@ From the CI run of commit 5f6d03a (`.ci/run` on a clean clone): ptd_core as its 
 | flow_violations | flow.violations | ≤ 0 | 0 | 0 | 0 |  | yes | tt | specification |
 | setup_slack | flow.setup_slack_ns | ≥ 0 | 47.9 | 47.9 | 47.9 | ns | yes | tt | specification |
 | hold_slack | flow.hold_slack_ns | ≥ 0 | 0.117 | 0.117 | 0.117 | ns | yes | tt | specification |
-| comp_offset | comp.vos_mv | ≥ -20 and ≤ 20, 20 samples (3sigma) | -9.47 | -0.515 | 8.43 | mV | yes | tt | project |
-| comp_crowbar | comp.crowbar_ua | ≤ 2 | 0.246 | 0.354 | 0.417 | uA | yes | tt, ss_cold, ff_hot | project |
+| comp_offset | comp.vos_mv | ≥ -20 and ≤ 20, 20 samples (3sigma) | -5.93 | 0.888 | 7.71 | mV | yes | tt | project |
+| comp_crowbar | comp.crowbar_ua | ≤ 2 | 0.245 | 0.352 | 0.416 | uA | yes | tt, ss_cold, ff_hot | project |
 | comp_input_range | comp.cm_errors | ≤ 0 | 0 | 0 | 0 |  | yes | tt, ss_cold, ff_hot | project |
 | vdda_first | shifters.f7_ivdda_end_na | ≤ 50 | 0.00341 | 0.0129 | 11.2 | nA | yes | tt, ss_cold, ff_hot | project |
 | vdda_first_output | shifters.f7_y_max_v | ≤ 0.5 | 0.0736 | 0.139 | 0.186 | V | yes | tt, ss_cold, ff_hot | project |
@@ -183,7 +183,7 @@ Active current (power bench, tt): both rails over the N0 search on transistors w
 
 **An estimate from .noise, not a measurement of the clocked circuit.** ngspice has no periodic noise analysis and its devices are silent in a transient, so the search's holds cannot show noise. The sens bench (CI run below) runs .noise on the sensing chain at the null of each corner, with the extracted core, from 1 Hz to 100 MHz (which holds the output node's pole), and refers the output noise to Mhot's temperature through the measured sensitivity:
 
-<!-- noise table: written by doc/datasheet.py from the CI run of 5f6d03a; do not edit -->
+<!-- noise table: written by doc/datasheet.py from the CI run of 3bf0bc2; do not edit -->
 
 | corner | out, 1 Hz to 100 MHz (µV rms) | referred to Mhot (m°C rms) |
 |---|---|---|
@@ -191,7 +191,7 @@ Active current (power bench, tt): both rails over the N0 search on transistors w
 | ss_cold | 7608 | 29.0 |
 | ff_hot | 9045 | 27.8 |
 
-(sens bench, CI run of 5f6d03a)
+(sens bench, CI run of 3bf0bc2)
 <!-- end of noise table -->
 
 One LSB moves the output by 73 to 117 mV (lsb_output_step), so this noise is a small share of a step, and of the window's half-width d (66 to 119 mV); most of it is the transducers' and mirrors' flicker noise, which the two searches of N0 and N1 see at different times.
@@ -210,7 +210,7 @@ The trimmed residual |out − VREF| of 20 mismatch samples at each corner (trim)
 
 ![trimmed residual](plots/trim_residual.png)
 
-The three plots and the tables above are written by doc/datasheet.py (`make datasheet RUN=path/build/signoff/prithermdiff`) from the CI run of 5f6d03a (its values.csv, the sens runs' sweep and noise lines, dtrange's points) and from the model's linearity records, doc/model/linearity.csv, written by `make model-linearity` on commit 6e3dece (doc/model_linearity.txt: 3.19, 3.48 and 2.75 LSB/°C at tt, ss_cold and ff_hot, no falling step). The model's records and the transistors' points come from different runs and commits; the analog netlist is the same in both.
+The three plots and the tables above are written by doc/datasheet.py (`make datasheet RUN=path/build/signoff/prithermdiff`) from the CI run of 3bf0bc2 (its values.csv, the sens runs' sweep and noise lines, dtrange's points) and from the model's linearity records, doc/model/linearity.csv, written by `make model-linearity` on commit 6e3dece (doc/model_linearity.txt: 3.19, 3.48 and 2.75 LSB/°C at tt, ss_cold and ff_hot, no falling step). The model's records and the transistors' points come from different runs and commits; the analog netlist is the same in both.
 
 ## Layout
 
@@ -251,11 +251,9 @@ The model (doc/model.md) takes every parameter from block simulations at the cor
 
 ## CI time
 
-The last CI run (680d562, the DC decks with `noopiter`) took 52.2 minutes (3,131 s) on 8 cores alone on the machine, against 62 minutes for c427f07 without it. The one before (5f6d03a) took 71.4 minutes (4,285 s), but not alone: for about 55 of those minutes three to four ngspice runs of another clone (a calib at two corners and a power bench, one thread each) shared the machine, so its wall time overstates the CI's own. The run before it (c427f07) took 62 minutes alone. All are over the 30 minutes aimed at.
+The last CI run (3bf0bc2, `.ci/run` on a clean clone with an empty HOME) took 2,680 s (44.7 minutes) on 8 cores, with both configurations at SIGNOFF PASS. It shared the machine with `make crossings` of the same commit, run at nice 10 for the whole time, so its wall time includes that sharing; the run before (680d562) took 52.2 minutes alone on the machine. Both are over the 30 minutes aimed at.
 
-Where the CPU goes, from the run folders' times of d3ba954 (one ngspice thread a run): trim's 60 samples 144 CPU-minutes (ss_cold's 190 to 290 s a sample), calib at three corners 63, dtrange about 47 (two processes a corner, ss_cold the longest at 25 minutes), power 42, main 22, sens 22, r6 13, the block benches about 30, and the rest synthesis, the core's sign-off, the faults and the unit tests; c427f07 added the model bench (about 29 CPU-minutes), the flow (147 s of CPU), the logic bench (under 30 s) and the sens deck's noise analysis (about 15 s a corner). The drawn core's 2,700 extracted capacitors cost a third of each simulation's time, the Revision-2 analog side more, and the whole-circuit decks keep a 50 ns maximum step and XSPICE's default trtol, because longer steps or trtol 7 made d_cosim's Icarus side meet a rejected analog step ('time reversal') or stop the run (doc/failures.md, CI time, where the levers tried are listed with their measured effect).
-
-Since 5f6d03a the DC decks skip ngspice's first Newton pass (`option noopiter` in benches/dc_pins.inc), which fails at every operating point before gmin stepping solves it: trim at ss_cold took 39.7 CPU-minutes for its 20 samples (about 119 s a sample, against 190 to 290 s), with every code the same, and dtrange at ss_cold 12.3 minutes of wall time and 24 CPU-minutes against 25 minutes, its lines byte for byte the same (`signoff sim` runs of each, doc/failures.md). The per-bench times of the CI run of 5f6d03a were not read out, and with the other clone's runs beside it they would not be its own.
+Where the time goes, from that run's folders (each run's time from its deck to the end of its log, one ngspice thread a run, so about its CPU time; about 300 minutes in all, on a machine shared as above): trim's 60 samples 81 minutes, calib at three corners 51, dtrange 35 (two processes a corner), power 34, the model bench 30, sens 20, main 18, r6 10, startup 6, ret 4, the flow 3.4, and the other block benches (shifters, dac_dnl, comp, retpu, offop, lgate, the logic's benches) about 10; synthesis, the core's sign-off, the faults and the unit tests take the rest of the wall time. The drawn core's 2,700 extracted capacitors cost a third of each simulation's time, and the whole-circuit decks keep a 50 ns maximum step and XSPICE's default trtol, because longer steps or trtol 7 made d_cosim's Icarus side meet a rejected analog step ('time reversal') or stop the run (doc/failures.md, CI time, where the levers tried are listed with their measured effect). The DC decks skip ngspice's first Newton pass (`option noopiter`, benches/dc_pins.inc), which never converges on the extracted core: trim at ss_cold took about 119 s a sample with it, against 190 to 290 s.
 
 ## Open items
 
