@@ -67,7 +67,6 @@ The project needs the `signoff` command (installed here; `signoff help`), ngspic
 CI prints this list; every item on it is unmet or not built, with its reason:
 
 - **crossings_vddsw_detect**: at the crossings ptd_lgate's rail detector trips at a share of VDDD that moves from 76.5 % (ff, 125 C) to 88.7 % (ss, -40 C): vddsw_detect is 1.135 V (ss, -40 C, VDDD 1.32 V), 0.850 V (ff, 125 C, VDDD 1.08 V), 1.064 V and 0.919 V (at 1.2 V) against 0.95 to 1.06 V (doc/crossings.md); a threshold that follows VDDD cannot hold that window, so the detector needs a reference of its own; attempt 3: three detectors on a pnpMPA bandgap of their own met vddsw_detect at the three corners and the six crossings (attempt 2: 0.984 to 1.016 V, and 0.972 to 1.028 V over 20 mismatch samples at each crossing), but none ran through every bench: attempt 1 voided calib by a d_cosim 'time reversal' at its slow por_n; attempts 2 and 3 stopped the ret bench 'timestep too small' at tt, ss_cold or two crossings, which runs traced to the kit's pnpMPA model at zero bias (irb = 1 fA), and attempt 2 released por_n before its reference had settled at 125 C; so none is in the product (doc/failures.md)
-- **crossings_whole**: calib, r6 and dtrange ran at the six crossings in make crossings on 24c7927 (doc/crossings.md): r6 and dtrange met every row at each, calib gave N1 - N0 of 13 to 17 at five and stopped 'timestep too small' at 505 us at ss, -40 C, VDDA 3.6 V, VDDD 1.32 V, a stop traced to VREF's node and mended by decoupling VREF at the pin (benches/sequence.inc); after that, `signoff sim crossings/crossings.toml calib --corner ss_cold_hi` on f58b2fe ran through with t_cal_us 331 and N1 - N0 = 18, both rows met (doc/failures.md); the item stays until one make crossings on a single commit gives every crossing its figure; main and power are not run at the crossings; trim ran nominal only, retpu and dac_dnl at 2 samples (dac_dnl at 20 at the two cold crossings nearest its limit, met)
 
 ## CI time
 
