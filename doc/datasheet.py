@@ -105,6 +105,18 @@ def summarize(values):
     return min(vals), typ, max(vals), corners
 
 
+def limit_text(r):
+    """a row's limit as the tables print it: its bounds or 'reported', whether it is a stretch
+    row, and its samples with their statistic"""
+    bounds = ([f"≥ {r['min']}"] if "min" in r else []) + ([f"≤ {r['max']}"] if "max" in r else [])
+    lim = " and ".join(bounds) or "reported"
+    if r.get("stretch"):
+        lim += " (stretch)"
+    if "samples" in r:
+        lim += f", {r['samples']} samples" + (f" ({r['statistic']})" if "statistic" in r else "")
+    return lim
+
+
 def electrical_table(run, commit):
     rows = rows_in_order()
     values = read_values(run)
@@ -125,16 +137,7 @@ def electrical_table(run, commit):
     missing = []
     for r in rows:
         name = r["name"]
-        limit = []
-        if "min" in r:
-            limit.append(f"≥ {r['min']}")
-        if "max" in r:
-            limit.append(f"≤ {r['max']}")
-        lim = " and ".join(limit) or "reported"
-        if r.get("stretch"):
-            lim += " (stretch)"
-        if "samples" in r:
-            lim += f", {r['samples']} samples" + (f" ({r['statistic']})" if "statistic" in r else "")
+        lim = limit_text(r)
         if name not in values:
             missing.append(name)
             lines.append(f"| {name} | {r['figure']} | {lim} | | | | {r.get('unit', '')} | not measured | | {r['source']} |")
@@ -176,10 +179,7 @@ def results_table(run, commit):
         if name not in values:
             raise InputError(f"values.csv has no {name} row")
         lo, _, hi, corners = summarize(values[name])
-        lim = " and ".join(([f"≥ {r['min']}"] if "min" in r else []) + ([f"≤ {r['max']}"] if "max" in r else []))
-        if "samples" in r:
-            lim += f", {r['samples']} samples"
-        lines.append(f"| {name} | {lim or 'reported'} | {fmt(lo)} | {fmt(hi)} | {r.get('unit', '')} |"
+        lines.append(f"| {name} | {limit_text(r)} | {fmt(lo)} | {fmt(hi)} | {r.get('unit', '')} |"
                      f" {met(lo, hi, r)} | {view_of(values[name])} |"
                      f" {r['figure'].split('.')[0]}, {', '.join(corners)} |")
     lines += ["", f"(CI run of {commit})", "<!-- end of results table -->"]

@@ -133,6 +133,10 @@ table2 = results_of(sens.replace("0.19", "0.27") + body)
 line2 = [x for x in table2.splitlines() if x.startswith("| sensitivity |")][0]
 check("results: 0.27..0.33 is met", line2.split("|")[6].strip() == "yes")
 raises("results: a specification row missing", results_of, body)
+check("limit: both bounds", ds.limit_text({"min": 0.2, "max": 0.5}) == "≥ 0.2 and ≤ 0.5")
+check("limit: none, sampled", ds.limit_text({"samples": 20}) == "reported, 20 samples")
+check("limit: stretch, sampled with its statistic",
+      ds.limit_text({"min": 0.5, "stretch": True, "samples": 20, "statistic": "3sigma"}) == "≥ 0.5 (stretch), 20 samples (3sigma)")
 raises("results: README without its markers", ds.replace_block, "no markers here", "results table", "x", "README.md")
 check("replace_block: the part between the markers", ds.replace_block("a<!-- t: x -->old<!-- end of t -->b", "t", "NEW", "f") == "aNEWb")
 raises("results: a value without its netlist", results_of, sens.replace(",extracted\n", ",\n", 1) + body)

@@ -36,13 +36,13 @@ In every bench of these rows but startup's (bias_startup), ptd_core (the pair, t
 | powerdown_current | ≤ 1 | 0.0506 | 0.0506 | µA | yes | schematic | power, ff_hot |
 | bias_startup | ≤ 20 | 4.16 | 12.3 | µs | yes | schematic | startup, tt, ss_cold, ff_hot |
 | trimmed_offset | ≤ 150, 20 samples | 0.397 | 110.5 | mV | yes | schematic | trim, tt, ss_cold, ff_hot |
-| untrimmed_offset | , 20 samples | -3.03 | 2.84 | °C | no limit | schematic | trim, tt, ss_cold, ff_hot |
+| untrimmed_offset | reported (stretch), 20 samples (3sigma) | -3.03 | 2.84 | °C | no limit | schematic | trim, tt, ss_cold, ff_hot |
 | dt_range | ≥ 10 | 15.0 | 15.0 | °C | yes | schematic | dtrange, tt, ss_cold, ff_hot |
 | dt_step | ≥ 0.2 and ≤ 0.5 | 0.278 | 0.385 | °C/LSB | yes | schematic | dtrange, tt, ss_cold, ff_hot |
 | lsb_output_step | ≤ 250 | 73.3 | 117.3 | mV | yes | schematic | dtrange, tt, ss_cold, ff_hot |
 | sensitivity | ≥ 0.25 | 0.263 | 0.325 | V/°C | yes | schematic | sens, tt, ss_cold, ff_hot |
 | linearity | ≤ 5 | 0.919 | 2.1 | % | yes | schematic | sens, tt, ss_cold, ff_hot |
-| sensitivity_2c | ≥ 0.5 | 0.263 | 0.326 | V/°C | no (stretch) | schematic | sens, tt, ss_cold, ff_hot |
+| sensitivity_2c | ≥ 0.5 (stretch) | 0.263 | 0.326 | V/°C | no (stretch) | schematic | sens, tt, ss_cold, ff_hot |
 | model_agreement | ≤ 1 | 0 | 1 | LSB | yes | schematic | model, tt, ss_cold, ff_hot |
 | logic_bench | ≤ 0 | 0 | 0 |  | yes | configured | logic, tt |
 | logic_reset | ≤ 0 | 0 | 0 |  | yes | configured | logic, tt |
