@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := ptd_bias ptd_pair ptd_mirror ptd_dacunit ptd_dac ptd_window ptd_comp \
+CELLS := ptd_bias ptd_pair ptd_mirror ptd_dacunit ptd_dac ptd_window ptd_comp ptd_det \
          ptd_lsup ptd_lsdn ptd_heater ptd_lgate ptd_clamp ptd_ret
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
@@ -13,7 +13,8 @@ all: netlists rtl synth layout extract model
 netlists: $(NETLISTS)
 
 # xschem wants its user folder; CI runs with an empty HOME. Our own symbols (ptd_dacunit in
-# ptd_dac) are found through xschem/ on the library path; a cell's netlist holds its subcells.
+# ptd_dac, ptd_det in ptd_lgate) are found through xschem/ on the library path; a cell's netlist
+# holds its subcells.
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
@@ -23,6 +24,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; echo "netlist of $* lacks a symbol"; rm -f $@; exit 1; }
 
 build/xschem/ptd_dac.spice: xschem/ptd_dacunit.sch xschem/ptd_dacunit.sym
+build/xschem/ptd_lgate.spice: xschem/ptd_det.sch xschem/ptd_det.sym
 
 # the README's test command: everything from source, the project's own tests and layout rules,
 # then the sign-off of each configuration (the drawn core first: it takes about a minute)

@@ -292,7 +292,7 @@ if {[llength $notes]} {
 lappend lines "## Not run at the crossings" ""
 lappend lines "- main and power (the whole circuit): main is calib's calibration and +5 °C step at tt, which calib runs here at every crossing; the power rows are stated at tt (active current) and ff_hot (power-down current, the leakiest of the three corners at the highest supplies), so power is not run at the crossings."
 lappend lines "- The mismatch rows of trim (trimmed_offset, untrimmed_offset, window_margin): trim ran at 0 samples, the nominal circuit only, so its figures are printed beside the limit and not judged."
-lappend lines "- retpu and dac_dnl ran 2 mismatch samples a crossing, not the rows' 20, to save CPU time; dac_dnl's 3-sigma figure over 2 samples is a rough one. comp ran its row's 20 samples, because a 3-sigma statistic over 2 samples misses ±20 mV even at tt: `signoff sim signoff/prithermdiff.toml comp --corner tt,ff_hot --samples 2` gave −21.5 mV from two samples of −6.58 and +2.58 mV at tt."
+lappend lines "- retpu and dac_dnl ran 2 mismatch samples a crossing, not the rows' 20, to save CPU time; dac_dnl's 3-sigma figure over 2 samples is a rough one. comp ran its row's 20 samples, because a 3-sigma statistic over 2 samples misses ±20 mV even at tt: `signoff sim signoff/prithermdiff.toml comp --corner tt,ff_hot --samples 2` gave −21.5 mV from two samples of −6.58 and +2.58 mV at tt. det ran its row's 20 samples, each of which is judged."
 lappend lines ""
 
 set f [open $doc w]

@@ -7,7 +7,7 @@ cd "$(dirname "$0")/.."
 config=crossings/crossings.toml
 out=build/crossings
 corners="ss_cold_hi ff_hot_lo mss_pbcs_cold mss_pbcs_hot mff_pwcs_cold mff_pwcs_hot"
-blocks="startup bias_loop window comp shifters heater lgate ret kit_temp sens"
+blocks="startup bias_loop window comp shifters heater lgate det ret kit_temp sens"
 sampled="retpu dac_dnl"
 jobs=4
 whole_jobs=6
@@ -28,8 +28,9 @@ run() {
 }
 
 # per crossing, so that each verdict is that crossing's alone. Without --samples every bench runs
-# nominal and comp's offset row its own 20 samples (a 3-sigma statistic, which two samples can't
-# estimate); --samples 2 would also add two samples to every bench without a mismatch row, so
+# nominal, comp's offset row its own 20 samples (a 3-sigma statistic, which two samples can't
+# estimate) and det's threshold row its own 20 (every sample is judged; about 80 s of CPU a
+# crossing); --samples 2 would also add two samples to every bench without a mismatch row, so
 # retpu and dac_dnl, whose rows are all mismatch rows, run apart at 2 samples.
 for corner in $corners; do
     run "$corner" signoff sim $config $blocks --corner "$corner" -j $jobs --out "$out/sim/$corner"

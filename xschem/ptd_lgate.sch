@@ -29,7 +29,6 @@ N 300 -380 380 -380 {}
 N 300 0 300 150 {}
 N 300 150 380 150 {}
 N 420 -450 420 -410 {}
-N 420 -450 720 -450 {}
 N 420 -410 440 -410 {}
 N 420 -380 440 -380 {}
 N 420 -350 420 -300 {}
@@ -44,99 +43,14 @@ N 440 150 440 180 {}
 N 480 -300 480 -240 {}
 N 480 -300 560 -300 {}
 N 560 -300 560 70 {}
-N 560 -300 1020 -300 {}
 N 560 130 560 300 {}
 N 560 300 720 300 {}
-N 680 -400 680 -350 {}
-N 680 -350 720 -350 {}
-N 720 -450 720 -430 {}
-N 720 -450 880 -450 {}
-N 720 -430 740 -430 {}
-N 720 -400 740 -400 {}
-N 720 -370 720 -350 {}
-N 720 -350 720 -240 {}
-N 720 -240 720 -200 {}
-N 720 -240 980 -240 {}
-N 720 -200 720 -100 {}
-N 720 -70 740 -70 {}
-N 720 -40 720 300 {}
-N 720 -40 740 -40 {}
 N 720 300 880 300 {}
-N 740 -430 740 -400 {}
-N 740 -70 740 -40 {}
-N 840 -100 840 0 {}
-N 840 0 840 100 {}
-N 880 -450 880 -130 {}
-N 880 -130 900 -130 {}
-N 880 -100 900 -100 {}
-N 880 -70 880 0 {}
-N 880 0 880 70 {}
-N 880 100 900 100 {}
-N 880 130 880 300 {}
-N 880 130 900 130 {}
 N 880 300 1020 300 {}
-N 900 -130 900 -100 {}
-N 900 100 900 130 {}
-N 1020 -300 1020 -270 {}
-N 1020 -300 1220 -300 {}
-N 1020 -270 1040 -270 {}
-N 1020 -240 1040 -240 {}
-N 1020 -210 1020 -160 {}
-N 1020 -160 1020 -100 {}
-N 1020 -160 1100 -160 {}
-N 1020 -70 1040 -70 {}
-N 1020 -40 1020 300 {}
-N 1020 -40 1040 -40 {}
 N 1020 300 1220 300 {}
-N 1040 -270 1040 -240 {}
-N 1040 -70 1040 -40 {}
-N 1100 -160 1220 -160 {}
-N 1220 -300 1220 -270 {}
-N 1220 -300 1470 -300 {}
-N 1220 -270 1240 -270 {}
-N 1220 -240 1240 -240 {}
-N 1220 -210 1220 -160 {}
-N 1220 -160 1220 70 {}
-N 1220 -160 1330 -160 {}
-N 1220 100 1240 100 {}
-N 1220 130 1220 300 {}
-N 1220 130 1240 130 {}
 N 1220 300 1470 300 {}
-N 1240 -270 1240 -240 {}
-N 1240 100 1240 130 {}
-N 1330 -160 1330 0 {}
-N 1330 0 1430 0 {}
-N 1430 -100 1430 0 {}
-N 1430 0 1430 100 {}
-N 1470 -300 1470 -130 {}
-N 1470 -300 1670 -300 {}
-N 1470 -130 1490 -130 {}
-N 1470 -100 1490 -100 {}
-N 1470 -70 1470 0 {}
-N 1470 0 1470 70 {}
-N 1470 0 1530 0 {}
-N 1470 100 1490 100 {}
-N 1470 130 1470 300 {}
-N 1470 130 1490 130 {}
 N 1470 300 1670 300 {}
-N 1490 -130 1490 -100 {}
-N 1490 100 1490 130 {}
-N 1530 0 1630 0 {}
-N 1630 -100 1630 0 {}
-N 1630 0 1630 100 {}
-N 1670 -300 1670 -130 {}
-N 1670 -300 1700 -300 {}
-N 1670 -130 1690 -130 {}
-N 1670 -100 1690 -100 {}
-N 1670 -70 1670 0 {}
-N 1670 0 1670 70 {}
-N 1670 0 1800 0 {}
-N 1670 100 1690 100 {}
-N 1670 130 1670 300 {}
-N 1670 130 1690 130 {}
 N 1670 300 2120 300 {}
-N 1690 -130 1690 -100 {}
-N 1690 100 1690 130 {}
 N 2120 -600 2120 -480 {}
 N 2120 -600 2300 -600 {}
 N 2120 -480 2140 -480 {}
@@ -224,9 +138,6 @@ N 3420 230 3420 300 {}
 N 3420 300 3540 300 {}
 N 3540 120 3540 170 {}
 N 3540 230 3540 300 {}
-N 3540 300 3660 300 {}
-N 3660 120 3660 170 {}
-N 3660 230 3660 300 {}
 C {iopin.sym} -200 -600 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} 200 -450 0 0 {name=p2 lab=VDDD}
 C {iopin.sym} -200 300 0 0 {name=p3 lab=VSS}
@@ -237,9 +148,9 @@ C {opin.sym} 2900 -20 0 0 {name=p7 lab=alive_h}
 C {opin.sym} 3150 0 0 0 {name=p8 lab=hold_h}
 T {ptd_lgate: hv PMOS header VDDD -> vddsw for the gated logic, driven by en_h (EN up-shifted, no clock).} -380 -900 0 0 0.3 0.3 {}
 T {en_h low: g = VDDA, header off with its gate 2.1 V above its source, MC clamps vddsw to VSS, alive_h low.} -380 -878 0 0 0.3 0.3 {}
-T {en_h high: the header charges vddsw; the detector compares vddsw with VDDD (MS against the diode MR, with} -380 -856 0 0 0.3 0.3 {}
-T {MK sinking a quarter of MI's current) and, once vddsw is above about 88% of VDDD, latches det (MFB) and} -380 -834 0 0 0.3 0.3 {}
-T {releases por_n on vddsw.} -380 -812 0 0 0.3 0.3 {}
+T {en_h high: the header charges vddsw; the rail detector ptd_det (a bandgap of its own on VDDA, on only while en_h is high)} -380 -856 0 0 0.3 0.3 {}
+T {compares vddsw with 1.00 V and, once its reference has settled and vddsw is above that, latches and releases por_n} -380 -834 0 0 0.3 0.3 {}
+T {on vddsw through a Schmitt trigger (sub-ns edge).} -380 -812 0 0 0.3 0.3 {}
 T {por_n then sets the VDDA latch q_b, and alive_h = en_h AND q_b low rises after por_n; en_h low drops alive_h} -380 -790 0 0 0.3 0.3 {}
 T {through the NOR at once. hold_h = not alive_h drives the output-pin clamps. Power-down: leakage only.} -380 -768 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MGp l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -257,43 +168,6 @@ C {sg13g2_pr/cap_cmim.sym} 560 100 0 0 {name=CD model=cap_cmim w=90e-6 l=90e-6 m
 T {12 pF: the search's 0.2 pC a clock} 585 88 0 0 0.18 0.18 {}
 T {edge droops vddsw < 20 mV} 585 102 0 0 0.18 0.18 {}
 C {lab_pin.sym} 480 -300 0 1 {name=l2 sig_type=std_logic lab=vddsw}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -400 0 0 {name=MR l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {reference diode on VDDD} 640 -520 0 1 0.18 0.18 {}
-C {lab_pin.sym} 720 -200 0 0 {name=l3 sig_type=std_logic lab=vr}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -70 0 0 {name=MI l=40u w=1.2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {4 units at a gate of VDDD:} 640 -40 0 1 0.18 0.18 {}
-T {I_ref 0.17-0.73 uA (ss_cold-ff_hot)} 640 -26 0 1 0.18 0.18 {}
-C {lab_pin.sym} 680 -70 0 0 {name=l4 sig_type=std_logic lab=en_d}
-C {sg13g2_pr/sg13_hv_pmos.sym} 860 -100 0 0 {name=MEp l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 860 100 0 0 {name=MEn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 0 0 0 {name=l5 sig_type=std_logic lab=g}
-C {lab_pin.sym} 880 0 0 1 {name=l6 sig_type=std_logic lab=en_d}
-T {en_d: hv inverter} 890 150 0 0 0.18 0.18 {}
-T {on VDDD from g} 890 164 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -240 0 0 {name=MS l=8u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {sense, 1.4 MR: det rises once vddsw} 1045 -252 0 0 0.18 0.18 {}
-T {is above 88% of VDDD (ss_cold, DC)} 1045 -238 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -70 0 0 {name=MK l=40u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {1 unit: I_ref/4; holds det} 1045 -82 0 0 0.18 0.18 {}
-T {low while vddsw ramps} 1045 -68 0 0 0.18 0.18 {}
-C {lab_pin.sym} 980 -70 0 0 {name=l7 sig_type=std_logic lab=en_d}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=MNdet l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {det reset} 1245 88 0 0 0.18 0.18 {}
-T {while en_h is low} 1245 102 0 0 0.18 0.18 {}
-C {lab_pin.sym} 1180 100 0 0 {name=l8 sig_type=std_logic lab=g}
-C {lab_pin.sym} 1100 -160 0 1 {name=l9 sig_type=std_logic lab=det}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -240 0 0 {name=MFB l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {latches det high} 1245 -252 0 0 0.18 0.18 {}
-T {once por_n is out} 1245 -238 0 0 0.18 0.18 {}
-C {lab_pin.sym} 1180 -240 0 0 {name=l10 sig_type=std_logic lab=n1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -100 0 0 {name=MI1p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {det -> n1} 1495 -112 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1450 100 0 0 {name=MI1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1530 0 0 1 {name=l11 sig_type=std_logic lab=n1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1650 -100 0 0 {name=MI2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {por_n driver on vddsw:} 1695 -112 0 0 0.18 0.18 {}
-T {the logic's reset pins} 1695 -98 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 100 0 0 {name=MI2n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -450 0 0 {name=MPr l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {reset: q_b high while en_h is low} 2040 -530 0 1 0.18 0.18 {}
 C {lab_pin.sym} 2080 -450 0 0 {name=l12 sig_type=std_logic lab=en_h}
@@ -335,7 +209,15 @@ C {sg13g2_pr/cap_cpara.sym} 3420 200 0 0 {name=Cwh model=cparasitic C=100f spice
 C {lab_pin.sym} 3420 120 0 1 {name=l26 sig_type=std_logic lab=hold_h}
 C {sg13g2_pr/cap_cpara.sym} 3540 200 0 0 {name=Cwp model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 3540 120 0 1 {name=l27 sig_type=std_logic lab=por_n}
-C {sg13g2_pr/cap_cpara.sym} 3660 200 0 0 {name=Cwd model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3660 120 0 1 {name=l28 sig_type=std_logic lab=det}
 T {estimated wire loads: alive_h and hold_h run to every logic-fed shifter} 3260 340 0 0 0.18 0.18 {}
 T {and pin clamp (100 fF each), por_n to the logic's reset pins (50 fF)} 3260 354 0 0 0.18 0.18 {}
+C {ptd_det.sym} 1200 -100 0 0 {name=xdet}
+C {lab_pin.sym} 1300 -90 0 1 {name=l29 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1300 -70 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1100 -90 0 0 {name=l31 sig_type=std_logic lab=en_h}
+C {lab_pin.sym} 1100 -70 0 0 {name=l32 sig_type=std_logic lab=g}
+C {lab_pin.sym} 1300 -50 0 1 {name=l33 sig_type=std_logic lab=vddsw}
+C {lab_pin.sym} 1300 -30 0 1 {name=l34 sig_type=std_logic lab=por_n}
+T {rail detector: por_n rises with vddsw above 1.00 V,} 1100 80 0 0 0.18 0.18 {}
+T {0.3-2.1 us after en_h; 1.4-5.7 uA from VDDA awake,} 1100 94 0 0 0.18 0.18 {}
+T {leakage only in power-down} 1100 108 0 0 0.18 0.18 {}

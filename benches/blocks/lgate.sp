@@ -1,5 +1,6 @@
 * lgate: ptd_lgate waking the logic rail from the EN pin and dropping it again, with the search's
-* estimated load, the output-pin clamps on hold_h, and vddsw's detection threshold
+* estimated load, the output-pin clamps on hold_h, por_n's delay and edge, the cell's VDDA current
+* awake and in power-down, and vddsw's detection threshold (ptd_det against its own 1.00 V)
 * CPU time: 8 s at tt (signoff sim, one thread)
 .include build/xschem/ptd_lgate.spice
 .include build/xschem/ptd_lsup.spice
@@ -89,6 +90,26 @@ let wake_ns = (t_alive - t_en)*1e9
 let por_lead_ns = (t_alive - t_por)*1e9
 echo "wake_ns = $&wake_ns"
 echo "por_lead_ns = $&por_lead_ns"
+
+* por_n: its delay after EN's rise (the detector's reference, timer and comparator) and its
+* 10-90 % edge into the reset pins' load, between levels taken from vddsw as por_n crosses half
+let por_delay_us = (t_por - t_en)*1e6
+echo "por_delay_us = $&por_delay_us"
+meas tran sw_por find v(vddsw) when v(por_n)=$hd rise=1
+let p10v = 0.1*sw_por
+let p90v = 0.9*sw_por
+set p10 = $&p10v
+set p90 = $&p90v
+meas tran t_p10 when v(por_n)=$p10 rise=1
+meas tran t_p90 when v(por_n)=$p90 rise=1
+let por_edge_ns = (t_p90 - t_p10)*1e9
+echo "por_edge_ns = $&por_edge_ns"
+
+* the cell's VDDA current while awake (the detector's reference, comparator and timer), once
+* por_n is out and before EN falls
+meas tran iaw_a avg i(vddag) from=8u to=13u
+let iawake_vdda_ua = -iaw_a*1e6
+echo "iawake_vdda_ua = $&iawake_vdda_ua"
 
 * power-down: alive_h at once with EN, then the rail
 meas tran t_enf when v(enp)=$hd fall=1

@@ -1,7 +1,7 @@
 * ret: ptd_ret written and read through the shifters with the logic rail up (a); every write input
 * held high while ptd_lgate collapses vddsw and wakes it again (b, finding R3); RST_N low in
 * power-down (d); the cell's VDDA current in power-down in three stored states (e)
-* CPU time: 57 s at tt, 100 s at ss_cold, 51 s at ff_hot (signoff sim, one thread)
+* CPU time: 355 s for tt, ss_cold and ff_hot together with the 10 ns maximum step (signoff sim -j 3; 208 s before it)
 .include build/xschem/ptd_ret.spice
 .include build/xschem/ptd_lsup.spice
 .include build/xschem/ptd_lsdn.spice
@@ -107,7 +107,10 @@ crv rv 0 5f
 
 .control
 save vdda vddd vddsw alive_h en_h EN junk weh q7 q6 q5 q4 q3 q2 q1 q0 v0q r7 r6 r5 r4 r3 r2 r1 r0 rv i(vddar)
-tran 200n 72u
+* 10 ns maximum step: with ngspice's default (200 ns here) the steps reached 20 to 50 ns just before
+* ptd_det's comparator decides at each wake, and 3 of 18 runs of this deck (9 corners and crossings,
+* tstep 150 and 250 ns) stopped 'timestep too small' there (doc/failures.md, rail detector attempt 4)
+tran 200n 72u 0 10n
 let vh = v(vdda)[0]/2
 let vl = v(vddd)[0]/2
 let tenth = v(vdda)[0]/10

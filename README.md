@@ -12,8 +12,9 @@ prithermdiff is a differential temperature sensor IP for IHP SG13G2. It sits bes
 |            ptd_comp x2 -> hi_n, lo_n   -lsdn->+-------+-> hi_n, lo_n                     |
 | ptd_ret    9 hv latches: N0, V0 kept   <-lsup-+-------+-- d[7:0], we, v0d, v0we          |
 |                                        -lsdn->+-------+-> q[7:0], v0q                    |
-| ptd_lgate  header VDDD -> vddsw, por_n,       |       |  every flip-flop on vddsw: the   |
-|            alive_h, hold_h     <-lsup- EN pin |       |  whole logic is off with EN low  |
+| ptd_lgate  header VDDD -> vddsw; bandgap rail |       |  every flip-flop on vddsw: the   |
+|            detector -> por_n, alive_h, hold_h |       |  whole logic is off with EN low  |
+|                                <-lsup- EN pin |       |                                  |
 | ptd_clamp  x19: output pins low in power-down |       |                                  |
 | ptd_heater rppd + hv switch    <-lsup- HEAT   |       |                                  |
 +-----------------------------------------------+       +----------------------------------+

@@ -8,7 +8,7 @@ Every figure below names the run that made it. "CI run" is one run of `.ci/run` 
 
 Two sg13_hv NMOS transducers in weak inversion at about 1 µA each form a differential pair: Mhot sits beside the amplifier, Mref 470 µm away (centre to centre) in the same core. Their current imbalance, carried by cascoded mirrors (gain 6) into RL (1.5 MΩ of rhigh) to VREF, moves the output node by 0.26 to 0.33 V/°C. Two binary-weighted 7-bit current DACs, one on each side of the output, cancel the input temperature offset. A successive-approximation search holds each bit for 32 clocks and reads a two-comparator window of ±d about VREF; its code N is the DAC setting that brings the output into the window. N0 is found with the amplifier idle and kept, N1 with it active, and N1 − N0 is the temperature rise of Mhot over Mref. This is the technique of *Differential temperature sensor with digital offset compensation* (section 3).
 
-The analog side (3.0 to 3.6 V) runs only during a search. The 1.2 V logic sits on a rail (vddsw) that a header switches from VDDD with EN, so every flip-flop is off in power-down; N0 and its valid bit V0 are kept in nine hv latches on VDDA (ptd_ret).
+The analog side (3.0 to 3.6 V) runs only during a search. The 1.2 V logic sits on a rail (vddsw) that a header switches from VDDD with EN, so every flip-flop is off in power-down; N0 and its valid bit V0 are kept in nine hv latches on VDDA (ptd_ret). A rail detector in ptd_lgate (ptd_det) releases the logic's reset, por_n, once vddsw is above 1.00 V: the threshold comes from a bandgap of its own on VDDA (pnpMPA 1:8), on only while EN is high, so it holds over VDDD's 1.08 to 1.32 V; a timer holds the release until the reference has settled, a latch keeps it until EN falls, and a Schmitt trigger on vddsw gives por_n an edge under 1 ns, 0.3 to 2.1 µs after EN (rows vddsw_detect, por_edge and por_delay). The kit models no mismatch for pnpMPA, so the detector's mismatch row (vddsw_detect_mismatch) holds the spread of its MOS devices and resistors only.
 
 ```
  VDDA 3.0-3.6 V, sg13_hv devices                         vddsw: VDDD 1.08-1.32 V through ptd_lgate
@@ -20,8 +20,9 @@ The analog side (3.0 to 3.6 V) runs only during a search. The 1.2 V logic sits o
 |            ptd_comp x2 -> hi_n, lo_n   -lsdn->+-------+-> hi_n, lo_n                     |
 | ptd_ret    9 hv latches: N0, V0 kept   <-lsup-+-------+-- d[7:0], we, v0d, v0we          |
 |                                        -lsdn->+-------+-> q[7:0], v0q                    |
-| ptd_lgate  header VDDD -> vddsw, por_n,       |       |  every flip-flop on vddsw: the   |
-|            alive_h, hold_h     <-lsup- EN pin |       |  whole logic is off with EN low  |
+| ptd_lgate  header VDDD -> vddsw; bandgap rail |       |  every flip-flop on vddsw: the   |
+|            detector -> por_n, alive_h, hold_h |       |  whole logic is off with EN low  |
+|                                <-lsup- EN pin |       |                                  |
 | ptd_clamp  x19: output pins low in power-down |       |                                  |
 | ptd_heater rppd + hv switch    <-lsup- HEAT   |       |                                  |
 +-----------------------------------------------+       +----------------------------------+
@@ -55,8 +56,8 @@ SEL   ==X===valid=====X=== don't care ====================================
 BUSY  ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________
 V0,N0 ______________________________ 0 ___________________X== valid ==\___ (pins low with EN low;
                                                                             the latches keep N0, V0)
-          |<- vddsw up, por_n, first clock: 1-3 us
-          |<------------------ about 331 us: 24 clocks of bias settling, 8 bits x 32 clocks,
+          |<- vddsw up, por_n, first clock: 2-4 us
+          |<------------------ about 332 us: 24 clocks of bias settling, 8 bits x 32 clocks,
                                 a ninth hold, the write of N0 and V0 and its readback ----->|
 ```
 
