@@ -49,6 +49,7 @@ test-units:
 	$(MAKE) --no-print-directory test-layout-rules
 	tclsh tests/test_power_logic.tcl
 	python3 tests/test_datasheet.py
+	python3 tests/test_plot_stop.py
 	tclsh tests/test_logic.tcl
 	tclsh tests/test_flow_parse.tcl
 	tclsh tests/test_model.tcl
