@@ -13,6 +13,7 @@ set deck "* prithermdiff, loaded whole
 .lib $kit/models/cornerMOShv.lib mos_tt
 .lib $kit/models/cornerRES.lib res_typ
 .lib $kit/models/cornerCAP.lib cap_typ
+.lib $kit/models/cornerHBT.lib hbt_typ
 .include [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 "
 foreach cell {ptd_bias ptd_window ptd_comp ptd_lsup ptd_lsdn ptd_heater ptd_lgate ptd_clamp ptd_ret} {
