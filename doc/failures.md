@@ -81,6 +81,8 @@ Two runs outside `make crossings` check figures that it gave from too few sample
 
 ## Benches
 
+**check_top without the kit's HBT library.** The CI run of 7cebe97, the first with ptd_det in ptd_lgate, stopped after 34 s in tests/check_top.tcl: 'unknown subckt: xip.xana.xlgate.xdet.xq1 ... pnpmpa'. The check's own deck loaded the kit's MOS, resistor and capacitor corner libraries but not cornerHBT.lib, which holds pnpMPA; signoff's decks load it, so no bench had shown it. Fix: the deck loads `cornerHBT.lib hbt_typ` (8b04c56); the check then loaded the top level whole, and without the line it failed as in CI.
+
 **Flip-flops flipping within one step.** In the cell-level decks at ff_hot with a 50 ns step, Newton flipped several flip-flops before the clock edge reached them (trtol 7). The keep_leak and cells_time decks set trtol = 1 (both were removed with ptd_keep; power keeps it).
 
 **$isunknown in this Icarus build.** It reported a concatenation of known values as unknown. The logic bench uses a reduction XOR compared with 1'bx.
