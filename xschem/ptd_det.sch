@@ -581,4 +581,4 @@ C {sg13g2_pr/cap_cmim.sym} 3440 120 0 0 {name=Cdvth model=cap_cmim w=12e-6 l=12e
 C {lab_pin.sym} 3440 90 0 1 {name=l705 sig_type=std_logic lab=vth}
 C {lab_pin.sym} 3440 150 0 1 {name=l706 sig_type=std_logic lab=VSS}
 T {Cdpg, Cdn1 8u x 8u (100 fF), Cdvth 12u x 12u (220 fF): the bias lines and the threshold decoupled, so the comparator's} 3200 180 0 0 0.18 0.18 {}
-T {swing does not kick them back through MPt's and MPb's gate capacitance (vth: 43 ns behind the divider)} 3200 194 0 0 0.18 0.18 {}
+T {swing does not kick them back through MPt's and MPb's gate capacitance (vth: about 45 ns behind the divider)} 3200 194 0 0 0.18 0.18 {}
