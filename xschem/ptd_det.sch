@@ -98,9 +98,8 @@ C {lab_pin.sym} 230 -180 0 0 {name=l51 sig_type=std_logic lab=g}
 C {lab_pin.sym} 270 -150 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 270 -180 0 1 {name=l53 sig_type=std_logic lab=VSS}
 T {off: n1 to VSS} 295 -192 0 0 0.18 0.18 {}
-T {no emitter switches: in power-down each PNP's emitter-base diode} 500 -192 0 0 0.18 0.18 {}
-T {lets its emitter down towards VSS; nothing drives the emitters while} 500 -178 0 0 0.18 0.18 {}
-T {the core is off, so no switch is needed there} 500 -164 0 0 0.18 0.18 {}
+T {emitters held at VSS in power-down by MNea, MNeb and MNe3} 500 -192 0 0 0.18 0.18 {}
+T {(with the decoupling and wire loads, right of the sheet)} 500 -178 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MKr l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l62 sig_type=std_logic lab=ks}
 C {lab_pin.sym} -20 0 0 0 {name=l63 sig_type=std_logic lab=en_h}
@@ -582,3 +581,20 @@ C {lab_pin.sym} 3440 90 0 1 {name=l705 sig_type=std_logic lab=vth}
 C {lab_pin.sym} 3440 150 0 1 {name=l706 sig_type=std_logic lab=VSS}
 T {Cdpg, Cdn1 8u x 8u (100 fF), Cdvth 12u x 12u (220 fF): the bias lines and the threshold decoupled, so the comparator's} 3200 180 0 0 0.18 0.18 {}
 T {swing does not kick them back through MPt's and MPb's gate capacitance (vth: about 45 ns behind the divider)} 3200 194 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 360 0 0 {name=MNea l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 330 0 1 {name=l721 sig_type=std_logic lab=ea}
+C {lab_pin.sym} 3180 360 0 0 {name=l722 sig_type=std_logic lab=g}
+C {lab_pin.sym} 3220 390 0 1 {name=l723 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3220 360 0 1 {name=l724 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3450 360 0 0 {name=MNeb l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3470 330 0 1 {name=l725 sig_type=std_logic lab=eb}
+C {lab_pin.sym} 3430 360 0 0 {name=l726 sig_type=std_logic lab=g}
+C {lab_pin.sym} 3470 390 0 1 {name=l727 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3470 360 0 1 {name=l728 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 360 0 0 {name=MNe3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 330 0 1 {name=l729 sig_type=std_logic lab=e3}
+C {lab_pin.sym} 3680 360 0 0 {name=l730 sig_type=std_logic lab=g}
+C {lab_pin.sym} 3720 390 0 1 {name=l731 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3720 360 0 1 {name=l732 sig_type=std_logic lab=VSS}
+T {MNea, MNeb, MNe3: each emitter to VSS while g is high (power-down), so that no node of the reference floats in a DC} 3200 420 0 0 0.18 0.18 {}
+T {operating point: with e3 held only by its diode and R2, the shifters bench's op failed at ss MOS, bcs passives, -40 C} 3200 434 0 0 0.18 0.18 {}

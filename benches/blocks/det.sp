@@ -13,6 +13,11 @@ bload vsw 0 i = v(vsw)*v(gl)
 * por_n drives the reset pins of about 40 flip-flops (2 fF each) and their wire
 cpor por 0 80f
 
+* trtol 1 (ngspice's default is 7; the whole-circuit decks run at 1, which XSPICE sets): with 7,
+* ngspice stepped into ptd_det's comparator decision, timer or latch edge with steps of 5 to 50 ns
+* and stopped 'timestep too small' there in about 1 run in 6, or flipped a ptd_ret latch with no
+* input moving; at 1 every such run went through (doc/failures.md, rail detector attempt 4)
+.option trtol=1
 .control
 save vddd vsw por xg.xdet.vth
 * 10 ns maximum step: with 20 ns steps up to por_n's edge, one sample at ss MOS, bcs passives,

@@ -65,6 +65,11 @@ vgl gl 0 pwl(0 0.02 2u 0.02 32u 0)
 bload vsw2 0 i = v(vsw2)*v(gl)
 cpor2 por2 0 80f
 
+* trtol 1 (ngspice's default is 7; the whole-circuit decks run at 1, which XSPICE sets): with 7,
+* ngspice stepped into ptd_det's comparator decision, timer or latch edge with steps of 5 to 50 ns
+* and stopped 'timestep too small' there in about 1 run in 6, or flipped a ptd_ret latch with no
+* input moving; at 1 every such run went through (doc/failures.md, rail detector attempt 4)
+.option trtol=1
 .control
 save vdda vddd vddsw por_n alive_h hold_h enp en_h xp0.p xp9.p xp18.p vsw2 por2 i(vddg) i(vddag)
 tran 20n 40u

@@ -105,6 +105,11 @@ cr0 r0 0 5f
 xdnv vdda vddsw 0 v0q rv ptd_lsdn
 crv rv 0 5f
 
+* trtol 1 (ngspice's default is 7; the whole-circuit decks run at 1, which XSPICE sets): with 7,
+* ngspice stepped into ptd_det's comparator decision, timer or latch edge with steps of 5 to 50 ns
+* and stopped 'timestep too small' there in about 1 run in 6, or flipped a ptd_ret latch with no
+* input moving; at 1 every such run went through (doc/failures.md, rail detector attempt 4)
+.option trtol=1
 .control
 save vdda vddd vddsw alive_h en_h EN junk weh q7 q6 q5 q4 q3 q2 q1 q0 v0q r7 r6 r5 r4 r3 r2 r1 r0 rv i(vddar)
 * 10 ns maximum step: with ngspice's default (200 ns here) the steps reached 20 to 50 ns just before

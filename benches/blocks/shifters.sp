@@ -48,6 +48,11 @@ cy6o y6o 0 20f
 vdead dead 0 0
 xdn0 vdda dead 0 vdda ydead ptd_lsdn
 
+* trtol 1 (ngspice's default is 7; the whole-circuit decks run at 1, which XSPICE sets): with 7,
+* ngspice stepped into ptd_det's comparator decision, timer or latch edge with steps of 5 to 50 ns
+* and stopped 'timestep too small' there in about 1 run in 6, or flipped a ptd_ret latch with no
+* input moving; at 1 every such run went through (doc/failures.md, rail detector attempt 4)
+.option trtol=1
 .control
 * ---- static currents at VDDA 3.6 V, a = 0 and a = 1 (the ramped domains are at 0 here)
 op
