@@ -22,19 +22,19 @@ prithermdiff is a differential temperature sensor IP for IHP SG13G2. It sits bes
 
 ## Results
 
-The CI run of commit 3bf0bc2 (`.ci/run` on a clean clone beside ../shared, with an empty HOME, 2026-12-25): `signoff run signoff/ptd_core.toml` ended **SIGNOFF PASS** (drc, lvs, pex, its rows and the layout fault) and `signoff run signoff/prithermdiff.toml` **SIGNOFF PASS**; only SIGNOFF PASS is signed off, and a part whose item stands on signoff/pending below is not. The make crossings run of the same commit is in doc/crossings.md.
+The CI run of commit a61fc7b (`.ci/run` on a clean clone beside ../shared, with an empty HOME, 2026-12-25): `signoff run signoff/ptd_core.toml` ended **SIGNOFF PASS** (drc, lvs, pex, its rows and the layout fault) and `signoff run signoff/prithermdiff.toml` **SIGNOFF PASS**; only SIGNOFF PASS is signed off, and a part whose item stands on signoff/pending below is not. doc/crossings.md is from the make crossings run of 3bf0bc2; the run of a61fc7b is described in doc/failures.md (rail detector, attempt 4).
 
 In every bench of these rows but startup's (bias_startup), ptd_core (the pair, the mirrors, RL and both DACs) ran as its extracted layout, Magic's C-only extraction; the other analog leaves ran as schematics with estimated wire loads, and the logic as RTL in d_cosim (as synthesised cells in the power bench's second run). signoff marks such a run 'schematic' in the netlist column, since some of its leaves ran from schematics; 'configured' rows are the logic's benches and the flow, not transistor runs. Min and max are over the three corners and their segments, start-up cases or mismatch samples. The specification's rows:
 
-<!-- results table: written by doc/datasheet.py from the CI run of 3bf0bc2; do not edit -->
+<!-- results table: written by doc/datasheet.py from the CI run of a61fc7b; do not edit -->
 
 | row | limit | min | max | unit | met | netlist | bench, corners |
 |---|---|---|---|---|---|---|---|
-| calibration_time | ≤ 400 | 331.0 | 331.0 | µs | yes | schematic | calib, tt, ss_cold, ff_hot |
+| calibration_time | ≤ 400 | 331.0 | 333.0 | µs | yes | schematic | calib, tt, ss_cold, ff_hot |
 | function_every_corner | ≥ 10 and ≤ 25 | 14.0 | 17.0 | LSB | yes | schematic | calib, tt, ss_cold, ff_hot |
 | function_typical | ≥ 10 and ≤ 25 | 16.0 | 16.0 | LSB | yes | schematic | main, tt |
-| active_current | ≤ 50 | 38.2 | 38.2 | µA | yes | schematic | power, tt |
-| powerdown_current | ≤ 1 | 0.0506 | 0.0506 | µA | yes | schematic | power, ff_hot |
+| active_current | ≤ 50 | 40.1 | 40.1 | µA | yes | schematic | power, tt |
+| powerdown_current | ≤ 1 | 0.0518 | 0.0518 | µA | yes | schematic | power, ff_hot |
 | bias_startup | ≤ 20 | 4.16 | 12.3 | µs | yes | schematic | startup, tt, ss_cold, ff_hot |
 | trimmed_offset | ≤ 150, 20 samples | 0.397 | 110.5 | mV | yes | schematic | trim, tt, ss_cold, ff_hot |
 | untrimmed_offset | reported (stretch), 20 samples (3sigma) | -3.03 | 2.84 | °C | no limit | schematic | trim, tt, ss_cold, ff_hot |
@@ -51,7 +51,7 @@ In every bench of these rows but startup's (bias_startup), ptd_core (the pair, t
 | setup_slack | ≥ 0 | 47.9 | 47.9 | ns | yes | configured | flow, tt |
 | hold_slack | ≥ 0 | 0.117 | 0.117 | ns | yes | configured | flow, tt |
 
-(CI run of 3bf0bc2)
+(CI run of a61fc7b)
 <!-- end of results table -->
 
 The project's own rows (comparator, window, shifters, header and rail detector, retention latches, heater, kit checks) are in the datasheet's electrical table, from the same run.
@@ -65,13 +65,11 @@ The project needs the `signoff` command (installed here; `signoff help`), ngspic
 
 ## signoff/pending
 
-CI prints this list; every item on it is unmet or not built, with its reason:
-
-- **crossings_vddsw_detect**: at the crossings ptd_lgate's rail detector trips at a share of VDDD that moves from 76.5 % (ff, 125 C) to 88.7 % (ss, -40 C): vddsw_detect is 1.135 V (ss, -40 C, VDDD 1.32 V), 0.850 V (ff, 125 C, VDDD 1.08 V), 1.064 V and 0.919 V (at 1.2 V) against 0.95 to 1.06 V (doc/crossings.md); a threshold that follows VDDD cannot hold that window, so the detector needs a reference of its own; attempt 3: three detectors on a pnpMPA bandgap of their own met vddsw_detect at the three corners and the six crossings (attempt 2: 0.984 to 1.016 V, and 0.972 to 1.028 V over 20 mismatch samples at each crossing), but none ran through every bench: attempt 1 voided calib by a d_cosim 'time reversal' at its slow por_n; attempts 2 and 3 stopped the ret bench 'timestep too small' at tt, ss_cold or two crossings, which runs traced to the kit's pnpMPA model at zero bias (irb = 1 fA), and attempt 2 released por_n before its reference had settled at 125 C; so none is in the product (doc/failures.md)
+CI prints this list; every item on it is unmet or not built, with its reason. It is empty: every row of the specification is built and met at the three corners, and the rail detector's crossings item left it with attempt 4 (doc/failures.md).
 
 ## CI time
 
-The CI run of 3bf0bc2 took 2,680 s (44.7 minutes) on 8 cores, against 52 minutes for 680d562 alone on the machine; it was not alone: `make crossings` of the same commit ran beside it at a lower priority (nice 10) for the whole run, so the figure includes that sharing. It is over the 30 minutes aimed at; where the CPU goes is in the datasheet's CI section.
+The CI run of a61fc7b took 5,301 s (88.4 minutes) on 8 cores, with `make crossings` of the same commit beside it at a lower priority (nice 10) for the whole run; the run of 3bf0bc2, shared the same way, took 44.7 minutes. It is over the 30 minutes aimed at; where the time went is in the datasheet's CI section.
 
 ## Repository
 

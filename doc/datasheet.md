@@ -98,17 +98,17 @@ The step is the dtrange bench's 0.29, 0.31 and 0.37 °C/LSB at ss_cold, tt and f
 
 ## Electrical characteristics
 
-<!-- electrical table: written by doc/datasheet.py from the CI run of 3bf0bc2; do not edit -->
+<!-- electrical table: written by doc/datasheet.py from the CI run of a61fc7b; do not edit -->
 
-From the CI run of commit 3bf0bc2 (`.ci/run` on a clean clone): ptd_core as its extracted layout, the other leaves as schematics with estimated wire loads, the logic as RTL in d_cosim (the power bench's second run: its synthesised cells). Min and max are over every value of the three corners (tt, ss_cold, ff_hot) and their samples; typ is tt's value, or the median of tt's samples; for a row judged on mean ± 3 sigma, min and max are the worst bounds and typ is tt's mean. A blank typ means the row is measured at other corners only. Met compares min and max with the limit; a stretch row is a goal beyond the specification's limits.
+From the CI run of commit a61fc7b (`.ci/run` on a clean clone): ptd_core as its extracted layout, the other leaves as schematics with estimated wire loads, the logic as RTL in d_cosim (the power bench's second run: its synthesised cells). Min and max are over every value of the three corners (tt, ss_cold, ff_hot) and their samples; typ is tt's value, or the median of tt's samples; for a row judged on mean ± 3 sigma, min and max are the worst bounds and typ is tt's mean. A blank typ means the row is measured at other corners only. Met compares min and max with the limit; a stretch row is a goal beyond the specification's limits.
 
 | row | figure | limit | min | typ | max | unit | met | corners | source |
 |---|---|---|---|---|---|---|---|---|---|
-| calibration_time | calib.t_cal_us | ≤ 400 | 331.0 | 331.0 | 331.0 | µs | yes | tt, ss_cold, ff_hot | specification |
+| calibration_time | calib.t_cal_us | ≤ 400 | 331.0 | 332.0 | 333.0 | µs | yes | tt, ss_cold, ff_hot | specification |
 | function_every_corner | calib.dt_codes | ≥ 10 and ≤ 25 | 14.0 | 16.0 | 17.0 | LSB | yes | tt, ss_cold, ff_hot | specification |
 | function_typical | main.dt_codes | ≥ 10 and ≤ 25 | 16.0 | 16.0 | 16.0 | LSB | yes | tt | specification |
-| active_current | power.iact_ua | ≤ 50 | 38.2 | 38.2 | 38.2 | µA | yes | tt | specification |
-| powerdown_current | power.ipd_ua | ≤ 1 | 0.0506 |  | 0.0506 | µA | yes | ff_hot | specification |
+| active_current | power.iact_ua | ≤ 50 | 40.1 | 40.1 | 40.1 | µA | yes | tt | specification |
+| powerdown_current | power.ipd_ua | ≤ 1 | 0.0518 |  | 0.0518 | µA | yes | ff_hot | specification |
 | bias_startup | startup.t_start_us | ≤ 20 | 4.16 | 8.1 | 12.3 | µs | yes | tt, ss_cold, ff_hot | specification |
 | trimmed_offset | trim.resid_mv | ≤ 150, 20 samples | 0.397 | 50.9 | 110.5 | mV | yes | tt, ss_cold, ff_hot | specification |
 | untrimmed_offset | trim.ito_c | reported (stretch), 20 samples (3sigma) | -3.03 | -0.116 | 2.84 | °C | no limit | tt, ss_cold, ff_hot | specification |
@@ -127,26 +127,30 @@ From the CI run of commit 3bf0bc2 (`.ci/run` on a clean clone): ptd_core as its 
 | comp_offset | comp.vos_mv | ≥ -20 and ≤ 20, 20 samples (3sigma) | -5.93 | 0.888 | 7.71 | mV | yes | tt | project |
 | comp_crowbar | comp.crowbar_ua | ≤ 2 | 0.245 | 0.352 | 0.416 | uA | yes | tt, ss_cold, ff_hot | project |
 | comp_input_range | comp.cm_errors | ≤ 0 | 0 | 0 | 0 |  | yes | tt, ss_cold, ff_hot | project |
-| vdda_first | shifters.f7_ivdda_end_na | ≤ 50 | 0.00341 | 0.0129 | 11.2 | nA | yes | tt, ss_cold, ff_hot | project |
+| vdda_first | shifters.f7_ivdda_end_na | ≤ 50 | 0.0129 | 0.0129 | 11.2 | nA | yes | tt, ss_cold, ff_hot | project |
 | vdda_first_output | shifters.f7_y_max_v | ≤ 0.5 | 0.0736 | 0.139 | 0.186 | V | yes | tt, ss_cold, ff_hot | project |
 | heater_power | heater.heat_3v3_mw | ≥ 10 and ≤ 30 | 17.8 | 19.1 | 20.3 | mW | yes | tt, ss_cold, ff_hot | project |
 | heater_leakage | heater.leak_na | ≤ 50 | 9.1e-06 | 0.00651 | 10.3 | nA | yes | tt, ss_cold, ff_hot | project |
-| header_drop | lgate.drop_mv | ≤ 20 | 2.86 | 3.39 | 5.18 | mV | yes | tt, ss_cold, ff_hot | project |
-| vddsw_por_first | lgate.por_lead_ns | ≥ 0 | 3.26 | 3.7 | 4.69 | ns | yes | tt, ss_cold, ff_hot | project |
-| alive_fall | lgate.alive_fall_ns | ≤ 1000 | 29.3 | 29.6 | 33.8 | ns | yes | tt, ss_cold, ff_hot | project |
-| vddsw_detect | lgate.det_v | ≥ 0.95 and ≤ 1.06 | 0.987 | 0.999 | 0.999 | V | yes | tt, ss_cold, ff_hot | project |
-| lgate_powerdown_vddd | lgate.ipd_vddd_na | ≤ 100 | 0.0318 | 0.0863 | 1.15 | nA | yes | tt, ss_cold, ff_hot | project |
-| lgate_powerdown_vdda | lgate.ipd_vdda_na | ≤ 20 | 3.77e-05 | 0.000564 | 0.655 | nA | yes | tt, ss_cold, ff_hot | project |
+| header_drop | lgate.drop_mv | ≤ 20 | 2.84 | 3.38 | 5.34 | mV | yes | tt, ss_cold, ff_hot | project |
+| vddsw_por_first | lgate.por_lead_ns | ≥ 0 | 3.05 | 3.48 | 4.52 | ns | yes | tt, ss_cold, ff_hot | project |
+| alive_fall | lgate.alive_fall_ns | ≤ 1000 | 29.6 | 29.9 | 34.1 | ns | yes | tt, ss_cold, ff_hot | project |
+| vddsw_detect | lgate.det_v | ≥ 0.95 and ≤ 1.06 | 0.994 | 1 | 1.02 | V | yes | tt, ss_cold, ff_hot | project |
+| vddsw_detect_mismatch | det.det_v | ≥ 0.95 and ≤ 1.06, 20 samples | 0.974 | 1.01 | 1.03 | V | yes | tt, ss_cold, ff_hot | project |
+| por_edge | lgate.por_edge_ns | ≤ 5 | 0.399 | 0.543 | 0.81 | ns | yes | tt, ss_cold, ff_hot | project |
+| por_delay | lgate.por_delay_us | ≤ 3 | 0.335 | 1.05 | 2.06 | us | yes | tt, ss_cold, ff_hot | project |
+| lgate_awake_vdda | lgate.iawake_vdda_ua | ≤ 5 | 2.55 | 2.55 | 2.55 | uA | yes | tt | project |
+| lgate_powerdown_vddd | lgate.ipd_vddd_na | ≤ 100 | 1.54e-06 | 0.00542 | 1.01 | nA | yes | tt, ss_cold, ff_hot | project |
+| lgate_powerdown_vdda | lgate.ipd_vdda_na | ≤ 20 | 0.00984 | 0.0145 | 1.99 | nA | yes | tt, ss_cold, ff_hot | project |
 | pin_clamp_drive | lgate.pin_high_pct | ≥ 95 | 100.0 | 100.0 | 100.0 | % | yes | tt, ss_cold, ff_hot | project |
-| pin_clamp_hold | lgate.pin_pd_mv | ≤ 50 | 0.000438 | 0.00819 | 0.00819 | mV | yes | tt, ss_cold, ff_hot | project |
+| pin_clamp_hold | lgate.pin_pd_mv | ≤ 50 | 8.48e-05 | 0.00821 | 0.00821 | mV | yes | tt, ss_cold, ff_hot | project |
 | r6_shifter_release | shifters.r6_fall_ns | ≤ 1000 | 25.4 | 26.4 | 31.0 | ns | yes | tt, ss_cold, ff_hot | project |
 | r6_shifter_off | shifters.r6_y_late_v | ≤ 0.5 | 7.95e-12 | 7.8e-10 | 6.2e-07 | V | yes | tt, ss_cold, ff_hot | project |
-| lsup_powerdown_vdda | shifters.lsup_pd_vdda_na | ≤ 3 | 2.82e-05 | 0.0065 | 0.376 | nA | yes | tt, ss_cold, ff_hot | project |
-| lsdn_dead_rail | shifters.lsdn_dead_pa | ≤ 100 | 1.73e-12 | 5.17e-12 | 5.17e-12 | pA | yes | tt, ss_cold, ff_hot | project |
+| lsup_powerdown_vdda | shifters.lsup_pd_vdda_na | ≤ 3 | 0.00651 | 0.00651 | 0.376 | nA | yes | tt, ss_cold, ff_hot | project |
+| lsdn_dead_rail | shifters.lsdn_dead_pa | ≤ 100 | 4.66e-13 | 8.68e-12 | 1.74e-09 | pA | yes | tt, ss_cold, ff_hot | project |
 | ret_write | ret.write_errors | ≤ 0 | 0 | 0 | 0 |  | yes | tt, ss_cold, ff_hot | project |
 | ret_r3 | ret.r3_flips | ≤ 0 | 0 | 0 | 0 |  | yes | tt, ss_cold, ff_hot | project |
 | ret_clear | ret.rst_errors | ≤ 0 | 0 | 0 | 0 |  | yes | tt, ss_cold, ff_hot | project |
-| ret_leakage | ret.leak_na | ≤ 50 | 0.00902 | 0.0322 | 2.98 | nA | yes | tt, ss_cold, ff_hot | project |
+| ret_leakage | ret.leak_na | ≤ 50 | 0.0106 | 0.0329 | 2.98 | nA | yes | tt, ss_cold, ff_hot | project |
 | ret_v0_powerup | retpu.v0_ones | ≤ 0, 20 samples | 0 | 0 | 0 |  | yes | tt | project |
 | off_state_op | offop.op_direct | ≥ 1 | 1 | 1 | 1 |  | yes | tt, ss_cold, ff_hot | project |
 | bias_stability | bias_loop.loop_gain | ≤ 1 | 0.338 | 0.347 | 0.37 |  | yes | tt, ss_cold, ff_hot | project |
@@ -155,9 +159,9 @@ From the CI run of commit 3bf0bc2 (`.ci/run` on a clean clone): ptd_core as its 
 | kit_res_temperature | kit_temp.rtc_ppm_per_k | ≥ -4000 and ≤ -1000 | -2323.2 | -2258.0 | -2182.5 | ppm/K | yes | tt, ss_cold, ff_hot | project |
 | kit_dta | kit_temp.dta_ratio | ≥ 0.95 and ≤ 1.05 | 1 | 1 | 1 |  | yes | tt, ss_cold, ff_hot | project |
 | window_margin | trim.win_margin_mv | ≥ 40, 20 samples | 47.6 | 82.1 | 129.8 | mV | yes | tt, ss_cold, ff_hot | project |
-| r6_analog_off | r6.r6_off_us | ≤ 5 | 0.092 |  | 0.11 | us | yes | ss_cold, ff_hot | project |
-| r6_powerdown | r6.r6_i_late_ua | ≤ 1 | 0.00228 |  | 0.0536 | uA | yes | ss_cold, ff_hot | project |
-| pins_low_powerdown | power.pins_pd_mv | ≤ 100 | 0.0015 | 0.0015 | 0.00393 | mV | yes | tt, ff_hot | project |
+| r6_analog_off | r6.r6_off_us | ≤ 5 | 0.0923 |  | 0.109 | us | yes | ss_cold, ff_hot | project |
+| r6_powerdown | r6.r6_i_late_ua | ≤ 1 | 0.0022 |  | 0.0549 | uA | yes | ss_cold, ff_hot | project |
+| pins_low_powerdown | power.pins_pd_mv | ≤ 100 | 0.00149 | 0.00149 | 0.00392 | mV | yes | tt, ff_hot | project |
 
 Every row was measured in that run.
 <!-- end of electrical table -->
@@ -184,7 +188,7 @@ Active current (power bench, tt): both rails over the N0 search on transistors w
 
 **An estimate from .noise, not a measurement of the clocked circuit.** ngspice has no periodic noise analysis and its devices are silent in a transient, so the search's holds cannot show noise. The sens bench (CI run below) runs .noise on the sensing chain at the null of each corner, with the extracted core, from 1 Hz to 100 MHz (which holds the output node's pole), and refers the output noise to Mhot's temperature through the measured sensitivity:
 
-<!-- noise table: written by doc/datasheet.py from the CI run of 3bf0bc2; do not edit -->
+<!-- noise table: written by doc/datasheet.py from the CI run of a61fc7b; do not edit -->
 
 | corner | out, 1 Hz to 100 MHz (µV rms) | referred to Mhot (m°C rms) |
 |---|---|---|
@@ -192,7 +196,7 @@ Active current (power bench, tt): both rails over the N0 search on transistors w
 | ss_cold | 7608 | 29.0 |
 | ff_hot | 9045 | 27.8 |
 
-(sens bench, CI run of 3bf0bc2)
+(sens bench, CI run of a61fc7b)
 <!-- end of noise table -->
 
 One LSB moves the output by 73 to 117 mV (lsb_output_step), so this noise is a small share of a step, and of the window's half-width d (66 to 119 mV); most of it is the transducers' and mirrors' flicker noise, which the two searches of N0 and N1 see at different times.
@@ -252,9 +256,9 @@ The model (doc/model.md) takes every parameter from block simulations at the cor
 
 ## CI time
 
-The last CI run (3bf0bc2, `.ci/run` on a clean clone with an empty HOME) took 2,680 s (44.7 minutes) on 8 cores, with both configurations at SIGNOFF PASS. It shared the machine with `make crossings` of the same commit, run at nice 10 for the whole time, so its wall time includes that sharing; the run before (680d562) took 52.2 minutes alone on the machine. Both are over the 30 minutes aimed at.
+The last CI run (a61fc7b, `.ci/run` on a clean clone with an empty HOME) took 5,301 s (88.4 minutes) on 8 cores, with both configurations at SIGNOFF PASS. It shared the machine with `make crossings` of the same commit, run at nice 10 for the whole time (load about 14 on the 8 cores), so its wall time includes that sharing; the run of 3bf0bc2, shared the same way, took 44.7 minutes, and 680d562 took 52.2 minutes alone on the machine. All are over the 30 minutes aimed at.
 
-Where the time goes, from that run's folders (each run's time from its deck to the end of its log, one ngspice thread a run, so about its CPU time; about 300 minutes in all, on a machine shared as above): trim's 60 samples 81 minutes, calib at three corners 51, dtrange 35 (two processes a corner), power 34, the model bench 30, sens 20, main 18, r6 10, startup 6, ret 4, the flow 3.4, and the other block benches (shifters, dac_dnl, comp, retpu, offop, lgate, the logic's benches) about 10; synthesis, the core's sign-off, the faults and the unit tests take the rest of the wall time. The drawn core's 2,700 extracted capacitors cost a third of each simulation's time, and the whole-circuit decks keep a 50 ns maximum step and XSPICE's default trtol, because longer steps or trtol 7 made d_cosim's Icarus side meet a rejected analog step ('time reversal') or stop the run (doc/failures.md, CI time, where the levers tried are listed with their measured effect). The DC decks skip ngspice's first Newton pass (`option noopiter`, benches/dc_pins.inc), which never converges on the extracted core: trim at ss_cold took about 119 s a sample with it, against 190 to 290 s.
+Where the time goes, from that run's folders (each run's time from its deck to the end of its log, one ngspice thread a run; on the shared machine these are wall times, about twice the CPU time, 644 minutes in all against about 300 in the run of 3bf0bc2): trim's 60 samples 169 minutes, calib at three corners 91, dtrange 82 (two processes a corner), the model bench 71, power 59, sens 46, main 32, ret 19, r6 15, shifters 15, startup 10, the rail detector's 60 samples (det) 8, the flow 7, and the other block benches (dac_dnl, offop, comp, lgate, retpu, the logic's benches) about 20; synthesis, the core's sign-off, the faults and the unit tests take the rest of the wall time. ret and shifters cost more than before (4 and about 3 minutes in the run of 3bf0bc2) since they run at trtol 1, and ret with a 10 ns maximum step, for ptd_det's edges (doc/failures.md). The drawn core's 2,700 extracted capacitors cost a third of each simulation's time, and the whole-circuit decks keep a 50 ns maximum step and XSPICE's default trtol, because longer steps or trtol 7 made d_cosim's Icarus side meet a rejected analog step ('time reversal') or stop the run (doc/failures.md, CI time, where the levers tried are listed with their measured effect). The DC decks skip ngspice's first Newton pass (`option noopiter`, benches/dc_pins.inc), which never converges on the extracted core: trim at ss_cold took about 119 s a sample with it, against 190 to 290 s.
 
 ## Open items
 
