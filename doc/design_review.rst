@@ -150,8 +150,8 @@ in the row.
      - The logic bench starts every wake with every flip-flop at X (the lists generated from Yosys'
        registers of the RTL and from the gate netlists); the Icarus reset test (row logic_reset) counts
        every output still unknown after reset in 8 wake scenarios; lgate measures por_n against alive_h.
-     - logic.failures 0 and logic.x_outputs 0; por_n leads alive_h by 3.3 to 4.7 ns at the three corners
-       (lgate bench, its own run; row vddsw_por_first).
+     - logic.failures 0 and logic.x_outputs 0; por_n leads alive_h by 3.05 to 4.52 ns at the three corners
+       (CI run of a61fc7b, with ptd_det; row vddsw_por_first).
    * - R3
      - Random flip-flops while vddsw ramps or collapses could write junk into N0 and V0.
      - high
