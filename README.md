@@ -22,7 +22,7 @@ prithermdiff is a differential temperature sensor IP for IHP SG13G2. It sits bes
 
 ## Results
 
-The CI run of commit a61fc7b (`.ci/run` on a clean clone beside ../shared, with an empty HOME, 2026-12-25): `signoff run signoff/ptd_core.toml` ended **SIGNOFF PASS** (drc, lvs, pex, its rows and the layout fault) and `signoff run signoff/prithermdiff.toml` **SIGNOFF PASS**; only SIGNOFF PASS is signed off, and a part whose item stands on signoff/pending below is not. doc/crossings.md is from the make crossings run of 3bf0bc2; the run of a61fc7b is described in doc/failures.md (rail detector, attempt 4).
+The CI run of commit a61fc7b (`.ci/run` on a clean clone beside ../shared, with an empty HOME, 2026-12-25): `signoff run signoff/ptd_core.toml` ended **SIGNOFF PASS** (drc, lvs, pex, its rows and the layout fault) and `signoff run signoff/prithermdiff.toml` **SIGNOFF PASS**; only SIGNOFF PASS is signed off, and a part whose item stands on signoff/pending below is not. The make crossings run of the same commit (98.7 minutes beside CI, 338.5 CPU-minutes) is in doc/crossings.md: no row missed at any crossing but the stretch row sensitivity_2c.
 
 In every bench of these rows but startup's (bias_startup), ptd_core (the pair, the mirrors, RL and both DACs) ran as its extracted layout, Magic's C-only extraction; the other analog leaves ran as schematics with estimated wire loads, and the logic as RTL in d_cosim (as synthesised cells in the power bench's second run). signoff marks such a run 'schematic' in the netlist column, since some of its leaves ran from schematics; 'configured' rows are the logic's benches and the flow, not transistor runs. Min and max are over the three corners and their segments, start-up cases or mismatch samples. The specification's rows:
 

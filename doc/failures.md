@@ -71,7 +71,7 @@ CPU time of the offop bench (one `signoff sim ... offop` a corner, on the leaves
 
 **Rail detector, attempt 3: a reference that settles from above (not kept).** `make crossings` on e677eb6 (attempt 2 with the VREF capacitor; stopped after four crossings) showed two faults of ptd_det. First, the ret bench stopped 'timestep too small' at ss_cold_hi (41.38 us) and ff_hot_lo (4.56 us), and one det sample at ss_cold_hi (seed 3, 30.37 us), each at the instant the release latch flips, with ngspice naming a PNP of the reference (Q1 or Q3) whose nodes did not move; a 10 ns maximum step had not cured it. Second, reading the ret run at ff_hot_lo showed the release early: the start-up kick ended 0.9 us after EN with the core's current still far below its point, the reference then crept up (vth 0.62 V when the timer ended 1.67 us after EN, within 1 % of its 0.978 V only 3.86 us after EN), and the comparator, seeing vddsw above that low vth, released por_n. A rail still at 0.7 V would have been released too. The lgate and det benches had not shown it: in lgate vddsw is already at VDDD when the timer ends, and in det it creeps up over 30 us, long after the reference has settled. Fix, both in xschem/ptd_det.sch: the kick device MSU is 10 um long instead of 40 um, so it drives the core past its point and vth comes down to 1.00 V from above (0.99 to 2.45 V, above its final value at each, when the timer ends 0.23 to 0.39 us after EN, in scratch lgate runs at the three corners and five crossings): an early release can then only be at a higher vddsw, and por_n waits for vth to fall below vddsw (0.29 to 1.30 us after EN); and a 54 fF MIM capacitor on each PNP emitter (ea, eb, e3) holds those nodes through the latch's and por_n's edges. Scratch runs with both changes (signoff's decks run by ngspice, cells edited) ran ret through at ss_cold_hi and ff_hot_lo and all 20 det samples at ss_cold_hi. But on the committed schematic (35b268a) `signoff sim signoff/prithermdiff.toml lgate det ret --corner tt,ss_cold,ff_hot` stopped two det samples at ss_cold at the latch's edge; with the latch's capacitor 8u x 8u and 4u x 4u on cmp (45d2f88) all 180 det samples at the corners and crossings ran and every lgate row was met (por_delay 0.30 to 1.36 us), but ret stopped at tt and ss_cold, at tt at 2.00134 us, RST_N's edge, with the detector powered down, at that same instant with a 20 or 50 ns maximum step and with a 10 ns RST_N edge. Cause of these stops, from that tt deck: with a copy of the kit's pnpMPA model in which the current-dependent base resistance (irb = 1 fA, rbm) is left out, or without any base and collector resistance, or with 10 pA or 1 nA fed into each emitter from an ideal source, it ran to its end with every figure met; with 1 pA or 50 fA fed in, or with the emitters' power-down switches (MNea, MNeb) removed, it ran past 2.00134 us within a 60 s check (not to its end); with the copy unchanged it stopped as before. These runs were read as the pnpMPA model stopping ngspice at exactly zero bias; attempt 4 below showed that reading wrong. With the switches removed (the emitter-base diode alone ties each emitter to VSS in power-down; 20f64db) `signoff sim` of lgate, det and ret met every row at tt and ff_hot and at the six crossings but one: ret still stopped at ss_cold (41.07 us) and ret_r3 read one flip at mss_pbcs_cold, where alive_h rose at the wake 40.48 us while por_n was still low and the release latch unset, and V0 was cleared. That last fault was not run down. Three attempts at a detector on its own reference have not given one that the benches can run through at every corner, so none is in the product: ptd_lgate keeps the detector of the three corners' sign-off (vddsw compared with a share of VDDD), and the crossings item stays listed with these attempts (signoff/pending, crossings_vddsw_detect). The attempts' schematics are in the history (395ad00 to 20f64db; 3566142 removed them).
 
-**Rail detector, attempt 4: the stops found at the comparator's decision, not in the PNPs (taken into the product).** Attempt 3's reading, that the kit's pnpMPA stops ngspice at zero bias, did not hold. The ret deck that had stopped at ss_cold (41.07 us, Q1 named), rerun by ngspice with every node saved, had the PNP emitters at 0.65 V in power-down, not at zero, and stopped as vth came down to vddsw, the instant the comparator decides. The three decks that had stopped or flipped ran through with the PNPs replaced by plain SPICE diodes, but a copy of one with a 230 ns tstep then stopped with a diode named; with itl4 at 3 or 40 a deck stopped at the same instant as with 10. So ngspice names whichever junction device fails its own convergence test (bjtconv.c: the linearised current must agree within reltol·I + abstol, about reltol·VT = 2.6 µV of junction voltage, where a node passes at 1 µV + 1e-4 of its voltage), not what starts the stop. Worse, once the circuit had the wire loads below, a V0 latch of ptd_ret flipped in one 2.3 ns step with none of its inputs moving (ret at mff_pwcs_cold, read with every node saved): at that wake ngspice took 20 to 50 ns steps into the decision, and a wrong answer came with no error (attempt 3's flip at mss_pbcs_cold may have been the same; it was not rerun). An HBT reference was tried on the way: npn13G2 (VBIC) in place of pnpMPA ran the ss_cold deck through and, with R2 37.5 um and divider segments of 80 um, gave det_v 0.998, 0.999 and 1.009 V at tt, ss_cold and ff_hot, but spread 0.947 to 1.064 V over 20 mismatch samples a corner (two outside), since the kit gives each npn13G2 a 10 % area spread and pnpMPA none, and ret stopped at mss_pbcs_hot naming an HBT; it was not kept. Fixes, on attempt 3's circuit (20f64db), each after a run that showed its need. (1) In xschem/ptd_det.sch an estimated wire load of 2 fF on each of the 17 nodes that had no capacitor, and decoupling of the core's bias lines (100 fF on pg to VDDA and on n1) and of the threshold (220 fF on vth), so that the comparator's swing does not reach the reference through MPt's and MPb's gates. With these `signoff sim` met every ret row at the three corners and six crossings, but 3 of 18 copies of those decks with tstep 150 or 250 ns stopped at the decision. (2) A 10 ns maximum step in ret.sp, as det.sp has had since attempt 2: those three and the nine decks as signoff writes them ran through (355 s of CPU for the three corners, 208 before). (3) `make crossings` on 7cebe97 (stopped after the block benches) then found the shifters bench's DC operating point failing at ss MOS, bcs passives, −40 °C ('Transient op failed', Q1 named): in power-down e3, Q3's emitter, was held only by its diode and R2. A copy of that deck found its operating point with switches to VSS on all three emitters and failed with switches on ea and eb alone, so MNea, MNeb and MNe3 (gate g) are back. (4) With them, ret at that crossing stopped at the timer's edge 0.27 us after the wake, even with the 10 ns step. The whole-circuit decks, which had run through every time, run at trtol 1, which XSPICE sets; with `.option trtol=1` that deck and the five that had stopped or flipped before (with and without the 10 ns step) ran through, so det.sp, lgate.sp, ret.sp and shifters.sp set it. On the final circuit (a61fc7b) `signoff sim signoff/prithermdiff.toml lgate det ret shifters --corner tt,ss_cold,ff_hot` and `signoff sim crossings/crossings.toml lgate det ret shifters` at the six crossings met every row: det_v 1.004, 1.015 and 0.994 V at tt, ss_cold and ff_hot and 0.987 to 1.020 V at the crossings, 0.974 to 1.030 V over the 60 mismatch samples of the corners and 0.968 to 1.036 V over the 120 of the crossings (the kit's mismatch library has no spread for pnpMPA, so these samples hold the MOS devices and resistors only), por_n's edge 0.40 to 0.81 ns, its delay after EN 0.34 to 2.06 us (2.06 at ss_cold: the decoupling lengthened it from 1.41), 2.55 uA from VDDA awake at tt, 1.99 nA in power-down at ff_hot, ret and the shifters' rows as before; against the same runs at trtol 7 (before the option) det_v and por_n's figures moved by less than 5 mV and 0.01 us. In the whole circuit with the RTL in d_cosim, `signoff sim signoff/prithermdiff.toml calib main power r6 --corner tt,ss_cold,ff_hot -j 6` on the circuit of 7cebe97 (without the emitter switches) gave t_cal_us 332, 333 and 331, N1 − N0 16, 17 and 14 in calib and in main, as before, active_current 40.09 uA at tt (38.2 in the CI run of 3bf0bc2, 38.85 uA of it from VDDA), powerdown_current 0.0518 uA at ff_hot (0.0506), and in r6 0.093, 0.092 and 0.109 us to the analog side off and 0.0031, 0.0026 and 0.0548 uA late current, and no 'time reversal' or 'timestep too small' in any log; the final circuit's figures are the CI run's (README). `make crossings` on a61fc7b, beside that CI run, met every row of the block benches at all six crossings (startup, bias_loop, window, comp, shifters, heater, lgate, det, ret, kit_temp and sens, retpu and dac_dnl at 2 samples, and trim at 0) but the stretch row sensitivity_2c, and calib ran through at all six crossings (t_cal_us 331 to 332, N1 − N0 14, 17, 15, 17, 13 and 18 at ff_hot_lo, mff_pwcs_cold, mff_pwcs_hot, mss_pbcs_cold, mss_pbcs_hot and ss_cold_hi, no 'singular matrix' or 'time reversal'); dtrange and r6 at the crossings had not ended when the session's time ran out, so doc/crossings.md was not regenerated from it and is still that of 3bf0bc2.
+**Rail detector, attempt 4: the stops found at the comparator's decision, not in the PNPs (taken into the product).** Attempt 3's reading, that the kit's pnpMPA stops ngspice at zero bias, did not hold. The ret deck that had stopped at ss_cold (41.07 us, Q1 named), rerun by ngspice with every node saved, had the PNP emitters at 0.65 V in power-down, not at zero, and stopped as vth came down to vddsw, the instant the comparator decides. The three decks that had stopped or flipped ran through with the PNPs replaced by plain SPICE diodes, but a copy of one with a 230 ns tstep then stopped with a diode named; with itl4 at 3 or 40 a deck stopped at the same instant as with 10. So ngspice names whichever junction device fails its own convergence test (bjtconv.c: the linearised current must agree within reltol·I + abstol, about reltol·VT = 2.6 µV of junction voltage, where a node passes at 1 µV + 1e-4 of its voltage), not what starts the stop. Worse, once the circuit had the wire loads below, a V0 latch of ptd_ret flipped in one 2.3 ns step with none of its inputs moving (ret at mff_pwcs_cold, read with every node saved): at that wake ngspice took 20 to 50 ns steps into the decision, and a wrong answer came with no error (attempt 3's flip at mss_pbcs_cold may have been the same; it was not rerun). An HBT reference was tried on the way: npn13G2 (VBIC) in place of pnpMPA ran the ss_cold deck through and, with R2 37.5 um and divider segments of 80 um, gave det_v 0.998, 0.999 and 1.009 V at tt, ss_cold and ff_hot, but spread 0.947 to 1.064 V over 20 mismatch samples a corner (two outside), since the kit gives each npn13G2 a 10 % area spread and pnpMPA none, and ret stopped at mss_pbcs_hot naming an HBT; it was not kept. Fixes, on attempt 3's circuit (20f64db), each after a run that showed its need. (1) In xschem/ptd_det.sch an estimated wire load of 2 fF on each of the 17 nodes that had no capacitor, and decoupling of the core's bias lines (100 fF on pg to VDDA and on n1) and of the threshold (220 fF on vth), so that the comparator's swing does not reach the reference through MPt's and MPb's gates. With these `signoff sim` met every ret row at the three corners and six crossings, but 3 of 18 copies of those decks with tstep 150 or 250 ns stopped at the decision. (2) A 10 ns maximum step in ret.sp, as det.sp has had since attempt 2: those three and the nine decks as signoff writes them ran through (355 s of CPU for the three corners, 208 before). (3) `make crossings` on 7cebe97 (stopped after the block benches) then found the shifters bench's DC operating point failing at ss MOS, bcs passives, −40 °C ('Transient op failed', Q1 named): in power-down e3, Q3's emitter, was held only by its diode and R2. A copy of that deck found its operating point with switches to VSS on all three emitters and failed with switches on ea and eb alone, so MNea, MNeb and MNe3 (gate g) are back. (4) With them, ret at that crossing stopped at the timer's edge 0.27 us after the wake, even with the 10 ns step. The whole-circuit decks, which had run through every time, run at trtol 1, which XSPICE sets; with `.option trtol=1` that deck and the five that had stopped or flipped before (with and without the 10 ns step) ran through, so det.sp, lgate.sp, ret.sp and shifters.sp set it. On the final circuit (a61fc7b) `signoff sim signoff/prithermdiff.toml lgate det ret shifters --corner tt,ss_cold,ff_hot` and `signoff sim crossings/crossings.toml lgate det ret shifters` at the six crossings met every row: det_v 1.004, 1.015 and 0.994 V at tt, ss_cold and ff_hot and 0.987 to 1.020 V at the crossings, 0.974 to 1.030 V over the 60 mismatch samples of the corners and 0.968 to 1.036 V over the 120 of the crossings (the kit's mismatch library has no spread for pnpMPA, so these samples hold the MOS devices and resistors only), por_n's edge 0.40 to 0.81 ns, its delay after EN 0.34 to 2.06 us (2.06 at ss_cold: the decoupling lengthened it from 1.41), 2.55 uA from VDDA awake at tt, 1.99 nA in power-down at ff_hot, ret and the shifters' rows as before; against the same runs at trtol 7 (before the option) det_v and por_n's figures moved by less than 5 mV and 0.01 us. In the whole circuit with the RTL in d_cosim, `signoff sim signoff/prithermdiff.toml calib main power r6 --corner tt,ss_cold,ff_hot -j 6` on the circuit of 7cebe97 (without the emitter switches) gave t_cal_us 332, 333 and 331, N1 − N0 16, 17 and 14 in calib and in main, as before, active_current 40.09 uA at tt (38.2 in the CI run of 3bf0bc2, 38.85 uA of it from VDDA), powerdown_current 0.0518 uA at ff_hot (0.0506), and in r6 0.093, 0.092 and 0.109 us to the analog side off and 0.0031, 0.0026 and 0.0548 uA late current, and no 'time reversal' or 'timestep too small' in any log; the final circuit's figures are the CI run's (README). `make crossings` on a61fc7b, beside that CI run, met every row of the block benches at all six crossings (startup, bias_loop, window, comp, shifters, heater, lgate, det, ret, kit_temp and sens, retpu and dac_dnl at 2 samples, and trim at 0) but the stretch row sensitivity_2c, and calib ran through at all six crossings (t_cal_us 331 to 332, N1 − N0 14, 17, 15, 17, 13 and 18 at ff_hot_lo, mff_pwcs_cold, mff_pwcs_hot, mss_pbcs_cold, mss_pbcs_hot and ss_cold_hi, no 'singular matrix' or 'time reversal'); dtrange and r6 ran through at all six as well, and doc/crossings.md is that run's report (0 misses, 338.5 CPU-minutes, 98.7 minutes wall).
 
 **ret bench stopped at ss, −40 °C, 3.6 V and 1.32 V.** The transient stopped with 'timestep too small' at 45.0006 us (trouble with node xben.net1, the EN pin's kit buffer), 0.6 ns into the write strobe's 2 ns edge, so ret_write, ret_r3, ret_clear and ret_leakage were not measured at that crossing. The five reads and three R3 checks before it were right. A copy of that run's deck outside the project, with the strobe's edge (vwe and vv0we) moved from 45 us to 45.1 us and the R3 stress window ending at 44.9 us, ran through (101 s of CPU): write_errors 0, r3_flips 0, rst_errors 0, leak_na 0.0131 to 0.0140 nA. Moving the window's end alone still stopped at 45.0006 us. So the cell works at this crossing and the bench's strobe edge there is what ngspice cannot step through. Fix: benches/blocks/ret.sp now ends the stress at 44.9 us and raises the write strobes (vwe, vv0we) at 45.1 us. `signoff sim signoff/prithermdiff.toml ret --corner tt,ss_cold,ff_hot` gave write_errors 0, r3_flips 0, rst_errors 0 and leak_na up to 0.0325, 0.0145 and 2.981 nA, as in the CI run of c427f07; `signoff sim crossings/crossings.toml ret --corner ss_cold_hi,ff_hot_lo` ran through with the same zeros and 0.0140 and 2.433 nA.
 
