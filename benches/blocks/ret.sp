@@ -1,7 +1,8 @@
 * ret: ptd_ret written and read through the shifters with the logic rail up (a); every write input
 * held high while ptd_lgate collapses vddsw and wakes it again (b, finding R3); RST_N low in
 * power-down (d); the cell's VDDA current in power-down in three stored states (e)
-* CPU time: 355 s for tt, ss_cold and ff_hot together with the 10 ns maximum step (signoff sim -j 3; 208 s before it)
+* CPU time: 355 s for tt, ss_cold and ff_hot together with the 10 ns step, before trtol 1 was added (signoff sim -j 3;
+* 208 s before both); in the CI run of a61fc7b, on a machine shared with make crossings, 19 minutes of wall time for the three
 .include build/xschem/ptd_ret.spice
 .include build/xschem/ptd_lsup.spice
 .include build/xschem/ptd_lsdn.spice
