@@ -120,19 +120,22 @@ build/syn/%.spice: build/syn/%.v build/syn/%.ports syn/spice_netlist.tcl
 test-logic: synth
 	tclsh benches/logic.tcl
 
-# ptd_core drawn: Magic places the kit's devices and wires them; the GDS gets the layers
-# Magic leaves out of rhigh. The schematic for LVS is the core's SPICE with its three leaves.
+# The drawn blocks: each block's Magic script (layout/BLOCK.tcl, on layout/common.tcl) places the
+# kit's devices and wires them; the GDS gets the layers Magic leaves out of rhigh. The schematic
+# for LVS is the block's SPICE: the core's with its three leaves, a leaf's xschem netlist.
+# FIXGDS_BLOCK passes --no-rhigh for a block drawn without a resistor.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+DRAWN := ptd_core
 .PHONY: layout layout-png layout-rules test-layout-rules extract test-core
-layout: build/layout/ptd_core.gds build/layout/ptd_core_sch.spice
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%_sch.spice)
 
-build/layout/ptd_core.gds: layout/ptd_core.tcl layout/fixgds.py
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/fixgds.py
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ptd_core.tcl > build/layout/magic.log 2>&1 \
-	  || { tail -20 build/layout/magic.log; exit 1; }
-	@grep -q '^ptd_core: ' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "ptd_core.tcl did not finish"; exit 1; }
-	$(PYTHON_EXE) layout/fixgds.py build/layout/ptd_core_magic.gds $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*_magic.log 2>&1 \
+	  || { tail -20 build/layout/$*_magic.log; exit 1; }
+	@grep -q '^$*: ' build/layout/$*_magic.log || { tail -20 build/layout/$*_magic.log; echo "$*.tcl did not finish"; exit 1; }
+	$(PYTHON_EXE) layout/fixgds.py build/layout/$*_magic.gds $@ $(FIXGDS_$*)
 
 build/layout/ptd_core_sch.spice: Makefile spice/ptd_core.spice build/xschem/ptd_pair.spice build/xschem/ptd_mirror.spice build/xschem/ptd_dac.spice
 	@mkdir -p build/layout
@@ -141,16 +144,24 @@ build/layout/ptd_core_sch.spice: Makefile spice/ptd_core.spice build/xschem/ptd_
 	  cat build/xschem/ptd_pair.spice build/xschem/ptd_mirror.spice build/xschem/ptd_dac.spice spice/ptd_core.spice \
 	    | grep -v ' cparasitic '; } > $@
 
-# the specification's own measure of two kit rules (LU.b, space beside wide metal) on the core
-layout-rules: build/layout/ptd_core.gds
-	$(PYTHON_EXE) layout/rule_lub.py build/layout/ptd_core.gds
-	$(PYTHON_EXE) layout/rule_widemetal.py build/layout/ptd_core.gds
+build/layout/%_sch.spice: build/xschem/%.spice
+	@mkdir -p build/layout
+	{ echo "* $*, for LVS (written by make from its xschem netlist)"; \
+	  echo "* the estimated wire loads (cparasitic) are left out: the extraction has the drawn ones"; \
+	  grep -v ' cparasitic ' $<; } > $@
+
+# the specification's own measure of two kit rules (LU.b, space beside wide metal) on every drawn block
+layout-rules: $(DRAWN:%=build/layout/%.gds)
+	@for g in $^; do \
+	  $(PYTHON_EXE) layout/rule_lub.py $$g && $(PYTHON_EXE) layout/rule_widemetal.py $$g || exit 1; \
+	done
 
 test-layout-rules:
 	$(PYTHON_EXE) tests/test_layout_rules.py
 
-layout-png: build/layout/ptd_core.gds
-	$(PYTHON_EXE) layout/plot.py $< doc/ptd_core_layout.png
+# a picture of each drawn block for the datasheet, doc/BLOCK_layout.png
+layout-png: $(DRAWN:%=build/layout/%.gds)
+	@for b in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/layout/$$b.gds doc/$${b}_layout.png || exit 1; done
 
 # the extracted core, and each transducer's temperature offset on every finger of Mhot and Mref
 extract: build/extracted/ptd_core_temps.spice
