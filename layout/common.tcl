@@ -295,7 +295,7 @@ proc rkey {n} {return 1}
 
 # Places the rows twice (first for the pins' x and nets, then for real), wires them and writes
 # the GDS. Reads the globals top, rows, ports and SPW; XL and XR (the tap bands' and NWell's
-# extent) default to the placed devices' extent and 1 um.
+# extent) default to 1 um beyond the placed devices and the spine, which the bands must reach.
 proc block_draw {} {
     uplevel #0 {
         set REAL 0
@@ -305,8 +305,8 @@ proc block_draw {} {
         for {set k 0} {$k < $NR} {incr k} {
             lassign [rowpins [lindex $rows $k] 0] rh($k) rp($k)
         }
-        if {![info exists XL]} {set XL [expr {$xmin - 1.0}]}
-        if {![info exists XR]} {set XR [expr {$xmax + 1.0}]}
+        if {![info exists XL]} {set XL [expr {min($xmin, 0.0) - 1.0}]}
+        if {![info exists XR]} {set XR [expr {max($xmax, $SPW) + 1.0}]}
         for {set k 0} {$k <= $NR} {incr k} {
             set a [rtype [expr {$k-1}]]
             set b [rtype $k]
