@@ -1,6 +1,9 @@
-"""Draws a PNG of the ptd_core layout for the README (KLayout's Python module).
+"""Draws a PNG of a drawn block's layout for the datasheet (KLayout's Python module).
 
-Usage: $PYTHON_EXE layout/plot.py build/layout/ptd_core.gds doc/ptd_core_layout.png [x0 y0 x1 y1]
+Usage: $PYTHON_EXE layout/plot.py build/layout/BLOCK.gds doc/BLOCK_layout.png [x0 y0 x1 y1]
+
+The picture is 1000 pixels wide for a block wider than 300 um, 600 for a smaller one, and as
+high as the block's aspect asks (at least 200).
 """
 import sys
 import klayout.db as db
@@ -31,6 +34,10 @@ while not it.at_end():
 if len(sys.argv) > 6:
     x0, y0, x1, y1 = map(float, sys.argv[3:7])
     view.zoom_box(db.DBox(x0, y0, x1, y1))
+    w, h = x1 - x0, y1 - y0
 else:
     view.zoom_fit()
-view.save_image(png, 1000, 440)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    w, h = box.width(), box.height()
+width = 1000 if w > 300 else 600
+view.save_image(png, width, max(200, round(width * h / w * 1.05)))
