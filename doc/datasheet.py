@@ -162,15 +162,43 @@ def view_of(values):
     return " and ".join(views)
 
 
+EXTRACTED = re.compile(r"^\* (\w+), extracted by (?:Magic|the project)$", re.M)
+
+
+def extracted_blocks(run, bench):
+    """the drawn blocks that ran as their extraction in a bench: the cells that each run folder's
+    cells.spice (signoff's copy of the cells it gave the run) heads 'extracted by Magic' or 'by the
+    project', without their ptd_ prefix, or 'none'. Every run folder must hold its cells.spice, and
+    every run of the bench must name the same blocks."""
+    bdir = os.path.join(run, "spec", bench)
+    if not os.path.isdir(bdir):
+        raise InputError(f"{bdir} is missing")
+    found = None
+    first = None
+    for name in sorted(os.listdir(bdir)):
+        rdir = os.path.join(bdir, name)
+        if not os.path.isdir(rdir):
+            continue
+        blocks = sorted(set(EXTRACTED.findall(read_text(os.path.join(rdir, "cells.spice")))))
+        if found is None:
+            found, first = blocks, name
+        elif blocks != found:
+            raise InputError(f"{bench}: runs {first} and {name} ran different extracted blocks")
+    if found is None:
+        raise InputError(f"{bdir} holds no run")
+    return ", ".join(b.removeprefix("ptd_") for b in found) or "none"
+
+
 def results_table(run, commit):
     """the README's table: each row of the specification (the locked limits) with its worst figures
-    over the corners and samples, whether it is met, the netlist it ran on and its bench"""
+    over the corners and samples, whether it is met, the netlist it ran on, the drawn blocks that ran
+    as their extraction, and its bench"""
     values = read_values(run)
     lines = [
         f"<!-- results table: written by doc/datasheet.py from the CI run of {commit}; do not edit -->",
         "",
-        "| row | limit | min | max | unit | met | netlist | bench, corners |",
-        "|---|---|---|---|---|---|---|---|",
+        "| row | limit | min | max | unit | met | netlist | extracted | bench, corners |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for r in rows_in_order():
         if r["source"] != "specification":
@@ -179,9 +207,10 @@ def results_table(run, commit):
         if name not in values:
             raise InputError(f"values.csv has no {name} row")
         lo, _, hi, corners = summarize(values[name])
+        bench = r["figure"].split(".")[0]
         lines.append(f"| {name} | {limit_text(r)} | {fmt(lo)} | {fmt(hi)} | {r.get('unit', '')} |"
-                     f" {met(lo, hi, r)} | {view_of(values[name])} |"
-                     f" {r['figure'].split('.')[0]}, {', '.join(corners)} |")
+                     f" {met(lo, hi, r)} | {view_of(values[name])} | {extracted_blocks(run, bench)} |"
+                     f" {bench}, {', '.join(corners)} |")
     lines += ["", f"(CI run of {commit})", "<!-- end of results table -->"]
     return "\n".join(lines)
 

@@ -100,13 +100,27 @@ raises("values: no header", read_values_file, os.path.join(CASES, "values_nohead
 
 
 # the README's results table: every row of the specification, its min and max over the corners, met,
-# the netlist; a values.csv written here holds each specification row at three corners
-def results_of(rows_text):
+# the netlist, the extracted blocks; a values.csv written here holds each specification row at three
+# corners, and each bench two run folders whose cells.spice heads the core and the window as
+# extractions (sens's second run as cells, or no cells.spice, where a case asks)
+CELLS = "* The cells of bench b\n* ptd_window, extracted by Magic\n.subckt ptd_window a\n.ends\n" \
+        "* ptd_core, extracted by the project\n* ptd_bias\n"
+
+
+def results_of(rows_text, sens_cells=CELLS):
     import tempfile
     with tempfile.TemporaryDirectory() as tmp:
         os.makedirs(os.path.join(tmp, "spec"))
         with open(os.path.join(tmp, "spec", "values.csv"), "w", encoding="utf-8") as f:
             f.write("row,where,value,unit,netlist\n" + rows_text)
+        for bench in {r["figure"].split(".")[0] for r in ds.rows_in_order()}:
+            for c in ("ff_hot", "tt"):
+                d = os.path.join(tmp, "spec", bench, c)
+                os.makedirs(d)
+                text = sens_cells if (bench == "sens" and c == "tt") else CELLS
+                if text is not None:
+                    with open(os.path.join(d, "cells.spice"), "w", encoding="utf-8") as f:
+                        f.write(text)
         return ds.results_table(tmp, "abc1234")
 
 
@@ -126,7 +140,8 @@ cells = [c.strip() for c in line[0].split("|")[1:-1]] if line else []
 check("results: min 0.19, max 0.33 whatever the order", cells[2:4] == ["0.19", "0.33"])
 check("results: 0.19 under the minimum is not met", cells[5] == "no")
 check("results: both netlists named", cells[6] == "extracted and schematic")
-check("results: bench and corners", cells[7] == "sens, tt, ss_cold, ff_hot")
+check("results: the extracted blocks, in order, without ptd_", cells[7] == "core, window")
+check("results: bench and corners", cells[8] == "sens, tt, ss_cold, ff_hot")
 check("results: names its run", "(CI run of abc1234)" in table)
 check("results: no project row", "| header_drop |" not in table)
 table2 = results_of(sens.replace("0.19", "0.27") + body)
@@ -140,6 +155,13 @@ check("limit: stretch, sampled with its statistic",
 raises("results: README without its markers", ds.replace_block, "no markers here", "results table", "x", "README.md")
 check("replace_block: the part between the markers", ds.replace_block("a<!-- t: x -->old<!-- end of t -->b", "t", "NEW", "f") == "aNEWb")
 raises("results: a value without its netlist", results_of, sens.replace(",extracted\n", ",\n", 1) + body)
+raises("results: a run without its cells.spice", results_of, sens + body, None)
+raises("results: two runs with different extracted blocks", results_of, sens + body,
+       CELLS.replace("ptd_core, extracted by the project", "ptd_core"))
+raises("results: the same count of other blocks", results_of, sens + body,
+       CELLS.replace("ptd_window, extracted by Magic", "ptd_window").replace("* ptd_bias", "* ptd_bias, extracted by Magic"))
+check("results: 'extracted by' in a comment's middle does not count",
+      ds.EXTRACTED.findall("* see ptd_core, extracted by Magic, below\n") == [])
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
