@@ -38,8 +38,8 @@ test: all test-units layout-rules check-top
 main: all
 	signoff sim signoff/prithermdiff.toml main --corner tt
 
-# tests of the project's own measurement code
-test-units:
+# tests of the project's own measurement code; test_bias_loop reads ptd_bias's netlist
+test-units: build/xschem/ptd_bias.spice
 	tclsh tests/test_dtrange.tcl
 	tclsh tests/test_dc_search.tcl
 	tclsh tests/test_bias_loop.tcl

@@ -1,44 +1,24 @@
 #!/usr/bin/env tclsh
 # bias_loop: DC loop gain of ptd_bias's beta multiplier at its operating point.
-# The loop (M1's diode, M2 with RB, the PMOS mirror back to M1) is opened at M2's gate, which
-# draws no DC current, so the open copy sees exactly the closed circuit's loads. Driving that
+# The loop (M1's diode, M2 with RB, the PMOS mirror back to M1) is opened at M2's gate (at every
+# finger of M2, whatever its devices are named: benches/bias_loop_open.tcl), which draws no DC
+# current, so the open copy sees exactly the closed circuit's loads. Driving that
 # gate at the closed loop's V(n1) +- 1 mV and reading n1 gives T = dV(n1)/dV(g2); the wanted
 # operating point is stable only while T < 1.
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)]} { puts stderr "bias_loop: $name is not set"; exit 1 }
 }
 
-# the open copy: ptd_bias with M2's gate on a new port g2
-proc open_copy {netlist} {
-    set inside 0
-    set found 0
-    set copy ""
-    foreach line [split $netlist \n] {
-        if {!$inside} {
-            if {[regexp -nocase {^\.subckt ptd_bias (.*)$} $line -> ports]} {
-                set inside 1
-                append copy ".subckt ptd_bias_open [string trim $ports] g2\n"
-            }
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $line]} {
-            if {$found != 1} { error "ptd_bias has $found devices named M2" }
-            return "$copy.ends ptd_bias_open\n"
-        }
-        if {[regexp -nocase {^xm2 (\S+) (\S+) (.*)$} $line -> drain gate rest]} {
-            if {$gate ne "n1"} { error "M2's gate is $gate, not n1" }
-            set line "XM2 $drain g2 $rest"
-            incr found
-        }
-        append copy $line \n
-    }
-    error "no complete ptd_bias subcircuit in the netlist"
-}
+# the open copy: ptd_bias with the gate of every device of M2 on a new port gopen, found by its
+# nets (Magic's extraction renames the devices and may split M2 into its fingers)
+source [file join [file dirname [file normalize [info script]]] bias_loop_open.tcl]
 
 set f [open $env(SIGNOFF_NETLIST)]; set netlist [read $f]; close $f
-if {[catch {open_copy $netlist} copy]} { puts stderr "bias_loop: $copy"; exit 1 }
+if {[catch {open_copy $netlist} result]} { puts stderr "bias_loop: $result"; exit 1 }
+lassign $result copy opened closed
+puts "bias_loop: the loop opened at $opened devices with gate n1 on vbc (M2), $closed of M1's diode kept closed"
 
-set deck "* bias_loop: beta multiplier, closed and opened at M2's gate
+set deck "* bias_loop: beta multiplier, closed and opened at M2's gate ($opened devices)
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 $copy
@@ -103,3 +83,4 @@ if {abs([dict get $values open_error_mv]) > 1} {
 }
 puts "open_error_mv = [dict get $values open_error_mv]"
 puts "loop_gain = [dict get $values loop_gain]"
+puts "devices_opened = $opened"
