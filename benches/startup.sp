@@ -36,11 +36,19 @@ xcore vdda 0 vref out vg vbn vbp vcn vcp aon p6 p5 p4 p3 p2 p1 p0
 xcopy icopy vbp vdda vdda sg13_hv_pmos w=2u l=4u ng=1 m=1
 vcopy icopy 0 0
 
-.save v(vbp) v(vbn) v(out) i(vcopy) @n.xbias.xmsi.nsg13_hv_nmos[ids]
+* the start-up injector's current, read from nets, which keep their names once ptd_bias is
+* extracted (its devices do not): a replica of XMsi, the same kit device and size with no
+* mismatch draw of its own, whose gate and drain are the injector's gate x and drain vbc, copied
+* by unity buffers that load neither node; its channel current is the injector's
+exg xig 0 xbias.x 0 1
+exd xid 0 xbias.vbc 0 1
+xinj xid xig 0 0 sg13_hv_nmos w=0.3u l=2u ng=1 m=1 mm_ok=0
+
+.save v(vbp) v(vbn) v(out) i(vcopy) @n.xinj.nsg13_hv_nmos[ids]
 .control
 tran 20n 120u
 let ib = i(vcopy)
-let inj = @n.xbias.xmsi.nsg13_hv_nmos[ids]
+let inj = @n.xinj.nsg13_hv_nmos[ids]
 
 * aon release at 5 us: final at 39 us
 meas tran ib1 find ib at=39u
