@@ -1,7 +1,7 @@
 * comp: ptd_comp's input offset with its threshold error, the inverter's crowbar, delay,
 * decisions at the window's input extremes, and the off state. ptd_comp takes vbn from ptd_bias,
 * whose aon is the comparator's, as in ptd_sense; o_n drives its ptd_lsdn. The comparator's own
-* current is read in vicomp, apart from the bias's; ib_ua is the bias's I_B (M5's drain).
+* current is read in vicomp, apart from the bias's; ib_ua is the bias's I_B (M6, read by a copy).
 * CPU time: about 5 s a run (signoff sim, one thread); 5.4 CPU-minutes for tt, ss_cold and ff_hot
 * with 20 mismatch samples each (63 runs)
 .include build/xschem/ptd_comp.spice
@@ -11,6 +11,11 @@
 
 * the real bias, loaded by this comparator alone (its aon is the comparator's, as in ptd_sense)
 xbias vdda 0 aon vg vbn vbp vcn vcp ptd_bias
+* I_B read from nets, which keep their names once ptd_bias is extracted (its devices do not): a
+* copy of M6, vbn's diode (the same kit device and size, no mismatch draw of its own), on a
+* unity buffer of vbn that loads it in no way; M6 carries M5's I_B
+ecb ib6 0 vbn 0 1
+xib ib6 ib6 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1 mm_ok=0
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -28,7 +33,7 @@ cl o_l 0 5f
 
 .control
 op
-let ib_ua = abs(@n.xbias.xm5.nsg13_hv_pmos[ids])*1e6
+let ib_ua = @n.xib.nsg13_hv_nmos[ids]*1e6
 echo "ib_ua = $&ib_ua"
 let vddv = v(vdda)
 let half = vddv/2
