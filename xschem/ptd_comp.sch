@@ -140,18 +140,20 @@ C {ipin.sym} 320 -420 0 0 {name=p4 lab=inn}
 C {ipin.sym} 320 -280 0 0 {name=p5 lab=vbn}
 C {ipin.sym} -520 -160 0 0 {name=p6 lab=aon}
 C {opin.sym} 1550 -500 0 0 {name=p7 lab=o_n}
-C {sg13g2_pr/sg13_hv_nmos.sym} 380 -420 0 0 {name=M1 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 -420 0 1 {name=M2 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 -420 0 0 {name=M1 l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 -420 0 1 {name=M2 l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 450 -420 0 1 {name=l1 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 550 -420 0 0 {name=l2 sig_type=std_logic lab=VSS}
 T {M1, M2, input pair: 16 um2 each for offset (3 sigma well inside} -510 -480 0 0 0.2 0.2 {}
 T {20 mV); weak inversion at 0.5 uA, high gm/I. M2: inp on the} -510 -465 0 0 0.2 0.2 {}
 T {mirror's output side, inp > inn pulls x low} -510 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 -600 0 1 {name=M3 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 580 -600 0 0 {name=M4 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {ng=2: drawn as two 4u fingers a side in A B B A order (layout/ptd_comp.tcl)} -510 -435 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 -600 0 1 {name=M3 l=8u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 580 -600 0 0 {name=M4 l=8u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {M3: mirror diode: long, low gm} 330 -765 0 0 0.2 0.2 {}
 T {so its mismatch adds little} 330 -750 0 0 0.2 0.2 {}
 T {M4: mirror output, same as M3} 330 -730 0 0 0.2 0.2 {}
+T {ng=2 (M3, M4): two 1u fingers a side, A B B A} 330 -715 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 -280 0 0 {name=MT l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 -160 0 0 {name=MTs l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -280 0 1 {name=l3 sig_type=std_logic lab=VSS}
