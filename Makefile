@@ -126,7 +126,8 @@ test-logic: synth
 # FIXGDS_BLOCK passes --no-rhigh for a block drawn without a resistor.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-DRAWN := ptd_core
+DRAWN := ptd_core ptd_comp
+FIXGDS_ptd_comp := --no-rhigh
 .PHONY: layout layout-png layout-rules test-layout-rules extract test-core
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%_sch.spice)
 
