@@ -1,9 +1,18 @@
 * comp: ptd_comp's input offset with its threshold error, the inverter's crowbar, delay,
 * decisions at the window's input extremes, and the off state. ptd_comp takes vbn from ptd_bias,
 * whose aon is the comparator's, as in ptd_sense; o_n drives its ptd_lsdn. The comparator's own
-* current is read in vicomp, apart from the bias's; ib_ua is the bias's I_B (M5's drain).
-* CPU time: about 5 s a run (signoff sim, one thread); 5.4 CPU-minutes for tt, ss_cold and ff_hot
-* with 20 mismatch samples each (63 runs)
+* current is read in vicomp, apart from the bias's. ib_ua (printed only) is the bias's I_B, read
+* from nets: a bench-side copy of ptd_bias's vbn diode M6 (1u/4u, no mismatch draw: mm_ok=0)
+* with its gate on vbn and its drain held at v(vbn), so that it runs at M6's operating point; no
+* device inside ptd_bias is probed, so the figure stands once ptd_bias is extracted and its
+* devices renamed. On the schematic ptd_bias it reads 1.0073, 0.52537 and 2.3469 uA at tt,
+* ss_cold and ff_hot, the same to five digits as M5's drain current that this bench read before;
+* in a mismatch sample it is off by M6's own draw: against M5's current over 20 samples, -4.6 to
+* +7.8 % at tt (sigma 2.4 %), -2.8 to +4.6 % at ff_hot.
+* CPU time: about 3 s a run (signoff sim, one thread); 2.9 CPU-minutes for tt, ss_cold and ff_hot
+* with 20 mismatch samples each (63 runs, signoff sim signoff/prithermdiff.toml comp --corner
+* tt,ss_cold,ff_hot -j 3, on the schematic); 3.7 CPU-minutes for signoff run signoff/ptd_comp.toml
+* (60 runs on the extracted comparator, with DRC, LVS and extraction)
 .include build/xschem/ptd_comp.spice
 
 .include build/xschem/ptd_bias.spice
@@ -11,6 +20,10 @@
 
 * the real bias, loaded by this comparator alone (its aon is the comparator's, as in ptd_sense)
 xbias vdda 0 aon vg vbn vbp vcn vcp ptd_bias
+* I_B's copy: M6's size, gate on vbn, drain at v(vbn) through a 0 V meter
+ecopy dcopy 0 vbn 0 1
+vicopy dcopy dcm 0
+xmcopy dcm vbn 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1 mm_ok=0
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -28,7 +41,7 @@ cl o_l 0 5f
 
 .control
 op
-let ib_ua = abs(@n.xbias.xm5.nsg13_hv_pmos[ids])*1e6
+let ib_ua = i(vicopy)*1e6
 echo "ib_ua = $&ib_ua"
 let vddv = v(vdda)
 let half = vddv/2
