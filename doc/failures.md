@@ -182,7 +182,7 @@ The CI run of f4c1f21 took 102 minutes on 8 cores (about 640 CPU-minutes), again
 
 CPU time of each step, measured here on the drawn core (one run each): `make layout` (Magic and the GDS fix) 2.5 s; `signoff run signoff/ptd_core.toml --only drc` 24 s of CPU (13 s wall, KLayout's deck); lvs 7 s; `signoff extract` 6 s; the core_null bench at three corners 113 s of CPU (six operating points a corner); the whole `signoff run signoff/ptd_core.toml` 135 s of CPU (50 s wall); `make test-core` from an empty build folder (netlists, layout, extraction, sign-off) 147 s of CPU (61 s wall). The project's own rule checks, measured on commit 2f6afcb: `make layout-rules` (both scripts on the core's GDS) 0.6 s of CPU; `make test-layout-rules` (171 checks, now 173, on about 190 drawn layouts, one script run each) 22 s of CPU (28 s wall); the planted layout fault inside `signoff run signoff/ptd_core.toml` 9 s (the whole run 145 s of CPU, 62 s wall).
 
-**Metal1 under its minimum area on the comparator's 0.3 um fingers (ptd_comp).** The first layout/ptd_comp.tcl failed the kit's KLayout deck with four M1.d violations (0.063 um2 against 0.09): the generator's source and drain Metal1 of the inverter's 0.3u/20u devices (MIp, MIn) is 0.30 x 0.21 um. Extending each pad upwards then gave eight M1.b (0.18 um space) violations against the gate contact's Metal1 just above the diffusion. The script now wraps common.tcl's place for fingers under 0.4 um wide and extends each source and drain pad 0.13 um downwards, away from the gate contact: DRC 0 (`signoff run signoff/ptd_comp.toml --only drc,lvs`).
+**Metal1 under its minimum area on the comparator's 0.3 um fingers (ptd_comp).** The first layout/ptd_comp.tcl failed the kit's KLayout deck with four M1.d violations (0.063 um2 against 0.09): the generator's source and drain Metal1 of the inverter's 0.3u/20u devices (MIp, MIn) is 0.30 x 0.21 um. Extending each pad by 0.095 um upwards then gave eight M1.b (0.18 um space) violations against the gate contact's Metal1 just above the diffusion. The script now wraps common.tcl's place for fingers under 0.4 um wide and extends each source and drain pad 0.13 um downwards, away from the gate contact: DRC 0 (`signoff run signoff/ptd_comp.toml --only drc,lvs`).
 
 **Step in a bench stimulus.** A B-source that switched the ret bench's write inputs on a comparison of vddsw stopped the transient with 'timestep too small' at the switching node. The switch is now a tanh step 10 mV wide.
 
