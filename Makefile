@@ -27,11 +27,10 @@ build/xschem/ptd_dac.spice: xschem/ptd_dacunit.sch xschem/ptd_dacunit.sym
 build/xschem/ptd_lgate.spice: xschem/ptd_det.sch xschem/ptd_det.sym
 
 # the README's test command: everything from source, the project's own tests and layout rules,
-# then the sign-off of each configuration (the drawn blocks first: about a minute each)
+# then the sign-off of each configuration (the drawn blocks first: each takes a minute or two)
 test: all test-units layout-rules check-top
 	@status=0; \
-	signoff run signoff/ptd_core.toml || status=$$?; \
-	signoff run signoff/ptd_comp.toml || status=$$?; \
+	for c in $(DRAWN); do signoff run signoff/$$c.toml || status=$$?; done; \
 	signoff run signoff/prithermdiff.toml || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -127,7 +126,7 @@ test-logic: synth
 # FIXGDS_BLOCK passes --no-rhigh for a block drawn without a resistor.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-DRAWN := ptd_core ptd_comp
+DRAWN := ptd_core ptd_window ptd_comp
 FIXGDS_ptd_comp := --no-rhigh
 .PHONY: layout layout-png layout-rules test-layout-rules extract test-core
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%_sch.spice)
