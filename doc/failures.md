@@ -186,6 +186,8 @@ CPU time of each step, measured here on the drawn core (one run each): `make lay
 
 **rhigh segments 0.6 um apart.** ptd_window's string segments, placed 0.6 um apart as MOS cells are, broke EXTB.b (0.31 um between EXTBlock shapes, which fixgds.py draws over each segment's pSD): 9 places. They now sit 1.1 um apart, RL's 1.6 um pitch in the core.
 
+**Metal1 under its minimum area on the comparator's 0.3 um fingers (ptd_comp).** The first layout/ptd_comp.tcl failed the kit's KLayout deck with four M1.d violations (0.063 um2 against 0.09): the generator's source and drain Metal1 of the inverter's 0.3u/20u devices (MIp, MIn) is 0.30 x 0.21 um. Extending each pad by 0.095 um upwards then gave eight M1.b (0.18 um space) violations against the gate contact's Metal1 just above the diffusion. The script now wraps common.tcl's place for fingers under 0.4 um wide and extends each source and drain pad 0.13 um downwards, away from the gate contact: DRC 0 (`signoff run signoff/ptd_comp.toml --only drc,lvs`).
+
 **Step in a bench stimulus.** A B-source that switched the ret bench's write inputs on a comparison of vddsw stopped the transient with 'timestep too small' at the switching node. The switch is now a tanh step 10 mV wide.
 
 **Shorter ret timeline.** Halving every time of the ret bench (36 us) stopped on 'timestep too small' at ss_cold inside the EN pin's kit buffer; the bench keeps its 72 us timeline. Its output step of 5 ns had also capped the internal step, so the run took 1.8 to 3.2 CPU-minutes a corner; with 200 ns it takes 51 to 100 s with the same figures.
