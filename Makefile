@@ -126,7 +126,7 @@ test-logic: synth
 # FIXGDS_BLOCK passes --no-rhigh for a block drawn without a resistor.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-DRAWN := ptd_core
+DRAWN := ptd_core ptd_bias
 .PHONY: layout layout-png layout-rules test-layout-rules extract test-core
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%_sch.spice)
 
@@ -159,9 +159,11 @@ layout-rules: $(DRAWN:%=build/layout/%.gds)
 test-layout-rules:
 	$(PYTHON_EXE) tests/test_layout_rules.py
 
-# a picture of each drawn block for the datasheet, doc/BLOCK_layout.png
+# a picture of each drawn block for the datasheet, doc/BLOCK_layout.png, PNGSIZE_BLOCK pixels
+# (WxH; default 1000x440)
+PNGSIZE_ptd_bias := 1400x200
 layout-png: $(DRAWN:%=build/layout/%.gds)
-	@for b in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/layout/$$b.gds doc/$${b}_layout.png || exit 1; done
+	@$(foreach b,$(DRAWN),$(PYTHON_EXE) layout/plot.py build/layout/$(b).gds doc/$(b)_layout.png $(PNGSIZE_$(b)) &&) true
 
 # the extracted core, and each transducer's temperature offset on every finger of Mhot and Mref
 extract: build/extracted/ptd_core_temps.spice
