@@ -1,12 +1,20 @@
-"""Draws a PNG of the ptd_core layout for the README (KLayout's Python module).
+"""Draws a PNG of a drawn block's layout for the README (KLayout's Python module).
 
-Usage: $PYTHON_EXE layout/plot.py build/layout/ptd_core.gds doc/ptd_core_layout.png [x0 y0 x1 y1]
+Usage: $PYTHON_EXE layout/plot.py build/layout/ptd_core.gds doc/ptd_core_layout.png [WxH] [x0 y0 x1 y1]
+WxH is the picture's size in pixels (default 1000x440).
 """
 import sys
 import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
+args = sys.argv[3:]
+width, height = 1000, 440
+if args and "x" in args[0]:
+    width, height = map(int, args[0].split("x"))
+    args = args[1:]
+if len(args) not in (0, 4):
+    sys.exit("usage: plot.py IN.gds OUT.png [WxH] [x0 y0 x1 y1]")
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
@@ -28,9 +36,9 @@ while not it.at_end():
         lp.visible = False
     view.set_layer_properties(it, lp)
     it.next()
-if len(sys.argv) > 6:
-    x0, y0, x1, y1 = map(float, sys.argv[3:7])
+if args:
+    x0, y0, x1, y1 = map(float, args)
     view.zoom_box(db.DBox(x0, y0, x1, y1))
 else:
     view.zoom_fit()
-view.save_image(png, 1000, 440)
+view.save_image(png, width, height)
