@@ -27,9 +27,10 @@ build/xschem/ptd_dac.spice: xschem/ptd_dacunit.sch xschem/ptd_dacunit.sym
 build/xschem/ptd_lgate.spice: xschem/ptd_det.sch xschem/ptd_det.sym
 
 # the README's test command: everything from source, the project's own tests and layout rules,
-# then the sign-off of each configuration (the drawn core first: it takes about a minute)
+# then the sign-off of each configuration (the drawn blocks first: a few minutes each)
 test: all test-units layout-rules check-top
 	@status=0; \
+	signoff run signoff/ptd_bias.toml || status=$$?; \
 	signoff run signoff/ptd_core.toml || status=$$?; \
 	signoff run signoff/prithermdiff.toml || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

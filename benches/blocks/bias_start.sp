@@ -1,11 +1,13 @@
 * bias_start: ptd_bias alone, its start-up after aon's release and after a 10 us VDDA ramp
-* Loads on its lines, standing in for those of the sensor (ptd_sense):
+* Loads on its lines, standing in for those of the whole circuit:
 * - ptd_core: the drawn core's own extraction (make extract), codes at 0, so each line sees the
-*   gates and wiring that it drives in the circuit (the DAC units' 11 pF on vbp among them);
+*   gates and wiring that it drives in the core (both DACs' units on vbp among them);
 * - ptd_window: its source (2u/4u on vbp, whose drain current is read as the bias current) and its
 *   sink (1u/4u on vbn);
-* - the two comparators: their tail and output-stage sinks, four 1u/4u on vbn.
+* - the two comparators (ptd_comp): the two 1u/4u devices on vbn of each, four in all.
 * Only nets are probed: the injector Msi counts as off once its gate node x is below 100 mV.
+* CPU: `signoff run signoff/ptd_bias.toml` took 290 s in all (this deck at three corners, DRC,
+* LVS and extraction).
 .include build/xschem/ptd_bias.spice
 .include build/extracted/ptd_core_temps.spice
 .param dta_hot = 0 dta_ref = 0

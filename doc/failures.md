@@ -186,6 +186,10 @@ CPU time of each step, measured here on the drawn core (one run each): `make lay
 
 **Shorter ret timeline.** Halving every time of the ret bench (36 us) stopped on 'timestep too small' at ss_cold inside the EN pin's kit buffer; the bench keeps its 72 us timeline. Its output step of 5 ns had also capped the internal step, so the run took 1.8 to 3.2 CPU-minutes a corner; with 200 ns it takes 51 to 100 s with the same figures.
 
+**ptd_bias: tap bands short of the spine.** With the spine at the block's left edge, the tap bands spanned only the placed devices, so the Via1 of the VSS and VDDA risers landed on no Metal1: the kit's deck reported V1.c and V1.c1 at the spine, and LVS found the NMOS and PMOS bodies cut off from their ports. layout/ptd_bias.tcl sets XL = -1 um, so that the bands and the NWell reach over the spine.
+
+**ptd_bias: 0.3u fingers under Metal1's minimum area.** The kit's generator gives the source and drain of a 0.3 um finger (Msu1-Msu4, Msi) 0.3 x 0.21 um of Metal1, 0.063 um2 against M1.d's 0.09 (10 errors in the kit's deck). A first pad, widened along the channel, came within 0.16 um of the gate's Metal1 strip above the diffusion (M1.b, 10 errors); the pad now grows 0.15 um downwards, 0.3 x 0.36 um (DRC clean).
+
 ## The logic bench
 
 benches/logic.tcl (sign-off's bench `logic`, rows logic_bench and logic_reset) runs the self-checking bench benches/logic/logic_bench.sv and the reset test benches/logic/logic_reset.sv in Icarus, each on the RTL and on the synthesised netlists, around the sensor model benches/logic/ptd_sensor.sv (shared with benches/power_logic_count.sv) and the expected result of benches/logic/ptd_expect.sv. These came up while building it.
