@@ -125,8 +125,10 @@ proc rheads {x y {w 0.5} {l 10.5}} {
     lassign $info tx ty bx by
     return [list [expr {$x-$bx0+$tx}] [expr {$y-$by0+$ty}] [expr {$x-$bx0+$bx}] [expr {$y-$by0+$by}]]
 }
-# places a device (REAL) and returns its width; a resistor segment with nets gets a Metal1 pad
-# under each head's Via1
+# places a device (REAL) and returns its width. A resistor segment with nets gets a Metal1 pad
+# under each head's Via1. A MOS finger under 0.4 um wide (0.3 um here) has 0.30 x 0.21 um of
+# Metal1 on each source and drain contact, under M1.d's 0.09 um2: its pad is grown to
+# 0.30 x 0.36 um, downwards, away from the gate's Metal1 strip just above the diffusion (M1.b).
 set pins {}
 set ndev 0
 proc place {x y gen w l nf cols gates} {
@@ -146,6 +148,12 @@ proc place {x y gen w l nf cols gates} {
             foreach p $dp {
                 lassign $p px py
                 paintbox m1 [expr {$px-0.23}] [expr {$py-0.145}] [expr {$px+0.23}] [expr {$py+0.145}]
+            }
+        }
+        if {$REAL && $gen ne "rhigh" && $w < 0.4} {
+            foreach p $dp {
+                lassign $p px py net side
+                if {$side eq "s"} {paintbox m1 [expr {$px-0.15}] [expr {$py-0.255}] [expr {$px+0.15}] [expr {$py+0.105}]}
             }
         }
         set pins [concat $pins $dp]

@@ -18,22 +18,6 @@
 source layout/common.tcl
 block_begin ptd_bias
 
-# A 0.3u-wide finger's source and drain contacts have 0.063 um2 of Metal1, under the 0.09 of
-# M1.d: place (common.tcl's) is wrapped so that such a device gets a 0.3 x 0.36 Metal1 pad on
-# each source and drain, grown 0.15 um downwards, away from the gate's Metal1 strip above.
-rename place place_common
-proc place {x y gen w l nf cols gates} {
-    global REAL
-    set wd [place_common $x $y $gen $w $l $nf $cols $gates]
-    if {$REAL && $gen ne "rhigh" && $w < 0.35} {
-        foreach p [devpins $x $y $gen $w $l $nf $cols $gates] {
-            lassign $p px py net side
-            if {$side eq "s"} {paintbox m1 [expr {$px-0.15}] [expr {$py-0.255}] [expr {$px+0.15}] [expr {$py+0.105}]}
-        }
-    }
-    return $wd
-}
-
 # --- the K-ratio pair: A = M1 (diode on n1), B = M2 (source on rs) ---------------------
 set dmN5 [f1 $NH 5 1 VSS VSS VSS]
 set m1f  [f1 $NH 5 1 n1 VSS n1]
@@ -125,7 +109,5 @@ lappend rows [list P [list \
     [list mos l $PC0 0.6 [concat $pdiode $pclamp]] \
     [list mos l $SU0 0.6 $pstart]]]
 
-# the tap bands and the NWell reach over the spine, where the supplies' risers meet them
-set XL -1.0
 set ports {VDDA VSS aon vg vbn vbp vcn vcp}
 block_draw

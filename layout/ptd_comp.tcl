@@ -17,22 +17,6 @@
 source layout/common.tcl
 block_begin ptd_comp
 
-# The inverter's 0.3u-wide fingers: the generator's source and drain Metal1 (0.30 x 0.21 um)
-# is under the kit's minimum Metal1 area (M1.d, 0.09 um2). This block's own wrapper of
-# common.tcl's place extends each such pad 0.13 um downwards, away from the gate contact.
-rename place place_common
-proc place {x y gen w l nf cols gates} {
-    global REAL
-    set wd [place_common $x $y $gen $w $l $nf $cols $gates]
-    if {$REAL && $gen ne "rhigh" && $w < 0.4} {
-        foreach p [devpins $x $y $gen $w $l $nf $cols $gates] {
-            lassign $p px py net side
-            if {$side eq "s"} {paintbox m1 [expr {$px-0.15}] [expr {$py-0.235}] [expr {$px+0.15}] [expr {$py+0.105}]}
-        }
-    }
-    return $wd
-}
-
 # --- devices -------------------------------------------------------------------
 # f1 gen w l drain source gate: the left column is the first net
 set dmIN [f1 $NH 4 2 VSS VSS VSS]

@@ -162,7 +162,7 @@ The CI run of f4c1f21 took 102 minutes on 8 cores (about 640 CPU-minutes), again
 | KLU and `noopiter` in the DC decks | trim at tt, nominal, on the extracted core | 93 s | 78 s (KLU), 74 s (both) | every figure the same, but not kept: in the CI run of 351aa75 an operating point of dtrange printed 'singular matrix' at every corner before gmin stepping solved it, and dtrange's own log check stops on that line |
 | `noopiter` alone in the DC decks (benches/dc_pins.inc: trim, sens, dtrange, the model bench's search), dtrange's log check passing a 'singular matrix' warning inside a stepping that completes | trim at ss_cold, 20 samples, six at a time (`signoff sim ... trim --corner ss_cold -j 6`) | 190 to 290 s a sample in the CI run of d3ba954 | 39.7 CPU-minutes for the 20 (about 119 s a sample), 7.7 minutes wall | kept: every sample's n_trim the same as in the CI run of c427f07, resid_mv, win_margin_mv and ito_c within 10 uV and 1e-6 °C; sens at tt the same to five digits (0.29206 V/°C, 1.3751 %); dtrange at ss_cold in 12.3 minutes wall and 24 CPU-minutes (25 minutes wall in the CI run of d3ba954), its code and lsbout lines byte for byte those of the CI run of c427f07 |
 
-## Layout (ptd_core)
+## Layout (drawn blocks)
 
 **Querying the kit's generated cells in batch.** `findlabel` on a gencell's port returned the parent's box ('the box is not in the same coordinate system as the window') while the parent was the edit cell under `magic -dnull`. layout/ptd_core.tcl now loads the generated cell, runs `select top cell` and then `findlabel`, and loads the top cell back; the labels give the pin offsets (columns of a multi-finger device follow at l + 0.38 um).
 
@@ -170,7 +170,7 @@ The CI run of f4c1f21 took 102 minutes on 8 cores (about 640 CPU-minutes), again
 
 **Via1 on a resistor head off its Metal1.** The first Via1 at RL's ends sat on the label, which is 0.04 um above the centre of the head's Metal1, and the kit's KLayout deck reported V1.c, V1.c1, M2.c1 and M1.d there. The via now sits on the Metal1's centre with a Metal1 pad of the head's size under it, and the Metal2 stub reaches 0.05 um past it.
 
-**rhigh without nSD and EXTBlock.** Magic writes the kit's rhigh with pSD, SalBlock and PolyRes only. layout/fixgds.py copies each rhigh cell's pSD to nSD (7/0) and EXTBlock (111/0), as the kit's PCell draws them, and fails if it finds no rhigh cell.
+**rhigh without nSD and EXTBlock.** Magic writes the kit's rhigh with pSD, SalBlock and PolyRes only. layout/fixgds.py copies each rhigh cell's pSD to nSD (7/0) and EXTBlock (111/0), as the kit's PCell draws them, and fails if it finds no rhigh cell (or, with --no-rhigh for a block drawn without a resistor, if it finds one).
 
 **Ideal element in the LVS schematic.** signoff's LVS refused the first schematic: ptd_mirror's estimated output wire load (cparasitic, 100 fF) can't be drawn. The LVS schematic (build/layout/ptd_core_sch.spice, written by make) leaves the cparasitic lines out; the extracted netlist carries the drawn capacitance instead.
 
@@ -182,19 +182,15 @@ The CI run of f4c1f21 took 102 minutes on 8 cores (about 640 CPU-minutes), again
 
 CPU time of each step, measured here on the drawn core (one run each): `make layout` (Magic and the GDS fix) 2.5 s; `signoff run signoff/ptd_core.toml --only drc` 24 s of CPU (13 s wall, KLayout's deck); lvs 7 s; `signoff extract` 6 s; the core_null bench at three corners 113 s of CPU (six operating points a corner); the whole `signoff run signoff/ptd_core.toml` 135 s of CPU (50 s wall); `make test-core` from an empty build folder (netlists, layout, extraction, sign-off) 147 s of CPU (61 s wall). The project's own rule checks, measured on commit 2f6afcb: `make layout-rules` (both scripts on the core's GDS) 0.6 s of CPU; `make test-layout-rules` (171 checks, now 173, on about 190 drawn layouts, one script run each) 22 s of CPU (28 s wall); the planted layout fault inside `signoff run signoff/ptd_core.toml` 9 s (the whole run 145 s of CPU, 62 s wall).
 
-**Tap bands short of the spine (ptd_window).** The first ptd_window had all its rows left of the spine, and the tap bands ran only over the devices, so the VSS and VDDA vias in the spine landed on no band: LVS found the substrate and the NWell untied, and the kit's deck reported M1.d and V1.c1 at the lone vias. layout/common.tcl now runs every band (and the NWell) 1 um past both the devices and the spine.
+**Tap bands short of the spine (ptd_window, ptd_bias).** The first ptd_window had all its rows left of the spine, and ptd_bias its spine at the block's left edge; the tap bands ran only over the devices, so the VSS and VDDA vias in the spine landed on no band: LVS found the substrate and the NWell untied (the bodies cut off from their ports), and the kit's deck reported M1.d, V1.c and V1.c1 at the lone vias. layout/common.tcl now runs every band (and the NWell) 1 um past both the devices and the spine.
 
 **rhigh segments 0.6 um apart.** ptd_window's string segments, placed 0.6 um apart as MOS cells are, broke EXTB.b (0.31 um between EXTBlock shapes, which fixgds.py draws over each segment's pSD): 9 places. They now sit 1.1 um apart, RL's 1.6 um pitch in the core.
 
-**Metal1 under its minimum area on the comparator's 0.3 um fingers (ptd_comp).** The first layout/ptd_comp.tcl failed the kit's KLayout deck with four M1.d violations (0.063 um2 against 0.09): the generator's source and drain Metal1 of the inverter's 0.3u/20u devices (MIp, MIn) is 0.30 x 0.21 um. Extending each pad by 0.095 um upwards then gave eight M1.b (0.18 um space) violations against the gate contact's Metal1 just above the diffusion. The script now wraps common.tcl's place for fingers under 0.4 um wide and extends each source and drain pad 0.13 um downwards, away from the gate contact: DRC 0 (`signoff run signoff/ptd_comp.toml --only drc,lvs`).
+**Metal1 under its minimum area on 0.3 um fingers (ptd_comp, ptd_bias).** The kit's generator gives the source and drain of a 0.3 um finger (the comparator's inverter MIp, MIn; the bias's start-up Msu1-Msu4 and Msi) 0.30 x 0.21 um of Metal1, 0.063 um2 against M1.d's 0.09: 4 and 10 errors in the kit's KLayout deck. A first pad, grown upwards or along the channel, came within 0.16 um of the gate contact's Metal1 strip just above the diffusion (M1.b, 8 and 10 errors). layout/common.tcl's place now grows each such pad to 0.30 x 0.36 um downwards, away from the gate: DRC 0 on both blocks (`signoff run signoff/ptd_comp.toml --only drc,lvs`, the same for ptd_bias).
 
 **Step in a bench stimulus.** A B-source that switched the ret bench's write inputs on a comparison of vddsw stopped the transient with 'timestep too small' at the switching node. The switch is now a tanh step 10 mV wide.
 
 **Shorter ret timeline.** Halving every time of the ret bench (36 us) stopped on 'timestep too small' at ss_cold inside the EN pin's kit buffer; the bench keeps its 72 us timeline. Its output step of 5 ns had also capped the internal step, so the run took 1.8 to 3.2 CPU-minutes a corner; with 200 ns it takes 51 to 100 s with the same figures.
-
-**ptd_bias: tap bands short of the spine.** With the spine at the block's left edge, the tap bands spanned only the placed devices, so the Via1 of the VSS and VDDA risers landed on no Metal1: the kit's deck reported V1.c and V1.c1 at the spine, and LVS found the NMOS and PMOS bodies cut off from their ports. layout/ptd_bias.tcl sets XL = -1 um, so that the bands and the NWell reach over the spine.
-
-**ptd_bias: 0.3u fingers under Metal1's minimum area.** The kit's generator gives the source and drain of a 0.3 um finger (Msu1-Msu4, Msi) 0.3 x 0.21 um of Metal1, 0.063 um2 against M1.d's 0.09 (10 errors in the kit's deck). A first pad, widened along the channel, came within 0.16 um of the gate's Metal1 strip above the diffusion (M1.b, 10 errors); the pad now grows 0.15 um downwards, 0.3 x 0.36 um (DRC clean).
 
 ## The logic bench
 
