@@ -6,7 +6,7 @@ in it and worked concrete cases through it by reading, without simulating: the p
 1 to 13), a second review of the plan (cases S1 to S3), the review of Revision 2, which moved every
 flip-flop behind the EN-switched header and N0, V0 into hv latches (R1 to R9), and the review of
 Revision 3, the drawn leaves and the ideal sources left in the benches (T1 to T4). Each finding was
-adopted; T1 to T3 are still open (their rows say why).
+adopted.
 The table gives each failing case, its severity, the fix (or the reason for none), the test or run that
 covers it and the result. Results name their bench; the figures of the whole-circuit and sample benches
 are those of the CI run that the README's results table names, the block benches' those of the run named
@@ -206,8 +206,16 @@ in the row.
      - Benches of a drawn cell probe nets, which keep their names, or read a device map written at
        extraction (as layout/temps.tcl does for the transducers).
      - startup, bias_loop and window on the extracted ptd_bias at three corners, before its [[cell]] lands.
-     - Open: ptd_bias is not drawn yet (it is one of the drawn leaves of Revision 3's second part), so
-       the benches still run its schematic, whose device names they probe correctly today.
+     - Met. The benches probe nets: startup reads the injector's current from a replica of XMsi whose
+       gate and drain follow buffered copies of the nets x and vbc (on the schematic the replica's
+       current equals XMsi's over the whole run at tt, ss_cold and ff_hot); window and comp read I_B from
+       a copy of M6 on a buffered vbn (comp.sp had the same probe of M5); bias_loop opens every device
+       whose gate is n1 and whose drain or source is on vbc, keeps M1's diode closed, and fails on any
+       other device on n1 (tests/test_bias_loop.tcl, 29 checks). On the extracted ptd_bias, before its
+       [[cell]] was committed (``signoff sim signoff/prithermdiff.toml startup bias_loop window --corner
+       tt,ss_cold,ff_hot`` on the tree of ee1ef0d): bias_startup 6.90 / 9.17, 10.63 / 12.65 and
+       4.61 / 7.92 µs after aon's release / the VDDA ramp; bias_stability 0.347, 0.338 and 0.370, 16
+       devices (M2's fingers) opened; window ib_ua 1.0073, 0.5254 and 2.3469 µA, as on the schematic.
    * - T2
      - The plan's budget for the window's half-width d (70 to 120 mV) misses at ss_cold: 66.1 mV there
        (86.8 at tt, 119.2 at ff_hot); the rows that d serves are met.
@@ -215,8 +223,11 @@ in the row.
      - d follows its needs: 2d − step ≥ 40 mV at each corner (d ≥ 57 mV at ss_cold, ≥ 79 mV at ff_hot)
        and d ≤ 130 mV.
      - window bench on the extracted ptd_window at three corners.
-     - Open: ptd_window is not drawn yet; on its schematic window_margin is met at every corner
-       (README), and the upper limit gets its row with the drawn window.
+     - Met (``signoff run signoff/ptd_window.toml`` on ee1ef0d, the extracted window on the extracted
+       bias): d = 86.81, 66.11 and 119.22 mV at tt, ss_cold and ff_hot, against the block's rows
+       window_d_min_tt (65 mV), window_d_min_ss_cold (57) and window_d_min_ff_hot (79), from each
+       corner's largest LSB step (90.1, 73.9 and 117.3 mV in the CI run of a61fc7b), and window_d_max
+       (130 mV), a row of signoff/prithermdiff.toml too. Extraction moved d by under 0.01 mV.
    * - T3
      - tests/faults/bias_rb_long.patch lengthens RB in xschem/ptd_bias.sch only; with ptd_bias drawn,
        the benches would run the unpatched layout's extraction and the fault would no longer move I_B.
@@ -224,8 +235,12 @@ in the row.
      - A fault in a drawn cell is planted in its schematic and its layout script alike, so LVS matches
        and the extraction carries it; ptd_core.toml lists ptd_bias with its layout.
      - The fault caught by its row, and the model bench's S moved under the patch (one recorded run).
-     - Open: ptd_bias is not drawn yet, so the patch of its schematic is what the benches run; today it
-       is caught by core_sensitivity (signoff/ptd_core.toml).
+     - Met for the row: the patch lengthens RB1 and RB2 in xschem/ptd_bias.sch and layout/ptd_bias.tcl
+       alike (21 um), LVS still matches and the extraction carries l=21u; signoff/ptd_core.toml lists
+       ptd_bias with its layout, and its fault run (``make netlists layout``, then core_null) reads
+       core_sensitivity 0.154, 0.139 and 0.172 V/°C at tt, ss_cold and ff_hot against 0.25 (0.292, 0.263
+       and 0.325 unpatched; ``signoff run signoff/ptd_core.toml`` on 5bf142e). The model bench under the
+       patch: MODEL_T3.
    * - T4
      - benches/blocks/comp.sp biased the comparator from an ideal fixture (a B-source PTAT voltage and
        an F-source copy) standing in for ptd_bias: about 0.59 uA at ss_cold against ptd_bias's 0.54 and

@@ -24,7 +24,7 @@ prithermdiff is a differential temperature sensor IP for IHP SG13G2. It sits bes
 
 The CI run of commit a61fc7b (`.ci/run` on a clean clone beside ../shared, with an empty HOME, 2026-12-25): `signoff run signoff/ptd_core.toml` ended **SIGNOFF PASS** (drc, lvs, pex, its rows and the layout fault) and `signoff run signoff/prithermdiff.toml` **SIGNOFF PASS**; only SIGNOFF PASS is signed off, and a part whose item stands on signoff/pending below is not. The make crossings run of the same commit (98.7 minutes beside CI, 338.5 CPU-minutes) is in doc/crossings.md: no row missed at any crossing but the stretch row sensitivity_2c.
 
-In every bench of these rows but startup's (bias_startup), ptd_core (the pair, the mirrors, RL and both DACs) ran as its extracted layout, Magic's C-only extraction; the other analog leaves ran as schematics with estimated wire loads, and the logic as RTL in d_cosim (as synthesised cells in the power bench's second run). signoff marks such a run 'schematic' in the netlist column, since some of its leaves ran from schematics; 'configured' rows are the logic's benches and the flow, not transistor runs. Min and max are over the three corners and their segments, start-up cases or mismatch samples. The specification's rows:
+ptd_core (the pair, the mirrors, RL and both DACs), ptd_bias, ptd_window and ptd_comp ran as their drawn layouts, Magic's C-only extraction, in every bench that holds them; the table's 'extracted' column names them bench by bench, from the cells that signoff gave each run. The other analog leaves (shifters, header and rail detector, clamps, retention latches, heater) ran as schematics with estimated wire loads, and the logic as RTL in d_cosim (as synthesised cells in the power bench's second run). signoff marks such a run 'schematic' in the netlist column, since some of its leaves ran from schematics; 'configured' rows are the logic's benches and the flow, not transistor runs. Min and max are over the three corners and their segments, start-up cases or mismatch samples. The specification's rows:
 
 <!-- results table: written by doc/datasheet.py from the CI run of a61fc7b; do not edit -->
 
@@ -61,7 +61,7 @@ The project's own rows (comparator, window, shifters, header and rail detector, 
     make main    # the main job at typical: N0, 100 us of power-down, N1 after a 5 C step; prints dt_codes
     make test    # what CI runs: the build from source, the unit tests, the layout rules, then signoff
 
-The project needs the `signoff` command (installed here; `signoff help`), ngspice 45 with XSPICE, xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys, OpenVAF, OpenROAD with the flow scripts in $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT. `.ci/run` installs what is missing and calls `make test`. `make test` ends with `signoff run` on signoff/ptd_core.toml and signoff/prithermdiff.toml and prints signoff/pending.
+The project needs the `signoff` command (installed here; `signoff help`), ngspice 45 with XSPICE, xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys, OpenVAF, OpenROAD with the flow scripts in $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT. `.ci/run` installs what is missing and calls `make test`. `make test` ends with `signoff run` on each drawn block's configuration (signoff/ptd_core.toml, ptd_window.toml, ptd_comp.toml, ptd_bias.toml) and on signoff/prithermdiff.toml, and prints signoff/pending.
 
 ## signoff/pending
 
@@ -73,4 +73,4 @@ The CI run of a61fc7b took 5,301 s (88.4 minutes) on 8 cores, with `make crossin
 
 ## Repository
 
-`xschem/` the leaf cells (schematics with the reason for each size beside its devices; pictures in doc/leaves/), `spice/` the levels above, `rtl/` the logic, `syn/` its synthesis, `flow/` the stock ORFS flow, `model/` the Verilog-A core, `layout/` the core's Magic script, its extraction step and the project's layout rules, `benches/` the ngspice decks and command benches, `signoff/` the two configurations, the locked limits' copy and the pending list, `crossings/` the crossings run (doc/crossings.md), `tests/` unit tests, their cases and the planted faults, `doc/` the datasheet and its generator, the model, the review table (doc/design_review.rst) and the failures met (doc/failures.md).
+`xschem/` the leaf cells (schematics with the reason for each size beside its devices; pictures in doc/leaves/), `spice/` the levels above, `rtl/` the logic, `syn/` its synthesis, `flow/` the stock ORFS flow, `model/` the Verilog-A core, `layout/` the drawn blocks' Magic scripts on their shared drawing scheme (layout/common.tcl), the core's extraction step and the project's layout rules, `benches/` the ngspice decks and command benches, `signoff/` the configurations (the whole circuit and each drawn block), the locked limits' copy and the pending list, `crossings/` the crossings run (doc/crossings.md), `tests/` unit tests, their cases and the planted faults, `doc/` the datasheet and its generator, the model, the review table (doc/design_review.rst) and the failures met (doc/failures.md).

@@ -179,10 +179,13 @@ Active current (power bench, tt): both rails over the N0 search on transistors w
 | part | area | source |
 |---|---|---|
 | ptd_core (pair, mirrors, RL, both DACs) | 108,630 µm² (506 × 213 µm) | drawn, signoff/ptd_core.toml |
+| ptd_bias | 12,561 µm² (324 × 38.5 µm) | drawn, signoff/ptd_bias.toml |
+| ptd_window | 1,624 µm² (44 × 37 µm) | drawn, signoff/ptd_window.toml |
+| ptd_comp (two in the IP) | 3,203 µm² each (107 × 30 µm) | drawn, signoff/ptd_comp.toml |
 | the other analog leaves, ptd_ret, shifters, clamps, heater | not drawn | an estimate below |
 | the logic (ptd_seq, ptd_search) | 26,955 µm² die; 6,584 µm² of cells, 41 % of a 16,047 µm² core | the stock ORFS flow (flow/), its finish report in the CI run of c427f07 |
 
-**Whole IP, an estimate.** Only the core is drawn. The devices of the other analog leaves, counted from their schematics with the instance counts of spice/ptd_sense.spice and spice/ptd_analog.spice (29 ptd_lsup, 11 ptd_lsdn, 19 ptd_clamp, two comparators, the bias, the window, ptd_lgate, ptd_ret and the heater), take about 34,000 µm² as drawn devices (each finger's length plus contacts, each width plus an hv border of 1.5 µm a side; 29 up-shifters 14,500 of it, ptd_lgate's header 9,900). At a device density of 40 %, usual for analog blocks with hv wells, they need about 85,000 µm²; with the core (108,630 µm²) and the logic's die (26,955 µm²) that is about 0.22 mm² for the whole IP, before the heater's placement beside Mhot and the supply rings.
+**Whole IP, an estimate** (made while only the core was drawn; the bias, the window and the comparators, drawn since in 20,591 µm² together, are among the leaves it counts). The devices of the other analog leaves, counted from their schematics with the instance counts of spice/ptd_sense.spice and spice/ptd_analog.spice (29 ptd_lsup, 11 ptd_lsdn, 19 ptd_clamp, two comparators, the bias, the window, ptd_lgate, ptd_ret and the heater), take about 34,000 µm² as drawn devices (each finger's length plus contacts, each width plus an hv border of 1.5 µm a side; 29 up-shifters 14,500 of it, ptd_lgate's header 9,900). At a device density of 40 %, usual for analog blocks with hv wells, they need about 85,000 µm²; with the core (108,630 µm²) and the logic's die (26,955 µm²) that is about 0.22 mm² for the whole IP, before the heater's placement beside Mhot and the supply rings.
 
 ### Noise
 
@@ -221,13 +224,29 @@ The three plots and the tables above are written by doc/datasheet.py (`make data
 
 ![ptd_core layout](ptd_core_layout.png)
 
-ptd_core (the transducer pair, the mirrors, RL and both DACs) is drawn by layout/ptd_core.tcl, a Magic script that places the kit's own device generators with the schematic's sizes and wires them straight: devices in rows, Metal2 stubs from each pin to Metal3 tracks in the channel between two rows, a tap band in every channel but the one where the NMOS rows meet the PMOS rows (VSS among the NMOS rows, VDDA among the PMOS rows), and Metal4 risers in one spine in the middle where the ports are labelled. Mhot sits at the block's left end and Mref at its right end, 441 um apart edge to edge (470 um between centres), each with a 10u/1u dummy finger on both sides and the same margins; the mirrors are single fingers in a common-centroid order with dummies at both ends; RL's 48 rhigh segments lie in the row between the NMOS and PMOS mirrors; each DAC's 127 units fill a 16 x 8 array inside a ring of dummy units, each bit's units in pairs mirrored about the array's centre (bit 0 beside the centre).
+ptd_core (the transducer pair, the mirrors, RL and both DACs) is drawn by layout/ptd_core.tcl, a Magic script on the drawing scheme of layout/common.tcl that places the kit's own device generators with the schematic's sizes and wires them straight: devices in rows, Metal2 stubs from each pin to Metal3 tracks in the channel between two rows, a tap band in every channel but the one where the NMOS rows meet the PMOS rows (VSS among the NMOS rows, VDDA among the PMOS rows), and Metal4 risers in one spine in the middle where the ports are labelled. Mhot sits at the block's left end and Mref at its right end, 441 um apart edge to edge (470 um between centres), each with a 10u/1u dummy finger on both sides and the same margins; the mirrors are single fingers in a common-centroid order with dummies at both ends; RL's 48 rhigh segments lie in the row between the NMOS and PMOS mirrors; each DAC's 127 units fill a 16 x 8 array inside a ring of dummy units, each bit's units in pairs mirrored about the array's centre (bit 0 beside the centre).
 
-    make layout     # build/layout/ptd_core.gds and the LVS schematic
+    make layout     # build/layout/BLOCK.gds and BLOCK_sch.spice (the LVS schematic) of each drawn block
     make extract    # build/extracted/ptd_core.spice, then ptd_core_temps.spice with trise on Mhot and Mref
     signoff run signoff/ptd_core.toml
 
 One run of `make layout extract` and `signoff run signoff/ptd_core.toml` on commit 41bd5ab (50 s on 8 cores, 135 s of CPU): drc, lvs and pex pass (no error in the kit's KLayout deck; 142 devices and 77 nets match after merging; the area is in the table above), and the extracted core's sensitivity at its null with the real bias (core_null bench) is 0.292, 0.263 and 0.325 V/°C at tt, ss_cold and ff_hot against 0.25 (against Mref's temperature −0.292, −0.263 and −0.325), with out − VREF at code 0 of −30.1, −17.6 and −40.7 mV. In the CI run of commit 351aa75 the core's configuration ended SIGNOFF PASS (drc, lvs, pex, its rows and the layout fault), and every transistor bench of signoff/prithermdiff.toml ran this extracted core.
+
+### The drawn leaves: bias, window, comparator
+
+ptd_bias, ptd_window and ptd_comp are drawn by their own short scripts (layout/ptd_bias.tcl, ptd_window.tcl, ptd_comp.tcl) on the core's drawing scheme, which the four scripts share in layout/common.tcl. Each has its own configuration of kind analog (signoff/ptd_bias.toml, ptd_window.toml, ptd_comp.toml: DRC, LVS, C-only extraction and one row on the block alone), and signoff/prithermdiff.toml lists each as a [[cell]] with its layout, so every transistor bench runs its extraction, without its estimated wire loads.
+
+![ptd_bias layout](ptd_bias_layout.png)
+
+**ptd_bias** (324 × 38.5 µm, 12,561 µm², 813 fF of wiring): the K = 8 pair as 18 single 5u/1u fingers in the order B B B B A B B B B B B B B A B B B B (M1 = A, M2 = B, both centroids at the middle) with a dummy at each end; RB's two segments between three dummy segments (heads on VSS); the PMOS mirror and the copies gated by vbc (M3, M4, M5, M7, M11) in one group with a dummy at each end; the start-up (Msu1-Msu4, Msc, Mss, Msi) at the block's far end, about 250 µm from the pair. Its row, bias_start (benches/blocks/bias_start.sp: the extracted bias alone, its lines loaded by the core's extraction, the window's source and sink and the comparators' vbn devices): 6.88 / 9.26, 10.60 / 13.98 and 4.60 / 7.93 µs after aon's release / the VDDA ramp at tt, ss_cold and ff_hot against 20 µs, with I_B 1.040, 0.544 and 2.402 µA (`signoff run signoff/ptd_bias.toml` on 5bf142e).
+
+![ptd_window layout](ptd_window_layout.png)
+
+**ptd_window** (44 × 37 µm, 1,624 µm²): the eight rhigh segments of Rt (vhi to VREF) and Rb (VREF to vlo) in one row in the common-centroid order T B B T T B B T, a dummy segment at each end; the source MPs and the sink MNs, single fingers of the bias's own units (2u/4u PMOS, 1u/4u NMOS), each between two dummies at the block's left edge, the side that faces ptd_bias. Its rows: d on the real bias (the drawn ptd_bias) is 86.81, 66.11 and 119.22 mV at tt, ss_cold and ff_hot, against d ≥ 65, 57 and 79 mV (2d − step ≥ 40 mV with each corner's largest LSB step, 90.1, 73.9 and 117.3 mV) and d ≤ 130 mV (`signoff run signoff/ptd_window.toml` on ee1ef0d); extraction moved none of them by 0.01 mV from the schematic's.
+
+![ptd_comp layout](ptd_comp_layout.png)
+
+**ptd_comp** (107 × 30 µm, 3,203 µm², 167 fF of wiring): the input pair M1/M2 as two 4u/2u fingers a side and the load M3/M4 as two 1u/8u fingers a side, each in A B B A order, mirrored about the group's centre, with a dummy at each end; both sides' drains (n1, x) on tracks of the same channels and neighbouring risers. Its row, comp_offset over 20 mismatch samples at each corner on the drawn bias: −6.90 to +6.50, −6.88 to +6.43 and −6.93 to +6.62 mV (mean ± 3 sigma) at tt, ss_cold and ff_hot against ±20 mV (`signoff run signoff/ptd_comp.toml` on 57b159c). The wiring slows it: at tt its fall and rise delays are 0.43 and 0.85 µs, against 0.29 and 0.61 µs on the schematic (the comp bench's tpd_fall_us, tpd_rise_us, 50 mV of overdrive), well inside the 32 clocks for which the search holds each bit before it reads the window.
 
 Two of the kit's rules are measured again by the project's own scripts, on top of the kit's deck that sign-off runs (`make layout-rules`, KLayout's Python module). layout/rule_lub.py takes the distance from every point of N+ active outside NWell to the nearest substrate tie (LU.b, 20 um); the kit's deck only asks that each N+ shape touch a tie grown by 20 um. layout/rule_widemetal.py measures the space in front of every edge of a wide line: M1.e and M1.f, Mn.e and Mn.f on Metal2 to Metal5, and TM2.bR, which the kit's deck runs only as a recommended rule. Each script's comment says where its definition of width and parallel run differs from the kit's. On commit 2f6afcb the core gives lub_violations = 0, with its farthest N+ point 7.865 um from a tie (50 N+ areas, 3 tie bands), and widemetal_violations = 0 (100 wide edges each on Metal1, Metal2 and Metal3, none on Metal4, Metal5 or TopMetal2). Their tests on small layouts that the test draws pass (`make test-layout-rules`, part of `make test-units`): 171 checks on commit 2f6afcb, and 173 on commit 2809208, which adds a run with no PDK_ROOT for each script.
 
