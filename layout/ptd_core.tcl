@@ -45,13 +45,16 @@ set nmirR [list $dmn1]
 foreach k $order {lappend nmirR [expr {$k eq "A" ? $mncA : $mncB}]}
 lappend nmirR $dmn1
 
-# DAC inverters' NMOS, 0.5u/0.5u
+# DAC inverters' NMOS, 0.5u/0.5u, each bit's with its off switch (dk to VSS while aon is low,
+# gated by the DAC's own inverse of aon), and that inverter's NMOS
 proc invn {pre bits} {
     global NH
     set out {}
     for {set k 6} {$k >= 0} {incr k -1} {
         lappend out [f1 $NH 0.5 0.5 ${pre}bn$k VSS [lindex $bits [expr {6-$k}]]]
+        lappend out [f1 $NH 0.5 0.5 ${pre}d$k VSS ${pre}aonn]
     }
+    lappend out [f1 $NH 0.5 0.5 ${pre}aonn VSS aon]
     return $out
 }
 set pbits {p6 p5 p4 p3 p2 p1 p0}
@@ -74,13 +77,14 @@ lappend pmir $dmp4
 set pcas [list $dmp1]
 foreach k $pmorder {lappend pcas [dict get $pcmap $k]}
 lappend pcas $dmp1
-# off switches, 0.5u/0.5u to VDDA while aon is low: the mirrors' gates (Mk1, Mk2) and the
-# four mirror-cascode nodes and sref (Mk3-Mk7), so that no node of the core floats when off
+# off switches, 0.5u/0.5u to VDDA while aon is low: the mirrors' gates (Mk1, Mk2), the
+# four mirror-cascode nodes and sref (Mk3-Mk7), and the pair's tail and tb (ptd_pair's Mofft,
+# Mofftb), so that no node of the core rests on leakage when off
 set kill {}
-foreach n {dhot dref ah ar bh br sref} {lappend kill [f1 $PH 0.5 0.5 $n VDDA aon]}
+foreach n {dhot dref ah ar bh br sref tail tb} {lappend kill [f1 $PH 0.5 0.5 $n VDDA aon]}
 
 # DAC periphery, 0.5u/0.5u: per bit the input inverter's PMOS, the steering pair and the
-# pull-up; one vbp pull-up a DAC
+# pull-up; one vbp pull-up a DAC, and the PMOS of its inverse of aon (the off switches' gate)
 proc dacper {pre bits iout} {
     global PH
     set out {}
@@ -92,6 +96,7 @@ proc dacper {pre bits iout} {
         lappend out [f1 $PH 0.5 0.5 ${pre}c$k VDDA aon]
     }
     lappend out [f1 $PH 0.5 0.5 vbp VDDA aon]
+    lappend out [f1 $PH 0.5 0.5 ${pre}aonn VDDA aon]
     return $out
 }
 # DAC cascodes: 2^k fingers of 1u/1u
@@ -184,8 +189,8 @@ set XR [expr {$XB + 1.0}]
 set ports {VDDA VSS VREF out vg vbn vbp vcn vcp aon p6 p5 p4 p3 p2 p1 p0 m6 m5 m4 m3 m2 m1 m0}
 # pos-DAC nets on the spine's left, neg-DAC nets on its right
 proc rkey {n} {
-    if {[regexp {^(p[0-6]|pbn|pd|pc)} $n]} {return 0}
-    if {[regexp {^(m[0-6]|mbn|md|mc)} $n]} {return 2}
+    if {[regexp {^(p[0-6]|pbn|pd|pc|paonn)} $n]} {return 0}
+    if {[regexp {^(m[0-6]|mbn|md|mc|maonn)} $n]} {return 2}
     return 1
 }
 block_draw

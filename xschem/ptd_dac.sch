@@ -7,7 +7,8 @@ E {}
 T {ptd_dac: 7-bit binary-weighted cascoded PMOS source} -550 -880 0 0 0.4 0.4 {}
 T {Bit k: 2^k units of ptd_dacunit (unit 0.5u/20u = I_B/20 (60 nA), one device each) in parallel into ck, one cascode of 2^k x 1u/1u,
 then steered to iout (bk = 1) or to the dump (bk = 0). Every bit's column is drawn the same way; bit 6 on the left, bit 0 on the right.
-Mpu0-Mpu6 off: cascode sources to VDDA, no floating node.} -550 -830 0 0 0.2 0.2 {}
+Mpu0-Mpu6 off: cascode sources to VDDA; Mdo0-Mdo6 off: steering nodes d0-d6 to VSS through aon's own inverter (Mai), so that no node
+rests on leakage in power-down (the dump PMOS alone leaves dk near |Vtp|, held by subthreshold current).} -550 -830 0 0 0.2 0.2 {}
 T {off: vbp to VDDA} -390 -560 0 0 0.2 0.2 {}
 T {bit 6: 64 units} -60 -650 0 0 0.2 0.2 {}
 T {bit 5: 32 units} 390 -650 0 0 0.2 0.2 {}
@@ -727,3 +728,113 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 330 0 0 {name=Maip
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -380 300 2 0 {name=lai1 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -380 330 2 0 {name=lai2 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -380 360 2 0 {name=lai3 sig_type=std_logic lab=aonn}
+C {lab_pin.sym} -420 330 0 0 {name=lai4 sig_type=std_logic lab=aon}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 470 0 0 {name=Main
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -380 440 2 0 {name=lai5 sig_type=std_logic lab=aonn}
+C {lab_pin.sym} -380 470 2 0 {name=lai6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -380 500 2 0 {name=lai7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -420 470 0 0 {name=lai8 sig_type=std_logic lab=aon}
+T {aon's inverter: aonn} -460 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 450 0 0 {name=Mdo0
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 420 2 0 {name=ldo0a sig_type=std_logic lab=d0}
+C {lab_pin.sym} 2820 450 2 0 {name=ldo0b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 480 2 0 {name=ldo0c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2780 450 0 0 {name=ldo0d sig_type=std_logic lab=aonn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2350 450 0 0 {name=Mdo1
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2370 420 2 0 {name=ldo1a sig_type=std_logic lab=d1}
+C {lab_pin.sym} 2370 450 2 0 {name=ldo1b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2370 480 2 0 {name=ldo1c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2330 450 0 0 {name=ldo1d sig_type=std_logic lab=aonn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 450 0 0 {name=Mdo2
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 420 2 0 {name=ldo2a sig_type=std_logic lab=d2}
+C {lab_pin.sym} 1920 450 2 0 {name=ldo2b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1920 480 2 0 {name=ldo2c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1880 450 0 0 {name=ldo2d sig_type=std_logic lab=aonn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1450 450 0 0 {name=Mdo3
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1470 420 2 0 {name=ldo3a sig_type=std_logic lab=d3}
+C {lab_pin.sym} 1470 450 2 0 {name=ldo3b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1470 480 2 0 {name=ldo3c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1430 450 0 0 {name=ldo3d sig_type=std_logic lab=aonn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 450 0 0 {name=Mdo4
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 420 2 0 {name=ldo4a sig_type=std_logic lab=d4}
+C {lab_pin.sym} 1020 450 2 0 {name=ldo4b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 480 2 0 {name=ldo4c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 450 0 0 {name=ldo4d sig_type=std_logic lab=aonn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 550 450 0 0 {name=Mdo5
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 570 420 2 0 {name=ldo5a sig_type=std_logic lab=d5}
+C {lab_pin.sym} 570 450 2 0 {name=ldo5b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 570 480 2 0 {name=ldo5c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 530 450 0 0 {name=ldo5d sig_type=std_logic lab=aonn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 450 0 0 {name=Mdo6
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 420 2 0 {name=ldo6a sig_type=std_logic lab=d6}
+C {lab_pin.sym} 120 450 2 0 {name=ldo6b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 480 2 0 {name=ldo6c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 450 0 0 {name=ldo6d sig_type=std_logic lab=aonn}
+T {off: dk to VSS while aon = 0} 100 520 0 0 0.2 0.2 {}

@@ -12,6 +12,8 @@ to 2.4 uA at 143 C} -420 -80 0 0 0.2 0.2 {}
 T {matched to Mhot} 240 -80 0 0 0.2 0.2 {}
 T {tail cascode, 2 units} 90 130 0 0 0.2 0.2 {}
 T {tail 2 I_B: 2 NMOS units} 90 230 0 0 0.2 0.2 {}
+T {off: tail and tb to VDDA while aon = 0 (0.5u/0.5u), so that no node of the pair
+rests on leakage in power-down; off (Vgs = 0) while the sensor runs} 400 330 0 0 0.2 0.2 {}
 N -180 -30 -180 -120 {lab=dhot}
 N 180 -30 180 -120 {lab=dref}
 N -300 0 -220 0 {lab=vg}
@@ -73,3 +75,29 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
+C {iopin.sym} -300 420 2 0 {name=p7 lab=VDDA}
+C {ipin.sym} -300 480 0 0 {name=p8 lab=aon}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 450 0 0 {name=Mofft
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 480 420 2 0 {name=l10 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 480 450 2 0 {name=l11 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 480 480 2 0 {name=l12 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 440 450 0 0 {name=l13 sig_type=std_logic lab=aon}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 450 0 0 {name=Mofftb
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 680 420 2 0 {name=l14 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 680 450 2 0 {name=l15 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 680 480 2 0 {name=l16 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 640 450 0 0 {name=l17 sig_type=std_logic lab=aon}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 -60 130 60 130 {}
-L 4 -60 -10 -60 130 {}
-L 4 60 -10 60 130 {}
+L 4 -60 170 60 170 {}
+L 4 -60 -10 -60 170 {}
+L 4 60 -10 60 170 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=VSS dir=inout}
 L 7 -80 10 -60 10 {}
 T {VSS} -55 4 0 0 0.2 0.2 {}
@@ -29,5 +29,11 @@ T {vbn} -55 84 0 0 0.2 0.2 {}
 B 5 -82.5 107.5 -77.5 112.5 {name=vcn dir=in}
 L 7 -80 110 -60 110 {}
 T {vcn} -55 104 0 0 0.2 0.2 {}
-T {@symname} -50 140 0 0 0.25 0.25 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=VDDA dir=inout}
+L 7 -80 130 -60 130 {}
+T {VDDA} -55 124 0 0 0.2 0.2 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=aon dir=in}
+L 7 -80 150 -60 150 {}
+T {aon} -55 144 0 0 0.2 0.2 {}
+T {@symname} -50 180 0 0 0.25 0.25 {}
 T {@name} -50 -30 0 0 0.25 0.25 {}

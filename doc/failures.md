@@ -30,6 +30,8 @@ Each entry gives what failed, why, and what fixed it. Figures name the bench and
 
 **Off-state operating point, closed in the drawn core.** The five 0.5u/0.5u hv PMOS (Mk3-Mk7: ah, bh, ar, br and sref to VDDA while aon is low) are now in xschem/ptd_mirror.sch and in the core's layout (layout/ptd_core.tcl: one row of seven off switches with Mk1 and Mk2, beside the PMOS mirror; the block's outline and area did not change, 1.0863e5 um2). signoff/ptd_core.toml: DRC clean, LVS match, SIGNOFF PASS. offop on the new extraction (`signoff sim ... offop`, one run a corner): op_direct 1 at tt, ss_cold and ff_hot, with op currents of 0.034, 0.0009 and 38.4 nA from VDDA and 0.066, 0.0027 and 15.2 nA from VDDD, as in the trial on the copy. The pair's tail and tb and the DACs' steering nodes still rest on leakage in power-down; the op converges without them.
 
+**Off-state operating point, the pair's tail and the DAC steering nodes.** With ptd_bias, ptd_window and ptd_comp drawn, offop's op at ss_cold fell back to ngspice's transient again (CI run of ee1ef0d: op_direct 0, the fallback unfinished after 300 s; tt and ff_hot converged). Trials on copies of that run's netlist (one op at ss_cold each, up to 300 s): with any two of the three leaves extracted it converged or not by which two; with the extracted comparator's device lines in reverse order it converged; 1000 Newton iterations (itl1), 100 gmin and source steps, or noopiter did not help, and KLU converged. So convergence hung on the order of the equations, not on one leaf: the nodes that rest on leakage, found by the earlier note and by the converged op (the pair's tail at 2.37 V and tb at 1.15 V; each DAC's d0-d6 at 0.97 to 1.06 V, held near |Vtp| by the dump PMOS's subthreshold current), are defined at -40 C by currents far under ngspice's abstol. Fixed in the circuit: ptd_pair's Mofft and Mofftb (0.5u/0.5u PMOS, tail and tb to VDDA while aon is low; ptd_pair gets VDDA and aon ports) and in each ptd_dac an inverter of aon (Maip, Main) driving Mdo0-Mdo6 (0.5u/0.5u NMOS, dk to VSS), drawn in the core (layout/ptd_core.tcl: the off-switch row and the DACs' NMOS and PMOS periphery; the core grows from 213 to 221 um high, 112,170 um2). With switches on both sets, the trial converged in either device order; on the redrawn core (DRC, LVS, SIGNOFF PASS of signoff/ptd_core.toml) offop gives op_direct 1 at tt, ss_cold and ff_hot, with 0.051, 0.0015 and 41.7 nA from VDDA.
+
 CPU time of the offop bench (one `signoff sim ... offop` a corner, on the leaves with the switches): 66 s at tt and 246 s at ss_cold (both through the fallback), 25 s at ff_hot (gmin stepping); about 6 CPU-minutes a CI run while the fallback stays, about 1 once ptd_mirror has its switches (15 to 33 s a corner in the trial above). The bench gives ngspice 300 s: a run that the limit ends after the fallback has begun prints op_direct = 0 and no currents, and one that it ends before fails. Rows re-run after the change, each at the corners named, against the same bench on the leaves before it: startup (tt 6.24 and 9.96 us, 137 s of CPU; ss_cold 9.43 and 12.29 us, 167 s; ff_hot 4.16 and 8.77 us, 109 s; before 7.2 and 9.6, 10.4 and 12.3, 5.2 and 8.6 us), window (d 86.8, 66.1 and 119.2 mV at tt, ss_cold and ff_hot, the same to 0.1 uV; about 1 s each), comp with 20 samples (3 sigma offset -9.47 to +8.43 mV at tt and -9.48 to +8.51 mV at ff_hot, the same; crowbar 0.354 and 0.417 uA; 34 and 31 s), heater (19.1 mW, leakage 0.0065 nA at tt; leaf unchanged), bias_loop (0.347, 0.338 and 0.3705 at tt, ss_cold and ff_hot, the same) and sens at tt (s_v_per_c 0.29206, lin_pct 1.3751, as before; 266 s of CPU) and at ff_hot (0.32512 and 2.0918, against 0.325 and 2.09 in the README's run; 261 s). Not re-run: sens at ss_cold, heater at ss_cold and ff_hot (its leaf is unchanged), the whole-circuit benches.
 
 **Start-up chain's gates on VSS.** The first fix of su1-su3 tied the gates of Msu2-Msu4 to VSS, so that with aon = 0 Msu1 alone is off and Msc holds the chain at x = 0, with no new device. The startup bench at tt then stopped at the aon release with 'timestep too small' at node aon (5.03 us); the same deck with the gates back on aonn ran through (7.23 and 9.57 us). The chain keeps its gates on aonn and gets three PMOS clamps to VDDA instead (Mc9-Mc11), which leave it where its leakage used to take it: 6.24 and 9.96 us at tt.
