@@ -235,12 +235,14 @@ in the row.
      - A fault in a drawn cell is planted in its schematic and its layout script alike, so LVS matches
        and the extraction carries it; ptd_core.toml lists ptd_bias with its layout.
      - The fault caught by its row, and the model bench's S moved under the patch (one recorded run).
-     - Met for the row: the patch lengthens RB1 and RB2 in xschem/ptd_bias.sch and layout/ptd_bias.tcl
+     - Met: the patch lengthens RB1 and RB2 in xschem/ptd_bias.sch and layout/ptd_bias.tcl
        alike (21 um), LVS still matches and the extraction carries l=21u; signoff/ptd_core.toml lists
        ptd_bias with its layout, and its fault run (``make netlists layout``, then core_null) reads
        core_sensitivity 0.154, 0.139 and 0.172 V/°C at tt, ss_cold and ff_hot against 0.25 (0.292, 0.263
        and 0.325 unpatched; ``signoff run signoff/ptd_core.toml`` on 5bf142e). The model bench under the
-       patch: MODEL_T3.
+       patch moves with it (one run at tt on a patched clone of 9e41a15, doc/model.md): S 0.1544 V/°C
+       against 0.2928, I_B 0.450 µA against 0.954, I_LSB 28.1 nA against 56.7, d 42.6 mV against 87.0,
+       model_agreement 0 LSB.
    * - T4
      - benches/blocks/comp.sp biased the comparator from an ideal fixture (a B-source PTAT voltage and
        an F-source copy) standing in for ptd_bias: about 0.59 uA at ss_cold against ptd_bias's 0.54 and

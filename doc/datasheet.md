@@ -178,14 +178,14 @@ Active current (power bench, tt): both rails over the N0 search on transistors w
 
 | part | area | source |
 |---|---|---|
-| ptd_core (pair, mirrors, RL, both DACs) | 108,630 µm² (506 × 213 µm) | drawn, signoff/ptd_core.toml |
+| ptd_core (pair, mirrors, RL, both DACs) | 112,170 µm² (506 × 222 µm) | drawn, signoff/ptd_core.toml |
 | ptd_bias | 12,561 µm² (324 × 38.5 µm) | drawn, signoff/ptd_bias.toml |
 | ptd_window | 1,624 µm² (44 × 37 µm) | drawn, signoff/ptd_window.toml |
 | ptd_comp (two in the IP) | 3,203 µm² each (107 × 30 µm) | drawn, signoff/ptd_comp.toml |
 | the other analog leaves, ptd_ret, shifters, clamps, heater | not drawn | an estimate below |
 | the logic (ptd_seq, ptd_search) | 26,955 µm² die; 6,584 µm² of cells, 41 % of a 16,047 µm² core | the stock ORFS flow (flow/), its finish report in the CI run of c427f07 |
 
-**Whole IP, an estimate** (made while only the core was drawn; the bias, the window and the comparators, drawn since in 20,591 µm² together, are among the leaves it counts). The devices of the other analog leaves, counted from their schematics with the instance counts of spice/ptd_sense.spice and spice/ptd_analog.spice (29 ptd_lsup, 11 ptd_lsdn, 19 ptd_clamp, two comparators, the bias, the window, ptd_lgate, ptd_ret and the heater), take about 34,000 µm² as drawn devices (each finger's length plus contacts, each width plus an hv border of 1.5 µm a side; 29 up-shifters 14,500 of it, ptd_lgate's header 9,900). At a device density of 40 %, usual for analog blocks with hv wells, they need about 85,000 µm²; with the core (108,630 µm²) and the logic's die (26,955 µm²) that is about 0.22 mm² for the whole IP, before the heater's placement beside Mhot and the supply rings.
+**Whole IP, an estimate** (made while only the core was drawn; the bias, the window and the comparators, drawn since in 20,591 µm² together, are among the leaves it counts). The devices of the other analog leaves, counted from their schematics with the instance counts of spice/ptd_sense.spice and spice/ptd_analog.spice (29 ptd_lsup, 11 ptd_lsdn, 19 ptd_clamp, two comparators, the bias, the window, ptd_lgate, ptd_ret and the heater), take about 34,000 µm² as drawn devices (each finger's length plus contacts, each width plus an hv border of 1.5 µm a side; 29 up-shifters 14,500 of it, ptd_lgate's header 9,900). At a device density of 40 %, usual for analog blocks with hv wells, they need about 85,000 µm²; with the core (112,170 µm²) and the logic's die (26,955 µm²) that is about 0.22 mm² for the whole IP, before the heater's placement beside Mhot and the supply rings.
 
 ### Noise
 
@@ -224,7 +224,7 @@ The three plots and the tables above are written by doc/datasheet.py (`make data
 
 ![ptd_core layout](ptd_core_layout.png)
 
-ptd_core (the transducer pair, the mirrors, RL and both DACs) is drawn by layout/ptd_core.tcl, a Magic script on the drawing scheme of layout/common.tcl that places the kit's own device generators with the schematic's sizes and wires them straight: devices in rows, Metal2 stubs from each pin to Metal3 tracks in the channel between two rows, a tap band in every channel but the one where the NMOS rows meet the PMOS rows (VSS among the NMOS rows, VDDA among the PMOS rows), and Metal4 risers in one spine in the middle where the ports are labelled. Mhot sits at the block's left end and Mref at its right end, 441 um apart edge to edge (470 um between centres), each with a 10u/1u dummy finger on both sides and the same margins; the mirrors are single fingers in a common-centroid order with dummies at both ends; RL's 48 rhigh segments lie in the row between the NMOS and PMOS mirrors; each DAC's 127 units fill a 16 x 8 array inside a ring of dummy units, each bit's units in pairs mirrored about the array's centre (bit 0 beside the centre).
+ptd_core (the transducer pair, the mirrors, RL and both DACs) is drawn by layout/ptd_core.tcl, a Magic script on the drawing scheme of layout/common.tcl that places the kit's own device generators with the schematic's sizes and wires them straight: devices in rows, Metal2 stubs from each pin to Metal3 tracks in the channel between two rows, a tap band in every channel but the one where the NMOS rows meet the PMOS rows (VSS among the NMOS rows, VDDA among the PMOS rows), and Metal4 risers in one spine in the middle where the ports are labelled. Mhot sits at the block's left end and Mref at its right end, 441 um apart edge to edge (470 um between centres), each with a 10u/1u dummy finger on both sides and the same margins; the mirrors are single fingers in a common-centroid order with dummies at both ends; RL's 48 rhigh segments lie in the row between the NMOS and PMOS mirrors; each DAC's 127 units fill a 16 x 8 array inside a ring of dummy units, each bit's units in pairs mirrored about the array's centre (bit 0 beside the centre). In power-down no node of the core rests on leakage: nine 0.5u/0.5u PMOS in one row pull the mirrors' gates, their cascode nodes, sref and the pair's tail and tb to VDDA while aon is low, and in each DAC seven 0.5u/0.5u NMOS, driven by the DAC's own inverse of aon, pull the steering nodes d0-d6 to VSS (doc/failures.md, off-state operating point).
 
     make layout     # build/layout/BLOCK.gds and BLOCK_sch.spice (the LVS schematic) of each drawn block
     make extract    # build/extracted/ptd_core.spice, then ptd_core_temps.spice with trise on Mhot and Mref

@@ -126,12 +126,17 @@ tt, ss_cold and ff_hot, about 37 minutes of CPU for both records.
 
 ## Planted fault
 
-tests/faults/bias_rb_long.patch draws ptd_bias's two RB segments at twice the rhigh unit's length, so
-RB doubles and I_B falls to about half. ptd_bias runs as its schematic in every transistor bench, so
-the slip reaches them, and the model's I_B, I_LSB, d and S follow it. The [[fault]] entry reruns the
-sensitivity row (sens bench). In the faulted copy (a scratch configuration holding only this fault,
-`signoff run --only faults -j 2`), sens read 0.154, 0.139 and 0.172 V/°C at tt, ss_cold and ff_hot
-against the specification's 0.25 (0.292, 0.263 and 0.325 without it in the CI run of d3ba954), with a
-tail of 0.90, 0.47 and 2.08 µA. signoff's own verdict on the fault was not reached: with --only faults
-it went on to run the whole specification on a clean copy as well, and that run was stopped after 27
-minutes (doc/failures.md). The faulted sens runs took 239, 550 and 184 s of wall time (two at a time).
+tests/faults/bias_rb_long.patch draws ptd_bias's two RB segments at twice the rhigh unit's length
+(21 um), in its schematic (xschem/ptd_bias.sch) and its layout script (layout/ptd_bias.tcl) alike, so
+that LVS still matches and Magic's extraction, which every transistor bench runs, carries it. RB
+doubles and I_B falls to about half, and the model's I_B, I_LSB, d and S follow it. Its [[fault]]
+entry is in signoff/ptd_core.toml, which lists ptd_bias with its layout: the core_null bench on the
+extracted core and bias reads core_sensitivity 0.154, 0.139 and 0.172 V/°C at tt, ss_cold and ff_hot
+against 0.25 (0.292, 0.263 and 0.325 without it; `signoff run signoff/ptd_core.toml` on 5bf142e).
+
+The model bench under the patch (one run, `signoff sim signoff/prithermdiff.toml model --corner tt`
+on a clone of 9e41a15 with the patch applied and `make all`, every drawn block extracted): the
+parameters it reads from the block simulation move with the fault, I_B 0.450 µA (0.954 in the CI
+run of ee1ef0d), S 0.1544 V/°C (0.2928), I_LSB 28.1 and 27.7 nA (56.7 and 56.2), d 42.6 and 42.1 mV
+(87.0 and 86.6), and the model still follows the transistors: model_agreement 0 LSB. The run took
+173 s of block simulation and 402 s of transistor search (wall, beside each other).
