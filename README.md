@@ -22,36 +22,36 @@ prithermdiff is a differential temperature sensor IP for IHP SG13G2. It sits bes
 
 ## Results
 
-The CI run of commit a61fc7b (`.ci/run` on a clean clone beside ../shared, with an empty HOME, 2026-12-25): `signoff run signoff/ptd_core.toml` ended **SIGNOFF PASS** (drc, lvs, pex, its rows and the layout fault) and `signoff run signoff/prithermdiff.toml` **SIGNOFF PASS**; only SIGNOFF PASS is signed off, and a part whose item stands on signoff/pending below is not. The make crossings run of the same commit (98.7 minutes beside CI, 338.5 CPU-minutes) is in doc/crossings.md: no row missed at any crossing but the stretch row sensitivity_2c.
+The CI run of commit 3eb6629 (`.ci/run` on a clean clone beside ../shared, with an empty HOME, 2026-12-25): the drawn blocks' configurations, `signoff run signoff/ptd_core.toml` (drc, lvs, pex, its rows and both faults), ptd_window.toml, ptd_comp.toml and ptd_bias.toml (drc, lvs, pex and the block's own rows), each ended **SIGNOFF PASS**, and `signoff run signoff/prithermdiff.toml` **SIGNOFF PASS**; only SIGNOFF PASS is signed off, and a part whose item stands on signoff/pending below is not. The crossings report, doc/crossings.md, names its own run.
 
-ptd_core (the pair, the mirrors, RL and both DACs), ptd_bias, ptd_window and ptd_comp ran as their drawn layouts, Magic's C-only extraction, in every bench that holds them; the table's 'extracted' column names them bench by bench, from the cells that signoff gave each run. The other analog leaves (shifters, header and rail detector, clamps, retention latches, heater) ran as schematics with estimated wire loads, and the logic as RTL in d_cosim (as synthesised cells in the power bench's second run). signoff marks such a run 'schematic' in the netlist column, since some of its leaves ran from schematics; 'configured' rows are the logic's benches and the flow, not transistor runs. Min and max are over the three corners and their segments, start-up cases or mismatch samples. The specification's rows:
+ptd_core (the pair, the mirrors, RL and both DACs), ptd_bias, ptd_window and ptd_comp ran as their drawn layouts, Magic's C-only extraction, in every bench that holds them; the table's 'extracted' column names them bench by bench, from the cells that signoff gave each run. The other analog leaves (shifters, header and rail detector, clamps, retention latches, heater) ran as schematics with estimated wire loads, and the logic as RTL in d_cosim (as synthesised cells in the power bench's second run). signoff marks such a run 'schematic' in the netlist column, since some of its leaves ran from schematics, and 'configured' where none did: startup's runs hold only the drawn bias and core, and the logic's benches and the flow run no transistors. Min and max are over the three corners and their segments, start-up cases or mismatch samples. The specification's rows:
 
-<!-- results table: written by doc/datasheet.py from the CI run of a61fc7b; do not edit -->
+<!-- results table: written by doc/datasheet.py from the CI run of 3eb6629; do not edit -->
 
-| row | limit | min | max | unit | met | netlist | bench, corners |
-|---|---|---|---|---|---|---|---|
-| calibration_time | ≤ 400 | 331.0 | 333.0 | µs | yes | schematic | calib, tt, ss_cold, ff_hot |
-| function_every_corner | ≥ 10 and ≤ 25 | 14.0 | 17.0 | LSB | yes | schematic | calib, tt, ss_cold, ff_hot |
-| function_typical | ≥ 10 and ≤ 25 | 16.0 | 16.0 | LSB | yes | schematic | main, tt |
-| active_current | ≤ 50 | 40.1 | 40.1 | µA | yes | schematic | power, tt |
-| powerdown_current | ≤ 1 | 0.0518 | 0.0518 | µA | yes | schematic | power, ff_hot |
-| bias_startup | ≤ 20 | 4.16 | 12.3 | µs | yes | schematic | startup, tt, ss_cold, ff_hot |
-| trimmed_offset | ≤ 150, 20 samples | 0.397 | 110.5 | mV | yes | schematic | trim, tt, ss_cold, ff_hot |
-| untrimmed_offset | reported (stretch), 20 samples (3sigma) | -3.03 | 2.84 | °C | no limit | schematic | trim, tt, ss_cold, ff_hot |
-| dt_range | ≥ 10 | 15.0 | 15.0 | °C | yes | schematic | dtrange, tt, ss_cold, ff_hot |
-| dt_step | ≥ 0.2 and ≤ 0.5 | 0.278 | 0.385 | °C/LSB | yes | schematic | dtrange, tt, ss_cold, ff_hot |
-| lsb_output_step | ≤ 250 | 73.3 | 117.3 | mV | yes | schematic | dtrange, tt, ss_cold, ff_hot |
-| sensitivity | ≥ 0.25 | 0.263 | 0.325 | V/°C | yes | schematic | sens, tt, ss_cold, ff_hot |
-| linearity | ≤ 5 | 0.919 | 2.1 | % | yes | schematic | sens, tt, ss_cold, ff_hot |
-| sensitivity_2c | ≥ 0.5 (stretch) | 0.263 | 0.326 | V/°C | no (stretch) | schematic | sens, tt, ss_cold, ff_hot |
-| model_agreement | ≤ 1 | 0 | 1 | LSB | yes | schematic | model, tt, ss_cold, ff_hot |
-| logic_bench | ≤ 0 | 0 | 0 |  | yes | configured | logic, tt |
-| logic_reset | ≤ 0 | 0 | 0 |  | yes | configured | logic, tt |
-| flow_violations | ≤ 0 | 0 | 0 |  | yes | configured | flow, tt |
-| setup_slack | ≥ 0 | 47.9 | 47.9 | ns | yes | configured | flow, tt |
-| hold_slack | ≥ 0 | 0.117 | 0.117 | ns | yes | configured | flow, tt |
+| row | limit | min | max | unit | met | netlist | extracted | bench, corners |
+|---|---|---|---|---|---|---|---|---|
+| calibration_time | ≤ 400 | 331.0 | 333.0 | µs | yes | schematic | bias, comp, core, window | calib, tt, ss_cold, ff_hot |
+| function_every_corner | ≥ 10 and ≤ 25 | 14.0 | 17.0 | LSB | yes | schematic | bias, comp, core, window | calib, tt, ss_cold, ff_hot |
+| function_typical | ≥ 10 and ≤ 25 | 16.0 | 16.0 | LSB | yes | schematic | bias, comp, core, window | main, tt |
+| active_current | ≤ 50 | 40.0 | 40.0 | µA | yes | schematic | bias, comp, core, window | power, tt |
+| powerdown_current | ≤ 1 | 0.0538 | 0.0538 | µA | yes | schematic | bias, comp, core, window | power, ff_hot |
+| bias_startup | ≤ 20 | 4.62 | 12.6 | µs | yes | configured | bias, core | startup, tt, ss_cold, ff_hot |
+| trimmed_offset | ≤ 150, 20 samples | 1.98 | 121.4 | mV | yes | schematic | bias, comp, core, window | trim, tt, ss_cold, ff_hot |
+| untrimmed_offset | reported (stretch), 20 samples (3sigma) | -2.9 | 3.03 | °C | no limit | schematic | bias, comp, core, window | trim, tt, ss_cold, ff_hot |
+| dt_range | ≥ 10 | 15.0 | 15.0 | °C | yes | schematic | bias, comp, core, window | dtrange, tt, ss_cold, ff_hot |
+| dt_step | ≥ 0.2 and ≤ 0.5 | 0.278 | 0.385 | °C/LSB | yes | schematic | bias, comp, core, window | dtrange, tt, ss_cold, ff_hot |
+| lsb_output_step | ≤ 250 | 73.3 | 117.3 | mV | yes | schematic | bias, comp, core, window | dtrange, tt, ss_cold, ff_hot |
+| sensitivity | ≥ 0.25 | 0.263 | 0.325 | V/°C | yes | schematic | bias, comp, core, window | sens, tt, ss_cold, ff_hot |
+| linearity | ≤ 5 | 0.919 | 2.09 | % | yes | schematic | bias, comp, core, window | sens, tt, ss_cold, ff_hot |
+| sensitivity_2c | ≥ 0.5 (stretch) | 0.263 | 0.326 | V/°C | no (stretch) | schematic | bias, comp, core, window | sens, tt, ss_cold, ff_hot |
+| model_agreement | ≤ 1 | 0 | 1 | LSB | yes | schematic | bias, comp, core, window | model, tt, ss_cold, ff_hot |
+| logic_bench | ≤ 0 | 0 | 0 |  | yes | configured | none | logic, tt |
+| logic_reset | ≤ 0 | 0 | 0 |  | yes | configured | none | logic, tt |
+| flow_violations | ≤ 0 | 0 | 0 |  | yes | configured | none | flow, tt |
+| setup_slack | ≥ 0 | 47.9 | 47.9 | ns | yes | configured | none | flow, tt |
+| hold_slack | ≥ 0 | 0.117 | 0.117 | ns | yes | configured | none | flow, tt |
 
-(CI run of a61fc7b)
+(CI run of 3eb6629)
 <!-- end of results table -->
 
 The project's own rows (comparator, window, shifters, header and rail detector, retention latches, heater, kit checks) are in the datasheet's electrical table, from the same run.
@@ -69,7 +69,7 @@ CI prints this list; every item on it is unmet or not built, with its reason. It
 
 ## CI time
 
-The CI run of a61fc7b took 5,301 s (88.4 minutes) on 8 cores, with `make crossings` of the same commit beside it at a lower priority (nice 10) for the whole run; the run of 3bf0bc2, shared the same way, took 44.7 minutes. It is over the 30 minutes aimed at; where the time went is in the datasheet's CI section.
+The CI run of 3eb6629 took 3,997 s (66.6 minutes) on 8 cores; for its first 32 minutes `make crossings` of the same commit shared the cores as an equal (doc/datasheet.md, CI time). The run of ee1ef0d, alone on the machine, took 2,993 s (49.9 minutes; its one miss, off_state_op at ss_cold, is mended since by the core's off switches), within the 52 minutes of the run before the drawn leaves and over the 30 minutes aimed at.
 
 ## Repository
 

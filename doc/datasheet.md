@@ -98,25 +98,25 @@ The step is the dtrange bench's 0.29, 0.31 and 0.37 °C/LSB at ss_cold, tt and f
 
 ## Electrical characteristics
 
-<!-- electrical table: written by doc/datasheet.py from the CI run of a61fc7b; do not edit -->
+<!-- electrical table: written by doc/datasheet.py from the CI run of 3eb6629; do not edit -->
 
-From the CI run of commit a61fc7b (`.ci/run` on a clean clone): ptd_core as its extracted layout, the other leaves as schematics with estimated wire loads, the logic as RTL in d_cosim (the power bench's second run: its synthesised cells). Min and max are over every value of the three corners (tt, ss_cold, ff_hot) and their samples; typ is tt's value, or the median of tt's samples; for a row judged on mean ± 3 sigma, min and max are the worst bounds and typ is tt's mean. A blank typ means the row is measured at other corners only. Met compares min and max with the limit; a stretch row is a goal beyond the specification's limits.
+From the CI run of commit 3eb6629 (`.ci/run` on a clean clone): ptd_core as its extracted layout, the other leaves as schematics with estimated wire loads, the logic as RTL in d_cosim (the power bench's second run: its synthesised cells). Min and max are over every value of the three corners (tt, ss_cold, ff_hot) and their samples; typ is tt's value, or the median of tt's samples; for a row judged on mean ± 3 sigma, min and max are the worst bounds and typ is tt's mean. A blank typ means the row is measured at other corners only. Met compares min and max with the limit; a stretch row is a goal beyond the specification's limits.
 
 | row | figure | limit | min | typ | max | unit | met | corners | source |
 |---|---|---|---|---|---|---|---|---|---|
 | calibration_time | calib.t_cal_us | ≤ 400 | 331.0 | 332.0 | 333.0 | µs | yes | tt, ss_cold, ff_hot | specification |
 | function_every_corner | calib.dt_codes | ≥ 10 and ≤ 25 | 14.0 | 16.0 | 17.0 | LSB | yes | tt, ss_cold, ff_hot | specification |
 | function_typical | main.dt_codes | ≥ 10 and ≤ 25 | 16.0 | 16.0 | 16.0 | LSB | yes | tt | specification |
-| active_current | power.iact_ua | ≤ 50 | 40.1 | 40.1 | 40.1 | µA | yes | tt | specification |
-| powerdown_current | power.ipd_ua | ≤ 1 | 0.0518 |  | 0.0518 | µA | yes | ff_hot | specification |
-| bias_startup | startup.t_start_us | ≤ 20 | 4.16 | 8.1 | 12.3 | µs | yes | tt, ss_cold, ff_hot | specification |
-| trimmed_offset | trim.resid_mv | ≤ 150, 20 samples | 0.397 | 50.9 | 110.5 | mV | yes | tt, ss_cold, ff_hot | specification |
-| untrimmed_offset | trim.ito_c | reported (stretch), 20 samples (3sigma) | -3.03 | -0.116 | 2.84 | °C | no limit | tt, ss_cold, ff_hot | specification |
+| active_current | power.iact_ua | ≤ 50 | 40.0 | 40.0 | 40.0 | µA | yes | tt | specification |
+| powerdown_current | power.ipd_ua | ≤ 1 | 0.0538 |  | 0.0538 | µA | yes | ff_hot | specification |
+| bias_startup | startup.t_start_us | ≤ 20 | 4.62 | 8.04 | 12.6 | µs | yes | tt, ss_cold, ff_hot | specification |
+| trimmed_offset | trim.resid_mv | ≤ 150, 20 samples | 1.98 | 30.2 | 121.4 | mV | yes | tt, ss_cold, ff_hot | specification |
+| untrimmed_offset | trim.ito_c | reported (stretch), 20 samples (3sigma) | -2.9 | -0.0017 | 3.03 | °C | no limit | tt, ss_cold, ff_hot | specification |
 | dt_range | dtrange.range_c | ≥ 10 | 15.0 | 15.0 | 15.0 | °C | yes | tt, ss_cold, ff_hot | specification |
 | dt_step | dtrange.step_c | ≥ 0.2 and ≤ 0.5 | 0.278 | 0.312 | 0.385 | °C/LSB | yes | tt, ss_cold, ff_hot | specification |
 | lsb_output_step | dtrange.lsb_mv | ≤ 250 | 73.3 | 89.4 | 117.3 | mV | yes | tt, ss_cold, ff_hot | specification |
 | sensitivity | sens.s_v_per_c | ≥ 0.25 | 0.263 | 0.292 | 0.325 | V/°C | yes | tt, ss_cold, ff_hot | specification |
-| linearity | sens.lin_pct | ≤ 5 | 0.919 | 1.38 | 2.1 | % | yes | tt, ss_cold, ff_hot | specification |
+| linearity | sens.lin_pct | ≤ 5 | 0.919 | 1.38 | 2.09 | % | yes | tt, ss_cold, ff_hot | specification |
 | sensitivity_2c | sens.s2_v_per_c | ≥ 0.5 (stretch) | 0.263 | 0.292 | 0.326 | V/°C | no (stretch) | tt, ss_cold, ff_hot | specification |
 | model_agreement | model.err_lsb | ≤ 1 | 0 | 0 | 1 | LSB | yes | tt, ss_cold, ff_hot | specification |
 | logic_bench | logic.failures | ≤ 0 | 0 | 0 | 0 |  | yes | tt | specification |
@@ -124,8 +124,8 @@ From the CI run of commit a61fc7b (`.ci/run` on a clean clone): ptd_core as its 
 | flow_violations | flow.violations | ≤ 0 | 0 | 0 | 0 |  | yes | tt | specification |
 | setup_slack | flow.setup_slack_ns | ≥ 0 | 47.9 | 47.9 | 47.9 | ns | yes | tt | specification |
 | hold_slack | flow.hold_slack_ns | ≥ 0 | 0.117 | 0.117 | 0.117 | ns | yes | tt | specification |
-| comp_offset | comp.vos_mv | ≥ -20 and ≤ 20, 20 samples (3sigma) | -5.93 | 0.888 | 7.71 | mV | yes | tt | project |
-| comp_crowbar | comp.crowbar_ua | ≤ 2 | 0.245 | 0.352 | 0.416 | uA | yes | tt, ss_cold, ff_hot | project |
+| comp_offset | comp.vos_mv | ≥ -20 and ≤ 20, 20 samples (3sigma) | -7.84 | -0.0677 | 7.71 | mV | yes | tt | project |
+| comp_crowbar | comp.crowbar_ua | ≤ 2 | 0.245 | 0.352 | 0.417 | uA | yes | tt, ss_cold, ff_hot | project |
 | comp_input_range | comp.cm_errors | ≤ 0 | 0 | 0 | 0 |  | yes | tt, ss_cold, ff_hot | project |
 | vdda_first | shifters.f7_ivdda_end_na | ≤ 50 | 0.0129 | 0.0129 | 11.2 | nA | yes | tt, ss_cold, ff_hot | project |
 | vdda_first_output | shifters.f7_y_max_v | ≤ 0.5 | 0.0736 | 0.139 | 0.186 | V | yes | tt, ss_cold, ff_hot | project |
@@ -154,14 +154,15 @@ From the CI run of commit a61fc7b (`.ci/run` on a clean clone): ptd_core as its 
 | ret_v0_powerup | retpu.v0_ones | ≤ 0, 20 samples | 0 | 0 | 0 |  | yes | tt | project |
 | off_state_op | offop.op_direct | ≥ 1 | 1 | 1 | 1 |  | yes | tt, ss_cold, ff_hot | project |
 | bias_stability | bias_loop.loop_gain | ≤ 1 | 0.338 | 0.347 | 0.37 |  | yes | tt, ss_cold, ff_hot | project |
-| dac_dnl | dac_dnl.dnl_lsb | ≤ 0.5, 20 samples (3sigma) | -0.0317 | 0.125 | 0.282 | LSB | yes | tt | project |
+| dac_dnl | dac_dnl.dnl_lsb | ≤ 0.5, 20 samples (3sigma) | 0.01 | 0.136 | 0.263 | LSB | yes | tt | project |
 | kit_mos_temperature | kit_temp.dvgs_mv_per_k | ≥ -3 and ≤ -0.5 | -1.63 | -1.31 | -1.11 | mV/K | yes | tt, ss_cold, ff_hot | project |
 | kit_res_temperature | kit_temp.rtc_ppm_per_k | ≥ -4000 and ≤ -1000 | -2323.2 | -2258.0 | -2182.5 | ppm/K | yes | tt, ss_cold, ff_hot | project |
 | kit_dta | kit_temp.dta_ratio | ≥ 0.95 and ≤ 1.05 | 1 | 1 | 1 |  | yes | tt, ss_cold, ff_hot | project |
-| window_margin | trim.win_margin_mv | ≥ 40, 20 samples | 47.6 | 82.1 | 129.8 | mV | yes | tt, ss_cold, ff_hot | project |
-| r6_analog_off | r6.r6_off_us | ≤ 5 | 0.0923 |  | 0.109 | us | yes | ss_cold, ff_hot | project |
-| r6_powerdown | r6.r6_i_late_ua | ≤ 1 | 0.0022 |  | 0.0549 | uA | yes | ss_cold, ff_hot | project |
-| pins_low_powerdown | power.pins_pd_mv | ≤ 100 | 0.00149 | 0.00149 | 0.00392 | mV | yes | tt, ff_hot | project |
+| window_margin | trim.win_margin_mv | ≥ 40, 20 samples | 43.8 | 83.5 | 134.8 | mV | yes | tt, ss_cold, ff_hot | project |
+| window_d_max | window.d_mv | ≤ 130 | 66.1 | 86.8 | 119.2 | mV | yes | tt, ss_cold, ff_hot | project |
+| r6_analog_off | r6.r6_off_us | ≤ 5 | 0.0946 |  | 0.105 | us | yes | ss_cold, ff_hot | project |
+| r6_powerdown | r6.r6_i_late_ua | ≤ 1 | 9.95e-05 |  | 0.0568 | uA | yes | ss_cold, ff_hot | project |
+| pins_low_powerdown | power.pins_pd_mv | ≤ 100 | 0.00149 | 0.00149 | 0.00393 | mV | yes | tt, ff_hot | project |
 
 Every row was measured in that run.
 <!-- end of electrical table -->
@@ -191,15 +192,15 @@ Active current (power bench, tt): both rails over the N0 search on transistors w
 
 **An estimate from .noise, not a measurement of the clocked circuit.** ngspice has no periodic noise analysis and its devices are silent in a transient, so the search's holds cannot show noise. The sens bench (CI run below) runs .noise on the sensing chain at the null of each corner, with the extracted core, from 1 Hz to 100 MHz (which holds the output node's pole), and refers the output noise to Mhot's temperature through the measured sensitivity:
 
-<!-- noise table: written by doc/datasheet.py from the CI run of a61fc7b; do not edit -->
+<!-- noise table: written by doc/datasheet.py from the CI run of 3eb6629; do not edit -->
 
 | corner | out, 1 Hz to 100 MHz (µV rms) | referred to Mhot (m°C rms) |
 |---|---|---|
-| tt | 8352 | 28.6 |
-| ss_cold | 7608 | 29.0 |
-| ff_hot | 9045 | 27.8 |
+| tt | 8062 | 27.6 |
+| ss_cold | 7329 | 27.9 |
+| ff_hot | 8767 | 27.0 |
 
-(sens bench, CI run of a61fc7b)
+(sens bench, CI run of 3eb6629)
 <!-- end of noise table -->
 
 One LSB moves the output by 73 to 117 mV (lsb_output_step), so this noise is a small share of a step, and of the window's half-width d (66 to 119 mV); most of it is the transducers' and mirrors' flicker noise, which the two searches of N0 and N1 see at different times.
@@ -275,9 +276,11 @@ The model (doc/model.md) takes every parameter from block simulations at the cor
 
 ## CI time
 
-The last CI run (a61fc7b, `.ci/run` on a clean clone with an empty HOME) took 5,301 s (88.4 minutes) on 8 cores, with both configurations at SIGNOFF PASS. It shared the machine with `make crossings` of the same commit, run at nice 10 for the whole time (load about 14 on the 8 cores), so its wall time includes that sharing; the run of 3bf0bc2, shared the same way, took 44.7 minutes, and 680d562 took 52.2 minutes alone on the machine. All are over the 30 minutes aimed at.
+The last CI run (3eb6629, `.ci/run` on a clean clone with an empty HOME) took 3,997 s (66.6 minutes) on 8 cores, with all five configurations at SIGNOFF PASS. `make crossings` of the same commit ran beside it: started at nice 19 in a session of its own, it formed its own scheduling group, and Linux's autogroups shared the cores between the two groups as equals for the first 32 minutes (CI's ngspice processes at about 60 % of a core, load 12 to 19); after the crossings' group was set to nice 19 the CI's processes ran at 97 to 99 %. The run of ee1ef0d, alone on the machine, took 2,993 s (49.9 minutes), against 52.2 minutes for 680d562 before the drawn leaves; since then the core has gained its 18 off-switch devices (869 in its extraction) and nothing else that a simulation carries. All are over the 30 minutes aimed at.
 
-Where the time goes, from that run's folders (each run's time from its deck to the end of its log, one ngspice thread a run; on the shared machine these are wall times, about twice the CPU time, 644 minutes in all against about 300 in the run of 3bf0bc2): trim's 60 samples 169 minutes, calib at three corners 91, dtrange 82 (two processes a corner), the model bench 71, power 59, sens 46, main 32, ret 19, r6 15, shifters 15, startup 10, the rail detector's 60 samples (det) 8, the flow 7, and the other block benches (dac_dnl, offop, comp, lgate, retpu, the logic's benches) about 20; synthesis, the core's sign-off, the faults and the unit tests take the rest of the wall time. ret and shifters cost more than before (4 and about 3 minutes in the run of 3bf0bc2) since they run at trtol 1, and ret with a 10 ns maximum step, for ptd_det's edges (doc/failures.md). The drawn core's 2,700 extracted capacitors cost a third of each simulation's time, and the whole-circuit decks keep a 50 ns maximum step and XSPICE's default trtol, because longer steps or trtol 7 made d_cosim's Icarus side meet a rejected analog step ('time reversal') or stop the run (doc/failures.md, CI time, where the levers tried are listed with their measured effect). The DC decks skip ngspice's first Newton pass (`option noopiter`, benches/dc_pins.inc), which never converges on the extracted core: trim at ss_cold took about 119 s a sample with it, against 190 to 290 s.
+What each configuration costs (`/usr/bin/time` of `signoff run` on 3eb6629, one run each, beside the crossings run): signoff/ptd_core.toml 4.1 CPU-minutes (99 s wall; its faults, bias_rb_long and the layout slip, 95 s of it), ptd_window.toml 0.2 (5 s), ptd_comp.toml 5.1 (43 s; 60 sample runs of the comp bench), ptd_bias.toml 5.5 (129 s; bias_start carries the core's extraction). The four run one after another before the whole circuit's, 4.6 minutes of CI's wall time. Drawing the leaves added little to the whole circuit's runs: in calib's netlist the extracted bias, window and two comparators hold 51 devices more than their schematics (dummies and split fingers) and 1.25 pF of wiring in 400 capacitors, against the core's 869 devices and 8.0 pF in 2,269 capacitors.
+
+Where the time goes, from the 3eb6629 run's folders (each run's time from its deck to the end of its log, one ngspice thread a run, wall time, so inflated by the sharing above; 446 minutes in all): trim's 60 samples 112 minutes, calib at three corners 82, power 54, dtrange 48 (two processes a corner), the model bench 43, main 28, sens 23, r6 13, startup 9, ret 9, shifters 7, the rail detector's 60 samples (det) 4, the flow 4, and the other block benches (comp, dac_dnl, offop, lgate, retpu, the logic's benches) about 9; synthesis, the block configurations, the faults and the unit tests take the rest of the wall time. ret and shifters run at trtol 1, and ret with a 10 ns maximum step, for ptd_det's edges (doc/failures.md). The drawn core's extracted capacitors cost a third of each simulation's time, and the whole-circuit decks keep a 50 ns maximum step and XSPICE's default trtol, because longer steps or trtol 7 made d_cosim's Icarus side meet a rejected analog step ('time reversal') or stop the run (doc/failures.md, CI time, where the levers tried are listed with their measured effect). The DC decks skip ngspice's first Newton pass (`option noopiter`, benches/dc_pins.inc), which never converges on the extracted core: trim at ss_cold took about 119 s a sample with it, against 190 to 290 s.
 
 ## Open items
 
