@@ -164,6 +164,8 @@ The CI run of f4c1f21 took 102 minutes on 8 cores (about 640 CPU-minutes), again
 | KLU and `noopiter` in the DC decks | trim at tt, nominal, on the extracted core | 93 s | 78 s (KLU), 74 s (both) | every figure the same, but not kept: in the CI run of 351aa75 an operating point of dtrange printed 'singular matrix' at every corner before gmin stepping solved it, and dtrange's own log check stops on that line |
 | `noopiter` alone in the DC decks (benches/dc_pins.inc: trim, sens, dtrange, the model bench's search), dtrange's log check passing a 'singular matrix' warning inside a stepping that completes | trim at ss_cold, 20 samples, six at a time (`signoff sim ... trim --corner ss_cold -j 6`) | 190 to 290 s a sample in the CI run of d3ba954 | 39.7 CPU-minutes for the 20 (about 119 s a sample), 7.7 minutes wall | kept: every sample's n_trim the same as in the CI run of c427f07, resid_mv, win_margin_mv and ito_c within 10 uV and 1e-6 °C; sens at tt the same to five digits (0.29206 V/°C, 1.3751 %); dtrange at ss_cold in 12.3 minutes wall and 24 CPU-minutes (25 minutes wall in the CI run of d3ba954), its code and lsbout lines byte for byte those of the CI run of c427f07 |
 
+**nice 19 that shared as an equal.** `make crossings`, started under `setsid nice -n 19` beside the CI run of 3eb6629, got its own autogroup (kernel.sched_autogroup_enabled = 1), and the scheduler shares the cores between groups before it looks at nice within one: for 32 minutes each CI ngspice process ran at about 60 % of a core. Writing 19 to the crossings' /proc/PID/autogroup (its group's nice) put the CI's processes back at 97 to 99 %. A run beside CI sets its group's nice that way from the start.
+
 ## Layout (drawn blocks)
 
 **Querying the kit's generated cells in batch.** `findlabel` on a gencell's port returned the parent's box ('the box is not in the same coordinate system as the window') while the parent was the edit cell under `magic -dnull`. layout/ptd_core.tcl now loads the generated cell, runs `select top cell` and then `findlabel`, and loads the top cell back; the labels give the pin offsets (columns of a multi-finger device follow at l + 0.38 um).
