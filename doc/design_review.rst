@@ -216,6 +216,8 @@ in the row.
        tt,ss_cold,ff_hot`` on the tree of ee1ef0d): bias_startup 6.90 / 9.17, 10.63 / 12.65 and
        4.61 / 7.92 µs after aon's release / the VDDA ramp; bias_stability 0.347, 0.338 and 0.370, 16
        devices (M2's fingers) opened; window ib_ua 1.0073, 0.5254 and 2.3469 µA, as on the schematic.
+       In the CI run of 3eb6629, with the bias's [[cell]] in place: bias_startup 6.91 / 9.16, 10.66 / 12.63
+       and 4.62 / 7.92 µs, bias_stability 0.347, 0.338 and 0.370.
    * - T2
      - The plan's budget for the window's half-width d (70 to 120 mV) misses at ss_cold: 66.1 mV there
        (86.8 at tt, 119.2 at ff_hot); the rows that d serves are met.
@@ -228,6 +230,9 @@ in the row.
        window_d_min_tt (65 mV), window_d_min_ss_cold (57) and window_d_min_ff_hot (79), from each
        corner's largest LSB step (90.1, 73.9 and 117.3 mV in the CI run of a61fc7b), and window_d_max
        (130 mV), a row of signoff/prithermdiff.toml too. Extraction moved d by under 0.01 mV.
+       In the CI run of 3eb6629, every block drawn: window_d_max 66.1 to 119.2 mV, and window_margin
+       (2d − step, 20 samples a corner) 73.0 to 97.3, 43.8 to 71.0 and 109.9 to 134.8 mV at tt, ss_cold
+       and ff_hot against 40 mV, its least margin at ss_cold.
    * - T3
      - tests/faults/bias_rb_long.patch lengthens RB in xschem/ptd_bias.sch only; with ptd_bias drawn,
        the benches would run the unpatched layout's extraction and the fault would no longer move I_B.
