@@ -22,7 +22,7 @@ prithermdiff is a differential temperature sensor IP for IHP SG13G2. It sits bes
 
 ## Results
 
-The CI run of commit 3eb6629 (`.ci/run` on a clean clone beside ../shared, with an empty HOME, 2026-12-25): the drawn blocks' configurations, `signoff run signoff/ptd_core.toml` (drc, lvs, pex, its rows and both faults), ptd_window.toml, ptd_comp.toml and ptd_bias.toml (drc, lvs, pex and the block's own rows), each ended **SIGNOFF PASS**, and `signoff run signoff/prithermdiff.toml` **SIGNOFF PASS**; only SIGNOFF PASS is signed off, and a part whose item stands on signoff/pending below is not. The crossings report, doc/crossings.md, names its own run.
+The CI run of commit 3eb6629 (`.ci/run` on a clean clone beside ../shared, with an empty HOME, 2026-12-25): the drawn blocks' configurations, `signoff run signoff/ptd_core.toml` (drc, lvs, pex, its rows and both faults), ptd_window.toml, ptd_comp.toml and ptd_bias.toml (drc, lvs, pex and the block's own rows), each ended **SIGNOFF PASS**, and `signoff run signoff/prithermdiff.toml` **SIGNOFF PASS**; only SIGNOFF PASS is signed off, and a part whose item stands on signoff/pending below is not. The make crossings run of 3eb6629 (276.8 CPU-minutes, beside the CI runs) is in doc/crossings.md: every row measured there is met at every crossing, but the stretch row sensitivity_2c; dtrange at ss_cold_hi, mss_pbcs_cold and mff_pwcs_cold ran out of its 60 minutes, starved of CPU beside CI, and its rerun alone is in doc/failures.md (Crossings).
 
 ptd_core (the pair, the mirrors, RL and both DACs), ptd_bias, ptd_window and ptd_comp ran as their drawn layouts, Magic's C-only extraction, in every bench that holds them; the table's 'extracted' column names them bench by bench, from the cells that signoff gave each run. The other analog leaves (shifters, header and rail detector, clamps, retention latches, heater) ran as schematics with estimated wire loads, and the logic as RTL in d_cosim (as synthesised cells in the power bench's second run). signoff marks such a run 'schematic' in the netlist column, since some of its leaves ran from schematics, and 'configured' where none did: startup's runs hold only the drawn bias and core, and the logic's benches and the flow run no transistors. Min and max are over the three corners and their segments, start-up cases or mismatch samples. The specification's rows:
 

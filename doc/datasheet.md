@@ -276,7 +276,7 @@ The model (doc/model.md) takes every parameter from block simulations at the cor
 
 ## CI time
 
-The last CI run (3eb6629, `.ci/run` on a clean clone with an empty HOME) took 3,997 s (66.6 minutes) on 8 cores, with all five configurations at SIGNOFF PASS. `make crossings` of the same commit ran beside it: started at nice 19 in a session of its own, it formed its own scheduling group, and Linux's autogroups shared the cores between the two groups as equals for the first 32 minutes (CI's ngspice processes at about 60 % of a core, load 12 to 19); after the crossings' group was set to nice 19 the CI's processes ran at 97 to 99 %. The run of ee1ef0d, alone on the machine, took 2,993 s (49.9 minutes), against 52.2 minutes for 680d562 before the drawn leaves; since then the core has gained its 18 off-switch devices (869 in its extraction) and nothing else that a simulation carries. All are over the 30 minutes aimed at.
+The last CI run (3eb6629, `.ci/run` on a clean clone with an empty HOME) took 3,997 s (66.6 minutes) on 8 cores, with all five configurations at SIGNOFF PASS. `make crossings` of the same commit ran beside it: started at nice 19 in a session of its own, it formed its own scheduling group, and Linux's autogroups shared the cores between the two groups as equals for the first 32 minutes (CI's ngspice processes at about 60 % of a core, load 12 to 19); after the crossings' group was set to nice 19 the CI's processes ran at 97 to 99 %. The run of ee1ef0d, alone on the machine, took 2,993 s (49.9 minutes), against 52.2 minutes for 680d562 before the drawn leaves; since then the core has gained its 18 off-switch devices (869 in its extraction) and nothing else that a simulation carries. A second run, of f0f97f4 (3eb6629 with documents only), beside the crossings run at nice 19 for its whole time, had not finished after 60 minutes, since the crossings' twelve processes took the logical cores that CI's tail left idle; it was stopped then, with its four block configurations passed. All are over the 30 minutes aimed at.
 
 What each configuration costs (`/usr/bin/time` of `signoff run` on 3eb6629, one run each, beside the crossings run): signoff/ptd_core.toml 4.1 CPU-minutes (99 s wall; its faults, bias_rb_long and the layout slip, 95 s of it), ptd_window.toml 0.2 (5 s), ptd_comp.toml 5.1 (43 s; 60 sample runs of the comp bench), ptd_bias.toml 5.5 (129 s; bias_start carries the core's extraction). The four run one after another before the whole circuit's, 4.6 minutes of CI's wall time. Drawing the leaves added little to the whole circuit's runs: in calib's netlist the extracted bias, window and two comparators hold 51 devices more than their schematics (dummies and split fingers) and 1.25 pF of wiring in 400 capacitors, against the core's 869 devices and 8.0 pF in 2,269 capacitors.
 

@@ -59,6 +59,8 @@ CPU time of the offop bench (one `signoff sim ... offop` a corner, on the leaves
 
 ## Crossings
 
+**dtrange starved at three cold crossings.** In `make crossings` on 3eb6629, which ran beside two CI runs, dtrange at ss_cold_hi, mss_pbcs_cold and mff_pwcs_cold hit signoff's 60 minutes (doc/crossings.md: not measured). Its processes had a few percent of a core for most of that hour: they were in the crossings' own autogroup at nice 19 while a CI run filled the cores. The cause is the scheduling, not the circuit. The same three alone on the machine, `signoff sim crossings/crossings.toml dtrange --corner ss_cold_hi,mss_pbcs_cold,mff_pwcs_cold -j 3` on 3eb6629, took about 14 minutes and met every row: dt_range 15 °C at each, dt_step 0.2778 to 0.3333 °C/LSB, and lsb_output_step 77.0 to 79.6 mV.
+
 `make crossings` ran each block's shortest bench once at six crossings of the specification's ranges (crossings/crossings.toml): ss at −40 °C with VDDA 3.6 V and VDDD 1.32 V, ff at 125 °C with 3.0 V and 1.08 V, and ss MOS with bcs passives and ff MOS with wcs passives at both temperature ends, at 3.3 V and 1.2 V. The run of commit a71bde6 on 2026-12-24 (54.6 CPU-minutes, 30 minutes wall on two cores) is in doc/crossings.md. These are its failures.
 
 **calib stopped at ss, −40 °C, 3.6 V and 1.32 V.** In `make crossings` on 24c7927 (calib, r6 and dtrange at the six crossings, six at a time) calib at ss_cold_hi stopped with 'timestep too small' at 505.0 us (step 6.25e-20 s, 'cause unrecorded'), in the N1 search that starts at 350 us; the calibration before it had ended with V0 high at 336 us (t_cal_us 331). The other five crossings ran through: t_cal_us 331 and N1 − N0 of 14, 17, 13, 17 and 15. The ret bench met a stop of the same kind at the same crossing (below), on a strobe edge. Cause: a copy of signoff's deck for that run (6d60a8a), run by ngspice with `save all` from 336 us (878 s of CPU), stopped at the same place, 505.004 us, 'cause unrecorded'. 505 us is the N1 search's trial of bit 3: pos3 and d3 begin their 5 ns bridge ramps into their kit buffers at 505.002 us, and the step fell from 0.79 ns to nothing 1.9 ns into the ramp, with pos3 at 0.49 V and no other node moving (doc/plots/calib_ss_cold_hi_stop.png, made by doc/plot_stop.py from that run). The same deck with 2 ns bridge edges stopped sooner, at 37.002 us on the N0 search's first trial edge, and there ngspice named the node: VREF, as at the stop that XSPICE's trtol of 7 gave at tt (Benches). VREF had only the core's wiring (a few fF to out, the rails and the code lines) behind the bench's 1 kOhm: a 5 ps node among 50 ns steps, kicked by every code edge. Fix: benches/sequence.inc puts 100 pF on VREF, the pin's decoupling (1 kOhm x 100 pF = 100 ns, far under a 32 us hold), for calib, main, power and r6. With it the copy of the crossing's deck ran through (974 s): t_cal_us 331, N0 10, N1 28, dt_codes 18. The stop hangs on the solver's path more than on one fault: without the capacitor the same deck also ran through with Sparse 1.3 in place of KLU (1,274 s, the same figures) and with no temperature step (no stop, alter or resume: N0 = N1 = 10, 1,235 s). The capacitor was taken because it removes the stiff node at no CPU cost, where Sparse costs 30 %. At the three corners the codes did not move: before, the CI runs of c427f07 and 5f6d03a (README; the circuit and the deck are unchanged since 5f6d03a but for the capacitor) gave t_cal_us 331 and N0, N1, dt_codes of 10, 26, 16 at tt, 11, 28, 17 at ss_cold and 8, 22, 14 at ff_hot; after, `signoff sim signoff/prithermdiff.toml calib --corner tt,ss_cold,ff_hot -j 3` on f58b2fe (about 16 minutes a corner, 48 CPU-minutes) gave the same, t_cal_us 331 at each, and its three logs hold no 'singular matrix' and no 'timestep too small'. At the crossing, `signoff sim crossings/crossings.toml calib --corner ss_cold_hi` on f58b2fe (about 18 minutes) ran through with t_cal_us 331, N0 10, N1 28, dt_codes 18, both rows met, and no warning. main, power and r6, which share the sequence, ran with the capacitor in the CI run of 3bf0bc2, all met, and `make crossings` on 3bf0bc2 ran calib through at all six crossings (t_cal_us 331, N1 − N0 of 13 to 18, doc/crossings.md) with no 'singular matrix' in any calib log.
